@@ -1,0 +1,161 @@
+import os
+import sys
+from pathlib import Path
+
+from tehvrow import template as template_table
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+_library = None
+
+
+def _pcell_library():
+    global _library
+    if _library is not None:
+        return _library
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; the SG13_dev PCells live under $PDK_ROOT/ihp-sg13g2")
+    python = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if not python.is_dir():
+        raise RuntimeError(f"no KLayout PCell library of ihp-sg13g2 under {root}")
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    import pya  # noqa: F401  the kit's PCell code imports pya
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    import klayout.db as db
+    _library = db.Library.library_by_name("SG13_dev")
+    if _library is None:
+        raise RuntimeError("the SG13_dev PCell library did not register")
+    return _library
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Cell:
+    """One row cell on the template, drawn in um from its lower left corner."""
+
+    def __init__(self, name, sites, template=None):
+        import klayout.db as db
+        self.db = db
+        self.t = template or template_table.load()
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * self.t.site_width, 6)
+        self.height = self.t.height
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(
+            self.db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    # template layers
+    def frame(self, wells=True, psd=True):
+        t = self.t
+        w, h = self.width, self.height
+        half = t.rail_width / 2
+        self.box("prBoundary", 0, 0, w, h)
+        self.box("Metal1", 0, -half, w, half)
+        self.box("Metal1", 0, h - half, w, h + half)
+        self.pin("VSS", 0, -half, w, half)
+        self.pin("VDD", 0, h - half, w, h + half)
+        self.box("ThickGateOx", -t.tgo_extension, -t.tgo_extension, w + t.tgo_extension, h + t.tgo_extension)
+        if wells:
+            self.box("NWell", -t.nwell_side, t.nwell_edge, w + t.nwell_side, t.nwell_top)
+        if psd:
+            self.box("pSD", -t.psd_side, t.psd_edge, w + t.psd_side, t.psd_top)
+
+    def pin(self, name, x1, y1, x2, y2):
+        self.box("Metal1.pin", x1, y1, x2, y2)
+        text = self.db.Text(name, self.db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
+        self.top.shapes(self.layers["Metal1.text"]).insert(text)
+
+    # devices
+    def _device(self, kind, x, y, w, ng):
+        library = _pcell_library()
+        params = {"w": f"{w:.3f}u", "l": f"{self.t.gate_length:.3f}u", "ng": str(ng)}
+        variant = self.layout.create_cell(kind, library.name(), params)
+        if variant is None:
+            raise RuntimeError(f"SG13_dev has no PCell {kind}")
+        self.top.insert(self.db.CellInstArray(variant.cell_index(), self.db.Trans(um(x), um(y))))
+        return variant
+
+    def nmos(self, x, w, ng=1, y=None):
+        """nmosHV with its Activ's lower left corner at x and the NMOS band's floor."""
+        low, high = self.t.nmos_band
+        y = low if y is None else y
+        if y < low - 1e-9 or y + w > high + 1e-9:
+            raise ValueError(f"{self.name}: NMOS of {w} um at y={y} leaves the NMOS band {low}..{high}")
+        return self._device("nmosHV", x, y, w, ng)
+
+    def pmos(self, x, w, ng=1, y=None):
+        """pmosHV with its Activ's lower left corner at x and its top at the PMOS band's ceiling."""
+        low, high = self.t.pmos_band
+        y = high - w if y is None else y
+        if y < low - 1e-9 or y + w > high + 1e-9:
+            raise ValueError(f"{self.name}: PMOS of {w} um at y={y} leaves the PMOS band {low}..{high}")
+        return self._device("pmosHV", x, y, w, ng)
+
+    def contact_grid(self, x1, y1, x2, y2):
+        """Cont cuts inside a box, at the kit's width and least space, centred."""
+        r = self.t.rules
+        size = r["Cnt.a"]
+        pitch = size + 0.18
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
+        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x = round((x0 + i * pitch) / 0.005) * 0.005
+                y = round((y0 + j * pitch) / 0.005) * 0.005
+                self.box("Cont", x, y, x + size, y + size)
+
+    def poly_contact(self, xc, yc):
+        """A GatPoly landing with one Cont at (xc, yc)."""
+        r = self.t.rules
+        half = r["Cnt.a"] / 2
+        pad = half + r["Cnt.c"]
+        self.box("GatPoly", xc - pad, yc - pad, xc + pad, yc + pad)
+        self.box("Cont", xc - half, yc - half, xc + half, yc + half)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.top.flatten(True)
+        for cell in list(self.layout.each_cell()):
+            if cell.cell_index() != self.top.cell_index():
+                self.layout.delete_cell(cell.cell_index())
+        options = self.db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.write_context_info = False
+        self.layout.write(str(path), options)
+        return path
+
+
+def main(build):
+    """Entry of a cell's layout.py: build(template) returns a Cell, written to argv[1]."""
+    if len(sys.argv) != 2:
+        print(f"usage: {sys.argv[0]} OUT.gds", file=sys.stderr)
+        raise SystemExit(2)
+    cell = build(template_table.load())
+    out = cell.write(sys.argv[1])
+    print(f"{cell.name}: {cell.width:.2f} x {cell.height:.2f} um -> {out}")

@@ -1,0 +1,80 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+LOG = Path("build") / "stages.tsv"
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(name, command, log=LOG):
+    """Run one stage, record its wall and CPU seconds, and pass its exit status on."""
+    start_wall, start_cpu = time.monotonic(), children_cpu()
+    try:
+        status = subprocess.call(command)
+    except OSError as error:
+        print(f"stage {name}: cannot start {command[0]}: {error.strerror}", file=sys.stderr)
+        status = 127
+    wall, cpu = time.monotonic() - start_wall, children_cpu() - start_cpu
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with log.open("a") as handle:
+        handle.write(f"{name}\t{wall:.1f}\t{cpu:.1f}\t{status}\n")
+    print(f"stage {name}: {wall:.1f} s wall, {cpu:.1f} s CPU, exit {status}")
+    return status
+
+
+def read(log=LOG):
+    rows = []
+    if not log.is_file():
+        raise SystemExit(f"stage: no stage log {log}")
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        fields = line.split("\t")
+        if len(fields) != 4:
+            raise SystemExit(f"stage: {log}:{number}: unreadable line {line!r}")
+        name, wall, cpu, status = fields
+        try:
+            rows.append((name, float(wall), float(cpu), int(status)))
+        except ValueError:
+            raise SystemExit(f"stage: {log}:{number}: unreadable line {line!r}") from None
+    return rows
+
+
+def table(rows):
+    lines = [f"{'stage':<16}{'wall s':>9}{'CPU s':>9}{'core-min':>10}  exit"]
+    for name, wall, cpu, status in rows:
+        lines.append(f"{name:<16}{wall:>9.1f}{cpu:>9.1f}{cpu / 60:>10.2f}  {status}")
+    wall = sum(row[1] for row in rows)
+    cpu = sum(row[2] for row in rows)
+    lines.append(f"{'total':<16}{wall:>9.1f}{cpu:>9.1f}{cpu / 60:>10.2f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tehvrow.stage", description="time a build stage")
+    parser.add_argument("--table", action="store_true", help="print the stages run so far")
+    parser.add_argument("--reset", action="store_true", help="start a new stage log")
+    parser.add_argument("name", nargs="?")
+    parser.add_argument("command", nargs=argparse.REMAINDER)
+    args = parser.parse_args(argv)
+    log = Path(os.environ.get("TEHVROW_STAGES", LOG))
+    if args.reset:
+        log.unlink(missing_ok=True)
+        return 0
+    if args.table:
+        print(table(read(log)))
+        return 0
+    command = args.command[1:] if args.command[:1] == ["--"] else args.command
+    if not args.name or not command:
+        parser.error("give a stage name and a command")
+    return run(args.name, command, log)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
