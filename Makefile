@@ -18,7 +18,7 @@ LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/tehvrow_site.lef
 TEMPLATE := tech/template.toml tehvrow/template.py
 
 .PHONY: all views venv layout netlist lef layout-files netlist-files lef-files signoff pending check pytest \
-	commit-views env-check clean
+	commit-views env-check clean unit-ratio
 
 all: views
 
@@ -68,6 +68,12 @@ commit-views: views
 
 signoff: views
 	$(STAGE) signoff signoff run signoff/tehvrow.toml
+
+# schematic study of the unit's PMOS share, one ngspice process in its own folder
+unit-ratio: | env-check
+	mkdir -p build/benches/unit_ratio
+	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit build/benches/unit_ratio/
+	cd build/benches/unit_ratio && ngspice -b $(CURDIR)/benches/unit_ratio.sp | grep '^share'
 
 pending:
 	@echo "signoff/pending:"

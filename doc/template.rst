@@ -1,0 +1,257 @@
+Row template
+============
+
+tehvrow's cells sit on rows of 12 Metal1 tracks (5.04 um) built from the kit's
+thick-oxide devices ``sg13_hv_nmos`` and ``sg13_hv_pmos``, drawn with the SG13_dev
+PCells ``nmosHV`` and ``pmosHV`` at a gate length of 0.45 um. Every number below
+lives once in ``tech/template.toml``, next to the values of the rules it depends
+on, and ``tehvrow.template`` refuses a table in which a template number breaks one
+of those rules. Rule names are those of the kit's document "SG13G2 Layout Rules".
+
+Summary
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - tehvrow
+     - kit's sg13g2_stdcell (1.2 V)
+     - anchor sg13g2_stdcell_hv
+   * - row height
+     - 12 tracks, 5.04 um
+     - 9 tracks, 3.78 um
+     - 17 tracks, 7.14 um
+   * - site
+     - ``tehvrow_site``, 0.48 x 5.04 um
+     - ``CoreSite``, 0.48 x 3.78 um
+     -
+   * - unit inverter
+     - 3 sites, 7.26 um2 (Wn 0.73 um, Wp 2.19 um)
+     - ``sg13g2_inv_1``, 3 sites, 5.44 um2
+     -
+
+The kit's figures were read from its technology and cell LEF under
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef``. The anchor library is not
+installed on this machine, so its row height is quoted and was not measured here.
+
+Cross-section of a row
+----------------------
+
+Heights are measured from the cell's bottom edge, which is the centre line of
+the VSS rail. Rows alternate in orientation, so a row shares its VSS rail with
+the row below and its VDD rail with the row above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - y (um)
+     - edge
+     - set by
+   * - 0.00
+     - VSS rail centre, Metal1 track 0
+     -
+   * - 0.22
+     - VSS rail edge (rail 0.44 um wide)
+     - M1.e
+   * - 0.44
+     - NMOS band floor
+     - M1.e, 0.22 um from the rail
+   * - 1.17
+     - NMOS band ceiling
+     - NW.d1, NW.f1 (0.62 um below the NWell)
+   * - 1.79
+     - NWell edge and pSD edge
+     - pSD.j1 (0.62 um above NMOS gates, 0.40 um needed)
+   * - 2.41
+     - PMOS band floor
+     - NW.c1 (0.62 um inside the NWell), pSD.i1
+   * - 4.60
+     - PMOS band ceiling
+     - M1.e, 0.22 um from the rail
+   * - 4.82
+     - VDD rail edge
+     -
+   * - 5.04
+     - VDD rail centre, Metal1 track 12, top of the pSD band
+     - pSD.i1 (0.44 um past the PFET gates)
+   * - 5.22
+     - top of the NWell
+     - NW.c1 (0.62 um past the PMOS band)
+
+Drain and source straps of the PCells cover the whole width of a finger, so a
+finger may not come closer to a rail than signal metal may. Signal Metal1 keeps
+M1.e (0.22 um) from the rails, because a rail is wider than 0.3 um. That puts
+both band edges 0.44 um from the cell edges. The NWell edge lies NW.d1 (0.62 um)
+above the NMOS band and NW.c1 (0.62 um) below the PMOS band, which leaves a gap
+of 1.24 um between the bands. The gap holds the gate landings and input pins,
+on the Metal1 tracks at 1.26, 1.68 and 2.10 um. One finger pair then has
+5.04 - 2 x 0.44 - 1.24 = 2.92 um for Wn plus Wp. Thirteen tracks would give
+3.34 um, and 12 tracks are enough for the unit below.
+
+Gate length and pitch
+---------------------
+
+Both devices are drawn at 0.45 um. Gat.a3 sets this for the NFET. Gat.a4 would
+allow 0.40 um for the PFET, but one length lets every gate column run straight
+from the NMOS band to the PMOS band on one GatPoly line, and keeps a single
+contacted pitch. The contacted gate pitch is 0.45 + 2 x 0.11 (Cnt.f) + 0.16
+(Cnt.a) = 0.83 um, which fits in two sites.
+
+Site and tracks
+---------------
+
+The site is 0.48 um wide, the Metal2 pitch of the kit's technology LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - direction
+     - pitch (um)
+     - offset (um)
+   * - Metal1
+     - horizontal
+     - 0.42
+     - 0.00 (the rails lie on tracks 0 and 12)
+   * - Metal2
+     - vertical
+     - 0.48
+     - 0.24 (the site centres)
+
+Every signal pin is drawn on Metal1 and holds a Via1 (V1.a 0.19 um, Metal1
+enclosure 0.01 um by V1.c and 0.05 um at the ends by V1.c1) centred on a
+crossing of a Metal1 track and a Metal2 track. In ``tehvrow_inv_x1`` the input A
+reaches the Metal1 tracks at 1.68 and 2.10 um and the Metal2 track at 0.72 um,
+and the output Y reaches the Metal1 tracks from 0.84 to 4.20 um and the Metal2
+track at 1.20 um.
+
+Active, wells and implants
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - extent in every cell
+     - set by
+   * - Activ
+     - at least 0.105 um inside the cell sides
+     - Act.b (0.21 um across abutted cells in any flip)
+   * - NWell
+     - y from 1.79 to 5.22 um, 0.52 um past both sides
+     - NW.c1 from an Activ 0.105 um inside a side, NW.e1 for the tap
+   * - pSD
+     - y from 1.79 to 5.04 um, 0.075 um past both sides
+     - pSD.c (0.18 um from an Activ 0.105 um inside a side), pSD.i1, pSD.j1
+   * - ThickGateOx
+     - 0.52 um past every edge of the cell
+     - TGO.e, TGO.f, and the PCells' own ThickGateOx
+
+Wells and implants of abutted cells overlap, and so do those of rows that share
+a rail. The pSD band reaches the top edge so that it continues into the mirrored
+row above. An earlier draft in which the band stopped at the cell sides, and the
+tap had no band at all, failed the abutment check on pSD.a and pSD.b, because
+the edges of the band met the tap's gap in the next row at small corners. The
+ThickGateOx of neighbours overlaps by 1.04 um, so TGO.e is met at every junction,
+and it covers the PCells' own ThickGateOx, which ``pmosHV`` draws 0.62 um past
+its Activ.
+
+DigiBnd
+-------
+
+The cells do not use DigiBnd. The kit relaxes NW.c1 and NW.d1 to 0.31 um only
+inside a DigiBnd ring, which is drawn around a whole digital region rather than
+carried by a cell. A cell drawn to the relaxed spacings would fail NW.c1 and
+NW.d1 in its own DRC, in the abutment check, and wherever the die places cells
+outside such a ring, next to its analog pads and between its supply domains. The
+relaxation would save 0.62 um of row height, but the 12-track row already holds
+the unit finger pair, so the saving is not needed.
+
+Unit device pair
+----------------
+
+``tehvrow_inv_x1`` has one finger each of Wn = 0.73 um and Wp = 2.19 um. The
+cell's width is set by the contacted gate pitch and not by W, so the unit takes
+the whole 2.92 um that one finger pair of the row allows. The split gives equal
+fanout-of-4 rise and fall delays at the typical corner (tt, 3.30 V, 25 C). The
+sweep below was made by ``make unit-ratio``, which runs
+``benches/unit_ratio.sp`` on the schematic without wiring parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wp / (Wn + Wp)
+     - Wn, Wp (um)
+     - fall delay (ps)
+     - rise delay (ps)
+   * - 0.60
+     - 1.17, 1.75
+     - 97.9
+     - 165
+   * - 0.65
+     - 1.02, 1.90
+     - 106
+     - 151
+   * - 0.70
+     - 0.876, 2.04
+     - 117
+     - 142
+   * - 0.75
+     - 0.73, 2.19
+     - 133
+     - 135
+   * - 0.80
+     - 0.584, 2.34
+     - 158
+     - 131
+
+Taps
+----
+
+The cells carry no ties. ``tehvrow_tap`` (3 sites, 1.44 um) holds a substrate tie
+of P+ Activ in the NMOS band, inside a pSD patch 0.03 um larger (pSD.c1), and an
+NWell tie of N+ Activ in the PMOS band, inside a hole of the pSD band 0.03 um
+larger (pSD.d1). Both ties are 0.48 um wide and strapped to their rails. The
+NWell encloses the NWell tie by 0.62 um below and above and by 1.00 um at the
+sides (NW.e1), and the substrate tie lies 0.62 um below the NWell (NW.f1). Two
+sites would leave pSD strips of 0.21 um beside the hole, under pSD.a (0.31 um),
+so the tap is three sites wide.
+
+Taps are placed in columns at most 36 um apart, with one at each end of a row.
+The farthest Activ between two columns then lies (36 - 0.48) / 2 = 17.76 um
+from a tie, within LU.a and LU.b (20 um). The widest cell that may be tapless is
+34.56 um (72 sites), the gap between two columns. A wider cell must carry its own
+ties, placed so that none of its Activ lies more than 20 um from one.
+
+Cells on the template
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - area (um2)
+   * - ``tehvrow_inv_x1``
+     - 3
+     - 7.26
+   * - ``tehvrow_tap``
+     - 3
+     - 7.26
+   * - ``tehvrow_fill_x1``
+     - 1
+     - 2.42
+   * - ``tehvrow_fill_x2``
+     - 2
+     - 4.84
+   * - ``tehvrow_fill_x4``
+     - 4
+     - 9.68
+
+The fill cells carry the rails, NWell, pSD and ThickGateOx of the template and
+nothing else, so that a gap filled in a row keeps the wells and ThickGateOx
+unbroken. ``make check`` puts every cell through ``signoff run
+signoff/tehvrow.toml``, whose drc check runs the kit's DRC deck on each cell
+between taps and whose abutment check runs it on every pair of cells in every
+flip, in rows that share rails.
