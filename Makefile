@@ -17,7 +17,7 @@ NETLISTS := $(DRAWN:%=build/netlist/%.spice)
 LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/tehvrow_site.lef
 TEMPLATE := tech/template.toml tehvrow/template.py
 
-.PHONY: all views venv layout netlist lef layout-files netlist-files lef-files signoff pending check pytest \
+.PHONY: all views venv layout netlist lef layout-files netlist-files lef-files signoff signoff-run pending check pytest \
 	commit-views env-check clean unit-ratio
 
 all: views
@@ -67,6 +67,9 @@ commit-views: views
 	cp build/views/lef/*.lef views/lef/
 
 signoff: views
+	$(MAKE) --no-print-directory signoff-run
+
+signoff-run: venv
 	$(STAGE) signoff signoff run signoff/tehvrow.toml
 
 # schematic study of the unit's PMOS share, one ngspice process in its own folder
@@ -85,7 +88,7 @@ pytest: venv
 check: venv
 	$(if $(KEEP_STAGES),,$(STAGE) --reset)
 	$(MAKE) --no-print-directory views
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory signoff-run
 	$(MAKE) --no-print-directory pending
 	$(STAGE) --table
 	$(MAKE) --no-print-directory pytest

@@ -22,9 +22,11 @@ def symbol_pins(path):
     """Pins of an xschem symbol in file order, as (name, LEF direction)."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise LefError(f"cannot read the symbol {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise LefError(f"{path} is not a text file") from None
     pins = []
     for line in text.splitlines():
         if not line.startswith("B 5 "):
@@ -91,22 +93,32 @@ def abstract(gds, symbol, cell, template):
     for layer, drawing, text in METALS:
         metal = db.Region(top.begin_shapes_rec(layout.layer(*drawing)))
         metal.merge()
-        taken = db.Region()
         labels = {}
         for shape in top.each_shape(layout.layer(*text)):
             if shape.is_text():
                 labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
-        for name, points in labels.items():
+
+        owner = {}
+        for name in sorted(labels):
             if name not in shapes:
                 raise LefError(f"{gds}: label {name} on {layer} is not a pin of {symbol}")
-            for point in points:
+            pin = db.Region()
+            for point in labels[name]:
                 probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
                 hit = metal.interacting(probe)
                 if hit.is_empty():
                     raise LefError(f"{gds}: label {name} at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) "
                                    f"lies on no {layer}")
-                taken += hit
-                shapes[name].append((layer, _rects(hit, dbu)))
+                pin += hit
+            pin.merge()
+            for polygon in pin.each():
+                key = polygon.to_s()
+                if key in owner and owner[key] != name:
+                    raise LefError(f"{gds}: pins {owner[key]} and {name} share one piece of {layer}")
+                owner[key] = name
+            shapes[name].append((layer, _rects(pin, dbu)))
+        points = [point for found in labels.values() for point in found]
+        taken = metal.interacting(db.Region([db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1) for p in points]))
         rest = metal - taken
         if not rest.is_empty():
             obstructions.append((layer, _rects(rest, dbu)))

@@ -8,8 +8,6 @@ from pathlib import Path
 
 from tehvrow.template import ROOT
 
-TIMEOUT = 120
-
 
 class NetlistError(RuntimeError):
     pass
@@ -68,10 +66,7 @@ def netlist(cell, out, cells_dir=None):
 
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
                "--tcl", "set lvs_netlist 1; set undo_type memory", "-o", str(out.resolve()), str(schematic.resolve())]
-    try:
-        run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, cwd=out)
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"xschem did not finish {cell} within {TIMEOUT} s") from None
+    run = subprocess.run(command, capture_output=True, text=True, cwd=out)
     if run.returncode != 0:
         tail = (run.stderr or run.stdout).strip().splitlines()[-3:]
         raise NetlistError(f"xschem failed on {cell} (exit {run.returncode}): {' / '.join(tail)}")

@@ -267,9 +267,11 @@ def violations(t):
 def load(path=TABLE):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise TemplateError(f"cannot read the template table {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise TemplateError(f"{path} is not a text file") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

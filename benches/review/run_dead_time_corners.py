@@ -1,0 +1,120 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+from dead_time import MeasurementError, check_logic, dead_times, delays, read_table, thresholds  # noqa: E402
+
+DECK = HERE / "dead_time_corners.sp"
+KIT = "ihp-sg13g2"
+
+CORNERS = {
+    "typ_3p30V_25C": ("mos_tt", 3.30, 25),
+    "slow_3p00V_125C": ("mos_ss", 3.00, 125),
+    "fast_3p60V_m40C": ("mos_ff", 3.60, -40),
+}
+
+# third input cycle, after the start-up edge has settled
+CYCLE_START = 20e-9
+CYCLE_STOP = 30e-9
+
+
+def kit_environment():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / KIT).is_dir():
+        raise MeasurementError(f"PDK_ROOT must name the folder that holds {KIT}")
+    if shutil.which("ngspice") is None:
+        raise MeasurementError("ngspice is not on PATH")
+    return dict(os.environ, PDK=KIT)
+
+
+def run_ngspice(deck, folder, environment):
+    # the kit's .spiceinit is read from the working folder only
+    spiceinit = Path(environment["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True
+    )
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    # ngspice -b carries on after a failed analysis and exits 0
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit code {result.returncode}"
+        raise MeasurementError(f"ngspice failed in {folder}: {first}")
+
+
+def run_corner(name, folder):
+    model, vdd, temperature = CORNERS[name]
+    environment = kit_environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(DECK, folder / DECK.name)
+    (folder / "corner.inc").write_text(
+        f".lib cornerMOShv.lib {model}\n.param vdd={vdd}\n.temp {temperature}\n"
+    )
+    run_ngspice(folder / DECK.name, folder, environment)
+
+    check_logic(read_table(folder / "logic.txt"), vdd)
+    vtn, vtp = thresholds(read_table(folder / "thresholds.txt"), vdd)
+    wave = read_table(folder / "wave.txt")
+    dead_rise, dead_fall = dead_times(wave, vdd, vtn, vtp, CYCLE_START, CYCLE_STOP)
+    delay_rise, delay_fall = delays(wave, vdd, CYCLE_START, CYCLE_STOP)
+    return {
+        "corner": name,
+        "vtn": vtn,
+        "vtp": vtp,
+        "dead_rise": dead_rise,
+        "dead_fall": dead_fall,
+        "delay_rise": delay_rise,
+        "delay_fall": delay_fall,
+    }
+
+
+def figure(value):
+    return f"{float(f'{value:.3g}'):g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dual-path buffer dead time at every corner")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "review" / "dead_time")
+    parser.add_argument("corners", nargs="*", help=", ".join(CORNERS))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.corners if name not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corner {unknown[0]}, choose from {', '.join(CORNERS)}")
+
+    rows = []
+    for name in args.corners or CORNERS:
+        try:
+            rows.append(run_corner(name, args.out / name))
+        except MeasurementError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
+
+    header = ["corner", "VTN V", "VTP V", "dead rise ps", "dead fall ps", "delay rise ps", "delay fall ps"]
+    table = [header]
+    for row in rows:
+        table.append([
+            row["corner"],
+            figure(row["vtn"]),
+            figure(row["vtp"]),
+            figure(row["dead_rise"] * 1e12),
+            figure(row["dead_fall"] * 1e12),
+            figure(row["delay_rise"] * 1e12),
+            figure(row["delay_fall"] * 1e12),
+        ])
+    widths = [max(len(line[index]) for line in table) for index in range(len(header))]
+    for line in table:
+        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below is kept with
+the test or run that covers it. Where the part it concerns is not built yet, the
+finding names the row of ``signoff/pending`` that keeps it open, and the rule it
+sets for that part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - Every buffer has the function Y = A, so the flow's timing-driven placement removes them, including the buffer inside a ring.
+     - The row block and the die are placed and routed by the project's own OpenROAD script, with dont_touch on every instance after the supplies are connected.
+     - Not built yet: ``project:row_block`` and ``tehvrow:routed:run``. The block's test will count each cell in the final database against its netlist.
+   * - R2
+     - high
+     - INV3 and M4 sit on the turn-on path, so shrinking INV3 and enlarging M4 lengthens the dead time instead of closing it.
+     - Plant that fault as worded and keep it as a listed miss with its dead times, and add a second fault (INV3 enlarged, M3 and M6 shrunk) that closes the gap in both directions.
+     - Not built yet: ``project:fault_inv3_shrunk_m4_enlarged`` and ``project:fault_turn_on_faster``.
+   * - R3
+     - high
+     - Under a planted layout fault a bench finds no net N2 or N3, because only nets labelled in the layout's top cell keep their names.
+     - Label N1 to N4 in the layout's top cell as well as in the schematic.
+     - Not built yet: the rows of ``tehvrow_buf_dp``.
+   * - R4
+     - high
+     - Structures with their own supply pads in shared rows join through the merged NWell and the shared rail, and the bank's taps short its ground pad to the substrate.
+     - One voltage domain per supply, with its own rows, taps and grid, bounded by NW.b1 spacing, and one substrate on the common ground.
+     - Not built yet: ``project:die``.
+   * - R5
+     - high
+     - Verilator ignores specify blocks, so a ring closed through the Verilog models has no delay and never converges.
+     - Simulation models with a delay for each ring cell, taken from Liberty, and a watchdog in the die's testbench.
+     - Not built yet: ``project:die``.
+   * - R6
+     - high
+     - A ring of tehvrow_nand2_x1 and tehvrow_buf_tp draws about 1.8 mA at tt, against 0.44 mA on a 0.44 um Metal1 rail.
+     - Size each structure's grid from its worst simulated current, and check every grid segment against the process specification's current densities.
+     - Not built yet: ``project:current_density``.
+   * - R7
+     - high
+     - Characterisation on 7 by 7 grids needs about 97 core-minutes, so CI on 2 cores would pass 60 minutes.
+     - A budget in core-minutes, grids fixed in the repository, one thread per ngspice run, and a timed 2-core run whenever a heavy stage is added.
+     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage. No heavy stage exists yet, so no 2-core run was made.
+   * - R8
+     - medium
+     - The full configuration names cells the first release lacks, so ``--release`` can never pass on it.
+     - A configuration of its own for the first release, with its own row block.
+     - Not built yet: ``project:first_release``.
+   * - R9
+     - medium
+     - Datasheets built from sign-off's own report can exist only after the run that checks them.
+     - Datasheets from Liberty and the project's bench output only.
+     - Not built yet: ``project:datasheets``.
+   * - R10
+     - medium
+     - A generator that writes into ``views/`` makes the rebuilt check compare a view with itself, so a stale LEF goes unnoticed.
+     - Generators write under ``build/views/``, and ``views/`` holds the committed copies that everything reads.
+     - The ``[[rebuilt]]`` entry of ``views/lef`` in ``signoff/tehvrow.toml``, and the fault ``stale_lef`` (``tests/faults/stale_lef.patch``), which widens the output strap in a copy of ``layout.py`` without its LEF and must fail the rebuilt check. Both run in every ``make check``.
+   * - R11
+     - medium
+     - The integral of the smaller drain current over a transition counts displacement current into the off device, about 94 fC a cycle with a clean dead time.
+     - Integrate only while both gates are past their constant-current thresholds, with ideal non-overlapping drive as a second opinion that must read zero.
+     - Not built yet: ``project:paper_bench``.
+   * - R12
+     - medium
+     - With tap columns 40 um apart, the middle of a 53 um dual-path buffer lies about 26 um from a tie.
+     - Tap columns at most 36 um apart, and a cell wider than the gap between columns carries its own ties.
+     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The block's DRC is not built yet (``project:row_block``).
+   * - R13
+     - high
+     - A library-wide pin-access count run as a sign-off bench reads no netlist and gives no value, so its locked rows could never pass.
+     - The count is the project's own check in ``make check``, and its planted fault is a sign-off fault of the command kind.
+     - Not built yet: ``project:pin_access`` and ``project:fault_metal2_track_off_pin``.
+   * - R14
+     - high
+     - The flow's own steps stop with RSZ-0022 without a buffer, and dont_touch set before global_connect leaves every supply pin unconnected.
+     - The project's own OpenROAD script connects the supplies before it sets dont_touch.
+     - Not built yet: ``project:row_block``.
+
+Second review
+-------------
+
+A second reading of the plan raised five cases, none of them simulated. The two
+that a short simulation could test were run on the schematic with the kit's
+hv models, and the results are below. Each case that held stays open in
+``signoff/pending`` until the part it concerns is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 20 44
+
+   * - id
+     - case
+     - outcome
+     - rule, run and row
+   * - S1
+     - The dead time is sized at the slow corner, but shrinks at ff, 3.6 V, -40 C, which no locked row checks.
+     - holds
+     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``tehvrow_buf_dp`` is sized for its smallest dead time at ff, 3.60 V, -40 C, and project rows check 10 ps there before the first release, with the locked file unchanged. Open: ``project:dead_time_fast_corner``.
+   * - S2
+     - Loads tied to the bank's own ground discharge on the die and bypass the ground pad's inductance.
+     - holds in part
+     - With the loads on the bank's ground, the charge through the pad at p = 8 falls from 30.1 pC to 3.07 pC, a tenth of the loads' 26.4 pC, so the study's model no longer describes the current in the inductance. The bounce does not vanish (169 mV against 235 mV), because the bank's rail rings with the pad, driven by the PMOS crowbar current and the input's gate charge. The loads return to the common core ground, and the bank is simulated with both pad inductances before layout. Open: ``project:bank_load_return``.
+   * - S3
+     - Nothing checks that the flip-flop divider follows a 1.2 GHz ring, so a divider that misses edges reads as a wrong buffer delay.
+     - not built yet
+     - Each extracted ring is simulated with its first two divider stages at every corner, and stages are added to the ring until it divides with a stated margin. Open: ``project:divider_margin``.
+   * - S4
+     - ``tehvrow_clkbuf_dp`` has no row for its dead time or its delay match, so it can sign off with overlapping output devices.
+     - not built yet
+     - Binding project rows for ``tehvrow_clkbuf_dp`` at every corner: at least 10 ps of dead time in each direction, and rise and fall delays within 5 % at the design load. Open: ``project:clkbuf_rows``.
+   * - S5
+     - A ring's supply pad also feeds its divider and its output driver, so the buffer's power can't be read.
+     - holds
+     - A 20 pF probe driven at 1.2 GHz / 16 = 75 MHz takes 20 pF x 3.3 V x 75 MHz = 4.95 mA, more than the 1.8 mA of the ring itself. The measured supply must carry only the ring and its enable gate. How the dividers and output drivers are supplied changes the die plan, so it is decided in the die's first issue with a review of that change. Open: ``project:ring_supply_split``.
+
+Dead time of the dual-path buffer at the plan's first-guess sizes (INV1 1/2 um,
+INV2 6/12 um, INV3 1/2 um, M3 24 um, M6 12 um, M4 6 um, M5 12 um, M1 54 um,
+M2 27 um), schematic only, 100 MHz with 0.5 ns edges into 1 pF, made by
+``build/venv/bin/python benches/review/run_dead_time_corners.py``. VTN and VTP
+are the constant-current thresholds (100 nA x W/L) of M2 and M1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VTN (V)
+     - VTP (V)
+     - dead time, rise (ps)
+     - dead time, fall (ps)
+     - delay, rise (ps)
+     - delay, fall (ps)
+   * - typ_3p30V_25C
+     - 0.548
+     - 0.627
+     - 181
+     - 100
+     - 1220
+     - 1110
+   * - slow_3p00V_125C
+     - 0.539
+     - 0.569
+     - 274
+     - 177
+     - 1750
+     - 1640
+   * - fast_3p60V_m40C
+     - 0.515
+     - 0.624
+     - 128
+     - 56.7
+     - 928
+     - 827
+
+The plan's own run at the typical corner gave 183 ps and 92 ps. The run above
+splits every device into the fewest fingers of at most 10 um, which the plan does
+not state, and that split moves the falling dead time by some tens of ps. The
+measurement in ``benches/review/dead_time.py`` is tested in
+``tests/test_review_benches.py`` on synthetic waveforms with known crossings in
+both directions, with a negative gap and with a crossing that never comes.
+
+Peak bounce of the bank's ground with eight drivers of 27 units, each into
+1 pF, a 1 nH and 0.1 ohm ground pad, 0.5 ns input edges and the typical corner,
+quiet drivers with their inputs held high, made by
+``build/venv/bin/python benches/review/run_bank_ground_return.py``. Its peak,
+lowest point and charge are tested on a synthetic table with a known integral in
+``tests/test_review_benches.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load return
+     - p
+     - peak bounce (mV)
+     - peak pad current (mA)
+     - charge through the pad (pC)
+   * - bank's ground
+     - 1
+     - 19.6
+     - 1.70
+     - 0.426
+   * - bank's ground
+     - 4
+     - 84.0
+     - 6.85
+     - 1.63
+   * - bank's ground
+     - 8
+     - 169
+     - 13.1
+     - 3.07
+   * - core ground behind its own pad
+     - 1
+     - 42.3
+     - 11.6
+     - 3.74
+   * - core ground behind its own pad
+     - 4
+     - 164
+     - 43.3
+     - 15.0
+   * - core ground behind its own pad
+     - 8
+     - 235
+     - 76.1
+     - 30.1
