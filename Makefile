@@ -70,7 +70,7 @@ signoff: views
 	$(MAKE) --no-print-directory signoff-run
 
 signoff-run: venv
-	$(STAGE) signoff signoff run signoff/tehvrow.toml
+	$(STAGE) signoff signoff run -v signoff/tehvrow.toml
 
 # schematic study of the unit's PMOS share, one ngspice process in its own folder
 unit-ratio: | env-check

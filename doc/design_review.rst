@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below is kept with
-the test or run that covers it. Where the part it concerns is not built yet, the
+The findings below were raised against the plan before design work began. Each
+is kept with the test or run that covers it. Where the part it concerns is not built yet, the
 finding names the row of ``signoff/pending`` that keeps it open, and the rule it
 sets for that part.
 

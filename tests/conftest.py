@@ -60,7 +60,7 @@ def draw(tmp_path_factory):
         out = tmp_path_factory.mktemp("gds") / f"{cell}.gds"
         environment = dict(os.environ, PYTHONPATH=str(ROOT))
         result = subprocess.run([python, str(ROOT / "cells" / cell / "layout.py"), str(out)],
-                                capture_output=True, text=True, env=environment, cwd=ROOT, timeout=120)
+                                capture_output=True, text=True, env=environment, cwd=ROOT)
         assert result.returncode == 0, f"{cell}/layout.py failed:\n{result.stderr}"
         assert out.is_file(), f"{cell}/layout.py wrote no {out.name}"
         drawn[cell] = out

@@ -109,6 +109,12 @@ def delays(table, vdd, start, stop):
     return y_rising - rising, y_falling - falling
 
 
+def print_table(table):
+    widths = [max(len(line[index]) for line in table) for index in range(len(table[0]))]
+    for line in table:
+        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dead time of N2 and N3 in one input cycle")
     parser.add_argument("wave", help="wrdata table with time, v(a), v(n2) and v(n3)")

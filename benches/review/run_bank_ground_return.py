@@ -8,8 +8,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
-from dead_time import MeasurementError, column, crossing, read_table  # noqa: E402
-from run_dead_time_corners import kit_environment, run_ngspice  # noqa: E402
+from dead_time import MeasurementError, column, crossing, print_table, read_table  # noqa: E402
+from run_dead_time_corners import figure, kit_environment, run_ngspice  # noqa: E402
 
 DECK = HERE / "bank_ground_return.sp"
 VDD = 3.3
@@ -50,10 +50,6 @@ def bounce(wave, switching):
         "pad_charge": charge,
         "load_charge": switching * LOAD * VDD,
     }
-
-
-def figure(value):
-    return f"{float(f'{value:.3g}'):g}"
 
 
 def main(argv=None):
@@ -104,9 +100,7 @@ def main(argv=None):
             figure(row["pad_charge"] * 1e12),
             figure(row["load_charge"] * 1e12),
         ])
-    widths = [max(len(line[index]) for line in table) for index in range(len(header))]
-    for line in table:
-        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+    print_table(table)
     return 0
 
 

@@ -9,7 +9,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
-from dead_time import MeasurementError, check_logic, dead_times, delays, read_table, thresholds  # noqa: E402
+from dead_time import (  # noqa: E402
+    MeasurementError, check_logic, dead_times, delays, print_table, read_table, thresholds,
+)
 
 DECK = HERE / "dead_time_corners.sp"
 KIT = "ihp-sg13g2"
@@ -110,9 +112,7 @@ def main(argv=None):
             figure(row["delay_rise"] * 1e12),
             figure(row["delay_fall"] * 1e12),
         ])
-    widths = [max(len(line[index]) for line in table) for index in range(len(header))]
-    for line in table:
-        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+    print_table(table)
     return 0
 
 
