@@ -114,11 +114,26 @@ class Cell:
             raise ValueError(f"{self.name}: PMOS of {w} um at y={y} leaves the PMOS band {low}..{high}")
         return self._device("pmosHV", x, y, w, ng)
 
+    def finger(self, x):
+        """Source, gate and drain columns of a one-finger PCell whose Activ starts at x."""
+        r = self.t.rules
+        source = (x + r["Cnt.c"], x + r["Cnt.c"] + r["Cnt.a"])
+        gate = (source[1] + r["Cnt.f"], source[1] + r["Cnt.f"] + self.t.gate_length)
+        drain = (gate[1] + r["Cnt.f"], gate[1] + r["Cnt.f"] + r["Cnt.a"])
+        activ = (x, drain[1] + r["Cnt.c"])
+        return source, gate, drain, activ
+
+    def via_landing(self):
+        """Half sides of the least Metal1 that holds a Via1: (across, along the endcap)."""
+        r = self.t.rules
+        half = r["V1.a"] / 2
+        return half + r["V1.c"], half + r["V1.c1"]
+
     def contact_grid(self, x1, y1, x2, y2):
         """Cont cuts inside a box, at the kit's width and least space, centred."""
         r = self.t.rules
         size = r["Cnt.a"]
-        pitch = size + 0.18
+        pitch = size + r["Cnt.b"]
         columns = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
         rows = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
         x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
@@ -133,7 +148,7 @@ class Cell:
         """A GatPoly landing with one Cont at (xc, yc)."""
         r = self.t.rules
         half = r["Cnt.a"] / 2
-        pad = half + r["Cnt.c"]
+        pad = half + r["Cnt.d"]
         self.box("GatPoly", xc - pad, yc - pad, xc + pad, yc + pad)
         self.box("Cont", xc - half, yc - half, xc + half, yc + half)
 
