@@ -98,7 +98,8 @@ def abstract(gds, symbol, cell, template):
             if shape.is_text():
                 labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
 
-        owner = {}
+        taken = db.Region()
+        pieces = []
         for name in sorted(labels):
             if name not in shapes:
                 raise LefError(f"{gds}: label {name} on {layer} is not a pin of {symbol}")
@@ -110,15 +111,12 @@ def abstract(gds, symbol, cell, template):
                     raise LefError(f"{gds}: label {name} at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) "
                                    f"lies on no {layer}")
                 pin += hit
-            pin.merge()
-            for polygon in pin.each():
-                key = polygon.to_s()
-                if key in owner and owner[key] != name:
-                    raise LefError(f"{gds}: pins {owner[key]} and {name} share one piece of {layer}")
-                owner[key] = name
+            for other, region in pieces:
+                if not pin.interacting(region).is_empty():
+                    raise LefError(f"{gds}: pins {other} and {name} share one piece of {layer}")
+            pieces.append((name, pin))
+            taken += pin
             shapes[name].append((layer, _rects(pin, dbu)))
-        points = [point for found in labels.values() for point in found]
-        taken = metal.interacting(db.Region([db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1) for p in points]))
         rest = metal - taken
         if not rest.is_empty():
             obstructions.append((layer, _rects(rest, dbu)))

@@ -1,24 +1,30 @@
-import os
 import shutil
-import subprocess
+import sys
 
 import pytest
 
+from tehvrow.template import ROOT
+
+sys.path.insert(0, str(ROOT / "benches" / "review"))
+
+from dead_time import MeasurementError  # noqa: E402
+from run_dead_time_corners import kit_environment, run_ngspice  # noqa: E402
+
 
 def sweep(root, tmp_path):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or shutil.which("ngspice") is None:
-        pytest.fail("the unit ratio sweep needs PDK_ROOT and ngspice")
-    shutil.copy(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
-    run = subprocess.run(["ngspice", "-b", str(root / "benches" / "unit_ratio.sp")], cwd=tmp_path,
-                         env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
+    deck = tmp_path / "unit_ratio.sp"
+    shutil.copy(root / "benches" / "unit_ratio.sp", deck)
+    try:
+        run_ngspice(deck, tmp_path, kit_environment())
+    except MeasurementError as error:
+        pytest.fail(str(error))
+    output = (tmp_path / "ngspice.log").read_text()
     rows = {}
-    for line in run.stdout.splitlines():
+    for line in output.splitlines():
         if line.startswith("share "):
             _, share, _, fall, _, rise = line.split()
             rows[float(share)] = (float(fall), float(rise))
-    assert sorted(rows) == [0.60, 0.65, 0.70, 0.75, 0.80], run.stdout[-400:]
+    assert sorted(rows) == [0.60, 0.65, 0.70, 0.75, 0.80], output[-400:]
     return rows
 
 

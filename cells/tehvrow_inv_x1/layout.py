@@ -9,9 +9,8 @@ def build(t):
     p_low, p_high = t.pmos_band
 
     # one finger each, Activ centred in three sites
-    _, _, _, (_, length) = cell.finger(0)
-    x = (cell.width - length) / 2
-    source, gate, drain, _ = cell.finger(x)
+    x = (cell.width - cell.finger_width()) / 2
+    source, gate, drain = cell.finger(x)
     cell.nmos(x, t.wn)
     cell.pmos(x, t.wp)
 

@@ -114,14 +114,18 @@ class Cell:
             raise ValueError(f"{self.name}: PMOS of {w} um at y={y} leaves the PMOS band {low}..{high}")
         return self._device("pmosHV", x, y, w, ng)
 
+    def finger_width(self):
+        """Activ width of a one-finger PCell: contacts, their spaces and the gate."""
+        r = self.t.rules
+        return 2 * (r["Cnt.c"] + r["Cnt.a"] + r["Cnt.f"]) + self.t.gate_length
+
     def finger(self, x):
         """Source, gate and drain columns of a one-finger PCell whose Activ starts at x."""
         r = self.t.rules
         source = (x + r["Cnt.c"], x + r["Cnt.c"] + r["Cnt.a"])
         gate = (source[1] + r["Cnt.f"], source[1] + r["Cnt.f"] + self.t.gate_length)
         drain = (gate[1] + r["Cnt.f"], gate[1] + r["Cnt.f"] + r["Cnt.a"])
-        activ = (x, drain[1] + r["Cnt.c"])
-        return source, gate, drain, activ
+        return source, gate, drain
 
     def via_landing(self):
         """Half sides of the least Metal1 that holds a Via1: (across, along the endcap)."""
