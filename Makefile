@@ -11,18 +11,27 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAGE := $(PY) -m tehvrow.stage
 
-DRAWN := tehvrow_inv_x1 tehvrow_tap tehvrow_fill_x1 tehvrow_fill_x2 tehvrow_fill_x4
+LOGIC := tehvrow_inv_x1
+DRAWN := $(LOGIC) tehvrow_tap tehvrow_fill_x1 tehvrow_fill_x2 tehvrow_fill_x4
 GDS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(DRAWN:%=build/netlist/%.spice)
 LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/tehvrow_site.lef
+EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
+DATASHEETS := $(DRAWN:%=build/views/datasheets/%.rst)
 TEMPLATE := tech/template.toml tehvrow/template.py
+SOURCES := $(foreach cell,$(DRAWN),cells/$(cell)/cell.toml cells/$(cell)/$(cell).sym) tehvrow/cells.py tehvrow/function.py
+CORNERS := signoff/tehvrow.toml signoff/tehvrow.limits.toml tehvrow/corners.py
 
-.PHONY: all views venv layout netlist lef layout-files netlist-files lef-files signoff signoff-run pending check pytest \
-	commit-views env-check clean unit-ratio
+# parallel ngspice runs of the characterisation; empty takes the CPUs this process may use
+WORKERS ?=
+
+.PHONY: all views venv layout netlist lef extract characterise liberty verilog datasheets layout-files netlist-files \
+	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
+	pending check pytest commit-views env-check clean unit-ratio
 
 all: views
 
-views: layout netlist lef
+views: layout netlist lef extract characterise liberty verilog datasheets
 
 env-check:
 	@test -n "$${PDK_ROOT:-}" || { echo "PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; exit 1; }
@@ -45,9 +54,29 @@ netlist: venv
 lef: layout
 	$(STAGE) lef $(MAKE) --no-print-directory lef-files
 
+extract: layout netlist
+	$(STAGE) extract $(MAKE) --no-print-directory extract-files
+
+characterise: extract
+	$(STAGE) characterise $(MAKE) --no-print-directory characterise-files
+
+liberty: characterise lef
+	$(STAGE) liberty $(MAKE) --no-print-directory liberty-files
+
+verilog: liberty
+	$(STAGE) verilog $(MAKE) --no-print-directory verilog-files
+
+datasheets: liberty
+	$(STAGE) datasheets $(MAKE) --no-print-directory datasheet-files
+
 layout-files: $(GDS)
 netlist-files: $(NETLISTS)
 lef-files: $(LEFS)
+extract-files: $(EXTRACTED)
+characterise-files: build/characterise/done
+liberty-files: build/views/lib/done
+verilog-files: build/views/verilog/tehvrow.v
+datasheet-files: $(DATASHEETS)
 
 build/gds/%.gds: cells/%/layout.py tehvrow/layout/__init__.py $(TEMPLATE) | env-check
 	$(PYTHON_EXE) $< $@
@@ -62,9 +91,34 @@ build/views/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym tehvrow/lef.py $(TEMPLA
 build/views/lef/tehvrow_site.lef: tehvrow/lef.py $(TEMPLATE)
 	$(PY) -m tehvrow.lef --out build/views/lef
 
+# signoff keeps an unchanged netlist's time, so the target is touched
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/tehvrow.toml
+	signoff extract signoff/tehvrow.toml $*
+	touch $@
+
+build/characterise/done: $(EXTRACTED) $(SOURCES) $(CORNERS) tech/characterise.toml tehvrow/spice.py \
+		tehvrow/characterise/__init__.py tehvrow/characterise/__main__.py
+	rm -rf build/characterise
+	$(PY) -m tehvrow.characterise $(if $(WORKERS),--workers $(WORKERS)) $(LOGIC)
+	touch $@
+
+build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py
+	rm -rf build/views/lib
+	$(PY) -m tehvrow.liberty $(DRAWN)
+	touch $@
+
+build/views/verilog/tehvrow.v: build/views/lib/done tehvrow/verilog.py
+	$(PY) -m tehvrow.verilog
+
+build/views/datasheets/%.rst: build/views/lib/done cells/$$*/cell.toml cells/$$*/$$*.sch tehvrow/datasheet.py
+	$(PY) -m tehvrow.datasheet $*
+
 # copy the built views over the committed ones, for a commit
 commit-views: views
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/tehvrow.v views/verilog/
+	cp build/views/datasheets/*.rst doc/datasheets/
 
 signoff: views
 	$(MAKE) --no-print-directory signoff-run

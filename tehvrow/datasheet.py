@@ -1,0 +1,250 @@
+import argparse
+import bisect
+import sys
+from pathlib import Path
+
+from tehvrow import cells as cell_sources
+from tehvrow import corners as corner_table
+from tehvrow import liberty
+
+COMMAND = "make views"
+FANOUT = 4
+ITERATIONS = 100
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def sig(value, digits=3):
+    """A figure rounded to three significant digits, without an exponent."""
+    if value == 0:
+        return "0"
+    rounded = float(f"{value:.{digits}g}")
+    text = f"{rounded:.{max(digits - 1 - _exponent(rounded), 0)}f}"
+    return text
+
+
+def _exponent(value):
+    return int(f"{abs(value):e}".split("e")[1])
+
+
+def _bracket(axis, value, name):
+    if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+        raise DatasheetError(f"{name} {value:.4g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+    upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+    lower = upper - 1
+    return lower, upper, (value - axis[lower]) / (axis[upper] - axis[lower])
+
+
+def interpolate(table, slew, load):
+    """Bilinear interpolation inside a Liberty table; a point outside it is refused."""
+    slews, loads, rows = table
+    i, i2, u = _bracket(slews, slew, "input slew")
+    j, j2, v = _bracket(loads, load, "load")
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i2][j]
+            + (1 - u) * v * rows[i][j2] + u * v * rows[i2][j2])
+
+
+def fanout_delay(timing, load):
+    """Rise and fall delay of a stage in a chain of equal stages, each driving load.
+
+    The input slew of each edge is the previous stage's output slew of the opposite edge, found by
+    iterating to a fixed point from the middle of the slew axis.
+    """
+    tables = {kind: liberty.table(timing.one(kind)) for kind in liberty.TABLES}
+    slews = tables["cell_rise"][0]
+    rise_slew = fall_slew = slews[len(slews) // 2]
+    for _ in range(ITERATIONS):
+        next_fall = interpolate(tables["fall_transition"], rise_slew, load)
+        next_rise = interpolate(tables["rise_transition"], fall_slew, load)
+        if abs(next_fall - fall_slew) < 1e-7 and abs(next_rise - rise_slew) < 1e-7:
+            break
+        rise_slew, fall_slew = next_rise, next_fall
+    else:
+        raise DatasheetError(f"the stage slews did not settle in {ITERATIONS} steps")
+
+    # an inverting stage rises on a falling input
+    if timing.attributes.get("timing_sense") == "negative_unate":
+        rise = interpolate(tables["cell_rise"], fall_slew, load)
+        fall = interpolate(tables["cell_fall"], rise_slew, load)
+    else:
+        rise = interpolate(tables["cell_rise"], rise_slew, load)
+        fall = interpolate(tables["cell_fall"], fall_slew, load)
+    return rise, fall
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for line in [header] + rows:
+        lines.append(f"   * - {line[0]}")
+        lines += [f"     - {value}" for value in line[1:]]
+    return lines + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def _cell_group(top, name, corner):
+    try:
+        return top.one("cell", name)
+    except liberty.LibertyError:
+        raise DatasheetError(f"the Liberty file of {corner} has no cell {name}") from None
+
+
+def page(cell, libraries):
+    """The reStructuredText page of one cell; libraries maps each corner to its parsed Liberty file."""
+    groups = {corner: _cell_group(top, cell.name, corner) for corner, top in libraries.items()}
+    first = next(iter(groups.values()))
+    lines = heading(cell.name, "=")
+    lines += [f".. written by tehvrow.datasheet from the Liberty files and cells/{cell.name}; "
+              f"the figures come from `{COMMAND}`", ""]
+    lines += [cell.description + ".", ""] if cell.description else []
+    area = first.number("area")
+
+    if cell.kind != "logic":
+        use = {"tap": "It ties the substrate to VSS and the NWell to VDD for the tapless cells of its rows.",
+               "fill": "It continues the rails, wells and implants across a gap in a row."}[cell.kind]
+        lines += [f"The cell has no logic and no signal pin. {use} Its area is {sig(area)} um2.", ""]
+        lines += heading("Pins", "-")
+        lines += list_table(["pin", "direction", "use"], [["VDD", "inout", "supply"], ["VSS", "inout", "ground"]])
+        return "\n".join(lines)
+
+    functions = ", ".join(f"{output} = {text}" for output, text in cell.functions.items())
+    lines += [f"The cell computes {functions}. Its area is {sig(area)} um2. The figures below were "
+              f"simulated on the netlist extracted from the layout, with ngspice and the kit's models.", ""]
+
+    lines += heading("Pins", "-")
+    corner_names = list(groups)
+    rows = []
+    for name, direction in cell.pins:
+        if name in cell_sources.POWER:
+            rows.append([name, "inout", "supply" if name == "VDD" else "ground"] + ["" for _ in corner_names])
+            continue
+        pin = first.one("pin", name)
+        if direction == "INPUT":
+            capacitances = [sig(groups[corner].one("pin", name).number("capacitance") * 1000)
+                            for corner in corner_names]
+            rows.append([name, "input", "signal"] + capacitances)
+        else:
+            rows.append([name, "output", f"signal, {name} = {pin.attributes.get('function')}"]
+                        + ["" for _ in corner_names])
+    lines += list_table(["pin", "direction", "use"] + [f"capacitance at {corner} (fF)" for corner in corner_names],
+                        rows)
+
+    lines += heading("Devices", "-")
+    device_rows = [[device["name"], device["model"], device["w"], device["l"], device["ng"], device["m"]]
+                   for device in cell_sources.devices(cell.name)]
+    lines += list_table(["device", "model", "W", "L", "fingers", "m"], device_rows)
+
+    lines += heading("Timing", "-")
+    for corner, group in groups.items():
+        for output in cell.outputs:
+            for timing in group.one("pin", output).find("timing"):
+                tables = {kind: liberty.table(timing.one(kind)) for kind in liberty.TABLES}
+                slews, loads, _ = tables["cell_rise"]
+                middle = len(slews) // 2
+                picks = [0, len(loads) // 2, len(loads) - 1]
+                source = timing.attributes.get("related_pin")
+                lines += [f"{source} to {output} at {corner}, with an input slew of {sig(slews[middle] * 1000)} ps "
+                          f"(20 % to 80 %). Delays are taken at 50 % of VDD.", ""]
+                rows = []
+                for column in picks:
+                    rows.append([sig(loads[column] * 1000)]
+                                + [sig(tables[kind][2][middle][column] * 1000) for kind in liberty.TABLES])
+                lines += list_table(["load (fF)", "rise delay (ps)", "rise slew (ps)", "fall delay (ps)",
+                                     "fall slew (ps)"], rows)
+
+    lines += heading("Power", "-")
+    rows = []
+    for corner, group in groups.items():
+        states = group.find("leakage_power")
+        for state in states:
+            rows.append([corner, state.attributes.get("when"), sig(state.number("value") * 1000)])
+        worst = worst_leakage([(state.attributes.get("when"), state.number("value")) for state in states])
+        rows.append([corner, f"worst ({worst[0]})", sig(worst[1] * 1000)])
+    lines += ["Leakage from VDD in each input state:", ""]
+    lines += list_table(["corner", "state", "leakage (pW)"], rows)
+
+    rows = []
+    for corner, group in groups.items():
+        for output in cell.outputs:
+            for energy in group.one("pin", output).find("internal_power"):
+                rise, fall = liberty.table(energy.one("rise_power")), liberty.table(energy.one("fall_power"))
+                slews, loads, _ = rise
+                middle, column = len(slews) // 2, len(loads) // 2
+                rows.append([corner, f"{energy.attributes.get('related_pin')} to {output}",
+                             sig(loads[column] * 1000), sig(rise[2][middle][column] * 1000),
+                             sig(fall[2][middle][column] * 1000)])
+    lines += ["Internal energy of each output edge at the middle of the grid, beyond leakage and the "
+              "energy that charges the load. A negative figure means that the input edge pushed more charge "
+              "into VDD through the gate capacitance than the cell drew from it.", ""]
+    lines += list_table(["corner", "arc", "load (fF)", "rise (fJ)", "fall (fJ)"], rows)
+
+    if cell.anchor:
+        lines += fanout_section(cell, groups)
+    return "\n".join(lines)
+
+
+def fanout_section(cell, groups):
+    anchor = cell.anchor
+    lines = heading("Fanout of four", "-")
+    output, source = cell.outputs[0], cell.inputs[0]
+    rows = []
+    for corner, group in groups.items():
+        capacitance = group.one("pin", source).number("capacitance")
+        timing = [t for t in group.one("pin", output).find("timing") if t.attributes.get("related_pin") == source]
+        if len(timing) != 1:
+            raise DatasheetError(f"{cell.name} at {corner}: no single arc from {source} to {output}")
+        rise, fall = fanout_delay(timing[0], FANOUT * capacitance)
+        rows.append([f"{cell.name}, {corner}", sig((rise + fall) / 2 * 1000), sig(rise * 1000), sig(fall * 1000),
+                     sig(capacitance * 1000)])
+    rows.append([f"{anchor['cell']}, {anchor['corner']}", sig(anchor["fo4_delay_ps"]), "", "",
+                 sig(anchor["input_capacitance_ff"])])
+    lines += [f"A stage drives four copies of its own input capacitance, and its input slew is the output "
+              f"slew of an equal stage. The delay is the mean of the rise and fall delays, interpolated in "
+              f"the Liberty tables. {anchor['note']}", ""]
+    lines += list_table(["cell", "delay (ps)", "rise (ps)", "fall (ps)", "input capacitance (fF)"], rows)
+    return lines
+
+
+def worst_leakage(states):
+    """The state with the greatest leakage, as (when, value)."""
+    if not states:
+        raise DatasheetError("the cell has no leakage state")
+    return max(states, key=lambda state: state[1])
+
+
+def write(names, lib, out, config=corner_table.CONFIGURATION):
+    corners = corner_table.load(config)
+    libraries = {corner.name: liberty.read(Path(lib) / f"tehvrow_{corner.name}.lib") for corner in corners}
+    pages = {name: page(cell_sources.load(name), libraries) for name in names}
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in pages.items():
+        (out / f"{name}.rst").write_text(text)
+    return [out / f"{name}.rst" for name in pages]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tehvrow.datasheet", description="one datasheet page a cell")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", default="build/views/lib", help="folder of tehvrow_CORNER.lib")
+    parser.add_argument("--config", default=str(corner_table.CONFIGURATION))
+    parser.add_argument("--out", default="build/views/datasheets")
+    args = parser.parse_args(argv)
+    try:
+        for path in write(args.cells, args.lib, args.out, args.config):
+            print(f"datasheet: {path}")
+    except (DatasheetError, liberty.LibertyError, cell_sources.CellError, corner_table.CornerError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

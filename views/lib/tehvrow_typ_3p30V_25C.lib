@@ -1,0 +1,238 @@
+library (tehvrow_typ_3p30V_25C) {
+  comment : "tehvrow 3.3 V cells on sg13_hv_nmos and sg13_hv_pmos, written by tehvrow.liberty from the characterisation of their extracted netlists";
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 3.3;
+  voltage_map (VDD, 3.3);
+  voltage_map (VSS, 0);
+  operating_conditions (typ_3p30V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 3.3;
+  }
+  default_operating_conditions : typ_3p30V_25C;
+  lu_table_template (tehvrow_inv_x1_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+  }
+  power_lut_template (tehvrow_inv_x1_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+  }
+  cell (tehvrow_inv_x1) {
+    area : 7.2576;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.000530491;
+    leakage_power () {
+      when : "!A";
+      value : 0.000288327;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.000772655;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00563465;
+      rise_capacitance : 0.00563439;
+      rise_capacitance_range (0.00562348, 0.00564097);
+      fall_capacitance : 0.00563491;
+      fall_capacitance_range (0.00563297, 0.00564197);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.2;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x1_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0247201, 0.0411303, 0.0682023, 0.117221, 0.210646, 0.396969, 0.769315", \
+            "0.0350869, 0.0540074, 0.080636, 0.129662, 0.223227, 0.409684, 0.78212", \
+            "0.048738, 0.0757527, 0.110323, 0.159974, 0.252914, 0.439029, 0.811293", \
+            "0.0691583, 0.107438, 0.15512, 0.222581, 0.322354, 0.50682, 0.877728", \
+            "0.100092, 0.155095, 0.222935, 0.316431, 0.453757, 0.665065, 1.03245", \
+            "0.139588, 0.214145, 0.306335, 0.432614, 0.614452, 0.890974, 1.31497", \
+            "0.199761, 0.300317, 0.425522, 0.597289, 0.843318, 1.21041, 1.76543" \
+          );
+        }
+        rise_transition (tehvrow_inv_x1_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0171326, 0.0383731, 0.0754812, 0.144412, 0.276974, 0.5421, 1.07235", \
+            "0.0270589, 0.0422058, 0.0756562, 0.144422, 0.276979, 0.542103, 1.07236", \
+            "0.0404563, 0.0620108, 0.0907628, 0.149378, 0.277013, 0.54212, 1.07236", \
+            "0.0655956, 0.0942673, 0.13186, 0.188292, 0.296427, 0.543362, 1.07238", \
+            "0.109842, 0.152364, 0.203462, 0.275661, 0.390186, 0.600572, 1.08131", \
+            "0.17363, 0.234195, 0.305759, 0.401048, 0.540877, 0.770857, 1.19145", \
+            "0.28216, 0.367756, 0.469945, 0.603824, 0.789745, 1.07128, 1.53193" \
+          );
+        }
+        cell_fall (tehvrow_inv_x1_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0283774, 0.0480143, 0.0802221, 0.1382, 0.248397, 0.467964, 0.906624", \
+            "0.036901, 0.0573686, 0.0890284, 0.147057, 0.257506, 0.47731, 0.916129", \
+            "0.0463852, 0.0753967, 0.113202, 0.170605, 0.280151, 0.49949, 0.938085", \
+            "0.0578359, 0.0975667, 0.148756, 0.222856, 0.336104, 0.552694, 0.989304", \
+            "0.069465, 0.125105, 0.195562, 0.295299, 0.445668, 0.68269, 1.11262", \
+            "0.0752465, 0.149567, 0.243305, 0.374477, 0.568197, 0.870718, 1.34657", \
+            "0.0688218, 0.167859, 0.293172, 0.467935, 0.723282, 1.11392, 1.72083" \
+          );
+        }
+        fall_transition (tehvrow_inv_x1_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.016819, 0.0400476, 0.0807705, 0.156447, 0.301998, 0.593111, 1.17534", \
+            "0.0237788, 0.0423225, 0.0807615, 0.156453, 0.302003, 0.593113, 1.17535", \
+            "0.0384194, 0.0617126, 0.0938146, 0.159953, 0.302042, 0.593121, 1.17536", \
+            "0.0639228, 0.0956531, 0.136606, 0.198032, 0.318779, 0.593588, 1.17539", \
+            "0.109664, 0.15583, 0.211389, 0.290183, 0.414133, 0.647324, 1.1815", \
+            "0.17647, 0.241656, 0.318231, 0.421102, 0.57331, 0.822462, 1.28784", \
+            "0.290952, 0.383157, 0.491429, 0.633717, 0.833612, 1.13961, 1.639" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x1_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0485608, 0.0506827, 0.0521565, 0.0530742, 0.0536085, 0.0539055, 0.0540606", \
+            "0.0504501, 0.050621, 0.0514107, 0.0523238, 0.0530772, 0.0535854, 0.0538824", \
+            "0.0596102, 0.0572989, 0.0556555, 0.0546916, 0.0542685, 0.054153, 0.0541431", \
+            "0.0831075, 0.0781879, 0.0730966, 0.0680394, 0.0634953, 0.059895, 0.0574497", \
+            "0.138692, 0.13117, 0.121893, 0.110656, 0.098109, 0.0853479, 0.0742236", \
+            "0.239394, 0.229674, 0.216734, 0.199082, 0.176464, 0.149975, 0.12277", \
+            "0.44249, 0.430492, 0.413813, 0.389482, 0.354654, 0.308131, 0.253734" \
+          );
+        }
+        fall_power (tehvrow_inv_x1_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "-0.0185429, -0.0161382, -0.0142924, -0.0131338, -0.0124601, -0.0120768, -0.0118816", \
+            "-0.0174701, -0.0167731, -0.0155818, -0.0142687, -0.0132306, -0.0125293, -0.0121137", \
+            "-0.0086894, -0.0104455, -0.0116267, -0.0121703, -0.012195, -0.012039, -0.0118807", \
+            "0.0147494, 0.0106226, 0.00607698, 0.00140258, -0.0027543, -0.00606966, -0.00837643", \
+            "0.070454, 0.0640979, 0.055938, 0.0455011, 0.0333036, 0.0207121, 0.00973403", \
+            "0.171358, 0.163175, 0.15197, 0.136163, 0.114848, 0.0886195, 0.0611721", \
+            "0.374725, 0.364706, 0.350447, 0.329167, 0.297762, 0.25363, 0.199313" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_tap) {
+    area : 7.2576;
+    cell_footprint : "tap";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (tehvrow_fill_x1) {
+    area : 2.4192;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (tehvrow_fill_x2) {
+    area : 4.8384;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (tehvrow_fill_x4) {
+    area : 9.6768;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+}

@@ -1,0 +1,36 @@
+// tehvrow cell models, written by tehvrow.verilog from tehvrow_typ_3p30V_25C.lib; each delay is the
+// Liberty table's value at the middle input slew and the middle load of the cell's grid
+`timescale 1ns/1ps
+
+`celldefine
+module tehvrow_inv_x1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.223, 0.223);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_tap ();
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_fill_x1 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_fill_x2 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_fill_x4 ();
+endmodule
+`endcelldefine
