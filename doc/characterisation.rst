@@ -1,0 +1,183 @@
+Characterisation
+================
+
+Every logic cell is characterised on the netlist that ``signoff extract`` writes
+from its layout, the same netlist that sign-off simulates. The runs use ngspice
+and the kit's models at each corner that ``signoff/tehvrow.toml`` and its locked
+limits name. Their results become the Liberty files, the Verilog models and the
+datasheets. ``make views`` builds all of them under ``build/views/``, and
+``make commit-views`` copies them to the committed places that the flow and
+sign-off read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - built
+     - committed
+     - generator
+   * - Liberty, one file a corner
+     - ``build/views/lib/tehvrow_CORNER.lib``
+     - ``views/lib/``
+     - ``tehvrow.liberty``
+   * - Verilog models
+     - ``build/views/verilog/tehvrow.v``
+     - ``views/verilog/``
+     - ``tehvrow.verilog``
+   * - datasheets, one page a cell
+     - ``build/views/datasheets/CELL.rst``
+     - ``doc/datasheets/``
+     - ``tehvrow.datasheet``
+
+Corners and models
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS and diode sections
+     - VDD (V)
+     - temperature (C)
+   * - typ_3p30V_25C
+     - mos_tt, dio_tt
+     - 3.30
+     - 25
+   * - slow_3p00V_125C
+     - mos_ss, dio_ss
+     - 3.00
+     - 125
+
+Each deck loads ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` in the corner's MOS
+section, ``cornerRES.lib`` (res_typ), ``cornerCAP.lib`` (cap_typ),
+``cornerHBT.lib`` (hbt_typ), ``cornerDIO.lib`` and ``sg13g2_bondpad.lib``, which
+are the libraries and sections that sign-off's own simulations load. The kit's
+``.spiceinit`` is copied into every working folder, because ngspice reads it
+from there and it loads the PSP models.
+
+Conventions
+-----------
+
+The conventions are those of the kit's ``sg13g2_stdcell`` Liberty files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - from the input crossing 50 % of VDD to the output crossing 50 % of VDD
+   * - slew
+     - 20 % to 80 % of VDD, written as measured (``slew_derate_from_library`` is 1)
+   * - input edge
+     - a straight ramp from rail to rail, lasting the slew divided by 0.6
+   * - units
+     - ns, pF, V, pJ for internal energy, nW for leakage
+   * - pin capacitance
+     - the charge that the input source delivers from the start of its edge until the cell has settled, divided by VDD. ``rise_capacitance`` comes from the rising edge. The value is taken at the middle input slew and the middle load, and the range covers the whole grid
+   * - leakage
+     - VDD times the current from VDD at DC, in each input state. ``cell_leakage_power`` is the mean of the states
+   * - internal energy
+     - the energy drawn from VDD from the start of the input edge until the cell has settled, less the leakage of the final state over that time, and less the load capacitance times VDD squared on the edge where the output rises
+
+With this split the sum of the rise and fall energy is what the cell takes from
+VDD in a whole cycle beyond leakage and the load's C VDD^2. The falling-output
+figure can be negative, because the rising input pushes charge into VDD through
+the gate capacitance of the PMOS.
+
+Arcs follow the function in the cell's ``cell.toml``. For a gate with more than
+one input, every side state that lets the input switch the output is run, and
+each table takes the largest value at each point, so that an arc without a
+``when`` condition gives the slowest side state.
+
+Runs
+----
+
+One ngspice process, with one thread, runs both input edges of one arc at one
+input slew, for every load of the grid. The load capacitor and the input's PWL
+source are changed between runs with ``alter``, so the models are read once for
+each process. The processes run in a pool of workers, each in its own folder
+under ``build/characterise/work/``. The pool has one worker for each CPU that
+the process may use (``taskset`` is honoured), or ``WORKERS=N`` on the make
+command line, or ``TEHVROW_WORKERS``. The tables do not depend on the number of
+workers.
+
+Each run lasts the lead of 0.2 ns, the input ramp, 0.5 ns and eight guessed
+output slews, and its largest step is the shorter of the ramp and the guessed
+output slew, divided by 30. The guess is 25 ps plus 6 ns per pF of load and unit
+of drive. Both numbers, with the grids, are in ``tech/characterise.toml``. A
+check that fails stops the characterisation before any file is written:
+
+- a measurement that does not trigger, or a value that can't be read,
+- an output that is not within 2 % of its rail at the end of a run,
+- an output slew resolved in fewer than a third of the planned steps,
+- an input charge that is not positive,
+- negative leakage, or an output further than 10 % of VDD from its function's level in any input state,
+- a netlist that is missing or whose ports are not the symbol's pins in the same order,
+- an ngspice error.
+
+Grids
+-----
+
+The grids are fixed in ``tech/characterise.toml``. A cell's ``cell.toml`` can
+replace them, and the load axis is given for one unit of drive and multiplied by
+the cell's drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - points
+   * - input slew (ns)
+     - 0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2
+   * - load for one unit of drive (pF)
+     - 0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2
+
+``max_transition`` of an input is the last slew of its grid, and
+``max_capacitance`` of an output the last load.
+
+Verilog and datasheets
+----------------------
+
+The Verilog models are written from the typical corner's Liberty file. Each
+specify delay is the table's value at the middle index of both axes, which for a
+cell of one unit is 0.35 ns of input slew and 25 fF of load. The datasheets are
+written from the Liberty files and the cell's sources alone. The fanout-of-four
+delay of a datasheet is interpolated in the Liberty tables, with four times the
+cell's own input capacitance as its load and the output slew of an equal stage
+as its input slew.
+
+Checks
+------
+
+Sign-off's arcs check simulates the tables again at chosen points and compares
+delays and slews within 5 % or 2 ps, and pin capacitance, leakage and energy
+within a factor of 1.35. The project's tests compare the characteriser's own
+figures with a second calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared with
+     - test
+   * - delay and slew of both edges
+     - the crossing times read from the waveform file of the same ngspice run, within 0.1 %, at a point where the rise and fall delays differ by more than 10 %
+     - ``test_delay_against_waveform``
+   * - pin capacitance, both edges
+     - the time that a constant 20 uA takes to swing the input from rail to rail, within 3 %
+     - ``test_pin_capacitance_against_current_charge``
+   * - every table
+     - the same characterisation on one worker instead of two
+     - ``test_same_tables_on_fewer_workers``
+
+The rise and fall capacitance of ``tehvrow_inv_x1`` differ by less than 0.1 %,
+so the capacitance test can't tell the edges apart. The delay test does.
+
+Budget
+------
+
+The characterisation prints its ngspice CPU time for each corner. For
+``tehvrow_inv_x1`` alone it is about 0.2 core-minutes a corner (``make views``
+on 8 workers). The plan gives extraction and characterisation of the whole
+library 35 core-minutes for two corners.

@@ -1,0 +1,282 @@
+import copy
+import dataclasses
+import re
+import shutil
+
+import pytest
+
+from tehvrow import cells, characterise, corners, function, liberty, spice
+from tehvrow.characterise import CharacteriseError, Job, extreme, read_values
+from tehvrow.characterise.__main__ import main
+
+CELL = "tehvrow_inv_x1"
+CURRENT = 20e-6
+CURRENT_DELAY = 0.105e-9
+
+
+@pytest.fixture(scope="module")
+def case(cases):
+    return cases / "characterise"
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return cells.load(CELL)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return corners.typical(corners.load())
+
+
+@pytest.fixture(scope="module")
+def netlists(root):
+    folder = root / "build" / "extracted"
+    if not (folder / f"{CELL}.spice").is_file():
+        pytest.fail(f"no {folder / CELL}.spice; `make extract` writes it")
+    return folder
+
+
+def small(cell, slews, loads):
+    settings = copy.deepcopy(cell.settings)
+    settings["grid"] = {"slew": slews, "load": loads}
+    return dataclasses.replace(cell, settings=settings)
+
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory, inverter, typical, netlists):
+    """A 2 by 2 grid at the typical corner, with the waveforms of every run kept."""
+    cell = small(inverter, [0.02, 0.35], [0.001, 0.2])
+    work = tmp_path_factory.mktemp("work")
+    data, cpu = characterise.characterise([cell], [typical], netlists, work, 2, waves=True)
+    assert cpu[typical.name] > 0
+    return cell, work, data[typical.name][CELL]
+
+
+# hand calculation from the waveform file
+
+def crossing(times, values, level, rising):
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            return times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+    pytest.fail(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+def waveform(work, slew_index, load_index, edge):
+    found = list(work.rglob(f"{CELL}_*_A_Y_0_{slew_index}_{load_index}_{edge}.txt"))
+    assert len(found) == 1, found
+    rows = [list(map(float, line.split())) for line in found[0].read_text().splitlines() if line.strip()]
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+
+
+def test_delay_against_waveform(waves, typical):
+    cell, work, data = waves
+    vdd = typical.vdd
+    [arc] = data["arcs"]
+    assert arc["sense"] == "negative_unate"
+
+    # slew 20 ps into 200 fF, where rise and fall differ by far more than the tolerance
+    time, a, y = waveform(work, 0, 1, 1)
+    fall = crossing(time, y, vdd / 2, False) - crossing(time, a, vdd / 2, True)
+    fall_slew = crossing(time, y, 0.2 * vdd, False) - crossing(time, y, 0.8 * vdd, False)
+    time, a, y = waveform(work, 0, 1, 2)
+    rise = crossing(time, y, vdd / 2, True) - crossing(time, a, vdd / 2, False)
+    rise_slew = crossing(time, y, 0.8 * vdd, True) - crossing(time, y, 0.2 * vdd, True)
+
+    assert abs(rise - fall) / fall > 0.1
+    assert arc["cell_fall"][0][1] == pytest.approx(fall * 1e9, rel=1e-3)
+    assert arc["cell_rise"][0][1] == pytest.approx(rise * 1e9, rel=1e-3)
+    assert arc["fall_transition"][0][1] == pytest.approx(fall_slew * 1e9, rel=1e-3)
+    assert arc["rise_transition"][0][1] == pytest.approx(rise_slew * 1e9, rel=1e-3)
+
+    # the same figures land under the same names in Liberty
+    thresholds = cells.settings()["thresholds"]
+    text = liberty.library(typical, [cell], {CELL: 7.2576}, {CELL: data}, thresholds)
+    timing = liberty.parse(text).one("cell", CELL).one("pin", "Y").one("timing")
+    assert liberty.table(timing.one("cell_fall"))[2][0][1] == pytest.approx(fall * 1e9, rel=1e-3)
+    assert liberty.table(timing.one("cell_rise"))[2][0][1] == pytest.approx(rise * 1e9, rel=1e-3)
+
+
+def test_pin_capacitance_against_current_charge(waves, typical, case, netlists, tmp_path):
+    _, _, data = waves
+    text = (case / "current_charge.sp").read_text()
+    text = text.replace("@VDD@", f"{typical.vdd:g}").replace("@CURRENT@", f"{CURRENT:g}")
+    deck = tmp_path / "current_charge.sp"
+    deck.write_text(text)
+    (tmp_path / "header.spice").write_text(spice.header(typical.process, typical.vdd, typical.temperature))
+    shutil.copy(netlists / f"{CELL}.spice", tmp_path / "netlist.spice")
+    spice.prepare(tmp_path)
+    log, _ = spice.run(deck, tmp_path)
+    swing = {edge: float(value) for edge, value in re.findall(r"^value 0 (rise|fall) (\S+)$", log, re.M)}
+    assert sorted(swing) == ["fall", "rise"], log[-500:]
+
+    # charge over swing, with the charge a constant current delivers
+    for edge in ("rise", "fall"):
+        capacitance = CURRENT * (swing[edge] - CURRENT_DELAY) / typical.vdd * 1e12
+        assert data["pins"]["A"][f"{edge}_capacitance"] == pytest.approx(capacitance, rel=0.03)
+
+
+def test_same_tables_on_fewer_workers(waves, typical, netlists, tmp_path):
+    cell, _, data = waves
+    again, _ = characterise.characterise([cell], [typical], netlists, tmp_path, 1)
+    assert again[typical.name][CELL] == data
+    thresholds = cells.settings()["thresholds"]
+    first = liberty.library(typical, [cell], {CELL: 7.2576}, {CELL: data}, thresholds)
+    second = liberty.library(typical, [cell], {CELL: 7.2576}, again[typical.name], thresholds)
+    assert first == second
+
+
+# failures of the command
+
+@pytest.mark.parametrize("folder, message", [
+    ("absent", "no extracted netlist"),
+    ("missing_port", "it lacks VSS"),
+    ("bad_model", "ngspice failed"),
+    ("slow_output", "did not trigger"),
+], ids=["missing netlist", "missing port", "failed run", "no trigger"])
+def test_failure_writes_nothing(case, tmp_path, capsys, folder, message):
+    out = tmp_path / "out"
+    status = main([CELL, "--config", str(case / "typical.toml"), "--netlists", str(case / folder),
+                   "--work", str(tmp_path / "work"), "--out", str(out), "--workers", "2"])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_physical_cell_refused(netlists, typical, tmp_path):
+    with pytest.raises(CharacteriseError, match="tap cell and has no logic"):
+        characterise.characterise([cells.load("tehvrow_tap")], [typical], netlists, tmp_path, 1)
+
+
+# values read from the log
+
+def job(expected):
+    return Job("deck", None, None, "", expected)
+
+
+def test_values_read():
+    log = "value 0 d1 1.5e-10\nvalue 1 d1 2.5E-10\nother line\n"
+    assert read_values(log, job([(0, "d1"), (1, "d1")])) == {(0, "d1"): 1.5e-10, (1, "d1"): 2.5e-10}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("value 0 d1 1.5e-10\n", "measurement d1 at point 1 did not trigger"),
+    ("value 0 d1 \nvalue 1 d1 1e-10\n", "measurement d1 gave no value"),
+    ("value 0 d1 1.5e-10x\nvalue 1 d1 1e-10\n", "measurement d1 gave no value"),
+], ids=["missing", "empty", "garbled"])
+def test_values_refused(log, message):
+    with pytest.raises(CharacteriseError, match=message):
+        read_values(log, job([(0, "d1"), (1, "d1")]))
+
+
+# picks
+
+@pytest.mark.parametrize("values, greatest, expected", [
+    ([1.0, 2.0], True, (1, 2.0)),
+    ([2.0, 1.0], True, (0, 2.0)),
+    ([1.0, 2.0], False, (0, 1.0)),
+    ([2.0, 1.0], False, (1, 1.0)),
+])
+def test_extreme(values, greatest, expected):
+    assert extreme(values, greatest) == expected
+
+
+def test_extreme_of_nothing():
+    with pytest.raises(CharacteriseError, match="nothing to choose from"):
+        extreme([])
+
+
+def test_workers(monkeypatch):
+    monkeypatch.setenv("TEHVROW_WORKERS", "3")
+    assert characterise.workers_default() == 3
+    for value in ("0", "two", "-1"):
+        monkeypatch.setenv("TEHVROW_WORKERS", value)
+        with pytest.raises(CharacteriseError, match="not a positive whole number"):
+            characterise.workers_default()
+
+
+# limits of the checks on one run, on made-up measurements
+
+def timing_values(vdd, y1, y2, transition=0.2e-9, charge=2e-14):
+    values = {}
+    for point in range(2):
+        values.update({
+            (point, "d1"): 0.1e-9, (point, "d2"): 0.12e-9, (point, "s1"): transition, (point, "s2"): transition,
+            (point, "q1"): -charge, (point, "q2"): charge, (point, "e1"): -1e-15, (point, "e2"): -2e-14,
+            (point, "y1"): y1, (point, "y2"): y2,
+        })
+    return values
+
+
+@pytest.fixture
+def one_deck(inverter, typical, netlists):
+    cell = small(inverter, [0.1, 0.2], [0.01, 0.02])
+    [arc] = function.arcs(function.parse("!A"), ["A"])
+    return characterise.timing_job(cell, typical, netlists / f"{CELL}.spice", "Y", arc, 0, 0)
+
+
+LEAKAGE = {"!A": 1.0, "A": 2.0}
+
+
+def test_settled_just_inside(one_deck, typical):
+    vdd = typical.vdd
+    rows, charges = characterise._timing(one_deck, timing_values(vdd, 0.0199 * vdd, 0.9801 * vdd), LEAKAGE)
+    assert rows["cell_fall"] == [0.1, 0.1] and rows["cell_rise"] == [0.12, 0.12]
+    assert charges["rise"][0] == pytest.approx(2e-14 / vdd * 1e12)
+
+
+@pytest.mark.parametrize("y1, y2", [(0.0201, 1.0), (0.0, 0.9799)], ids=["low edge", "high edge"])
+def test_settled_just_past(one_deck, typical, y1, y2):
+    vdd = typical.vdd
+    with pytest.raises(CharacteriseError, match="lengthen the settling time"):
+        characterise._timing(one_deck, timing_values(vdd, y1 * vdd, y2 * vdd), LEAKAGE)
+
+
+def test_step_resolution_limit(one_deck, typical):
+    vdd = typical.vdd
+    plan = one_deck.details["plan"]
+    steps = one_deck.cell.settings["timing"]["steps_per_edge"]
+    limit = max(plan["steps"]) * steps / 3
+    characterise._timing(one_deck, timing_values(vdd, 0, vdd, transition=limit * 1.01), LEAKAGE)
+    with pytest.raises(CharacteriseError, match="fewer than a third of the planned steps"):
+        characterise._timing(one_deck, timing_values(vdd, 0, vdd, transition=limit * 0.99), LEAKAGE)
+
+
+def test_charge_must_be_positive(one_deck, typical):
+    vdd = typical.vdd
+    with pytest.raises(CharacteriseError, match="must be positive"):
+        characterise._timing(one_deck, timing_values(vdd, 0, vdd, charge=-1e-18), LEAKAGE)
+
+
+def test_energy_leaves_out_leakage_and_load(one_deck, typical):
+    vdd = typical.vdd
+    rows, _ = characterise._timing(one_deck, timing_values(vdd, 0, vdd), LEAKAGE)
+    plan = one_deck.details["plan"]
+    window = plan["end"][0] - plan["start"]
+
+    # edge 2 charges the load: 2e-14 C from VDD less leakage (A low) and C V^2
+    expected = (2e-14 * vdd - 1e-9 * window - 0.01e-12 * vdd ** 2) * 1e12
+    assert rows["rise_power"][0] == pytest.approx(expected, rel=1e-9)
+    expected = (1e-15 * vdd - 2e-9 * window) * 1e12
+    assert rows["fall_power"][0] == pytest.approx(expected, rel=1e-9)
+
+
+def leakage_values(idd, levels):
+    return {(index, "idd"): current for index, current in enumerate(idd)} | {
+        (index, "out_y"): level for index, level in enumerate(levels)}
+
+
+def test_leakage_limits(inverter, typical, netlists):
+    deck = characterise.leakage_job(inverter, typical, netlists / f"{CELL}.spice")
+    vdd = typical.vdd
+    entries = characterise._leakage(deck, leakage_values([0.0, -1e-12], [0.91 * vdd, 0.09 * vdd]))
+    assert [entry["when"] for entry in entries] == ["!A", "A"]
+    assert entries[1]["power"] == pytest.approx(1e-12 * vdd * 1e9)
+
+    with pytest.raises(CharacteriseError, match="leakage cannot be negative"):
+        characterise._leakage(deck, leakage_values([1e-18, -1e-12], [vdd, 0.0]))
+    with pytest.raises(CharacteriseError, match="but its function !A gives"):
+        characterise._leakage(deck, leakage_values([0.0, 0.0], [0.89 * vdd, 0.0]))
+    with pytest.raises(CharacteriseError, match="but its function !A gives"):
+        characterise._leakage(deck, leakage_values([0.0, 0.0], [vdd, 0.11 * vdd]))
