@@ -81,8 +81,11 @@ def settings(overrides=None, path=SETTINGS):
     data = _toml(path)
     merged = {}
     for section, keys in SETTING_KEYS.items():
-        table = dict(data.get(section, {}))
-        table.update((overrides or {}).get(section, {}))
+        base, override = data.get(section, {}), (overrides or {}).get(section, {})
+        if not isinstance(base, dict) or not isinstance(override, dict):
+            raise CellError(f"[{section}] of the characterisation settings must be a table")
+        table = dict(base)
+        table.update(override)
         unknown = sorted(set(table) - keys)
         if unknown:
             raise CellError(f"unknown key [{section}] {unknown[0]} in the characterisation settings")
@@ -125,6 +128,9 @@ def load(name, cells_dir=CELLS, settings_path=SETTINGS):
     signals = [pin for pin, _ in pins if pin not in POWER]
     if [pin for pin, _ in pins if pin in POWER] != list(POWER):
         raise CellError(f"{name}: the symbol must have the supply pins VDD and VSS, in that order")
+    for section in ("grid", "timing", "anchor"):
+        if section in data and not isinstance(data[section], dict):
+            raise CellError(f"{name}: {section} in cell.toml must be a table, [{section}]")
     functions = data.get("function", {})
     if kind != "logic":
         if signals or functions:
@@ -134,12 +140,11 @@ def load(name, cells_dir=CELLS, settings_path=SETTINGS):
     drive = data.get("drive")
     if not isinstance(drive, (int, float)) or isinstance(drive, bool) or drive <= 0:
         raise CellError(f"{name}: cell.toml needs a positive drive, in units of the unit inverter pair")
+    if not isinstance(functions, dict) or not functions:
+        raise CellError(f"{name}: a logic cell needs a [function] table, one entry for each output")
     merged = settings({key: data[key] for key in ("grid", "timing") if key in data}, settings_path)
     merged["grid"]["load"] = [round(load * drive, 6) for load in merged["grid"]["load"]]
     cell = Cell(name, kind, footprint, float(drive), dict(functions), pins, merged, description, anchor)
-
-    if not isinstance(functions, dict) or not functions:
-        raise CellError(f"{name}: a logic cell needs a [function] table, one entry for each output")
     if sorted(functions) != sorted(cell.outputs):
         raise CellError(f"{name}: [function] names {', '.join(sorted(functions))}, "
                         f"the symbol's outputs are {', '.join(cell.outputs) or 'none'}")
@@ -163,11 +168,11 @@ def _anchor(name, table):
         if kind is float and (not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0):
             raise CellError(f"{name}: [anchor] {key} must be a positive number")
         if kind is str and (not isinstance(value, str) or not value):
-            raise CellError(f"{name}: [anchor] {key} must be a string")
+            raise CellError(f"{name}: [anchor] {key} must be a string that is not empty")
     return dict(table)
 
 
-DEVICE = re.compile(r"^C \{[^}]*?/(sg13_(?:hv|lv)_[np]mos)\.sym\}[^{]*\{(.*?)\}", re.M | re.S)
+DEVICE = re.compile(r"^C \{(?:[^}]*/)?(sg13_(?:hv|lv)_[np]mos)\.sym\}[^{]*\{(.*?)\}", re.M | re.S)
 
 
 def devices(name, cells_dir=CELLS):
@@ -179,7 +184,7 @@ def devices(name, cells_dir=CELLS):
         raise CellError(f"cannot read the schematic {path}: {error.strerror}") from None
     found = []
     for match in DEVICE.finditer(text):
-        attributes = dict(re.findall(r"(\w+)=(\S+)", match.group(2)))
+        attributes = {key: value.strip('"') for key, value in re.findall(r"(\w+)=(\S+)", match.group(2))}
         missing = [key for key in ("name", "w", "l") if key not in attributes]
         if missing:
             raise CellError(f"{path}: a {match.group(1)} has no {missing[0]}")

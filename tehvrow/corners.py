@@ -50,11 +50,15 @@ def load(path=CONFIGURATION, root=ROOT):
             continue
         seen.add(current.resolve())
         data = _read(current)
-        for entry in data.get("corner", []):
-            entries.append((current, entry))
+        found = data.get("corner", [])
+        if not isinstance(found, list) or not all(isinstance(entry, dict) for entry in found):
+            raise CornerError(f"{current}: corner must be an array of tables, [[corner]]")
+        entries += [(current, entry) for entry in found]
         include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            queue.append(root / name)
+        include = [include] if isinstance(include, str) else include
+        if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+            raise CornerError(f"{current}: include must be a path or a list of paths")
+        queue += [root / name for name in include]
 
     # an entry may only add a lib to a corner that another file defines
     corners = {}
@@ -70,7 +74,10 @@ def load(path=CONFIGURATION, root=ROOT):
         process = entry.get("process")
         if process not in PROCESSES:
             raise CornerError(f"{where} has process {process!r}, not one of {', '.join(PROCESSES)}")
-        corners[name] = Corner(name, process, _number(entry, "vdd", where), _number(entry, "temp", where))
+        vdd = _number(entry, "vdd", where)
+        if vdd <= 0:
+            raise CornerError(f"{where} has a supply of {vdd:g} V; it must be positive")
+        corners[name] = Corner(name, process, vdd, _number(entry, "temp", where))
     for source, entry in entries:
         if entry["name"] not in corners:
             raise CornerError(f"{source}: corner {entry['name']} names no corner defined elsewhere")

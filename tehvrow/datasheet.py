@@ -30,6 +30,8 @@ def _exponent(value):
 
 
 def _bracket(axis, value, name):
+    if len(axis) < 2:
+        raise DatasheetError(f"the {name} axis has {len(axis)} point, too few to interpolate")
     if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
         raise DatasheetError(f"{name} {value:.4g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
     upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
@@ -49,29 +51,31 @@ def interpolate(table, slew, load):
 def fanout_delay(timing, load):
     """Rise and fall delay of a stage in a chain of equal stages, each driving load.
 
-    The input slew of each edge is the previous stage's output slew of the opposite edge, found by
-    iterating to a fixed point from the middle of the slew axis.
+    The input slew of each edge is the previous stage's output slew of the edge that causes it,
+    found by iterating to a fixed point from the middle of the slew axis. rise_slew and fall_slew
+    are the output slews of a stage.
     """
     tables = {kind: liberty.table(timing.one(kind)) for kind in liberty.TABLES}
+    sense = timing.attributes.get("timing_sense")
+    if sense not in ("negative_unate", "positive_unate"):
+        raise DatasheetError(f"a chain of equal stages needs a unate arc, not {sense}")
+    inverting = sense == "negative_unate"
     slews = tables["cell_rise"][0]
     rise_slew = fall_slew = slews[len(slews) // 2]
     for _ in range(ITERATIONS):
-        next_fall = interpolate(tables["fall_transition"], rise_slew, load)
-        next_rise = interpolate(tables["rise_transition"], fall_slew, load)
+
+        # an inverting stage rises on a falling input
+        before_rise, before_fall = (fall_slew, rise_slew) if inverting else (rise_slew, fall_slew)
+        next_rise = interpolate(tables["rise_transition"], before_rise, load)
+        next_fall = interpolate(tables["fall_transition"], before_fall, load)
         if abs(next_fall - fall_slew) < 1e-7 and abs(next_rise - rise_slew) < 1e-7:
             break
         rise_slew, fall_slew = next_rise, next_fall
     else:
         raise DatasheetError(f"the stage slews did not settle in {ITERATIONS} steps")
 
-    # an inverting stage rises on a falling input
-    if timing.attributes.get("timing_sense") == "negative_unate":
-        rise = interpolate(tables["cell_rise"], fall_slew, load)
-        fall = interpolate(tables["cell_fall"], rise_slew, load)
-    else:
-        rise = interpolate(tables["cell_rise"], rise_slew, load)
-        fall = interpolate(tables["cell_fall"], fall_slew, load)
-    return rise, fall
+    before_rise, before_fall = (fall_slew, rise_slew) if inverting else (rise_slew, fall_slew)
+    return interpolate(tables["cell_rise"], before_rise, load), interpolate(tables["cell_fall"], before_fall, load)
 
 
 def list_table(header, rows, widths=None):

@@ -2,7 +2,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
 class FunctionError(ValueError):

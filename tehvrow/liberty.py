@@ -7,6 +7,7 @@ from pathlib import Path
 
 from tehvrow import cells as cell_sources
 from tehvrow import corners as corner_table
+from tehvrow import function
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
@@ -85,10 +86,37 @@ def _physical(out, cell, area):
     out.close()
 
 
-def _logic(out, cell, area, data):
-    slews, loads = data["slews"], data["loads"]
-    if slews != cell.slews or loads != cell.loads:
+def _checked(cell, data):
+    """The characterisation of a cell, refused unless it holds every part the writer needs."""
+    where = f"the characterisation of {cell.name}"
+    missing = [key for key in ("slews", "loads", "leakage", "pins", "arcs") if key not in data]
+    if missing:
+        raise LibertyError(f"{where} has no {missing[0]}")
+    if data["slews"] != cell.slews or data["loads"] != cell.loads:
         raise LibertyError(f"{cell.name}: the characterisation's grid differs from the cell's; characterise again")
+    if not data["leakage"]:
+        raise LibertyError(f"{where} has no leakage state")
+    for pin in cell.inputs:
+        if pin not in data["pins"]:
+            raise LibertyError(f"{where} has no capacitance of input {pin}")
+    wanted = sorted((output, arc.input, arc.sense) for output in cell.outputs
+                    for arc in function.arcs(function.parse(cell.functions[output]), cell.inputs))
+    found = sorted((arc.get("output"), arc.get("input"), arc.get("sense")) for arc in data["arcs"])
+    if found != wanted:
+        raise LibertyError(f"{where} holds the arcs {found}, but the functions give {wanted}")
+    for arc in data["arcs"]:
+        for kind in TABLES + ENERGIES:
+            values = arc.get(kind)
+            if (not isinstance(values, list) or len(values) != len(cell.slews)
+                    or any(len(line) != len(cell.loads) for line in values)):
+                raise LibertyError(f"{where}: {arc['input']} to {arc['output']} has no {kind} table "
+                                   f"of {len(cell.slews)} by {len(cell.loads)}")
+    return data
+
+
+def _logic(out, cell, area, data):
+    data = _checked(cell, data)
+    slews, loads = data["slews"], data["loads"]
     delay, energy = f"{cell.name}_delay", f"{cell.name}_energy"
     leakage = data["leakage"]
     out.open("cell", cell.name)
@@ -209,12 +237,14 @@ def read_characterisation(path, corner):
         raise LibertyError(f"cannot read the characterisation {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise LibertyError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(document, dict) or not isinstance(document.get("cells"), dict):
+        raise LibertyError(f"{path} is not a characterisation: it needs a corner and a table of cells")
     recorded = document.get("corner", {})
     expected = {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
                 "temperature": corner.temperature}
     if recorded != expected:
         raise LibertyError(f"{path} was made for corner {recorded}, not {expected}")
-    return document.get("cells", {})
+    return document["cells"]
 
 
 def write(names, characterised, lef, out, config=corner_table.CONFIGURATION):
@@ -316,10 +346,11 @@ def parse(text):
     def group(kind, args):
         nonlocal at
         node = Group(kind, ", ".join(args))
+        opened = tokens[at][1] if at < len(tokens) else tokens[-1][1]
         expect("{")
         while True:
             if at >= len(tokens):
-                raise LibertyError(f"group {kind} ({node.name}) is not closed")
+                raise LibertyError(f"line {opened}: group {kind} ({node.name}) is not closed")
             token, line = tokens[at]
             if token == "}":
                 at += 1
@@ -347,13 +378,13 @@ def parse(text):
 
     if len(tokens) < 2:
         raise LibertyError("the file holds no library group")
-    kind = tokens[0][0]
+    kind, line = tokens[0]
+    if kind != "library":
+        raise LibertyError(f"line {line}: the top group is {kind}, not library")
     at = 1
     top = group(kind, arguments())
     if at != len(tokens):
         raise LibertyError(f"line {tokens[at][1]}: text after the library group")
-    if top.kind != "library":
-        raise LibertyError(f"the top group is {top.kind}, not library")
     return top
 
 

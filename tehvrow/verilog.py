@@ -36,8 +36,12 @@ def module(cell):
             lines += ["", f"  assign {pin.name} = {function.verilog(function.parse(text))};"]
         except function.FunctionError as error:
             raise VerilogError(f"{cell.name}: {pin.name}: {error}") from None
+        inputs = [other.name for other in pins if other.attributes.get("direction") == "input"]
         for timing in pin.find("timing"):
             source = timing.attributes.get("related_pin")
+            if source not in inputs:
+                raise VerilogError(f"{cell.name}: an arc of {pin.name} comes from {source!r}, "
+                                   f"which is not an input of the cell")
             try:
                 rise, fall = middle(timing.one("cell_rise")), middle(timing.one("cell_fall"))
             except liberty.LibertyError as error:

@@ -1,20 +1,19 @@
 import argparse
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 
+from tehvrow import spice  # noqa: E402
 from dead_time import (  # noqa: E402
     MeasurementError, check_logic, dead_times, delays, print_table, read_table, thresholds,
 )
 
 DECK = HERE / "dead_time_corners.sp"
-KIT = "ihp-sg13g2"
 
 CORNERS = {
     "typ_3p30V_25C": ("mos_tt", 3.30, 25),
@@ -28,29 +27,20 @@ CYCLE_STOP = 30e-9
 
 
 def kit_environment():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / KIT).is_dir():
-        raise MeasurementError(f"PDK_ROOT must name the folder that holds {KIT}")
-    if shutil.which("ngspice") is None:
-        raise MeasurementError("ngspice is not on PATH")
-    return dict(os.environ, PDK=KIT)
+    try:
+        return spice.environment()
+    except spice.SpiceError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def run_ngspice(deck, folder, environment):
-    # the kit's .spiceinit is read from the working folder only
-    spiceinit = Path(environment["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True
-    )
-    log = result.stdout + result.stderr
+    try:
+        spice.prepare(folder)
+        log, _ = spice.run(deck, folder, environment)
+    except spice.SpiceError as error:
+        raise MeasurementError(str(error)) from None
     (folder / "ngspice.log").write_text(log)
-
-    # ngspice -b carries on after a failed analysis and exits 0
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
-        raise MeasurementError(f"ngspice failed in {folder}: {first}")
+    return log
 
 
 def run_corner(name, folder):

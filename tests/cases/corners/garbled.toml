@@ -1,0 +1,3 @@
+[[corner]]
+name = "typ_3p30V_25C
+process = "tt"
