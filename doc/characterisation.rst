@@ -177,7 +177,39 @@ so the capacitance test can't tell the edges apart. The delay test does.
 Budget
 ------
 
-The characterisation prints its ngspice CPU time for each corner. For
-``tehvrow_inv_x1`` alone it is about 0.2 core-minutes a corner (``make views``
-on 8 workers). The plan gives extraction and characterisation of the whole
-library 35 core-minutes for two corners.
+The characterisation prints the ngspice CPU time of each corner, and
+``.ci/run`` prints the wall and CPU time of each stage. The figures below come
+from ``bash .ci/run`` on a fresh clone under ``taskset -c 0,1``, with
+``tehvrow_inv_x1`` as the only logic cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall (s)
+     - CPU (s)
+     - core-minutes
+   * - extract
+     - 1.9
+     - 2.0
+     - 0.03
+   * - characterise, typ_3p30V_25C
+     -
+     -
+     - 0.21 of ngspice
+   * - characterise, slow_3p00V_125C
+     -
+     -
+     - 0.18 of ngspice
+   * - characterise, both corners
+     - 13.0
+     - 23.6
+     - 0.39
+   * - the whole run
+     - 108.1
+     - 147.5
+     - 2.46
+
+The plan gives extraction and characterisation of the whole library 35
+core-minutes for two corners, so the buffers' grids are sized when those cells
+are added.

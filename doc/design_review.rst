@@ -52,7 +52,7 @@ First review
      - high
      - Characterisation on 7 by 7 grids needs about 97 core-minutes, so CI on 2 cores would pass 60 minutes.
      - A budget in core-minutes, grids fixed in the repository, one thread per ngspice run, and a timed 2-core run whenever a heavy stage is added.
-     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage. No heavy stage exists yet, so no 2-core run was made.
+     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` as the only logic cell, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` spent 0.39 core-minutes on characterisation and 2.46 core-minutes in all (see ``doc/characterisation.rst``, Budget).
    * - R8
      - medium
      - The full configuration names cells the first release lacks, so ``--release`` can never pass on it.
@@ -62,12 +62,12 @@ First review
      - medium
      - Datasheets built from sign-off's own report can exist only after the run that checks them.
      - Datasheets from Liberty and the project's bench output only.
-     - Not built yet: ``project:datasheets``.
+     - ``tehvrow.datasheet`` reads only the Liberty files and the cell's sources, and the ``[[rebuilt]]`` entry of ``doc/datasheets`` holds the committed pages to the ones just built in every ``make check``.
    * - R10
      - medium
      - A generator that writes into ``views/`` makes the rebuilt check compare a view with itself, so a stale LEF goes unnoticed.
      - Generators write under ``build/views/``, and ``views/`` holds the committed copies that everything reads.
-     - The ``[[rebuilt]]`` entry of ``views/lef`` in ``signoff/tehvrow.toml``, and the fault ``stale_lef`` (``tests/faults/stale_lef.patch``), which widens the output strap in a copy of ``layout.py`` without its LEF and must fail the rebuilt check. Both run in every ``make check``.
+     - The ``[[rebuilt]]`` entries of ``views/lef``, ``views/lib``, ``views/verilog`` and ``doc/datasheets`` in ``signoff/tehvrow.toml``, and the fault ``stale_lef`` (``tests/faults/stale_lef.patch``), which widens the output strap in a copy of ``layout.py`` without its LEF and must fail the rebuilt check. Both run in every ``make check``.
    * - R11
      - medium
      - The integral of the smaller drain current over a transition counts displacement current into the off device, about 94 fC a cycle with a clean dead time.

@@ -62,7 +62,7 @@ class Writer:
         self.close()
 
 
-def _supplies(out, cell):
+def _supplies(out):
     out.open("pg_pin", "VDD")
     out.attribute("pg_type", "primary_power")
     out.attribute("voltage_name", "VDD")
@@ -82,7 +82,7 @@ def _physical(out, cell, area):
     out.attribute("dont_use", "true")
     if cell.kind == "fill":
         out.attribute("is_filler_cell", "true")
-    _supplies(out, cell)
+    _supplies(out)
     out.close()
 
 
@@ -129,7 +129,7 @@ def _logic(out, cell, area, data):
         out.attribute("value", number(entry["power"]))
         out.attribute("related_pg_pin", "VDD")
         out.close()
-    _supplies(out, cell)
+    _supplies(out)
 
     for name, direction in cell.pins:
         if name in cell_sources.POWER:
