@@ -179,7 +179,7 @@ Budget
 
 The characterisation prints the ngspice CPU time of each corner, and
 ``.ci/run`` prints the wall and CPU time of each stage. The figures below come
-from ``bash .ci/run`` on a fresh clone under ``taskset -c 0,1``, with
+from ``bash .ci/run`` on a fresh clone of commit 30aba26 under ``taskset -c 0,1``, with
 ``tehvrow_inv_x1`` as the only logic cell.
 
 .. list-table::
