@@ -17,7 +17,6 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(DRAWN:%=build/netlist/%.spice)
 LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/tehvrow_site.lef
 EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
-DATASHEETS := $(DRAWN:%=build/views/datasheets/%.rst)
 TEMPLATE := tech/template.toml tehvrow/template.py
 SOURCES := $(foreach cell,$(DRAWN),cells/$(cell)/cell.toml cells/$(cell)/$(cell).sym) tehvrow/cells.py tehvrow/function.py
 CORNERS := signoff/tehvrow.toml signoff/tehvrow.limits.toml tehvrow/corners.py
@@ -76,7 +75,7 @@ extract-files: $(EXTRACTED)
 characterise-files: build/characterise/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
-datasheet-files: $(DATASHEETS)
+datasheet-files: build/views/datasheets/done
 
 build/gds/%.gds: cells/%/layout.py tehvrow/layout/__init__.py $(TEMPLATE) | env-check
 	$(PYTHON_EXE) $< $@
@@ -110,8 +109,10 @@ build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehv
 build/views/verilog/tehvrow.v: build/views/lib/done tehvrow/verilog.py
 	$(PY) -m tehvrow.verilog
 
-build/views/datasheets/%.rst: build/views/lib/done cells/$$*/cell.toml cells/$$*/$$*.sch tehvrow/datasheet.py
-	$(PY) -m tehvrow.datasheet $*
+build/views/datasheets/done: build/views/lib/done $(SOURCES) $(foreach cell,$(DRAWN),cells/$(cell)/$(cell).sch) tehvrow/datasheet.py
+	rm -rf build/views/datasheets
+	$(PY) -m tehvrow.datasheet $(DRAWN)
+	touch $@
 
 # copy the built views over the committed ones, for a commit
 commit-views: views

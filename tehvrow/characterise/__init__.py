@@ -147,7 +147,7 @@ def timing_job(cell, corner, netlist, output, arc, side_index, slew_index, waves
     lines += [".endc", ".end", ""]
 
     details = {"output": output, "arc": arc, "side_index": side_index, "slew_index": slew_index,
-               "edges": edges, "plan": plan}
+               "plan": plan}
     return Job(name, corner, cell, "\n".join(lines), expected, "timing", details)
 
 
