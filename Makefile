@@ -20,22 +20,27 @@ EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 TEMPLATE := tech/template.toml tehvrow/template.py
 SOURCES := $(foreach cell,$(DRAWN),cells/$(cell)/cell.toml cells/$(cell)/$(cell).sym) tehvrow/cells.py tehvrow/function.py
 CORNERS := signoff/tehvrow.toml signoff/tehvrow.limits.toml tehvrow/corners.py
+PLATFORM := tracks.tcl taps.tcl pdn.tcl
+KIT_FLOW := $(FLOW_HOME)/platforms/ihp-sg13g2
+TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # parallel ngspice runs of the characterisation; empty takes the CPUs this process may use
 WORKERS ?=
 
 .PHONY: all views venv layout netlist lef extract characterise liberty verilog datasheets layout-files netlist-files \
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
-	pending check pytest commit-views env-check clean unit-ratio
+	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
+	pin-access
 
 all: views
 
-views: layout netlist lef extract characterise liberty verilog datasheets
+views: layout netlist lef extract characterise liberty verilog datasheets platform
 
 env-check:
 	@test -n "$${PDK_ROOT:-}" || { echo "PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; exit 1; }
 	@test -n "$${PYTHON_EXE:-}" || { echo "PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
 	@test -d "$$PDK_ROOT/$(PDK)" || { echo "no $(PDK) under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@test -d "$(KIT_FLOW)" || { echo "no ihp-sg13g2 platform under FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 
 venv: $(VENV)/done
 
@@ -68,6 +73,12 @@ verilog: liberty
 datasheets: liberty
 	$(STAGE) datasheets $(MAKE) --no-print-directory datasheet-files
 
+platform: venv
+	$(STAGE) platform $(MAKE) --no-print-directory platform-files
+
+row-block: layout
+	$(STAGE) row_block $(MAKE) --no-print-directory row-block-files
+
 layout-files: $(GDS)
 netlist-files: $(NETLISTS)
 lef-files: $(LEFS)
@@ -76,6 +87,8 @@ characterise-files: build/characterise/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
+platform-files: $(PLATFORM:%=build/views/platform/%)
+row-block-files: build/row_block/6_final.gds build/row_block/cells.txt
 
 build/gds/%.gds: cells/%/layout.py tehvrow/layout/__init__.py $(TEMPLATE) | env-check
 	$(PYTHON_EXE) $< $@
@@ -114,12 +127,43 @@ build/views/datasheets/done: build/views/lib/done $(SOURCES) $(foreach cell,$(DR
 	$(PY) -m tehvrow.datasheet $(DRAWN)
 	touch $@
 
+$(PLATFORM:%=build/views/platform/%) &: tehvrow/platform.py $(TEMPLATE)
+	$(PY) -m tehvrow.platform --out build/views/platform
+
+# the committed platform, LEF and Liberty, as a user of the library has them
+BLOCK_INPUTS := flow/row_block/row_block.tcl flow/row_block/row_block.v flow/row_block/row_block.sdc \
+	flow/platform/platform.tcl $(PLATFORM:%=flow/platform/%) $(wildcard views/lef/*.lef) \
+	views/lib/tehvrow_typ_3p30V_25C.lib
+
+build/row_block/6_final.odb: $(BLOCK_INPUTS) | env-check
+	rm -rf build/row_block && mkdir -p build/row_block
+	openroad -exit -no_init -threads 2 flow/row_block/row_block.tcl > build/row_block/openroad.log 2>&1 \
+		|| { tail -20 build/row_block/openroad.log; exit 1; }
+	grep -E "^Total (wire length|number of vias) =" build/row_block/openroad.log | tail -2
+
+build/row_block/6_final.gds: build/row_block/6_final.odb $(GDS)
+	python3 $(FLOW_HOME)/util/generate_klayout_tech.py --template $(KIT_FLOW)/sg13g2.lyt \
+		--output build/row_block/klayout.lyt --reference-dir build/row_block --map-files $(KIT_FLOW)/sg13g2.map \
+		--lef-files $(TECH_LEF) views/lef/tehvrow_site.lef $(DRAWN:%=views/lef/%.lef) > /dev/null
+	klayout -zz -rd design_name=row_block -rd in_def=build/row_block/6_final.def -rd in_files="$(GDS)" \
+		-rd seal_file= -rd out_file=$@ -rd tech_file=build/row_block/klayout.lyt \
+		-rd layer_map=$(KIT_FLOW)/sg13g2.map -r $(FLOW_HOME)/util/def2stream.py > build/row_block/merge.log 2>&1 \
+		|| { cat build/row_block/merge.log; exit 1; }
+
+build/row_block/cells.txt: build/row_block/6_final.odb flow/row_block/row_block.v tehvrow/block.py
+	$(PY) -m tehvrow.block flow/row_block/row_block.v build/row_block/6_final.def | tee $@.new
+	mv $@.new $@
+
+pin-access: venv
+	$(STAGE) pin_access $(PY) -m tehvrow.pin_access --out build/pin_access/pin_access.tsv views/lef/*.lef
+
 # copy the built views over the committed ones, for a commit
 commit-views: views
 	cp build/views/lef/*.lef views/lef/
 	cp build/views/lib/*.lib views/lib/
 	cp build/views/verilog/tehvrow.v views/verilog/
 	cp build/views/datasheets/*.rst doc/datasheets/
+	cp $(PLATFORM:%=build/views/platform/%) flow/platform/
 
 signoff: views
 	$(MAKE) --no-print-directory signoff-run
@@ -143,6 +187,8 @@ pytest: venv
 check: venv
 	$(if $(KEEP_STAGES),,$(STAGE) --reset)
 	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory row-block
+	$(MAKE) --no-print-directory pin-access
 	$(MAKE) --no-print-directory signoff-run
 	$(MAKE) --no-print-directory pending
 	$(STAGE) --table

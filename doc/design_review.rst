@@ -22,7 +22,7 @@ First review
      - high
      - Every buffer has the function Y = A, so the flow's timing-driven placement removes them, including the buffer inside a ring.
      - The row block and the die are placed and routed by the project's own OpenROAD script, with dont_touch on every instance after the supplies are connected.
-     - Not built yet: ``project:row_block`` and ``tehvrow:routed:run``. The block's test will count each cell in the final database against its netlist.
+     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and sign-off's routed check passes on the block. No buffer is drawn yet, so the block holds none. Each buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
    * - R2
      - high
      - INV3 and M4 sit on the turn-on path, so shrinking INV3 and enlarging M4 lengthens the dead time instead of closing it.
@@ -77,17 +77,17 @@ First review
      - medium
      - With tap columns 40 um apart, the middle of a 53 um dual-path buffer lies about 26 um from a tie.
      - Tap columns at most 36 um apart, and a cell wider than the gap between columns carries its own ties.
-     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The block's DRC is not built yet (``project:row_block``).
+     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36 and 72 um of every row, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``).
    * - R13
      - high
      - A library-wide pin-access count run as a sign-off bench reads no netlist and gives no value, so its locked rows could never pass.
      - The count is the project's own check in ``make check``, and its planted fault is a sign-off fault of the command kind.
-     - Not built yet: ``project:pin_access`` and ``project:fault_metal2_track_off_pin``.
+     - ``make check`` runs ``python -m tehvrow.pin_access`` on every committed LEF, with its tests in ``tests/test_pin_access.py``. The fault ``metal2_track_off_pin`` of ``signoff/tehvrow.toml`` runs ``make pin-access`` on a copy with the Metal2 offset moved by half a pitch, and sign-off's faults check requires it to fail with ``no Metal2 access``.
    * - R14
      - high
      - The flow's own steps stop with RSZ-0022 without a buffer, and dont_touch set before global_connect leaves every supply pin unconnected.
      - The project's own OpenROAD script connects the supplies before it sets dont_touch.
-     - Not built yet: ``project:row_block``.
+     - ``flow/row_block/row_block.tcl`` runs global_connect and pdngen before set_dont_touch. Sign-off's routed LVS of the block matches every device with VDD and VSS connected (``doc/row_block.rst``).
 
 Second review
 -------------

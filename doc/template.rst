@@ -120,11 +120,35 @@ The site is 0.48 um wide, the Metal2 pitch of the kit's technology LEF.
      - 0.24 (the site centres)
 
 Every signal pin is drawn on Metal1 and holds a Via1 (V1.a 0.19 um, Metal1
-enclosure 0.01 um by V1.c and 0.05 um at the ends by V1.c1) centred on a
-crossing of a Metal1 track and a Metal2 track. In ``tehvrow_inv_x1`` the input A
-reaches the Metal1 tracks at 1.68 and 2.10 um and the Metal2 track at 0.72 um,
-and the output Y reaches the Metal1 tracks from 0.84 to 4.20 um and the Metal2
-track at 1.20 um.
+enclosure 0.01 um by V1.c and 0.05 um at the ends by V1.c1) on a Metal1 track
+and on a Metal2 track. ``make check`` counts this for every committed LEF with
+``python -m tehvrow.pin_access``. For each signal pin it counts the Metal1
+tracks on which some Via1 of the kit's technology LEF, centred on the track at
+a point of the manufacturing grid, has all its Metal1 inside the pin, and the
+Metal2 tracks on which the same holds. The run fails when a signal pin has no
+track of either layer, writes every count to
+``build/pin_access/pin_access.tsv`` and prints the smallest count of each
+layer. Tracks are counted from the cell's origin. Both offsets are symmetric
+within a cell of whole sites and whole rows, so the counts hold in every flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - Metal1 tracks (um)
+     - Metal2 tracks (um)
+   * - ``tehvrow_inv_x1`` A
+     - 1.68, 2.10
+     - 0.72
+   * - ``tehvrow_inv_x1`` Y
+     - 0.84 to 4.20, 9 tracks
+     - 1.20
+
+A Via1 fits the 0.29 um wide input pin of the inverter exactly on its Metal2
+track, with Via1_XX's Metal1 of 0.29 um. A planted fault that moves the Metal2
+offset by half a pitch, to the site edges, leaves both pins of the inverter
+without Metal2 access. It is a sign-off ``[[fault]]`` of the command kind, and
+the count must fail with ``no Metal2 access``.
 
 Active, wells and implants
 --------------------------

@@ -1,0 +1,63 @@
+# openroad -exit -no_init -threads N flow/row_block/row_block.tcl, run from the repository;
+# writes build/row_block/6_final.odb and 6_final.def
+
+set out build/row_block
+file mkdir $out
+
+source flow/platform/platform.tcl
+tehvrow_read_platform
+read_verilog flow/row_block/row_block.v
+link_design row_block
+read_sdc flow/row_block/row_block.sdc
+
+# four rows of 153 sites, so that tap columns fall at 0, 36 and 72 um; the margin is a whole
+# number of sites and of Metal1 pitches, so that every track of the block lies on the cells' grid
+initialize_floorplan -site tehvrow_site -die_area {0 0 83.04 30.24} -core_area {4.80 5.04 78.24 25.20}
+source flow/platform/tracks.tcl
+tehvrow_place_taps
+
+# the neighbour showcase, left to right from the first tap column in the two lower rows
+set block [ord::get_db_block]
+set rows [$block getRows]
+foreach prefix {sc_n sc_s} row [lrange $rows 0 1] {
+  set box [$row getBBox]
+  set x [expr {[$box xMin] + [[[ord::get_db] findMaster tehvrow_tap] getWidth]}]
+  set names {}
+  foreach inst [$block getInsts] {
+    if {[string match ${prefix}_* [$inst getName]]} {
+      lappend names [$inst getName]
+    }
+  }
+  foreach name [lsort -dictionary $names] {
+    set inst [$block findInst $name]
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x [$box yMin]
+    $inst setPlacementStatus FIRM
+    incr x [[$inst getMaster] getWidth]
+  }
+}
+
+# supplies first: dont_touch instances are left out of global connections (ODB-0383)
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+source flow/platform/pdn.tcl
+pdngen
+set_dont_touch [get_cells *]
+
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal Metal2-Metal4
+global_placement -density 0.6
+detailed_placement
+filler_placement $tehvrow_fill
+check_placement -verbose
+
+global_route
+detailed_route -or_seed 1 \
+  -output_drc $out/route_drc.rpt
+if {[file size $out/route_drc.rpt] > 0} {
+  error "the router left violations, listed in $out/route_drc.rpt"
+}
+
+write_db $out/6_final.odb
+write_def $out/6_final.def

@@ -1,0 +1,436 @@
+import re
+from collections import Counter
+
+import pytest
+
+from tehvrow import block
+from tehvrow import cells as library
+from tehvrow.block import BlockError, by_row, check, compare, flips, neighbours, read_def, read_netlist, widths
+
+TAP = "tehvrow_tap"
+INV = "tehvrow_inv_x1"
+FILL1, FILL2, FILL4 = "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"
+FILLS = {FILL1, FILL2, FILL4}
+DRAWN = [INV, TAP, FILL1, FILL2, FILL4]
+FILLER_0_6 = "    - FILLER_0_6 tehvrow_fill_x1 + SOURCE DIST + PLACED ( 5280 5040 ) N ;\n"
+
+
+def lef_width(root, master, dbu):
+    text = (root / "views" / "lef" / f"{master}.lef").read_text()
+    return round(float(re.search(r"^\s*SIZE\s+([\d.]+)\s+BY", text, re.M).group(1)) * dbu)
+
+
+# the routed row block
+@pytest.fixture(scope="module")
+def real(root):
+    netlist = root / "flow" / "row_block" / "row_block.v"
+    def_file = root / "build" / "row_block" / "6_final.def"
+    if not def_file.is_file():
+        pytest.fail(f"{def_file.relative_to(root)} is missing; run `make row-block` first")
+    return netlist, def_file
+
+
+@pytest.fixture(scope="module")
+def real_block(real):
+    _, module_netlist = read_netlist(real[0])
+    return module_netlist, read_def(real[1])
+
+
+def test_real_check(real):
+    design, netlist, _, problems = check(*real)
+    assert problems == []
+    assert design.name == "row_block"
+    assert len(netlist) > 0
+
+
+def test_real_netlist_in_block(real_block):
+    netlist, design = real_block
+    placed = {c.name: c for c in design.components}
+    assert len(placed) == len(design.components), "a component name appears twice in the DEF"
+    for name, master in netlist.items():
+        assert name in placed, f"{name} of the netlist is not in the block"
+        assert placed[name].master == master, f"{name} is {placed[name].master}, not {master}"
+        assert placed[name].status in ("PLACED", "FIRM", "FIXED")
+
+
+def test_real_master_counts(real_block):
+    netlist, design = real_block
+    in_block = Counter(c.master for c in design.components)
+    in_netlist = Counter(netlist.values())
+    added = Counter()
+    for component in design.components:
+        if component.name in netlist:
+            continue
+        if component.name.startswith("TAP_"):
+            assert component.master == TAP, f"{component.name} is {component.master}"
+        elif component.name.startswith("FILLER_"):
+            assert library.load(component.master).kind == "fill", f"{component.name} is {component.master}"
+        else:
+            pytest.fail(f"{component.name} ({component.master}) is neither in the netlist, nor TAP_, nor FILLER_")
+        added[component.master] += 1
+    for master in set(in_block) | set(in_netlist):
+        assert in_block[master] == in_netlist[master] + added[master], master
+    assert in_block[INV] == in_netlist[INV]
+    assert added[TAP] > 0 and sum(added[fill] for fill in FILLS) > 0
+
+
+def test_real_rows_covered(root, real_block):
+    _, design = real_block
+    assert len(design.rows) >= 2
+    for row in design.rows:
+        members = sorted((c for c in design.components if c.y == row.y), key=lambda c: c.x)
+        assert members, f"row {row.name} is empty"
+        cursor = row.x
+        for component in members:
+            assert component.x == cursor, f"{component.name} at {component.x} in row {row.name}, not at {cursor}"
+            cursor += lef_width(root, component.master, design.dbu)
+        assert cursor == row.x + row.sites * row.step, f"row {row.name} ends at {cursor}"
+    assert {c.y for c in design.components} == {row.y for row in design.rows}
+
+
+def test_real_flips(real_block):
+    netlist, design = real_block
+    assert {row.orient for row in design.rows} == {"N", "FS"}
+    seen = flips(design)
+    assert sorted(set(netlist.values())) == sorted(DRAWN)
+    for master in DRAWN:
+        assert seen[master] == {"N", "FS"}, master
+    rows = {row.y: row.orient for row in design.rows}
+    for component in design.components:
+        assert component.orient == rows[component.y], component.name
+
+
+def test_real_neighbours(real_block):
+    _, design = real_block
+    width_of = widths([c.master for c in design.components], dbu=design.dbu)
+    rows, problems = by_row(design, width_of)
+    assert problems == []
+    pairs = neighbours(rows, width_of)
+    for orient in ("N", "FS"):
+        for left in DRAWN:
+            for right in DRAWN:
+                assert (left, right, orient) in pairs, f"{left} never left of {right} in {orient}"
+
+
+def test_real_tap_columns(real, template):
+    text = real[1].read_text()
+    dbu = int(re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M).group(1))
+    rows = re.findall(r"^ROW (\S+) \S+ (\d+) (\d+) \w+ DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)
+    taps = re.findall(r"^\s*- TAP_\S+ (\S+) \+ \w+ \( (\d+) (\d+) \)", text, re.M)
+    assert rows and taps
+    assert {master for master, _, _ in taps} == {template.tap_cell}
+    pitch = round(template.column_pitch * dbu)
+    width = round(template.tap_width * dbu)
+    for name, x, y, sites, step in rows:
+        start, end = int(x), int(x) + int(sites) * int(step)
+        columns = sorted(int(tx) + width // 2 for _, tx, ty in taps if ty == y)
+        assert len(columns) >= 2, f"row {name} has {len(columns)} tap columns"
+        assert columns[0] - start <= pitch / 2, f"first tap of row {name} at {columns[0]}"
+        assert end - columns[-1] <= pitch / 2, f"last tap of row {name} at {columns[-1]}"
+        for left, right in zip(columns, columns[1:]):
+            assert right - left <= pitch, f"taps of row {name} at {left} and {right}"
+
+
+# hand-written cases
+@pytest.fixture
+def case(cases):
+    return cases / "block"
+
+
+@pytest.fixture
+def clean(case):
+    return (case / "clean.def").read_text()
+
+
+@pytest.fixture
+def clean_netlist(case):
+    return read_netlist(case / "clean.v")[1]
+
+
+def recount(text):
+    """The DEF text with its COMPONENTS count set to the lines it lists."""
+    def count(found):
+        return f"COMPONENTS {found.group(1).count('    - ')} ;\n{found.group(1)}END COMPONENTS"
+    return re.sub(r"^COMPONENTS \d+ ;\n(.*?)^END COMPONENTS", count, text, flags=re.M | re.S)
+
+
+def variant(tmp_path, text, old, new, name="variant.def", count=True):
+    assert old in text, f"{old!r} is not in the case"
+    text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(recount(text) if count else text)
+    return path
+
+
+def width_of(design):
+    return widths([c.master for c in design.components], dbu=design.dbu)
+
+
+def test_widths():
+    assert widths([INV, TAP, FILL1, FILL2, FILL4, INV]) == {INV: 1440, TAP: 1440, FILL1: 480, FILL2: 960,
+                                                            FILL4: 1920}
+
+
+def test_clean_case(case, clean_netlist):
+    design = read_def(case / "clean.def")
+    assert (design.name, design.dbu) == ("tiny", 1000)
+    assert [(r.name, r.x, r.y, r.orient, r.sites, r.step) for r in design.rows] == [
+        ("ROW_0", 2400, 5040, "N", 12, 480), ("ROW_1", 2400, 10080, "FS", 12, 480)]
+    assert len(design.components) == 10
+    assert clean_netlist == {"u0": INV, "u1": INV, "u2": INV}
+    assert compare(clean_netlist, design, TAP, FILLS) == []
+
+    rows, problems = by_row(design, width_of(design))
+    assert problems == []
+    assert [[c.name for c in members] for _, members in rows] == [
+        ["TAP_0_2400", "u0", "FILLER_0_6", "u1", "FILLER_0_10"],
+        ["FILLER_1_0", "u2", "TAP_1_5760", "FILLER_1_10", "FILLER_1_11"]]
+
+
+def test_read_netlist_module(case):
+    module, _ = read_netlist(case / "clean.v")
+    assert module == "tiny"
+
+
+# compare
+@pytest.mark.parametrize("old, new, extra, message", [
+    ("", "", "  tehvrow_inv_x1 u3 (.A(y), .Y());\n", "u3 (tehvrow_inv_x1) of the netlist is not in the block"),
+    ("- u0 tehvrow_inv_x1", "- u0 tehvrow_tap", "", "u0 is tehvrow_tap in the block and tehvrow_inv_x1 in the netlist"),
+    ("- TAP_1_5760 tehvrow_tap", "- u_extra tehvrow_inv_x1", "",
+     "u_extra (tehvrow_inv_x1) is in the block but neither in the netlist, nor a tap column, nor fill"),
+    ("- TAP_0_2400 tehvrow_tap", "- FILLER_0_0 tehvrow_tap", "",
+     "FILLER_0_0 (tehvrow_tap) is in the block but neither in the netlist, nor a tap column, nor fill"),
+    ("- FILLER_1_0 tehvrow_fill_x4", "- TAP_1_0 tehvrow_fill_x4", "",
+     "TAP_1_0 (tehvrow_fill_x4) is in the block but neither in the netlist, nor a tap column, nor fill"),
+    ("+ PLACED ( 3840 5040 ) N", "+ UNPLACED", "", "u0 is not placed"),
+    ("- TAP_0_2400 tehvrow_tap + FIXED", "- TAP_0_2400 tehvrow_tap + COVER", "", "TAP_0_2400 is not placed"),
+], ids=["missing", "master", "extra inverter", "filler of a tap", "tap of a fill", "unplaced", "cover"])
+def test_compare_problem(tmp_path, case, clean, old, new, extra, message):
+    design = read_def(variant(tmp_path, clean, old, new))
+    netlist_text = (case / "clean.v").read_text().replace("endmodule", extra + "endmodule")
+    (tmp_path / "variant.v").write_text(netlist_text)
+    _, netlist = read_netlist(tmp_path / "variant.v")
+    assert compare(netlist, design, TAP, FILLS) == [message]
+
+
+def test_compare_fill_set(case, clean_netlist):
+    design = read_def(case / "clean.def")
+    problems = compare(clean_netlist, design, TAP, {FILL1, FILL4})
+    assert problems == ["FILLER_0_10 (tehvrow_fill_x2) is in the block but neither in the netlist, "
+                        "nor a tap column, nor fill"]
+    problems = compare(clean_netlist, design, "tehvrow_other", FILLS)
+    assert [p.split()[0] for p in problems] == ["TAP_0_2400", "TAP_1_5760"]
+
+
+# by_row
+ROW_PROBLEMS = [
+    (FILLER_0_6, "", ["gap of 480 in row ROW_0 before u1"]),
+    ("    - TAP_0_2400 tehvrow_tap + FIXED ( 2400 5040 ) N ;\n", "", ["gap of 1440 in row ROW_0 before u0"]),
+    ("- FILLER_0_6 tehvrow_fill_x1", "- FILLER_0_6 tehvrow_fill_x2",
+     ["u1 overlaps its left neighbour in row ROW_0"]),
+    ("- u1 tehvrow_inv_x1 + PLACED ( 5760 5040 )", "- u1 tehvrow_inv_x1 + PLACED ( 5759 5040 )",
+     ["u1 overlaps its left neighbour in row ROW_0", "gap of 1 in row ROW_0 before FILLER_0_10"]),
+    ("    - FILLER_0_10 tehvrow_fill_x2 + SOURCE DIST + PLACED ( 7200 5040 ) N ;\n", "",
+     ["row ROW_0 is covered to 7200, not to its end at 8160"]),
+    ("- FILLER_1_11 tehvrow_fill_x1", "- FILLER_1_11 tehvrow_fill_x2",
+     ["row ROW_1 is covered to 8640, not to its end at 8160"]),
+    ("PLACED ( 4320 10080 ) FS", "PLACED ( 4320 10080 ) N", ["u2 is N in row ROW_1 of FS"]),
+    ("FIXED ( 2400 5040 ) N", "FIXED ( 2400 5040 ) FS", ["TAP_0_2400 is FS in row ROW_0 of N"]),
+    ("PLACED ( 4320 10080 ) FS", "PLACED ( 4320 7560 ) FS",
+     ["u2 at y 7560 lies on no row", "gap of 1440 in row ROW_1 before TAP_1_5760"]),
+    ("+ PLACED ( 3840 5040 ) N", "+ UNPLACED",
+     ["u0 at y 0 lies on no row", "gap of 1440 in row ROW_0 before FILLER_0_6"]),
+    ("BY 1 STEP 480 0 ;\nCOMPONENTS", "BY 1 STEP 480 0 ;\nROW ROW_2 tehvrow_site 2400 15120 N DO 12 BY 1 STEP 480 0 ;\n"
+     "COMPONENTS", ["row ROW_2 is covered to 2400, not to its end at 8160"]),
+]
+
+
+@pytest.mark.parametrize("old, new, problems", ROW_PROBLEMS, ids=[
+    "gap of one site", "gap at the row start", "overlap", "overlap of one unit", "short of the end",
+    "past the end", "cell orientation", "tap orientation", "on no row", "unplaced", "empty row"])
+def test_row_problem(tmp_path, clean, old, new, problems):
+    design = read_def(variant(tmp_path, clean, old, new))
+    assert by_row(design, width_of(design))[1] == problems
+
+
+@pytest.mark.parametrize("old, new", [
+    ("PLACED ( 4320 10080 ) FS", "PLACED ( 4320 10080 ) S"),
+    ("PLACED ( 3840 5040 ) N", "PLACED ( 3840 5040 ) FN"),
+], ids=["S in a row of FS", "FN in a row of N"])
+def test_row_takes_mirrored_cells(tmp_path, clean, old, new):
+    design = read_def(variant(tmp_path, clean, old, new))
+    assert by_row(design, width_of(design))[1] == []
+
+
+def test_row_start(tmp_path, clean):
+    design = read_def(variant(tmp_path, clean, "FIXED ( 2400 5040 ) N", "FIXED ( 1920 5040 ) N"))
+    assert by_row(design, width_of(design))[1][0] == "TAP_0_2400 starts before row ROW_0"
+
+
+def test_duplicate_component(tmp_path, clean):
+    path = variant(tmp_path, clean, "    - u0 tehvrow_inv_x1", "    - u1 tehvrow_inv_x1")
+    with pytest.raises(BlockError, match="component u1 appears twice"):
+        read_def(path)
+
+
+# neighbours and flips
+def test_neighbours(case):
+    design = read_def(case / "clean.def")
+    sizes = width_of(design)
+    pairs = neighbours(by_row(design, sizes)[0], sizes)
+    assert pairs == {
+        (TAP, INV, "N"), (INV, FILL1, "N"), (FILL1, INV, "N"), (INV, FILL2, "N"),
+        (FILL4, INV, "FS"), (INV, TAP, "FS"), (TAP, FILL1, "FS"), (FILL1, FILL1, "FS"),
+    }
+    # ordered pairs, each in its own flip
+    assert (INV, TAP, "N") not in pairs
+    assert (TAP, INV, "FS") not in pairs
+    assert (FILL2, INV, "N") not in pairs
+    assert (INV, FILL4, "FS") not in pairs
+
+
+def test_neighbours_need_abutment(tmp_path, clean):
+    design = read_def(variant(tmp_path, clean, FILLER_0_6, ""))
+    sizes = width_of(design)
+    pairs = neighbours(by_row(design, sizes)[0], sizes)
+    assert (INV, INV, "N") not in pairs
+    assert (INV, FILL1, "N") not in pairs
+    assert (INV, FILL2, "N") in pairs
+
+
+def test_flips(case):
+    assert flips(read_def(case / "clean.def")) == {
+        INV: {"N", "FS"}, TAP: {"N", "FS"}, FILL1: {"N", "FS"}, FILL2: {"N"}, FILL4: {"FS"}}
+
+
+# check
+def test_check_pairs_and_flips(case):
+    _, _, _, problems = check(case / "clean.v", case / "clean.def")
+    assert "tehvrow_inv_x1 never stands left of tehvrow_inv_x1 in a row of N" in problems
+    assert "tehvrow_inv_x1 never stands left of tehvrow_inv_x1 in a row of FS" in problems
+
+
+def test_check_flip_missing(tmp_path, case, clean):
+    def_file = variant(tmp_path, clean, "- u2 tehvrow_inv_x1", "- u2 tehvrow_tap")
+    netlist = tmp_path / "variant.v"
+    netlist.write_text((case / "clean.v").read_text().replace("tehvrow_inv_x1 u2 (.A(n1), .Y(y))", "tehvrow_tap u2 ()"))
+    _, _, _, problems = check(netlist, def_file)
+    assert "tehvrow_inv_x1 is never placed FS" in problems
+    assert not any("tehvrow_tap is never placed" in problem for problem in problems)
+
+
+def test_check_fill_not_in_netlist(case):
+    # the clean netlist instantiates no fill cell, as most netlists before fill do
+    _, _, _, problems = check(case / "clean.v", case / "clean.def")
+    assert [problem for problem in problems if problem.startswith("FILLER_")] == []
+
+
+def test_check_names_differ(tmp_path, case):
+    netlist = tmp_path / "other.v"
+    netlist.write_text((case / "clean.v").read_text().replace("module tiny", "module other"))
+    with pytest.raises(BlockError, match="the block is tiny and the netlist's module is other"):
+        check(netlist, case / "clean.def")
+
+
+def test_check_unknown_master(tmp_path, case, clean):
+    def_file = variant(tmp_path, clean, "- TAP_1_5760 tehvrow_tap", "- TAP_1_5760 tehvrow_none_x1")
+    with pytest.raises(BlockError, match="tehvrow_none_x1 is not a cell of the library"):
+        check(case / "clean.v", def_file)
+
+
+# garbled DEF
+def no_components(text):
+    return re.sub(r"^COMPONENTS.*?^END COMPONENTS\n", "", text, flags=re.M | re.S)
+
+
+def no_rows(text):
+    return re.sub(r"^ROW .*\n", "", text, flags=re.M)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (no_components, "has no COMPONENTS section"),
+    (lambda text: text.replace("PLACED ( 3840 5040 ) N", "PLACED ( 3840 ) N"),
+     "unreadable component: - u0 tehvrow_inv_x1 \\+ PLACED \\( 3840 \\) N"),
+    (lambda text: text.replace("    - u0 tehvrow_inv_x1 +", "    - u0 +"), "unreadable component: - u0 \\+"),
+    (lambda text: text.replace("COMPONENTS 10 ;", "COMPONENTS 11 ;"), "declares 11 components and lists 10"),
+    (lambda text: text.replace("COMPONENTS 10 ;", "COMPONENTS 9 ;"), "declares 9 components and lists 10"),
+    (no_rows, "has no ROW"),
+    (lambda text: text.replace("10080 FS DO 12 BY 1", "10080 FS DO 12 BY 2"),
+     "variant.def:8: unreadable ROW: ROW ROW_1"),
+    (lambda text: text.replace("+ PLACED ( 3840 5040 ) N ;", "+ PLACED ;"),
+     "component u0 is PLACED without a location"),
+    (lambda text: text.replace("+ FIXED ( 5760 10080 ) FS ;", "+ FIXED ;"),
+     "component TAP_1_5760 is FIXED without a location"),
+    (lambda text: text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), "has no DESIGN or no UNITS line"),
+], ids=["no components", "garbled location", "no master", "count above", "count below", "no row", "garbled row",
+        "placed without location", "fixed without location", "no units"])
+def test_garbled_def(tmp_path, clean, edit, message):
+    path = tmp_path / "variant.def"
+    text = edit(clean)
+    assert text != clean
+    path.write_text(text)
+    with pytest.raises(BlockError, match=message):
+        read_def(path)
+
+
+def test_missing_def(tmp_path):
+    with pytest.raises(BlockError, match="cannot read the DEF .*none.def"):
+        read_def(tmp_path / "none.def")
+
+
+# garbled netlist
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text + "\nmodule other (b);\n  input b;\nendmodule\n", "must hold exactly one module"),
+    (lambda text: text.replace("module tiny (a, y);\n", "").replace("endmodule\n", ""), "must hold exactly one module"),
+    (lambda text: text.replace("endmodule\n", ""), "must hold exactly one module"),
+    (lambda text: text.replace("endmodule", "  assign y = n1;\nendmodule"), "unreadable statement: assign y = n1"),
+    (lambda text: text.replace("u1 (", "u0 ("), "instance u0 appears twice"),
+    (lambda text: re.sub(r"^  tehvrow_inv_x1 .*\n", "", text, flags=re.M), "instantiates nothing"),
+], ids=["two modules", "no module", "no endmodule", "assign", "duplicate instance", "no instance"])
+def test_garbled_netlist(tmp_path, case, edit, message):
+    clean_text = (case / "clean.v").read_text()
+    text = edit(clean_text)
+    assert text != clean_text
+    path = tmp_path / "variant.v"
+    path.write_text(text)
+    with pytest.raises(BlockError, match=message):
+        read_netlist(path)
+
+
+def test_netlist_comments(tmp_path, case):
+    path = tmp_path / "variant.v"
+    path.write_text((case / "clean.v").read_text().replace("  wire n0", "  // module spare;\n  wire n0"))
+    assert read_netlist(path) == ("tiny", {"u0": INV, "u1": INV, "u2": INV})
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(BlockError, match="cannot read the netlist .*none.v"):
+        read_netlist(tmp_path / "none.v")
+
+
+# command line
+def test_main_real(real, real_block, capsys):
+    netlist, design = real_block
+    assert block.main([str(path) for path in real]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert f"row_block: {len(design.components)} instances, {len(netlist)} in the netlist" in lines
+    assert any(line.startswith("core ") and "utilisation" in line for line in lines)
+    assert [line for line in lines if line.startswith("block: ")] == []
+
+
+def test_main_problem(tmp_path, case, clean, capsys):
+    def_file = variant(tmp_path, clean, FILLER_0_6, "")
+    assert block.main([str(case / "clean.v"), str(def_file)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "block: gap of 480 in row ROW_0 before u1" in lines
+    assert "tiny: 9 instances, 3 in the netlist" in lines
+
+
+@pytest.mark.parametrize("which", ["netlist", "def"])
+def test_main_missing_file(tmp_path, case, capsys, which):
+    netlist = tmp_path / "none.v" if which == "netlist" else case / "clean.v"
+    def_file = tmp_path / "none.def" if which == "def" else case / "clean.def"
+    assert block.main([str(netlist), str(def_file)]) == 2
+    captured = capsys.readouterr()
+    assert captured.err.startswith(f"block: cannot read the {'netlist' if which == 'netlist' else 'DEF'}")
+    assert captured.out == ""

@@ -1,0 +1,405 @@
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from tehvrow import pin_access
+from tehvrow.pin_access import PinAccessError, count, main, read_macros, read_tech, smallest
+
+TRACKS = {"m1_pitch": 0.42, "m1_offset": 0.0, "m2_pitch": 0.48, "m2_offset": 0.24}
+ROW = re.compile(r"^(\w+)\s+(\w+)\s+(\d+)\s+(\d+)$")
+
+CELL = """VERSION 5.8 ;
+MACRO cell_x1
+  CLASS CORE ;
+  SIZE 1.440 BY 5.040 ;
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.000 0.825 2.000 ;
+    END
+  END A
+  OBS
+    LAYER Metal1 ;
+      RECT 0.100 3.000 0.300 3.500 ;
+  END
+END cell_x1
+
+END LIBRARY
+"""
+
+
+@pytest.fixture
+def case(cases):
+    return cases / "pin_access"
+
+
+@pytest.fixture
+def tech(case):
+    return read_tech(case / "tech.lef")
+
+
+@pytest.fixture
+def tracks(template):
+    return dataclasses.replace(template, **TRACKS)
+
+
+def hand_counts(path):
+    counts = {}
+    for line in path.read_text().splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            cell, pin, metal1, metal2 = match.groups()
+            counts[cell, pin] = (int(metal1), int(metal2))
+    return counts
+
+
+def counted(macros, tech, template):
+    return {(macro.name, pin): value for macro in macros for pin, value in count(macro, tech, template).items()}
+
+
+def one_cell(tmp_path, text, name="cell.lef"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def pdk_tech_lef():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set; the real cells are checked against the kit's technology LEF")
+    path = Path(pdk) / pin_access.TECH_LEF
+    if not path.is_file():
+        pytest.fail(f"the kit's technology LEF {path} is missing")
+    return path
+
+
+# technology LEF
+def test_tech_vias(tech):
+    assert sorted(tech.vias) == ["Via1_H", "Via1_V"]
+    assert tech.vias["Via1_H"] == [(-145, -105, 145, 105)]
+    assert tech.vias["Via1_V"] == [(-105, -145, 105, 145)]
+    assert (tech.units, tech.grid) == (1000, 5)
+
+
+# worked cells
+def test_hand_counts(case, tech, tracks):
+    expected = hand_counts(case / "hand_counts.txt")
+    assert len(expected) == 5
+    macros = read_macros([case / "hand.lef"])
+    assert [macro.name for macro in macros] == ["hand_a_x1", "hand_b_x1", "hand_tie"]
+    assert counted(macros, tech, tracks) == expected
+
+
+def test_hand_command_line(case, root, tmp_path, capsys):
+    out = tmp_path / "table" / "pin_access.tsv"
+    code = main(["--tech-lef", str(case / "tech.lef"), "--template", str(root / "tech" / "template.toml"),
+                 "--out", str(out), str(case / "hand.lef")])
+    printed = capsys.readouterr()
+    assert code == 1
+    assert printed.err == ""
+    assert printed.out.splitlines() == [
+        "hand_a_x1: A metal1 1 metal2 1, B metal1 1 metal2 0",
+        "hand_b_x1: C metal1 1 metal2 2, D metal1 2 metal2 2, E metal1 0 metal2 0",
+        "hand_tie: no signal pins",
+        "smallest Metal1 access: 0 (hand_b_x1/E)",
+        "smallest Metal2 access: 0 (hand_a_x1/B)",
+        "pin access: hand_a_x1/B has no Metal2 access",
+        "pin access: hand_b_x1/E has no Metal1 access",
+        "pin access: hand_b_x1/E has no Metal2 access",
+    ]
+    assert out.read_text() == ("cell\tpin\tmetal1\tmetal2\n"
+                               "hand_a_x1\tA\t1\t1\n"
+                               "hand_a_x1\tB\t1\t0\n"
+                               "hand_b_x1\tC\t1\t2\n"
+                               "hand_b_x1\tD\t2\t2\n"
+                               "hand_b_x1\tE\t0\t0\n")
+
+
+# enclosure and seams
+@pytest.mark.parametrize("rects, expected", [
+    (["0.615 1.000 0.825 2.000"], (2, 1)),
+    (["0.615 1.000 0.820 2.000"], (0, 0)),
+    (["0.620 1.000 0.825 2.000"], (0, 0)),
+    (["0.615 1.535 0.825 1.825"], (1, 1)),
+    (["0.615 1.535 0.825 1.820"], (0, 0)),
+    (["0.615 1.540 0.825 1.825"], (0, 0)),
+    (["0.200 1.575 1.200 1.785"], (1, 1)),
+    (["0.200 1.575 1.200 1.780"], (0, 0)),
+    (["0.615 1.450 0.825 1.650", "0.615 1.650 0.825 1.850"], (1, 1)),
+    (["0.615 1.450 0.825 1.650", "0.615 1.655 0.825 1.850"], (0, 0)),
+    (["0.615 1.450 0.825 1.700", "0.615 1.600 0.825 1.850"], (1, 1)),
+], ids=["side exact", "side 5 nm short", "other side 5 nm short", "endcap exact", "endcap 5 nm short",
+        "other endcap 5 nm short", "wide via exact", "wide via 5 nm short", "abutting", "5 nm gap",
+        "overlapping"])
+def test_enclosure(tmp_path, tech, tracks, rects, expected):
+    shapes = "".join(f"        RECT {rect} ;\n" for rect in rects)
+    text = CELL.replace("        RECT 0.615 1.000 0.825 2.000 ;\n", shapes)
+    macros = read_macros([one_cell(tmp_path, text)])
+    assert count(macros[0], tech, tracks) == {"A": expected}
+
+
+def test_origin_shifts_the_pin(tmp_path, tech, tracks):
+    text = CELL.replace("RECT 0.615 1.000", "RECT 0.515 1.000").replace("0.825 2.000", "0.725 2.000")
+    text = text.replace("  SIZE", "  ORIGIN 0.100 0 ;\n  SIZE")
+    macros = read_macros([one_cell(tmp_path, text)])
+    assert count(macros[0], tech, tracks) == {"A": (2, 1)}
+
+
+# smallest count
+@pytest.mark.parametrize("rows, expected", [
+    ([("c", "A", 1, 5), ("c", "B", 4, 2)], {"Metal1": (1, "c", "A"), "Metal2": (2, "c", "B")}),
+    ([("c", "A", 4, 2), ("c", "B", 1, 5)], {"Metal1": (1, "c", "B"), "Metal2": (2, "c", "A")}),
+    ([("c", "B", 3, 3), ("c", "A", 3, 3)], {"Metal1": (3, "c", "A"), "Metal2": (3, "c", "A")}),
+    ([("d", "A", 3, 3), ("c", "Y", 3, 3)], {"Metal1": (3, "c", "Y"), "Metal2": (3, "c", "Y")}),
+    ([], {"Metal1": None, "Metal2": None}),
+], ids=["A less on Metal1", "B less on Metal1", "tie by pin", "tie by cell", "no pins"])
+def test_smallest(rows, expected):
+    assert smallest(rows) == expected
+
+
+# garbled LEF
+@pytest.mark.parametrize("text, message", [
+    (CELL.replace("END cell_x1\n", ""),
+     "cell.lef:17: found END LIBRARY, but MACRO cell_x1 of line 2 needs END cell_x1"),
+    (CELL.replace("END cell_x1\n", "MACRO cell_x2\n  SIZE 0.480 BY 5.040 ;\nEND cell_x2\n"),
+     "cell.lef:16: MACRO inside MACRO cell_x1 of line 2, which has no END cell_x1"),
+    (CELL.replace("END cell_x1\n\nEND LIBRARY\n", ""),
+     "cell.lef:15: unexpected end of file inside MACRO cell_x1 of line 2"),
+    (CELL.replace("  END A\n", ""), "cell.lef:11: OBS inside PIN A of line 5, which has no END A"),
+    (CELL.replace("  END A\n", "  PIN B\n    USE SIGNAL ;\n  END B\n"),
+     "cell.lef:11: PIN inside PIN A of line 5, which has no END A"),
+    (CELL.split("    END\n")[0], "cell.lef:9: unexpected end of file inside PORT of line 7"),
+    (CELL.replace("  END\nEND", "END"), "unexpected end of file inside MACRO cell_x1 of line 2"),
+    (CELL.replace("END cell_x1", "END cell_x2"), "cell.lef:16: found END cell_x2, but MACRO cell_x1"),
+    (CELL.replace("0.825 2.000 ;", "0.825 ;"), "cell.lef:9: RECT needs four numbers, not 0.615 1.000 0.825"),
+    (CELL.replace("0.825 2.000", "0.8z5 2.000"), "cell.lef:9: '0.8z5' is not a number"),
+    (CELL.replace("0.825 2.000", "0.825 nan"), "cell.lef:9: 'nan' is not a number"),
+    (CELL.replace("SIZE 1.440", "SIZE 1.44O"), "cell.lef:4: '1.44O' is not a number"),
+    (CELL.replace("SIZE 1.440 BY 5.040", "SIZE 1.440 5.040"), "cell.lef:4: SIZE must read SIZE width BY height"),
+    (CELL.replace("  SIZE 1.440 BY 5.040 ;\n", ""), "cell.lef:2: MACRO cell_x1 has no SIZE"),
+    (CELL.split("BY")[0], "cell.lef:4: unexpected end of file inside MACRO cell_x1 of line 2"),
+    (CELL.replace("0.615 1.000", "0.6151 1.000"), "cell.lef:9: 0.6151 is off the database grid of 1/1000 um"),
+    (CELL.replace("  OBS\n", "  PIN A\n    USE SIGNAL ;\n  END A\n  OBS\n"),
+     "cell.lef:12: PIN A appears twice in MACRO cell_x1"),
+    (CELL.replace("USE SIGNAL", "USE SIGNALS"), "cell.lef:6: USE SIGNALS of PIN A is not a LEF pin use"),
+    (CELL.replace("RECT 0.615", "POLYGON 0.615 1.000 0.825 1.000 0.825 2.000 ;\n RECT 0.615"),
+     "cell.lef:9: POLYGON on Metal1 in PORT of line 7; only RECTs are read"),
+], ids=["unterminated macro", "macro before end of macro", "macro at end of file", "unterminated pin",
+        "pin before end of pin", "port at end of file",
+        "unterminated obs", "wrong end", "three numbers", "bad number", "not a number", "bad size",
+        "size without by", "no size", "end in a statement", "off the grid", "pin twice", "unknown use", "polygon"])
+def test_garbled_lef(tmp_path, text, message):
+    with pytest.raises(PinAccessError, match=re.escape(message)):
+        read_macros([one_cell(tmp_path, text)])
+
+
+def test_skipped_statements(tmp_path, tech, tracks):
+    extra = ("  FOREIGN cell_x1 0 0 ;\n  SYMMETRY X Y ;\n  SITE tehvrow_site ;\n"
+             "  PROPERTY note \"END cell_x1 ;\" ;\n  DENSITY\n    LAYER Metal1 ;\n"
+             "      RECT 0 0 1.44 5.04 45.0 ;\n  END\n")
+    text = CELL.replace("  SIZE", extra + "  SIZE").replace("  OBS\n", "  OBS\n    LAYER Via1 ;\n"
+                                                           "      RECT 0.625 3.1 0.815 3.29 ;\n")
+    macros = read_macros([one_cell(tmp_path, text)])
+    assert count(macros[0], tech, tracks) == {"A": (2, 1)}
+
+
+def test_duplicate_macro(tmp_path):
+    first = one_cell(tmp_path, CELL, "first.lef")
+    second = one_cell(tmp_path, CELL, "second.lef")
+    with pytest.raises(PinAccessError, match="second.lef:2: MACRO cell_x1 is also defined at .*first.lef:2"):
+        read_macros([first, second])
+
+
+def test_missing_lef(tmp_path):
+    with pytest.raises(PinAccessError, match="cannot read the LEF .*none.lef"):
+        read_macros([tmp_path / "none.lef"])
+
+
+def test_binary_lef(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe MACRO")
+    with pytest.raises(PinAccessError, match="the LEF .*cell.lef is not a text file"):
+        read_macros([path])
+
+
+def test_no_macro(root):
+    with pytest.raises(PinAccessError, match="no MACRO in .*tehvrow_site.lef"):
+        read_macros([root / "views" / "lef" / "tehvrow_site.lef"])
+
+
+def test_no_signal_pins(root, case, tmp_path, capsys):
+    out = tmp_path / "pin_access.tsv"
+    code = main(["--tech-lef", str(case / "tech.lef"), "--out", str(out),
+                 str(root / "views" / "lef" / "tehvrow_tap.lef"), str(root / "views" / "lef" / "tehvrow_site.lef")])
+    assert code == 0
+    assert capsys.readouterr().out.splitlines() == ["tehvrow_tap: no signal pins",
+                                                     "smallest Metal1 access: none (no signal pins)",
+                                                     "smallest Metal2 access: none (no signal pins)"]
+    assert out.read_text() == "cell\tpin\tmetal1\tmetal2\n"
+
+
+def test_site_among_cells(root, case, tech, tracks):
+    macros = read_macros([root / "views" / "lef" / "tehvrow_site.lef", case / "hand.lef"])
+    assert [macro.name for macro in macros] == ["hand_a_x1", "hand_b_x1", "hand_tie"]
+    assert count(macros[2], tech, tracks) == {}
+
+
+# garbled technology LEF
+def without_blocks(text, *names):
+    for name in names:
+        text, found = re.subn(rf"(?ms)^\w+\s+{name}\b.*?^\s*END {name}\n", "", text)
+        assert found == 1, name
+    return text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: without_blocks(text, "Via1_H", "Via1_V"), "tech.lef: no VIA with a cut on Via1"),
+    (lambda text: text.replace("MANUFACTURINGGRID 0.005 ;\n", ""), "tech.lef: no MANUFACTURINGGRID"),
+    (lambda text: text.replace("MANUFACTURINGGRID 0.005", "MANUFACTURINGGRID 0.0O5"),
+     "tech.lef:9: '0.0O5' is not a number"),
+    (lambda text: text.replace("END Via1_H\n", ""), "found END Via1_V, but VIA Via1_H of line 49 needs END Via1_H"),
+    (lambda text: text.replace("END Via1\n", ""), "unexpected end of file inside LAYER Via1 of line 27"),
+    (lambda text: text.replace("RECT -0.105 -0.145 0.105 0.145", "RECT -0.105 -0.145 0.105"),
+     "tech.lef:62: RECT needs four numbers"),
+    (lambda text: text.replace("  LAYER Metal1 ;\n    RECT -0.145", "  LAYER Metal2 ;\n    RECT -0.145"),
+     "tech.lef:49: VIA Via1_H has a Via1 cut but no Metal1 RECT"),
+], ids=["no via1", "no grid", "bad grid", "unterminated via", "unterminated layer", "three numbers",
+        "no metal1"])
+def test_garbled_tech_lef(case, tmp_path, change, message):
+    path = tmp_path / "tech.lef"
+    path.write_text(change((case / "tech.lef").read_text()))
+    with pytest.raises(PinAccessError, match=re.escape(message)):
+        read_tech(path)
+
+
+def test_layer_via1_is_no_via(case, tmp_path):
+    text = without_blocks((case / "tech.lef").read_text(), "Via1_H", "Via1_V")
+    assert "LAYER Via1\n" in text and "via1Array" in text
+    path = tmp_path / "tech.lef"
+    path.write_text(text)
+    with pytest.raises(PinAccessError, match="no VIA with a cut on Via1"):
+        read_tech(path)
+
+
+def test_missing_tech_lef(tmp_path):
+    with pytest.raises(PinAccessError, match="cannot read the technology LEF .*nokit"):
+        read_tech(tmp_path / "nokit" / "sg13g2_tech.lef")
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(PinAccessError, match="PDK_ROOT is not set"):
+        pin_access.default_tech_lef()
+
+
+# template table
+def test_template_errors(root, tmp_path):
+    with pytest.raises(PinAccessError, match="cannot read the template table .*none.toml"):
+        pin_access.load_template(tmp_path / "none.toml")
+
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[metal2\npitch = 0.48\n")
+    with pytest.raises(PinAccessError, match="garbled.toml is not valid TOML"):
+        pin_access.load_template(garbled)
+
+    missing = tmp_path / "missing.toml"
+    text = (root / "tech" / "template.toml").read_text()
+    missing.write_text(text.replace("offset = 0.24\n", ""))
+    with pytest.raises(PinAccessError, match=r"template table .*missing.toml: missing key \[metal2\] offset"):
+        pin_access.load_template(missing)
+
+    assert issubclass(PinAccessError, ValueError)
+
+
+# failed runs leave no table
+def failed_inputs(broken, case, root, tmp_path):
+    lefs = [case / "hand.lef"]
+    tech = case / "tech.lef"
+    template = root / "tech" / "template.toml"
+    if broken == "missing lef":
+        lefs.append(tmp_path / "none.lef")
+    elif broken == "garbled lef":
+        lefs.append(one_cell(tmp_path, CELL.replace("0.825 2.000 ;", "0.825 ;")))
+    elif broken == "no macro":
+        lefs = [root / "views" / "lef" / "tehvrow_site.lef"]
+    elif broken == "missing tech lef":
+        tech = tmp_path / "nokit.lef"
+    elif broken == "no via1":
+        tech = one_cell(tmp_path, without_blocks(tech.read_text(), "Via1_H", "Via1_V"), "tech.lef")
+    elif broken == "missing template":
+        template = tmp_path / "none.toml"
+    elif broken == "garbled template":
+        template = one_cell(tmp_path, "[metal2\npitch = 0.48\n", "template.toml")
+    return ["--tech-lef", str(tech), "--template", str(template)] + [str(lef) for lef in lefs]
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("missing lef", "cannot read the LEF"),
+    ("garbled lef", "RECT needs four numbers"),
+    ("no macro", "no MACRO in"),
+    ("missing tech lef", "cannot read the technology LEF"),
+    ("no via1", "no VIA with a cut on Via1"),
+    ("missing template", "cannot read the template table"),
+    ("garbled template", "is not valid TOML"),
+])
+def test_failed_run(case, root, tmp_path, capsys, broken, message):
+    out = tmp_path / "table" / "pin_access.tsv"
+    out.parent.mkdir()
+    out.write_text("cell\tpin\tmetal1\tmetal2\nstale\tA\t1\t1\n")
+    assert main(failed_inputs(broken, case, root, tmp_path) + ["--out", str(out)]) == 2
+    printed = capsys.readouterr()
+    assert printed.err.startswith("pin access: ")
+    assert message in printed.err
+    assert printed.out == ""
+    assert not out.exists()
+
+
+def test_failed_run_without_pdk_root(case, tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    out = tmp_path / "pin_access.tsv"
+    out.write_text("stale\n")
+    assert main(["--out", str(out), str(case / "hand.lef")]) == 2
+    assert "pin access: PDK_ROOT is not set" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# real cells
+def real_lefs(root):
+    lefs = sorted((root / "views" / "lef").glob("*.lef"))
+    if not lefs:
+        pytest.fail("no committed LEF views in views/lef")
+    return [str(path) for path in lefs]
+
+
+def test_real_cells(root, tmp_path, capsys):
+    pdk_tech_lef()
+    out = tmp_path / "pin_access.tsv"
+    assert main(["--out", str(out)] + real_lefs(root)) == 0
+    printed = capsys.readouterr()
+    assert printed.err == ""
+    lines = printed.out.splitlines()
+    assert "tehvrow_inv_x1: A metal1 2 metal2 1, Y metal1 9 metal2 1" in lines
+    assert "tehvrow_tap: no signal pins" in lines
+    assert "tehvrow_fill_x1: no signal pins" in lines
+    assert lines[-2:] == ["smallest Metal1 access: 2 (tehvrow_inv_x1/A)",
+                          "smallest Metal2 access: 1 (tehvrow_inv_x1/A)"]
+    assert out.read_text().startswith("cell\tpin\tmetal1\tmetal2\ntehvrow_inv_x1\tA\t2\t1\ntehvrow_inv_x1\tY\t9\t1\n")
+
+
+def test_real_cells_off_track(root, tmp_path, capsys):
+    pdk_tech_lef()
+    text, found = re.subn(r"(\[metal2\][^\[]*?offset\s*=\s*)[0-9.]+", r"\g<1>0.0",
+                          (root / "tech" / "template.toml").read_text())
+    assert found == 1
+    template = one_cell(tmp_path, text, "template.toml")
+    out = tmp_path / "pin_access.tsv"
+    assert main(["--template", str(template), "--out", str(out)] + real_lefs(root)) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "tehvrow_inv_x1: A metal1 2 metal2 0, Y metal1 9 metal2 0" in lines
+    assert "pin access: tehvrow_inv_x1/A has no Metal2 access" in lines
+    assert "pin access: tehvrow_inv_x1/Y has no Metal2 access" in lines
+    assert "tehvrow_inv_x1\tA\t2\t0\n" in out.read_text()

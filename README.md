@@ -2,30 +2,32 @@
 
 tehvrow is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos`). It gives 3.3 V logic a row template of its own, because the kit's `sg13g2_stdcell` runs at 1.2 V. The library is built to reproduce and measure the self-controlled dual-driving-path buffer of the paper "A New CMOS Buffer for Low Power with Self-Controlled Dual Driving Path", in a routed row block and on a padded shuttle die.
 
-Each cell has one xschem schematic, one KLayout Python layout script and a short `cell.toml` (function, drive, footprint) in `cells/CELL/`. Every other view is generated from them and from ngspice runs on the netlist that sign-off extracts from the layout. The row template is one table, `tech/template.toml`, and `doc/template.rst` gives the reasons for its numbers. `doc/characterisation.rst` describes how the Liberty, Verilog and datasheet views are made.
+Each cell has one xschem schematic, one KLayout Python layout script and a short `cell.toml` (function, drive, footprint) in `cells/CELL/`. Every other view is generated from them and from ngspice runs on the netlist that sign-off extracts from the layout. The row template is one table, `tech/template.toml`, and `doc/template.rst` gives the reasons for its numbers. `doc/characterisation.rst` describes how the Liberty, Verilog and datasheet views are made, and `doc/row_block.rst` the routed row block that shows the cells placing, abutting and routing in a real block.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, Liberty (`build/views/lib`), Verilog (`build/views/verilog`) and datasheets (`build/views/datasheets`) |
-| `make check` | the tests: builds every view, runs `signoff run signoff/tehvrow.toml`, prints `signoff/pending` and the stage times, then runs pytest |
+| `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, Liberty (`build/views/lib`), Verilog (`build/views/verilog`), datasheets (`build/views/datasheets`) and the flow's platform scripts (`build/views/platform`) |
+| `make check` | the tests: builds every view, places and routes the row block (`build/row_block`), counts the pin access of every cell, runs `signoff run signoff/tehvrow.toml`, prints `signoff/pending` and the stage times, then runs pytest |
 
-Both commands do their own set-up. They make a Python environment in `build/venv` with the packages of `pyproject.toml`. `make commit-views` copies the built views over the committed copies in `views/` and `doc/datasheets/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation runs one ngspice process for each CPU it may use; `make WORKERS=2` sets the number.
+Both commands do their own set-up. They make a Python environment in `build/venv` with the packages of `pyproject.toml`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation runs one ngspice process for each CPU it may use; `make WORKERS=2` sets the number.
 
 ## Tools
 
 | tool | used for |
 | --- | --- |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic, Liberty and its arcs, rebuilt views and, later, routed blocks. `signoff extract` also writes the netlists that the characterisation simulates |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, the routed block, logic, Liberty and its arcs, rebuilt views and planted faults. `signoff extract` also writes the netlists that the characterisation simulates |
 | IHP SG13G2 open PDK under `$PDK_ROOT` | device models, SG13_dev PCells, xschem symbols, DRC and LVS decks |
 | KLayout's Python module under `$PYTHON_EXE` | the layout scripts, which place the kit's PCells |
 | xschem | schematics, netlisted in batch mode with the kit's xschemrc |
 | ngspice | simulation, with the kit's `.spiceinit` or sign-off's header |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | the tests read the Liberty files back and simulate the Verilog models |
+| OpenROAD | places and routes the row block with the project's own script, `flow/row_block/row_block.tcl` |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | its `util/def2stream.py` and `util/generate_klayout_tech.py`, and the layer map and KLayout technology of its `ihp-sg13g2` platform, all used where they lie, merge the block's GDS in KLayout |
 | GNU make, Python 3.11 | the build; the packages are `klayout` and `pytest` from PyPI |
 
-`PDK_ROOT` (the folder holding `ihp-sg13g2`) and `PYTHON_EXE` must be set. The Makefile sets `PDK=ihp-sg13g2` for the kit's xschemrc and `.spiceinit`.
+`PDK_ROOT` (the folder holding `ihp-sg13g2`), `PYTHON_EXE` and `FLOW_HOME` (the `flow` folder of OpenROAD-flow-scripts) must be set. The Makefile sets `PDK=ihp-sg13g2` for the kit's xschemrc and `.spiceinit`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That list also names every cell, study and fault of the plan that is not built yet, so no release is cut while it holds a row.
 
@@ -36,8 +38,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tech/template.toml` | the template numbers and the kit's rule values they depend on |
 | `tech/characterise.toml` | thresholds, grids and run lengths of the characterisation |
 | `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell |
-| `tehvrow/` | the Python package: template reader, layout helpers, netlisting, LEF writer, characteriser, Liberty, Verilog and datasheet writers, stage timer |
+| `tehvrow/` | the Python package: template reader, layout helpers, netlisting, LEF writer, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer |
 | `views/` | committed LEF abstracts, Liberty files and Verilog models |
+| `flow/platform/` | what the flow needs from the library: `platform.tcl` and the track, tap and power-grid scripts generated from `tech/template.toml` |
+| `flow/row_block/` | the row block's structural netlist, SDC and OpenROAD script |
 | `signoff/` | `tehvrow.toml`, the locked `tehvrow.limits.toml` and `pending` |
 | `doc/` | `template.rst`, `characterisation.rst`, the project's design review and `datasheets/` |
 | `tests/` | pytest, with `tests/cases` (written here), `tests/fixtures` (taken from elsewhere) and `tests/faults` (planted faults) |
