@@ -76,7 +76,7 @@ datasheets: liberty
 platform: venv
 	$(STAGE) platform $(MAKE) --no-print-directory platform-files
 
-row-block: layout
+row-block: venv
 	$(STAGE) row_block $(MAKE) --no-print-directory row-block-files
 
 layout-files: $(GDS)
