@@ -55,12 +55,17 @@ COMPONENT = re.compile(
 ROW = re.compile(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\w+)\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+0\s*;$")
 
 
-def read_def(path):
-    path = Path(path)
+def _text(path, what):
     try:
-        text = path.read_text(encoding="utf-8")
+        return Path(path).read_text(encoding="utf-8")
     except OSError as error:
-        raise BlockError(f"cannot read the DEF {path}: {error.strerror}") from None
+        raise BlockError(f"cannot read the {what} {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise BlockError(f"the {what} {path} is not a text file") from None
+
+
+def read_def(path):
+    text = _text(path, "DEF")
     design = re.search(r"^DESIGN\s+(\S+)\s*;", text, re.M)
     units = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
     if not design or not units:
@@ -103,11 +108,7 @@ INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
 
 
 def read_netlist(path):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise BlockError(f"cannot read the netlist {path}: {error.strerror}") from None
+    text = _text(path, "netlist")
     text = re.sub(r"//[^\n]*", "", text)
     modules = re.findall(r"^\s*module\s+(\w+)", text, re.M)
     if len(modules) != 1 or not re.search(r"^\s*endmodule\b", text, re.M):
