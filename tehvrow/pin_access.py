@@ -140,15 +140,18 @@ def _read_text(path, what):
         raise PinAccessError(f"the {what} {path} is not a text file") from None
 
 
-def _shapes(tokens, inside, keep=None):
-    """RECTs of one PORT or OBS up to its bare END, those on layer KEEP returned."""
+def _shapes(tokens, inside, keep=None, name=None):
+    """Layers named and RECTs on layer KEEP of a PORT, OBS or VIA, up to its END (END NAME for a VIA)."""
+    layers = set()
     rects = []
     layer = None
     while True:
         word, line = tokens.next(inside)
         key = word.upper()
         if key == "END":
-            return rects
+            if name is not None:
+                tokens.close(name, inside, line)
+            return layers, rects
         if key in ("PIN", "MACRO", "PORT", "OBS"):
             raise tokens.error(line, f"{key} inside {inside}, which has no END")
         words = tokens.statement(inside)
@@ -156,6 +159,7 @@ def _shapes(tokens, inside, keep=None):
             if not words:
                 raise tokens.error(line, "LAYER without a name")
             layer = words[0]
+            layers.add(layer)
         elif key == "RECT":
             if layer is None:
                 raise tokens.error(line, f"RECT before any LAYER in {inside}")
@@ -168,30 +172,8 @@ def _shapes(tokens, inside, keep=None):
 
 # tech LEF
 def _via(tokens, name, line):
-    inside = f"VIA {name} of line {line}"
-    layer = None
-    cut = False
-    metal = []
-    while True:
-        word, at = tokens.next(inside)
-        key = word.upper()
-        if key == "END":
-            tokens.close(name, inside, at)
-            return cut, metal
-        words = tokens.statement(inside)
-        if key == "LAYER":
-            if not words:
-                raise tokens.error(at, "LAYER without a name")
-            layer = words[0]
-            cut = cut or layer == CUT
-        elif key == "RECT":
-            if layer is None:
-                raise tokens.error(at, f"RECT before any LAYER in {inside}")
-            rect = tokens.rect(words, at)
-            if layer == METAL:
-                metal.append(rect)
-        elif key == "POLYGON" and layer == METAL:
-            raise tokens.error(at, f"POLYGON on {METAL} in {inside}; only RECTs are read")
+    layers, metal = _shapes(tokens, f"VIA {name} of line {line}", METAL, name)
+    return CUT in layers, metal
 
 
 def _units(tokens, line):
@@ -284,7 +266,7 @@ def _pin(tokens, name, line):
         if key in ("PIN", "MACRO", "OBS"):
             raise tokens.error(at, f"{key} inside {inside}, which has no END {name}")
         if key == "PORT":
-            pin.rects += _shapes(tokens, f"PORT of line {at}", METAL)
+            pin.rects += _shapes(tokens, f"PORT of line {at}", METAL)[1]
             continue
         words = tokens.statement(inside)
         if key == "USE":
