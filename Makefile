@@ -11,12 +11,14 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAGE := $(PY) -m tehvrow.stage
 
-LOGIC := tehvrow_inv_x1
+LOGIC := tehvrow_inv_x1 tehvrow_buf_tp
 DRAWN := $(LOGIC) tehvrow_tap tehvrow_fill_x1 tehvrow_fill_x2 tehvrow_fill_x4
 GDS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(DRAWN:%=build/netlist/%.spice)
 LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/tehvrow_site.lef
 EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
+# cells with straps sized from the drive bench
+DRIVEN := $(patsubst cells/%/straps.toml,%,$(wildcard cells/*/straps.toml))
 TEMPLATE := tech/template.toml tehvrow/template.py
 SOURCES := $(foreach cell,$(DRAWN),cells/$(cell)/cell.toml cells/$(cell)/$(cell).sym) tehvrow/cells.py tehvrow/function.py
 CORNERS := signoff/tehvrow.toml signoff/tehvrow.limits.toml tehvrow/corners.py
@@ -30,11 +32,11 @@ WORKERS ?=
 .PHONY: all views venv layout netlist lef extract characterise liberty verilog datasheets layout-files netlist-files \
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
-	pin-access
+	pin-access drive drive-files
 
 all: views
 
-views: layout netlist lef extract characterise liberty verilog datasheets platform
+views: layout netlist lef extract characterise drive liberty verilog datasheets platform
 
 env-check:
 	@test -n "$${PDK_ROOT:-}" || { echo "PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; exit 1; }
@@ -64,13 +66,16 @@ extract: layout netlist
 characterise: extract
 	$(STAGE) characterise $(MAKE) --no-print-directory characterise-files
 
+drive: extract
+	$(STAGE) drive $(MAKE) --no-print-directory drive-files
+
 liberty: characterise lef
 	$(STAGE) liberty $(MAKE) --no-print-directory liberty-files
 
 verilog: liberty
 	$(STAGE) verilog $(MAKE) --no-print-directory verilog-files
 
-datasheets: liberty
+datasheets: liberty drive
 	$(STAGE) datasheets $(MAKE) --no-print-directory datasheet-files
 
 platform: venv
@@ -84,6 +89,7 @@ netlist-files: $(NETLISTS)
 lef-files: $(LEFS)
 extract-files: $(EXTRACTED)
 characterise-files: build/characterise/done
+drive-files: build/studies/drive/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
@@ -114,6 +120,12 @@ build/characterise/done: $(EXTRACTED) $(SOURCES) $(CORNERS) tech/characterise.to
 	$(PY) -m tehvrow.characterise $(if $(WORKERS),--workers $(WORKERS)) $(LOGIC)
 	touch $@
 
+build/studies/drive/done: $(EXTRACTED) $(DRIVEN:%=cells/%/straps.toml) $(SOURCES) $(CORNERS) tech/current_density.toml \
+		tehvrow/spice.py tehvrow/studies/drive.py
+	rm -rf build/studies/drive
+	$(PY) -m tehvrow.studies.drive $(DRIVEN)
+	touch $@
+
 build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py
 	rm -rf build/views/lib
 	$(PY) -m tehvrow.liberty $(DRAWN)
@@ -122,7 +134,8 @@ build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehv
 build/views/verilog/tehvrow.v: build/views/lib/done tehvrow/verilog.py
 	$(PY) -m tehvrow.verilog
 
-build/views/datasheets/done: build/views/lib/done $(SOURCES) $(foreach cell,$(DRAWN),cells/$(cell)/$(cell).sch) tehvrow/datasheet.py
+build/views/datasheets/done: build/views/lib/done build/studies/drive/done $(SOURCES) $(foreach cell,$(DRAWN),cells/$(cell)/$(cell).sch) tehvrow/datasheet.py \
+		$(DRIVEN:%=cells/%/straps.toml) tech/current_density.toml tehvrow/studies/drive.py
 	rm -rf build/views/datasheets
 	$(PY) -m tehvrow.datasheet $(DRAWN)
 	touch $@

@@ -103,10 +103,17 @@ command line, or ``TEHVROW_WORKERS``. The tables do not depend on the number of
 workers.
 
 Each run lasts the lead of 0.2 ns, the input ramp, 0.5 ns and eight guessed
-output slews, and its largest step is the shorter of the ramp and the guessed
-output slew, divided by 30. The guess is 25 ps plus 6 ns per pF of load and unit
-of drive. Both numbers, with the grids, are in ``tech/characterise.toml``. A
-check that fails stops the characterisation before any file is written:
+output slews. Its largest step is the shorter of the ramp divided by
+``input_steps`` and the guessed output slew divided by ``steps_per_edge``, both 30
+in the library's settings. The guess is 25 ps plus 6 ns per pF of load and unit
+of drive. These numbers, with the grids, are in ``tech/characterise.toml``. A
+cell whose input drives only an inner stage can resolve its ramp in fewer steps,
+because the kit's PWL breakpoints place the ramp's corners exactly and the output
+edge is what the tables measure. ``tehvrow_buf_tp`` takes 4 steps for the ramp
+and 20 for the output edge. A trial of its deck of the fastest input slew at the
+typical corner took 61 s of ngspice with 30 steps for both and 11 s with these,
+and no delay or slew of that deck moved by more than 0.3 ps. A check that fails
+stops the characterisation before any file is written:
 
 - a measurement that does not trigger, or a value that can't be read,
 - an output that is not within 2 % of its rail at the end of a run,
@@ -133,6 +140,20 @@ the cell's drive.
    * - load for one unit of drive (pF)
      - 0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2
 
+``tehvrow_buf_tp`` has a grid of its own, five by five, so that its
+characterisation fits the budget below. Its load axis, scaled by its drive of 27,
+reaches 5.4 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis of tehvrow_buf_tp
+     - points
+   * - input slew (ns)
+     - 0.02, 0.1, 0.4, 1.2, 3.2
+   * - load (pF)
+     - 0.054, 0.216, 0.675, 1.62, 5.4
+
 ``max_transition`` of an input is the last slew of its grid, and
 ``max_capacitance`` of an output the last load.
 
@@ -146,6 +167,51 @@ written from the Liberty files and the cell's sources alone. The fanout-of-four
 delay of a datasheet is interpolated in the Liberty tables, with four times the
 cell's own input capacitance as its load and the output slew of an equal stage
 as its input slew.
+
+Drive bench
+-----------
+
+``python -m tehvrow.studies.drive`` runs the bench of the paper's comparison on
+each cell that has a ``straps.toml``, now ``tehvrow_buf_tp``: the extracted
+netlist drives 1 pF at 100 MHz from an input whose edges take 0.5 ns from rail
+to rail, at every corner. The average current from VDD, the power, the 50 %
+delays and the average magnitude of the load current are taken over the second
+period and written to ``build/studies/drive/CELL.json``. The datasheet tables
+them.
+
+``straps.toml`` lists the conductors that carry these currents, each with its
+layer, width and the number of equal paths that share the current.
+``tech/current_density.toml`` holds the allowed average currents of the kit's
+document "SG13G2 Process Specification": 1 mA per um of Metal1, 0.3 mA a
+contact and 0.4 mA a Via1. The bench fails when one path carries more than its
+layer allows at any corner. A contact of the output's NMOS columns is charged
+with the whole output current, though it carries only the falling edges.
+
+Figures of ``tehvrow_buf_tp`` from ``make views`` on this tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current (mA)
+     - power (mW)
+     - rise delay (ps)
+     - fall delay (ps)
+   * - typ_3p30V_25C
+     - 0.441
+     - 1.46
+     - 577
+     - 611
+   * - slow_3p00V_125C
+     - 0.396
+     - 1.19
+     - 831
+     - 859
+
+The rails of the template are 0.44 um wide and may carry 0.44 mA. The cell's
+supply current at the typical corner is just over that, so the rails must be fed
+on both sides of the cell. The row's grid puts a VDD and a VSS strap over the
+middle of every gap between tap columns, which is where the buffer stands.
 
 Checks
 ------

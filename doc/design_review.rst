@@ -77,7 +77,7 @@ First review
      - medium
      - With tap columns 40 um apart, the middle of a 53 um dual-path buffer lies about 26 um from a tie.
      - Tap columns at most 36 um apart, and a cell wider than the gap between columns carries its own ties.
-     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36 and 72 um of every row, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``).
+     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36 and 72 um of every row, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``). ``tehvrow_buf_tp`` is 34.56 um wide, so it needs no ties of its own. Sign-off's drc check ran it between taps without violation, and the row block holds one in each flip, each filling a gap between two tap columns.
    * - R13
      - high
      - A library-wide pin-access count run as a sign-off bench reads no netlist and gives no value, so its locked rows could never pass.

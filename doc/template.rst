@@ -143,6 +143,12 @@ within a cell of whole sites and whole rows, so the counts hold in every flip.
    * - ``tehvrow_inv_x1`` Y
      - 0.84 to 4.20, 9 tracks
      - 1.20
+   * - ``tehvrow_buf_tp`` A
+     - 2.10
+     - 1.20
+   * - ``tehvrow_buf_tp`` Y
+     - 1.68, 2.10
+     - 14.16 to 33.84, 41 tracks
 
 A Via1 fits the 0.29 um wide input pin of the inverter exactly on its Metal2
 track, with Via1_XX's Metal1 of 0.29 um. A planted fault that moves the Metal2
@@ -247,6 +253,9 @@ The farthest Activ between two columns then lies (36 - 0.48) / 2 = 17.76 um
 from a tie, within LU.a and LU.b (20 um). The widest cell that may be tapless is
 34.56 um (72 sites), the gap between two columns. A wider cell must carry its own
 ties, placed so that none of its Activ lies more than 20 um from one.
+``tehvrow_buf_tp`` is exactly 72 sites wide, so it is tapless and takes a whole
+gap. Its stages share two source columns, one between stages 1 and 2 and one
+between stages 3 and 4, so that its 40 fingers fit.
 
 Cells on the template
 ---------------------
@@ -260,6 +269,9 @@ Cells on the template
    * - ``tehvrow_inv_x1``
      - 3
      - 7.26
+   * - ``tehvrow_buf_tp``
+     - 72
+     - 174
    * - ``tehvrow_tap``
      - 3
      - 7.26

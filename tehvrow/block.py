@@ -213,6 +213,12 @@ def neighbours(rows, width_of):
     return pairs
 
 
+def possible(left, right, width_of, tap, gap):
+    """Whether two masters can stand side by side in a row with tap columns: a tap on either side,
+    or both together no wider than the gap between two columns (widths and gap in DEF units)."""
+    return tap in (left, right) or width_of[left] + width_of[right] <= gap
+
+
 def kind(master):
     try:
         return library.load(master).kind
@@ -238,10 +244,15 @@ def check(netlist_path, def_path, lef=LEF):
     for master, seen in sorted(flips(design).items()):
         if master in masters and set(orients) - seen:
             problems.append(f"{master} is never placed {', '.join(sorted(set(orients) - seen))}")
+    # a pair wider than the gap between tap columns can't stand side by side; signoff's abutment
+    # check still judges it, in every flip, outside the block
+    gap = round(t.tap_gap * design.dbu)
     pairs = neighbours(rows, width_of)
     for orient in orients:
         for left in masters:
             for right in masters:
+                if not possible(left, right, width_of, t.tap_cell, gap):
+                    continue
                 if (left, right, orient) not in pairs:
                     problems.append(f"{left} never stands left of {right} in a row of {orient}")
     return design, netlist, width_of, problems

@@ -1,13 +1,18 @@
 import argparse
 import bisect
+import json
 import sys
 from pathlib import Path
 
 from tehvrow import cells as cell_sources
 from tehvrow import corners as corner_table
 from tehvrow import liberty
+from tehvrow import template as template_table
+from tehvrow.studies import drive
+from tehvrow.template import ROOT
 
 COMMAND = "make views"
+DRIVE = ROOT / "build" / "studies" / "drive"
 FANOUT = 4
 ITERATIONS = 100
 
@@ -100,7 +105,7 @@ def _cell_group(top, name, corner):
         raise DatasheetError(f"the Liberty file of {corner} has no cell {name}") from None
 
 
-def page(cell, libraries):
+def page(cell, libraries, drive_folder=None):
     """The reStructuredText page of one cell; libraries maps each corner to its parsed Liberty file."""
     groups = {corner: _cell_group(top, cell.name, corner) for corner, top in libraries.items()}
     first = next(iter(groups.values()))
@@ -191,7 +196,58 @@ def page(cell, libraries):
 
     if cell.anchor:
         lines += fanout_section(cell, groups)
+    if (ROOT / "cells" / cell.name / "straps.toml").is_file():
+        lines += drive_section(cell, list(groups), drive_folder)
     return "\n".join(lines)
+
+
+def drive_section(cell, corner_names, folder):
+    path = Path(folder or DRIVE) / f"{cell.name}.json"
+    try:
+        result = json.loads(path.read_text())
+        figures = {corner: result["corners"][corner] for corner in corner_names}
+        conditions = [result[key] for key in ("frequency_mhz", "edge_ns", "load_pf")]
+    except OSError as error:
+        raise DatasheetError(f"cannot read the drive bench {path}: {error.strerror}; run tehvrow.studies.drive") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} is not a drive bench result: {error!r}") from None
+    frequency, edge, load = conditions
+    lines = heading("Drive", "-")
+    lines += [f"The cell drives {sig(load)} pF at {sig(frequency)} MHz from an input whose edges take "
+              f"{sig(edge)} ns from rail to rail, on the extracted netlist. The supply current is the average "
+              f"from VDD over one period, the output current the average magnitude of the load's current.", ""]
+    rows = [[corner, sig(figures[corner]["supply_ma"]), sig(figures[corner]["power_mw"]),
+             sig(figures[corner]["rise_ns"] * 1000), sig(figures[corner]["fall_ns"] * 1000),
+             sig(figures[corner]["output_ma"])] for corner in corner_names]
+    lines += list_table(["corner", "supply current (mA)", "power (mW)", "rise delay (ps)", "fall delay (ps)",
+                         "output current (mA)"], rows)
+
+    limits = drive.densities()
+    conductors = drive.straps(ROOT / "cells" / cell.name / "straps.toml", limits)
+    rows = []
+    for strap in conductors:
+        carried, limit, _ = drive.loading(strap, limits, figures)
+        size = f"{sig(strap.width)} um" if strap.width else "one cut"
+        rows.append([strap.name, strap.layer, size, str(strap.paths), sig(limit)]
+                    + [sig(carried[corner]) for corner in corner_names])
+    units = {"per_um": "mA/um", "each": "mA a cut"}
+    density = ", ".join(f"{layer} {sig(value)} {units[kind]}" for layer, (kind, value) in limits.items())
+    lines += ["Each conductor that carries these currents is split into equal paths, and each path is taken "
+              "to carry an equal share. The allowed average currents are those of the kit's document "
+              f"\"SG13G2 Process Specification\" ({density}). The NMOS contacts are charged with the whole "
+              "output current, though they carry only its falling edges.", ""]
+    lines += list_table(["conductor", "layer", "width", "paths", "allowed a path (mA)"]
+                        + [f"at {corner} (mA)" for corner in corner_names], rows)
+
+    rail = template_table.load().rail_width
+    one_side = max(figures[corner]["supply_ma"] for corner in corner_names)
+    allowed = drive.allowed(drive.Strap("rail", "Metal1", "supply", 1, rail), limits)
+    verdict = "over" if one_side > allowed else "within"
+    lines += [f"The rails are the row's, {sig(rail)} um wide. They must be fed on both sides of the cell, as the "
+              f"row's grid does with a VDD and a VSS strap over the middle of each gap between tap columns, "
+              f"where the cell stands. Fed from one side only, a rail would carry the whole supply current, "
+              f"{sig(one_side)} mA, {verdict} the {sig(allowed)} mA it may carry.", ""]
+    return lines
 
 
 def fanout_section(cell, groups):
@@ -223,10 +279,10 @@ def worst_leakage(states):
     return max(states, key=lambda state: state[1])
 
 
-def write(names, lib, out, config=corner_table.CONFIGURATION):
+def write(names, lib, out, config=corner_table.CONFIGURATION, drive_folder=None):
     corners = corner_table.load(config)
     libraries = {corner.name: liberty.read(Path(lib) / f"tehvrow_{corner.name}.lib") for corner in corners}
-    pages = {name: page(cell_sources.load(name), libraries) for name in names}
+    pages = {name: page(cell_sources.load(name), libraries, drive_folder) for name in names}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in pages.items():
@@ -240,11 +296,13 @@ def main(argv=None):
     parser.add_argument("--lib", default="build/views/lib", help="folder of tehvrow_CORNER.lib")
     parser.add_argument("--config", default=str(corner_table.CONFIGURATION))
     parser.add_argument("--out", default="build/views/datasheets")
+    parser.add_argument("--drive", default=str(DRIVE), help="folder of the drive bench's CELL.json")
     args = parser.parse_args(argv)
     try:
-        for path in write(args.cells, args.lib, args.out, args.config):
+        for path in write(args.cells, args.lib, args.out, args.config, args.drive):
             print(f"datasheet: {path}")
-    except (DatasheetError, liberty.LibertyError, cell_sources.CellError, corner_table.CornerError) as error:
+    except (DatasheetError, liberty.LibertyError, cell_sources.CellError, corner_table.CornerError,
+            drive.DriveError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -363,10 +363,24 @@ def _fits_on_line(rects, vias, y, grid):
         if y + y1 < bottom or y + y2 > top:
             continue
         start = -(-(left - x1) // grid) * grid
-        for x in range(start, right - x2 + 1, grid):
+        for x in _candidates(rects, shapes[0], y, start, right - x2, grid):
             if all(_covered((a + x, b + y, c + x, d + y), rects) for a, b, c, d in shapes):
                 return True
     return False
+
+
+def _candidates(rects, shape, y, start, stop, grid):
+    """Grid points from start to stop that put the lower left corner of SHAPE, raised by y, in some rect;
+    a via whose corner misses every rect can't lie inside their union."""
+    a, b = shape[0], shape[1] + y
+    found = set()
+    for left, bottom, right, top in rects:
+        if not bottom <= b <= top:
+            continue
+        low = max(start, -(-(left - a - start) // grid) * grid + start)
+        for x in range(low, min(stop, right - a) + 1, grid):
+            found.add(x)
+    return sorted(found)
 
 
 def _flip(rects):

@@ -5,13 +5,15 @@ import pytest
 
 from tehvrow import block
 from tehvrow import cells as library
-from tehvrow.block import BlockError, by_row, check, compare, flips, neighbours, read_def, read_netlist, widths
+from tehvrow.block import (BlockError, by_row, check, compare, flips, neighbours, possible, read_def, read_netlist,
+                           widths)
 
 TAP = "tehvrow_tap"
 INV = "tehvrow_inv_x1"
+BUF = "tehvrow_buf_tp"
 FILL1, FILL2, FILL4 = "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"
 FILLS = {FILL1, FILL2, FILL4}
-DRAWN = [INV, TAP, FILL1, FILL2, FILL4]
+DRAWN = [INV, BUF, TAP, FILL1, FILL2, FILL4]
 FILLER_0_6 = "    - FILLER_0_6 tehvrow_fill_x1 + SOURCE DIST + PLACED ( 5280 5040 ) N ;\n"
 
 
@@ -106,10 +108,15 @@ def test_real_neighbours(real_block):
     rows, problems = by_row(design, width_of)
     assert problems == []
     pairs = neighbours(rows, width_of)
+    narrow = [master for master in DRAWN if master != BUF]
     for orient in ("N", "FS"):
-        for left in DRAWN:
-            for right in DRAWN:
+        for left in narrow:
+            for right in narrow:
                 assert (left, right, orient) in pairs, f"{left} never left of {right} in {orient}"
+
+        # the buffer fills a whole gap between tap columns, so its only neighbours are taps
+        assert (TAP, BUF, orient) in pairs and (BUF, TAP, orient) in pairs
+        assert not [pair for pair in pairs if BUF in pair[:2] and TAP not in pair[:2]]
 
 
 def test_real_tap_columns(real, template):
@@ -323,6 +330,122 @@ def test_check_fill_not_in_netlist(case):
     # the clean netlist instantiates no fill cell, as most netlists before fill do
     _, _, _, problems = check(case / "clean.v", case / "clean.def")
     assert [problem for problem in problems if problem.startswith("FILLER_")] == []
+
+
+# pairs that fit between tap columns
+@pytest.fixture
+def gap(template):
+    return round(template.tap_gap * 1000)
+
+
+def test_tap_gap(gap):
+    assert gap == 34560
+
+
+# made-up masters whose widths with the inverter's add up to the gap and one unit past it
+SIZES = {INV: 1440, "tehvrow_wide": 33120, "tehvrow_wider": 33121}
+
+
+@pytest.mark.parametrize("left, right, expected", [
+    (INV, "tehvrow_wide", True),
+    ("tehvrow_wide", INV, True),
+    (INV, "tehvrow_wider", False),
+    ("tehvrow_wider", INV, False),
+], ids=["at the gap", "at the gap reversed", "one past the gap", "one past the gap reversed"])
+def test_possible_at_the_gap(gap, left, right, expected):
+    assert possible(left, right, SIZES, TAP, gap) is expected
+
+
+@pytest.mark.parametrize("left, right, expected", [
+    (TAP, BUF, True),
+    (BUF, TAP, True),
+    (BUF, BUF, False),
+    (BUF, INV, False),
+    (INV, BUF, False),
+    (INV, INV, True),
+    (TAP, TAP, True),
+], ids=["tap left", "tap right", "two buffers", "buffer left", "buffer right", "two inverters", "two taps"])
+def test_possible_real_widths(gap, left, right, expected):
+    sizes = widths([INV, BUF, TAP])
+    assert sizes[BUF] == gap
+    assert possible(left, right, sizes, TAP, gap) is expected
+
+
+def test_possible_tap_named_by_caller(gap):
+    # a tap of another name takes no part
+    sizes = widths([INV, BUF, TAP])
+    assert not possible(TAP, BUF, sizes, "tehvrow_other", gap)
+
+
+# a buffer as wide as the gap, in the row of N only
+@pytest.fixture
+def wide(case):
+    return (case / "wide.def").read_text()
+
+
+def wide_both(tmp_path, case, wide):
+    """The wide case with a second buffer in the first gap of the row of FS, in place of its fill."""
+    def keep(found):
+        return "" if int(found.group(1)) < 75 else found.group(0)
+    text = re.sub(r"^    - FILLER_1_(\d+) .*\n", keep, wide, flags=re.M)
+    text = text.replace("END COMPONENTS", "    - b1 tehvrow_buf_tp + PLACED ( 3840 10080 ) FS ;\nEND COMPONENTS")
+    def_file = tmp_path / "wide.def"
+    def_file.write_text(recount(text))
+    netlist = tmp_path / "wide.v"
+    netlist.write_text((case / "wide.v").read_text().replace("endmodule", "  tehvrow_buf_tp b1 (.A(a), .Y());\nendmodule"))
+    return netlist, def_file
+
+
+def test_wide_case(case):
+    design = read_def(case / "wide.def")
+    assert (design.name, design.dbu) == ("wide", 1000)
+    sizes = width_of(design)
+    assert sizes[BUF] == 72 * 480
+    rows, problems = by_row(design, sizes)
+    assert problems == []
+    _, netlist = read_netlist(case / "wide.v")
+    assert compare(netlist, design, TAP, FILLS) == []
+
+    # the buffer fills the gap between the first two tap columns of the row of N
+    members = [c.name for c in rows[0][1]]
+    assert members[:3] == ["TAP_0_2400", "b0", "TAP_0_38400"]
+    pairs = neighbours(rows, sizes)
+    assert not [pair for pair in pairs if BUF in pair[:2] and TAP not in pair[:2]]
+
+
+def test_check_wide(case):
+    _, _, _, problems = check(case / "wide.v", case / "wide.def")
+    assert problems == [
+        "tehvrow_buf_tp is never placed FS",
+        "tehvrow_buf_tp never stands left of tehvrow_tap in a row of FS",
+        "tehvrow_tap never stands left of tehvrow_buf_tp in a row of FS",
+    ]
+
+
+def test_check_wide_never_asks_for_a_pair_past_the_gap(case):
+    _, _, _, problems = check(case / "wide.v", case / "wide.def")
+    for left, right in [(BUF, BUF), (BUF, INV), (INV, BUF)]:
+        for orient in ("N", "FS"):
+            assert f"{left} never stands left of {right} in a row of {orient}" not in problems
+    assert not [problem for problem in problems if BUF in problem and INV in problem]
+
+
+def test_check_wide_both_flips(tmp_path, case, wide):
+    _, netlist, _, problems = check(*wide_both(tmp_path, case, wide))
+    assert sorted(netlist.values()).count(BUF) == 2
+    assert problems == []
+
+
+def test_check_wide_narrow_pair_still_asked(tmp_path, case, wide):
+    # t1 becomes fill, so no two taps stand side by side in the row of N
+    netlist, def_file = wide_both(tmp_path, case, wide)
+    text = def_file.read_text().replace("    - t1 tehvrow_tap + PLACED ( 44160 5040 ) N ;",
+                                        "    - FILLER_0_87 tehvrow_fill_x2 + SOURCE DIST + PLACED ( 44160 5040 ) N ;\n"
+                                        "    - FILLER_0_89 tehvrow_fill_x1 + SOURCE DIST + PLACED ( 45120 5040 ) N ;")
+    def_file.write_text(recount(text))
+    netlist.write_text(netlist.read_text().replace("  tehvrow_tap t1 ();\n", ""))
+    _, _, _, problems = check(netlist, def_file)
+    assert problems == ["tehvrow_tap never stands left of tehvrow_tap in a row of N"]
 
 
 def test_check_names_differ(tmp_path, case):

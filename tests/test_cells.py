@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import tomllib
 
@@ -75,6 +76,20 @@ def test_inverter_anchor():
     assert anchor["corner"] == "typical"
     assert anchor["fo4_delay_ps"] == 142.4
     assert anchor["input_capacitance_ff"] == 5.87
+
+
+def test_tapered_buffer(library):
+    cell = load("tehvrow_buf_tp")
+    assert cell.kind == "logic"
+    assert cell.drive == 27.0
+    assert cell.functions == {"Y": "A"}
+    assert cell.settings["timing"]["input_steps"] == 4
+    assert cell.settings["timing"]["steps_per_edge"] == 20
+    assert cell.settings["timing"]["lead"] == library["timing"]["lead"]
+
+    # the buffers' load axis must reach 4 pF
+    assert cell.loads[-1] >= 4.0
+    assert cell.loads == sorted(cell.loads)
 
 
 @pytest.mark.parametrize("name, kind, footprint", [
@@ -227,6 +242,20 @@ def test_timing_override(library):
     assert merged["timing"]["lead"] == library["timing"]["lead"]
 
 
+def test_input_steps_override(library):
+    merged = settings({"timing": {"input_steps": 1}})
+    assert merged["timing"]["input_steps"] == 1
+    assert merged["timing"]["steps_per_edge"] == library["timing"]["steps_per_edge"]
+
+
+def test_cell_input_steps_override(root, tmp_path, library):
+    cells_dir = edited(root, tmp_path, INVERTER, put("input_steps", 4, "timing"))
+    timing = load(INVERTER, cells_dir).settings["timing"]
+    assert timing["input_steps"] == 4
+    assert {key: item for key, item in timing.items() if key != "input_steps"} == {
+        key: item for key, item in library["timing"].items() if key != "input_steps"}
+
+
 def test_cell_grid_override(root, tmp_path, library):
     cells_dir = edited(root, tmp_path, INVERTER, put("grid", {"load": [0.002, 0.02, 0.3]}))
     cell = load(INVERTER, cells_dir)
@@ -260,10 +289,13 @@ def test_override_leaves_library_alone(library):
     ({"thresholds": {"slew_low": 0}}, "\\[thresholds\\] slew_low must be a positive number, not 0"),
     ({"timing": {"lead": 0}}, "\\[timing\\] lead must be a positive number, not 0"),
     ({"timing": {"settle": "0.5"}}, "\\[timing\\] settle must be a positive number, not '0.5'"),
+    ({"timing": {"input_steps": 0}}, "\\[timing\\] input_steps must be a positive number, not 0"),
+    ({"timing": {"input_steps": -4}}, "\\[timing\\] input_steps must be a positive number, not -4"),
+    ({"timing": {"input_steps": "4"}}, "\\[timing\\] input_steps must be a positive number, not '4'"),
 ], ids=["slew flat", "slew falls", "load falls", "one slew", "no load", "load not a list", "load zero",
         "slew negative", "slew text", "slew bool", "unknown grid key", "unknown threshold key", "low above delay",
         "low at delay", "delay above high", "high at delay", "high at one", "low zero", "timing zero",
-        "timing text"])
+        "timing text", "input steps zero", "input steps negative", "input steps text"])
 def test_bad_settings(overrides, message):
     with pytest.raises(CellError, match=message):
         settings(overrides)
@@ -274,10 +306,13 @@ def test_thresholds_just_inside():
     assert merged["thresholds"] == {"delay": 0.5, "slew_low": 0.49, "slew_high": 0.51}
 
 
-def test_settings_file_missing_key(root, tmp_path):
-    text = (root / "tech" / "characterise.toml").read_text().replace("settle_slews = 8\n", "")
-    (tmp_path / "characterise.toml").write_text(text)
-    with pytest.raises(CellError, match="missing key \\[timing\\] settle_slews in .*characterise.toml"):
+@pytest.mark.parametrize("key", ["settle_slews", "input_steps"])
+def test_settings_file_missing_key(root, tmp_path, key):
+    text = (root / "tech" / "characterise.toml").read_text()
+    shorter = re.sub(rf"^{key} = .*\n", "", text, flags=re.M)
+    assert shorter != text
+    (tmp_path / "characterise.toml").write_text(shorter)
+    with pytest.raises(CellError, match=f"missing key \\[timing\\] {key} in .*characterise.toml"):
         settings(path=tmp_path / "characterise.toml")
 
 

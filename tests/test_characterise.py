@@ -49,7 +49,7 @@ def waves(tmp_path_factory, inverter, typical, netlists):
     cell = small(inverter, [0.02, 0.35], [0.001, 0.2])
     work = tmp_path_factory.mktemp("work")
     data, cpu = characterise.characterise([cell], [typical], netlists, work, 2, waves=True)
-    assert cpu[typical.name] > 0
+    assert list(cpu[typical.name]) == [CELL] and cpu[typical.name][CELL] > 0
     return cell, work, data[typical.name][CELL]
 
 
@@ -125,6 +125,75 @@ def test_same_tables_on_fewer_workers(waves, typical, netlists, tmp_path):
     first = liberty.library(typical, [cell], {CELL: 7.2576}, {CELL: data}, thresholds)
     second = liberty.library(typical, [cell], {CELL: 7.2576}, again[typical.name], thresholds)
     assert first == second
+
+
+# time step of each load's run
+
+def timed(cell, drive=None, **timing):
+    settings = copy.deepcopy(cell.settings)
+    settings["timing"].update(timing)
+    return dataclasses.replace(cell, settings=settings, drive=drive or cell.drive)
+
+
+def limits(cell, slew, load):
+    """The ramp and output limits of the largest step, in ns."""
+    timing, thresholds = cell.settings["timing"], cell.settings["thresholds"]
+    ramp = slew / (thresholds["slew_high"] - thresholds["slew_low"])
+    guess = timing["slew_floor"] + timing["slew_per_pf"] * load / cell.drive
+    return ramp / timing["input_steps"], guess / timing["steps_per_edge"]
+
+
+@pytest.mark.parametrize("drive, slew, load, ramp_limited", [
+    (1, 0.02, 0.2, True),
+    (1, 0.8, 0.001, False),
+    (27, 0.02, 5.4, True),
+    (27, 3.2, 0.054, False),
+], ids=["ramp", "output", "ramp at drive 27", "output at drive 27"])
+def test_step_limit(inverter, drive, slew, load, ramp_limited):
+    cell = timed(inverter, drive, input_steps=4, steps_per_edge=20)
+    by_ramp, by_output = limits(cell, slew, load)
+    assert (by_ramp < by_output) is ramp_limited
+    [step] = characterise.edge_plan(cell, slew, [load])["steps"]
+    assert step == pytest.approx((by_ramp if ramp_limited else by_output) * 1e-9, rel=1e-12)
+
+
+def test_step_figures(inverter):
+    # 20 ps over 60 % of the swing in 4 steps; 25 ps and 6 ns/pF into 1 fF in 20 steps
+    cell = timed(inverter, 1, input_steps=4, steps_per_edge=20, slew_floor=0.025, slew_per_pf=6.0)
+    cell.settings["thresholds"].update(slew_low=0.2, slew_high=0.8)
+    assert characterise.edge_plan(cell, 0.02, [0.2])["steps"] == pytest.approx([0.02 / 0.6 / 4 * 1e-9], rel=1e-12)
+    assert characterise.edge_plan(cell, 0.8, [0.001])["steps"] == pytest.approx([0.031 / 20 * 1e-9], rel=1e-12)
+
+
+def test_input_steps_change_ramp_limited_steps_only(inverter):
+    # at 60 ps the ramp limits the step into 200 fF and the output the step into 1 fF
+    loads = [0.001, 0.2]
+    plans = {}
+    for count in (4, 8):
+        cell = timed(inverter, 1, input_steps=count, steps_per_edge=20)
+        assert limits(cell, 0.06, loads[0])[0] > limits(cell, 0.06, loads[0])[1]
+        assert limits(cell, 0.06, loads[1])[0] < limits(cell, 0.06, loads[1])[1]
+        plans[count] = characterise.edge_plan(cell, 0.06, loads)
+    coarse, fine = plans[4], plans[8]
+    assert fine["steps"][0] == coarse["steps"][0]
+    assert fine["steps"][1] == pytest.approx(coarse["steps"][1] / 2, rel=1e-12)
+    assert fine["steps"][1] > fine["steps"][0]
+    assert {key: fine[key] for key in ("ramp", "start", "stop", "end")} == {
+        key: coarse[key] for key in ("ramp", "start", "stop", "end")}
+
+
+def test_library_input_steps(inverter):
+    timing = cells.settings()["timing"]
+    assert timing["input_steps"] == timing["steps_per_edge"]
+
+    # with equal counts the step is the lesser of ramp and guessed slew over steps_per_edge, as before
+    thresholds = inverter.settings["thresholds"]
+    for slew in inverter.slews:
+        plan = characterise.edge_plan(inverter, slew, inverter.loads)
+        ramp = slew / (thresholds["slew_high"] - thresholds["slew_low"])
+        for load, step in zip(inverter.loads, plan["steps"]):
+            guess = timing["slew_floor"] + timing["slew_per_pf"] * load
+            assert step == pytest.approx(min(ramp, guess) / timing["steps_per_edge"] * 1e-9, rel=1e-12)
 
 
 # failures of the command

@@ -11,7 +11,7 @@ from tehvrow import corners as corner_table
 from tehvrow import liberty
 from tehvrow.liberty import Group, LibertyError, parse, table
 
-DRAWN = ["tehvrow_inv_x1", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"]
+DRAWN = ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"]
 CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SLEWS = [0.1, 0.4]

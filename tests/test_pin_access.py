@@ -383,11 +383,14 @@ def test_real_cells(root, tmp_path, capsys):
     assert printed.err == ""
     lines = printed.out.splitlines()
     assert "tehvrow_inv_x1: A metal1 2 metal2 1, Y metal1 9 metal2 1" in lines
+    assert "tehvrow_buf_tp: A metal1 1 metal2 1, Y metal1 2 metal2 41" in lines
     assert "tehvrow_tap: no signal pins" in lines
     assert "tehvrow_fill_x1: no signal pins" in lines
-    assert lines[-2:] == ["smallest Metal1 access: 2 (tehvrow_inv_x1/A)",
-                          "smallest Metal2 access: 1 (tehvrow_inv_x1/A)"]
-    assert out.read_text().startswith("cell\tpin\tmetal1\tmetal2\ntehvrow_inv_x1\tA\t2\t1\ntehvrow_inv_x1\tY\t9\t1\n")
+    assert lines[-2:] == ["smallest Metal1 access: 1 (tehvrow_buf_tp/A)",
+                          "smallest Metal2 access: 1 (tehvrow_buf_tp/A)"]
+    assert out.read_text().startswith("cell\tpin\tmetal1\tmetal2\ntehvrow_buf_tp\tA\t1\t1\n"
+                                      "tehvrow_buf_tp\tY\t2\t41\n")
+    assert "tehvrow_inv_x1\tA\t2\t1\ntehvrow_inv_x1\tY\t9\t1\n" in out.read_text()
 
 
 def test_real_cells_off_track(root, tmp_path, capsys):
@@ -403,3 +406,25 @@ def test_real_cells_off_track(root, tmp_path, capsys):
     assert "pin access: tehvrow_inv_x1/A has no Metal2 access" in lines
     assert "pin access: tehvrow_inv_x1/Y has no Metal2 access" in lines
     assert "tehvrow_inv_x1\tA\t2\t0\n" in out.read_text()
+
+
+# candidate points of a via along a track
+def test_candidates_at_rect_edges():
+    rects = [(100, 0, 200, 50), (300, 0, 400, 50)]
+    shape = (-10, -5, 10, 5)
+    # the corner at x - 10 lies in a rect for x of 110 to 210 and 310 to 410, on a grid of 5
+    found = pin_access._candidates(rects, shape, 5, 0, 1000, 5)
+    assert found[0] == 110 and found[-1] == 410
+    assert 210 in found and 215 not in found and 305 not in found and 310 in found
+
+
+def test_candidates_corner_off_every_rect():
+    rects = [(100, 0, 200, 50)]
+    assert pin_access._candidates(rects, (-10, -5, 10, 5), 60, 0, 1000, 5) == []
+    assert pin_access._candidates(rects, (-10, -5, 10, 5), 55, 0, 1000, 5) == list(range(110, 211, 5))
+    assert pin_access._candidates(rects, (-10, -5, 10, 5), 56, 0, 1000, 5) == []
+
+
+def test_candidates_within_start_and_stop():
+    rects = [(100, 0, 200, 50)]
+    assert pin_access._candidates(rects, (-10, -5, 10, 5), 5, 150, 160, 5) == [150, 155, 160]

@@ -37,6 +37,23 @@ foreach prefix {sc_n sc_s} row [lrange $rows 0 1] {
   }
 }
 
+# the tapered buffers, each as wide as the gap between two tap columns, in the second gap of
+# the same rows: right of the row's second tap column
+foreach name {bt_n bt_s} row [lrange $rows 0 1] index {0 1} {
+  set box [$row getBBox]
+  set columns {}
+  foreach inst [$block getInsts] {
+    if {[string match TAP_${index}_* [$inst getName]]} {
+      lappend columns [lindex [$inst getLocation] 0]
+    }
+  }
+  set tap [[[ord::get_db] findMaster tehvrow_tap] getWidth]
+  set inst [$block findInst $name]
+  $inst setOrient [$row getOrient]
+  $inst setLocation [expr {[lindex [lsort -integer $columns] 1] + $tap}] [$box yMin]
+  $inst setPlacementStatus FIRM
+}
+
 # supplies first: dont_touch instances are left out of global connections (ODB-0383)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground

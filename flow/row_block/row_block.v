@@ -3,7 +3,7 @@ module row_block (in0, in1, in2, in3, out0, out1, out2, out3, out4, out5);
   output out0, out1, out2, out3, out4, out5;
 
   // every pair of neighbours, placed in a row of each flip by the script
-  wire sc_n_n00, sc_n_n01, sc_n_n03, sc_n_n05, sc_n_n07;
+  wire sc_n_n00, sc_n_n01, sc_n_n03, sc_n_n05, sc_n_n07, sc_n_n25;
   tehvrow_inv_x1 sc_n_00 (.A(in0), .Y(sc_n_n00));
   tehvrow_inv_x1 sc_n_01 (.A(sc_n_n00), .Y(sc_n_n01));
   tehvrow_tap sc_n_02 ();
@@ -29,9 +29,12 @@ module row_block (in0, in1, in2, in3, out0, out1, out2, out3, out4, out5);
   tehvrow_fill_x2 sc_n_22 ();
   tehvrow_fill_x4 sc_n_23 ();
   tehvrow_fill_x4 sc_n_24 ();
-  tehvrow_inv_x1 sc_n_25 (.A(sc_n_n07), .Y(out0));
+  tehvrow_inv_x1 sc_n_25 (.A(sc_n_n07), .Y(sc_n_n25));
 
-  wire sc_s_n00, sc_s_n01, sc_s_n03, sc_s_n05, sc_s_n07;
+  // the tapered buffer fills the second tap gap of the row
+  tehvrow_buf_tp bt_n (.A(sc_n_n25), .Y(out0));
+
+  wire sc_s_n00, sc_s_n01, sc_s_n03, sc_s_n05, sc_s_n07, sc_s_n25;
   tehvrow_inv_x1 sc_s_00 (.A(in1), .Y(sc_s_n00));
   tehvrow_inv_x1 sc_s_01 (.A(sc_s_n00), .Y(sc_s_n01));
   tehvrow_tap sc_s_02 ();
@@ -57,7 +60,10 @@ module row_block (in0, in1, in2, in3, out0, out1, out2, out3, out4, out5);
   tehvrow_fill_x2 sc_s_22 ();
   tehvrow_fill_x4 sc_s_23 ();
   tehvrow_fill_x4 sc_s_24 ();
-  tehvrow_inv_x1 sc_s_25 (.A(sc_s_n07), .Y(out1));
+  tehvrow_inv_x1 sc_s_25 (.A(sc_s_n07), .Y(sc_s_n25));
+
+  // the tapered buffer fills the second tap gap of the row
+  tehvrow_buf_tp bt_s (.A(sc_s_n25), .Y(out1));
 
   // inverter chain
   wire ch_n00, ch_n01, ch_n02, ch_n03, ch_n04, ch_n05, ch_n06, ch_n07, ch_n08, ch_n09,

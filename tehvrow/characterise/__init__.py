@@ -81,7 +81,7 @@ def edge_plan(cell, slew, loads):
         stop = timing["lead"] + ramp + timing["settle"] + timing["settle_slews"] * guess
         plan["stop"].append(stop * 1e-9)
         plan["end"].append((stop - timing["lead"] / 4) * 1e-9)
-        plan["steps"].append(min(ramp, guess) / timing["steps_per_edge"] * 1e-9)
+        plan["steps"].append(min(ramp / timing["input_steps"], guess / timing["steps_per_edge"]) * 1e-9)
     return plan
 
 
@@ -396,7 +396,7 @@ def plan_jobs(cells, corners, netlists, waves=False):
 
 
 def characterise(cells, corners, netlists, work, workers, waves=False):
-    """Characterise logic cells at each corner; returns ({corner: {cell: data}}, {corner: CPU seconds})."""
+    """Characterise logic cells at each corner; returns ({corner: {cell: data}}, {corner: {cell: CPU seconds}})."""
     for cell in cells:
         if cell.kind != "logic":
             raise CharacteriseError(f"{cell.name} is a {cell.kind} cell and has no logic to characterise")
@@ -407,9 +407,10 @@ def characterise(cells, corners, netlists, work, workers, waves=False):
     data, cpu = {}, {}
     for corner in corners:
         data[corner.name] = {}
-        cpu[corner.name] = sum(result[1] for job, result in zip(jobs, results) if job.corner is corner)
+        cpu[corner.name] = {}
         for cell in cells:
             mine = [(job, result) for job, result in zip(jobs, results) if job.corner is corner and job.cell is cell]
+            cpu[corner.name][cell.name] = sum(result[1] for _, result in mine)
             data[corner.name][cell.name] = assemble(cell, corner, *zip(*mine))
     return data, cpu
 

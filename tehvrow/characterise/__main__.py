@@ -29,8 +29,11 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for corner in corners:
-        print(f"characterise: {corner.name}: {len(cells)} cells, {cpu[corner.name] / 60:.2f} core-minutes "
+        total = sum(cpu[corner.name].values())
+        print(f"characterise: {corner.name}: {len(cells)} cells, {total / 60:.2f} core-minutes "
               f"of ngspice on {workers} workers")
+        for name, seconds in cpu[corner.name].items():
+            print(f"characterise: {corner.name}: {name}, {seconds / 60:.2f} core-minutes")
     return 0
 
 

@@ -99,20 +99,20 @@ class Cell:
         return variant
 
     def nmos(self, x, w, ng=1, y=None):
-        """nmosHV with its Activ's lower left corner at x and the NMOS band's floor."""
+        """nmosHV of ng fingers of w um each, its Activ's lower left corner at x and the NMOS band's floor."""
         low, high = self.t.nmos_band
         y = low if y is None else y
         if y < low - 1e-9 or y + w > high + 1e-9:
-            raise ValueError(f"{self.name}: NMOS of {w} um at y={y} leaves the NMOS band {low}..{high}")
-        return self._device("nmosHV", x, y, w, ng)
+            raise ValueError(f"{self.name}: NMOS finger of {w} um at y={y} leaves the NMOS band {low}..{high}")
+        return self._device("nmosHV", x, y, round(w * ng, 6), ng)
 
     def pmos(self, x, w, ng=1, y=None):
-        """pmosHV with its Activ's lower left corner at x and its top at the PMOS band's ceiling."""
+        """pmosHV of ng fingers of w um each, its Activ's lower left corner at x and its top at the PMOS band's ceiling."""
         low, high = self.t.pmos_band
         y = high - w if y is None else y
         if y < low - 1e-9 or y + w > high + 1e-9:
-            raise ValueError(f"{self.name}: PMOS of {w} um at y={y} leaves the PMOS band {low}..{high}")
-        return self._device("pmosHV", x, y, w, ng)
+            raise ValueError(f"{self.name}: PMOS finger of {w} um at y={y} leaves the PMOS band {low}..{high}")
+        return self._device("pmosHV", x, y, round(w * ng, 6), ng)
 
     def finger_width(self):
         """Activ width of a one-finger PCell: contacts, their spaces and the gate."""
@@ -126,6 +126,25 @@ class Cell:
         gate = (source[1] + r["Cnt.f"], source[1] + r["Cnt.f"] + self.t.gate_length)
         drain = (gate[1] + r["Cnt.f"], gate[1] + r["Cnt.f"] + r["Cnt.a"])
         return source, gate, drain
+
+    def finger_pitch(self):
+        """Distance between the gates of a PCell with several fingers: a contact column and its spaces."""
+        r = self.t.rules
+        return self.t.gate_length + 2 * r["Cnt.f"] + r["Cnt.a"]
+
+    def fingers_width(self, ng):
+        """Activ width of a PCell of ng fingers."""
+        return self.finger_width() + (ng - 1) * self.finger_pitch()
+
+    def column(self, x, j):
+        """Left and right edge of contact column j of a PCell whose Activ starts at x."""
+        left = x + self.t.rules["Cnt.c"] + j * self.finger_pitch()
+        return left, left + self.t.rules["Cnt.a"]
+
+    def gate(self, x, j):
+        """Left and right edge of gate j (between columns j and j + 1) of a PCell whose Activ starts at x."""
+        left = self.column(x, j)[1] + self.t.rules["Cnt.f"]
+        return left, left + self.t.gate_length
 
     def via_landing(self):
         """Half sides of the least Metal1 that holds a Via1: (across, along the endcap)."""

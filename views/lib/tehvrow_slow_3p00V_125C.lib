@@ -43,6 +43,18 @@ library (tehvrow_slow_3p00V_125C) {
     index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
+  lu_table_template (tehvrow_buf_tp_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_tp_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -167,6 +179,123 @@ library (tehvrow_slow_3p00V_125C) {
             "0.0242854, 0.0204639, 0.0159183, 0.0107192, 0.00546264, 0.000832568, -0.00267979", \
             "0.0710438, 0.0657941, 0.0589066, 0.0498061, 0.0386558, 0.0264912, 0.0153091", \
             "0.165862, 0.159188, 0.149944, 0.136679, 0.118263, 0.0946229, 0.0686079" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_tp) {
+    area : 174.182;
+    cell_footprint : "buf";
+    cell_leakage_power : 2.7062;
+    leakage_power () {
+      when : "!A";
+      value : 3.65757;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1.75483;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00563912;
+      rise_capacitance : 0.00563853;
+      rise_capacitance_range (0.0055694, 0.0056638);
+      fall_capacitance : 0.0056397;
+      fall_capacitance_range (0.00558137, 0.00565737);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.054;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.518209, 0.568172, 0.676145, 0.881217, 1.69328", \
+            "0.539171, 0.589161, 0.697217, 0.902549, 1.71574", \
+            "0.630458, 0.680445, 0.788518, 0.993934, 1.80793", \
+            "0.789545, 0.839569, 0.947618, 1.15303, 1.96773", \
+            "1.02214, 1.07225, 1.18032, 1.38562, 2.1997" \
+          );
+        }
+        rise_transition (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0564928, 0.103519, 0.23455, 0.519932, 1.68352", \
+            "0.0564928, 0.103526, 0.234557, 0.520072, 1.68367", \
+            "0.0565043, 0.10353, 0.234576, 0.52003, 1.68405", \
+            "0.0566645, 0.10368, 0.234638, 0.520018, 1.68363", \
+            "0.0571343, 0.104106, 0.234811, 0.520134, 1.68402" \
+          );
+        }
+        cell_fall (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.525936, 0.577991, 0.69354, 0.915292, 1.79316", \
+            "0.55008, 0.602164, 0.717852, 0.939807, 1.81859", \
+            "0.643626, 0.695715, 0.81143, 1.03352, 1.91379", \
+            "0.801822, 0.853919, 0.969603, 1.19166, 2.07227", \
+            "1.03374, 1.08584, 1.20146, 1.4234, 2.30343" \
+          );
+        }
+        fall_transition (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0543819, 0.102387, 0.23648, 0.528166, 1.71702", \
+            "0.0543823, 0.102395, 0.236534, 0.528215, 1.71719", \
+            "0.0543847, 0.102397, 0.236533, 0.528226, 1.71747", \
+            "0.0545045, 0.102513, 0.236568, 0.528317, 1.71753", \
+            "0.0548773, 0.102868, 0.236693, 0.528262, 1.71721" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_tp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "1.47861, 1.45821, 1.46205, 1.47278, 1.48198", \
+            "1.4817, 1.4562, 1.45968, 1.47158, 1.49128", \
+            "1.49733, 1.46772, 1.47102, 1.48223, 1.51468", \
+            "1.55676, 1.52579, 1.52789, 1.53923, 1.53988", \
+            "1.71768, 1.68392, 1.68332, 1.6933, 1.73697" \
+          );
+        }
+        fall_power (tehvrow_buf_tp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "1.40357, 1.39063, 1.40492, 1.42586, 1.44456", \
+            "1.40555, 1.38916, 1.40397, 1.42642, 1.44541", \
+            "1.41965, 1.39984, 1.41445, 1.43705, 1.45829", \
+            "1.47616, 1.45508, 1.46866, 1.491, 1.5126", \
+            "1.6344, 1.6106, 1.62117, 1.64278, 1.67465" \
           );
         }
       }

@@ -43,6 +43,18 @@ library (tehvrow_typ_3p30V_25C) {
     index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
+  lu_table_template (tehvrow_buf_tp_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_tp_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -167,6 +179,123 @@ library (tehvrow_typ_3p30V_25C) {
             "0.070454, 0.0640979, 0.055938, 0.0455011, 0.0333036, 0.0207121, 0.00973403", \
             "0.171358, 0.163175, 0.15197, 0.136163, 0.114848, 0.0886195, 0.0611721", \
             "0.374725, 0.364706, 0.350447, 0.329167, 0.297762, 0.25363, 0.199313" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_tp) {
+    area : 174.182;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.0211028;
+    leakage_power () {
+      when : "!A";
+      value : 0.0259947;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.016211;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00586603;
+      rise_capacitance : 0.00586479;
+      rise_capacitance_range (0.00577476, 0.00588812);
+      fall_capacitance : 0.00586727;
+      fall_capacitance_range (0.00574055, 0.00588136);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.054;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.35773, 0.389915, 0.459404, 0.591088, 1.11284", \
+            "0.376967, 0.409172, 0.478711, 0.610888, 1.1346", \
+            "0.451102, 0.483307, 0.552835, 0.684957, 1.21014", \
+            "0.560867, 0.593092, 0.662601, 0.794709, 1.31878", \
+            "0.700864, 0.733159, 0.802625, 0.934654, 1.45899" \
+          );
+        }
+        rise_transition (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0377724, 0.0676885, 0.150581, 0.33202, 1.07365", \
+            "0.0377675, 0.0676885, 0.150534, 0.332223, 1.074", \
+            "0.0377943, 0.0677073, 0.15053, 0.33225, 1.07426", \
+            "0.0379578, 0.0678462, 0.150592, 0.332268, 1.07436", \
+            "0.0383829, 0.0682513, 0.15088, 0.332299, 1.07402" \
+          );
+        }
+        cell_fall (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.353512, 0.388815, 0.468362, 0.623067, 1.23761", \
+            "0.379045, 0.414376, 0.494075, 0.649146, 1.26508", \
+            "0.46821, 0.503542, 0.583242, 0.738445, 1.35631", \
+            "0.615318, 0.650647, 0.730287, 0.885386, 1.50301", \
+            "0.844253, 0.8796, 0.959136, 1.11406, 1.73099" \
+          );
+        }
+        fall_transition (tehvrow_buf_tp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0361409, 0.068669, 0.160201, 0.360345, 1.17478", \
+            "0.0361491, 0.0686875, 0.160209, 0.36038, 1.175", \
+            "0.0361723, 0.0687106, 0.160252, 0.360512, 1.1755", \
+            "0.0362955, 0.068792, 0.160264, 0.360523, 1.17519", \
+            "0.0367329, 0.0692334, 0.1605, 0.360441, 1.17545" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_tp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "1.92112, 1.85971, 1.84896, 1.85803, 1.86912", \
+            "1.9205, 1.85909, 1.84793, 1.8582, 1.91268", \
+            "1.95956, 1.89776, 1.88628, 1.89717, 1.93842", \
+            "2.09744, 2.03362, 2.01927, 2.02957, 2.05854", \
+            "2.44952, 2.38075, 2.36161, 2.37032, 2.32518" \
+          );
+        }
+        fall_power (tehvrow_buf_tp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "1.8071, 1.76946, 1.7745, 1.7938, 1.81373", \
+            "1.80642, 1.76874, 1.77463, 1.79836, 1.8199", \
+            "1.84428, 1.80616, 1.81103, 1.83534, 1.83205", \
+            "1.97994, 1.93989, 1.94349, 1.9634, 1.97966", \
+            "2.33169, 2.28637, 2.28293, 2.30288, 2.35789" \
           );
         }
       }

@@ -16,6 +16,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module tehvrow_buf_tp (A, Y);
+  input A;
+  output Y;
+
+  assign Y = A;
+
+  specify
+    (A => Y) = (0.553, 0.583);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tehvrow_tap ();
 endmodule
 `endcelldefine

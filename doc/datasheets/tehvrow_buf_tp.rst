@@ -1,0 +1,291 @@
+tehvrow_buf_tp
+==============
+
+.. written by tehvrow.datasheet from the Liberty files and cells/tehvrow_buf_tp; the figures come from `make views`
+
+Tapered buffer, four inverting stages of 1, 3, 9 and 27 units, the reference for the dual-path buffer.
+
+The cell computes Y = A. Its area is 174 um2. The figures below were simulated on the netlist extracted from the layout, with ngspice and the kit's models.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+     - capacitance at typ_3p30V_25C (fF)
+     - capacitance at slow_3p00V_125C (fF)
+   * - A
+     - input
+     - signal
+     - 5.87
+     - 5.64
+   * - Y
+     - output
+     - signal, Y = A
+     - 
+     - 
+   * - VDD
+     - inout
+     - supply
+     - 
+     - 
+   * - VSS
+     - inout
+     - ground
+     - 
+     - 
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - W
+     - L
+     - fingers
+     - m
+   * - MP1
+     - sg13_hv_pmos
+     - 2.19u
+     - 0.45u
+     - 1
+     - 1
+   * - MN1
+     - sg13_hv_nmos
+     - 0.73u
+     - 0.45u
+     - 1
+     - 1
+   * - MP2
+     - sg13_hv_pmos
+     - 6.57u
+     - 0.45u
+     - 3
+     - 1
+   * - MN2
+     - sg13_hv_nmos
+     - 2.19u
+     - 0.45u
+     - 3
+     - 1
+   * - MP3
+     - sg13_hv_pmos
+     - 19.71u
+     - 0.45u
+     - 9
+     - 1
+   * - MN3
+     - sg13_hv_nmos
+     - 6.57u
+     - 0.45u
+     - 9
+     - 1
+   * - MP4
+     - sg13_hv_pmos
+     - 59.13u
+     - 0.45u
+     - 27
+     - 1
+   * - MN4
+     - sg13_hv_nmos
+     - 19.71u
+     - 0.45u
+     - 27
+     - 1
+
+Timing
+------
+
+A to Y at typ_3p30V_25C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (fF)
+     - rise delay (ps)
+     - rise slew (ps)
+     - fall delay (ps)
+     - fall slew (ps)
+   * - 54.0
+     - 451
+     - 37.8
+     - 468
+     - 36.2
+   * - 675
+     - 553
+     - 151
+     - 583
+     - 160
+   * - 5400
+     - 1210
+     - 1070
+     - 1360
+     - 1180
+
+A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (fF)
+     - rise delay (ps)
+     - rise slew (ps)
+     - fall delay (ps)
+     - fall slew (ps)
+   * - 54.0
+     - 630
+     - 56.5
+     - 644
+     - 54.4
+   * - 675
+     - 789
+     - 235
+     - 811
+     - 237
+   * - 5400
+     - 1810
+     - 1680
+     - 1910
+     - 1720
+
+Power
+-----
+
+Leakage from VDD in each input state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - state
+     - leakage (pW)
+   * - typ_3p30V_25C
+     - !A
+     - 26.0
+   * - typ_3p30V_25C
+     - A
+     - 16.2
+   * - typ_3p30V_25C
+     - worst (!A)
+     - 26.0
+   * - slow_3p00V_125C
+     - !A
+     - 3660
+   * - slow_3p00V_125C
+     - A
+     - 1750
+   * - slow_3p00V_125C
+     - worst (!A)
+     - 3660
+
+Internal energy of each output edge at the middle of the grid, beyond leakage and the energy that charges the load. A negative figure means that the input edge pushed more charge into VDD through the gate capacitance than the cell drew from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc
+     - load (fF)
+     - rise (fJ)
+     - fall (fJ)
+   * - typ_3p30V_25C
+     - A to Y
+     - 675
+     - 1890
+     - 1810
+   * - slow_3p00V_125C
+     - A to Y
+     - 675
+     - 1470
+     - 1410
+
+Drive
+-----
+
+The cell drives 1.00 pF at 100 MHz from an input whose edges take 0.500 ns from rail to rail, on the extracted netlist. The supply current is the average from VDD over one period, the output current the average magnitude of the load's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current (mA)
+     - power (mW)
+     - rise delay (ps)
+     - fall delay (ps)
+     - output current (mA)
+   * - typ_3p30V_25C
+     - 0.441
+     - 1.46
+     - 577
+     - 611
+     - 0.673
+   * - slow_3p00V_125C
+     - 0.396
+     - 1.19
+     - 831
+     - 859
+     - 0.612
+
+Each conductor that carries these currents is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). The NMOS contacts are charged with the whole output current, though they carry only its falling edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conductor
+     - layer
+     - width
+     - paths
+     - allowed a path (mA)
+     - at typ_3p30V_25C (mA)
+     - at slow_3p00V_125C (mA)
+   * - VDD and VSS rails, fed from both sides of the cell
+     - Metal1
+     - 0.440 um
+     - 2
+     - 0.440
+     - 0.221
+     - 0.198
+   * - output bar Y
+     - Metal1
+     - 0.880 um
+     - 1
+     - 0.880
+     - 0.673
+     - 0.612
+   * - drain straps of stage 4
+     - Metal1
+     - 0.160 um
+     - 14
+     - 0.160
+     - 0.0481
+     - 0.0437
+   * - source straps of stage 4
+     - Metal1
+     - 0.160 um
+     - 14
+     - 0.160
+     - 0.0315
+     - 0.0283
+   * - NMOS drain contacts of stage 4
+     - Cont
+     - one cut
+     - 28
+     - 0.300
+     - 0.0241
+     - 0.0218
+   * - NMOS source contacts of stage 4
+     - Cont
+     - one cut
+     - 28
+     - 0.300
+     - 0.0158
+     - 0.0142
+
+The rails are the row's, 0.440 um wide. They must be fed on both sides of the cell, as the row's grid does with a VDD and a VSS strap over the middle of each gap between tap columns, where the cell stands. Fed from one side only, a rail would carry the whole supply current, 0.441 mA, over the 0.440 mA it may carry.

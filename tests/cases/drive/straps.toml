@@ -1,0 +1,12 @@
+[[strap]]
+name = "rails"
+layer = "Metal1"
+width = 0.44
+carries = "supply"
+paths = 2
+
+[[strap]]
+name = "drain contacts"
+layer = "Cont"
+carries = "output"
+paths = 28

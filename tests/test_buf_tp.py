@@ -1,0 +1,110 @@
+import tomllib
+
+import pytest
+
+CELL = "tehvrow_buf_tp"
+
+
+@pytest.fixture(scope="module")
+def drawn(root):
+    import klayout.db as db
+    path = root / "build" / "gds" / f"{CELL}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(root)} is missing; run `make layout` first")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(CELL)
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
+
+    def net(label):
+        texts = [shape.text for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text()]
+        found = [text for text in texts if text.string == label]
+        assert len(found) == 1, f"{CELL} has {len(found)} labels {label}"
+        point = found[0].trans.disp
+        return region(8).interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+
+    def band(low, high):
+        return db.Region(db.Box(-10000, round(low * 1000), 100000, round(high * 1000)))
+
+    return db, region, net, band
+
+
+@pytest.fixture(scope="module")
+def straps(root):
+    entries = tomllib.loads((root / "cells" / CELL / "straps.toml").read_text())["strap"]
+    return {entry["name"]: entry for entry in entries}
+
+
+def test_output_columns(drawn, straps, template):
+    db, region, net, band = drawn
+    output = net("Y")
+    columns = list((output & band(*template.nmos_band)).each())
+    assert len(columns) == straps["drain straps of stage 4"]["paths"] == 14
+    for column in columns:
+        assert column.bbox().width() / 1000 == pytest.approx(straps["drain straps of stage 4"]["width"])
+
+    contacts = region(6) & output
+    assert (contacts & band(*template.nmos_band)).count() == straps["NMOS drain contacts of stage 4"]["paths"] == 28
+    assert (contacts & band(*template.pmos_band)).count() == 84
+
+
+def test_output_bar(drawn, straps, template):
+    db, region, net, band = drawn
+    gap = net("Y") & band(template.nmos_band[1], template.pmos_band[0])
+
+    # a slice over the last source column, where no drain strap crosses the bar
+    last = max((net("VSS") & band(*template.nmos_band)).each(), key=lambda polygon: polygon.bbox().left).bbox()
+    middle = last.center().x
+    bar = gap & db.Region(db.Box(middle - 10, -10000, middle + 10, 10000))
+    assert bar.count() == 1
+    assert bar.bbox().height() / 1000 == pytest.approx(straps["output bar Y"]["width"])
+
+
+def test_source_columns(drawn, straps, template):
+    db, region, net, band = drawn
+    pitch = template.gate_length + 2 * template.rules["Cnt.f"] + template.rules["Cnt.a"]
+    nmos = band(*template.nmos_band)
+    first = min(polygon.bbox().left for polygon in (region(6) & net("Y") & nmos).each()) / 1000
+    right = db.Region(db.Box(round((first - pitch - 0.1) * 1000), -10000, 100000, 10000))
+    sources = net("VSS") & nmos & right
+    assert sources.count() == straps["source straps of stage 4"]["paths"] == 14
+    for column in sources.each():
+        assert column.bbox().width() / 1000 == pytest.approx(straps["source straps of stage 4"]["width"])
+    assert (region(6) & sources).count() == straps["NMOS source contacts of stage 4"]["paths"] == 28
+
+
+def test_rails(straps, template):
+    assert straps["VDD and VSS rails, fed from both sides of the cell"]["width"] == template.rail_width
+
+
+def test_fills_the_tap_gap(root, template):
+    from tehvrow import cells
+    width, height = cells.lef_size(root / "views" / "lef" / f"{CELL}.lef")
+    assert width == pytest.approx(template.tap_gap)
+    assert height == pytest.approx(template.height)
+
+
+def test_block_feeds_rails_over_the_buffer(root, template):
+    import re
+    path = root / "build" / "row_block" / "6_final.def"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(root)} is missing; run `make row-block` first")
+    text = path.read_text()
+    special = text.split("SPECIALNETS", 1)[1]
+    nets = {found.group(1): found.group(0) for found in re.finditer(r"^    - (VDD|VSS) \(.*?;$", special, re.M | re.S)}
+    assert set(nets) == {"VDD", "VSS"}
+    buffers = re.findall(rf"^    - (\S+) {CELL} \+ \w+ \( (\d+) (\d+) \)", text, re.M)
+    assert len(buffers) == 2
+    width, height = round(template.tap_gap * 1000), round(template.height * 1000)
+
+    # each rail of each buffer meets a strap of its net, through a Via1 inside the buffer
+    for name, x, y in buffers:
+        x, y = int(x), int(y)
+        fed = set()
+        for net, body in nets.items():
+            for via_x, via_y in re.findall(r"NEW Metal1 0 \+ SHAPE STRIPE \( (\d+) (\d+) \) via1_", body):
+                if x < int(via_x) < x + width and int(via_y) in (y, y + height):
+                    fed.add((net, int(via_y)))
+        assert len(fed) == 2 and {net for net, _ in fed} == {"VDD", "VSS"}, f"{name}: {sorted(fed)}"

@@ -8,7 +8,7 @@ Each cell has one xschem schematic, one KLayout Python layout script and a short
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, Liberty (`build/views/lib`), Verilog (`build/views/verilog`), datasheets (`build/views/datasheets`) and the flow's platform scripts (`build/views/platform`) |
+| `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, the drive bench of the buffers (`build/studies/drive`), Liberty (`build/views/lib`), Verilog (`build/views/verilog`), datasheets (`build/views/datasheets`) and the flow's platform scripts (`build/views/platform`) |
 | `make check` | the tests: builds every view, places and routes the row block (`build/row_block`), counts the pin access of every cell, runs `signoff run signoff/tehvrow.toml`, prints `signoff/pending` and the stage times, then runs pytest |
 
 Both commands do their own set-up. They make a Python environment in `build/venv` with the packages of `pyproject.toml`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation runs one ngspice process for each CPU it may use; `make WORKERS=2` sets the number.
@@ -37,8 +37,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | --- | --- |
 | `tech/template.toml` | the template numbers and the kit's rule values they depend on |
 | `tech/characterise.toml` | thresholds, grids and run lengths of the characterisation |
-| `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell |
-| `tehvrow/` | the Python package: template reader, layout helpers, netlisting, LEF writer, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer |
+| `tech/current_density.toml` | the allowed average currents of Metal1, Cont and Via1 |
+| `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell, and for a buffer `straps.toml`, the conductors that the drive bench judges |
+| `tehvrow/` | the Python package: template reader, layout helpers, netlisting, LEF writer, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer, and `studies/` (the drive bench) |
 | `views/` | committed LEF abstracts, Liberty files and Verilog models |
 | `flow/platform/` | what the flow needs from the library: `platform.tcl` and the track, tap and power-grid scripts generated from `tech/template.toml` |
 | `flow/row_block/` | the row block's structural netlist, SDC and OpenROAD script |
