@@ -187,7 +187,8 @@ contact and 0.4 mA a Via1. The bench fails when one path carries more than its
 layer allows at any corner. A contact of the output's NMOS columns is charged
 with the whole output current, though it carries only the falling edges.
 
-Figures of ``tehvrow_buf_tp`` from ``make views`` on this tree:
+Figures of ``tehvrow_buf_tp`` from ``bash .ci/run`` on a fresh clone of commit
+ed81a4c under ``taskset -c 0,1``:
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +237,15 @@ figures with a second calculation.
    * - every table
      - the same characterisation on one worker instead of two
      - ``test_same_tables_on_fewer_workers``
+   * - drive bench, output current
+     - the hand calculation 2 C V f, within 5 %, at both corners
+     - ``test_output_current``
+   * - drive bench, supply current
+     - the Liberty tables: f (C V^2 + rise and fall internal energy) / V plus leakage, within 10 %, at both corners
+     - ``test_supply_against_liberty``
+   * - drive bench, rise and fall delay
+     - cell_rise and cell_fall interpolated at 0.3 ns and 1 pF, within 1.5 %, which the two edges, about 3.4 % apart at the slow corner, can't pass swapped
+     - ``test_delays_against_liberty``
 
 The rise and fall capacitance of ``tehvrow_inv_x1`` differ by less than 0.1 %,
 so the capacitance test can't tell the edges apart. The delay test does.
@@ -243,10 +253,10 @@ so the capacitance test can't tell the edges apart. The delay test does.
 Budget
 ------
 
-The characterisation prints the ngspice CPU time of each corner, and
-``.ci/run`` prints the wall and CPU time of each stage. The figures below come
-from ``bash .ci/run`` on a fresh clone of commit 30aba26 under ``taskset -c 0,1``, with
-``tehvrow_inv_x1`` as the only logic cell.
+The characterisation prints the ngspice CPU time of each corner and of each
+cell, and ``.ci/run`` prints the wall and CPU time of each stage. The figures
+below come from ``bash .ci/run`` on a fresh clone of commit ed81a4c under
+``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -256,26 +266,31 @@ from ``bash .ci/run`` on a fresh clone of commit 30aba26 under ``taskset -c 0,1`
      - CPU (s)
      - core-minutes
    * - extract
-     - 1.9
-     - 2.0
-     - 0.03
+     - 4.1
+     - 4.3
+     - 0.07
    * - characterise, typ_3p30V_25C
      -
      -
-     - 0.21 of ngspice
+     - 1.56 of ngspice: 0.24 for ``tehvrow_inv_x1``, 1.32 for ``tehvrow_buf_tp``
    * - characterise, slow_3p00V_125C
      -
      -
-     - 0.18 of ngspice
+     - 1.27 of ngspice: 0.24 for ``tehvrow_inv_x1``, 1.03 for ``tehvrow_buf_tp``
    * - characterise, both corners
-     - 13.0
-     - 23.6
-     - 0.39
+     - 93.8
+     - 170.2
+     - 2.84
+   * - drive bench
+     - 12.9
+     - 12.9
+     - 0.21
    * - the whole run
-     - 108.1
-     - 147.5
-     - 2.46
+     - 271.4
+     - 421.4
+     - 7.02
 
-The plan gives extraction and characterisation of the whole library 35
-core-minutes for two corners, so the buffers' grids are sized when those cells
-are added.
+``tehvrow_buf_tp`` added 2.35 core-minutes of ngspice over both corners. The plan
+gives extraction and characterisation of the whole library 35 core-minutes for
+two corners, so the grids of the other buffers are sized when those cells are
+added.

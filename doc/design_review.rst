@@ -52,7 +52,7 @@ First review
      - high
      - Characterisation on 7 by 7 grids needs about 97 core-minutes, so CI on 2 cores would pass 60 minutes.
      - A budget in core-minutes, grids fixed in the repository, one thread per ngspice run, and a timed 2-core run whenever a heavy stage is added.
-     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` as the only logic cell, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` spent 0.39 core-minutes on characterisation and 2.46 core-minutes in all (see ``doc/characterisation.rst``, Budget).
+     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``, ``.ci/run`` on a fresh clone of commit ed81a4c under ``taskset -c 0,1`` spent 2.84 core-minutes on characterisation and 7.02 core-minutes in all, in 4.5 minutes of wall time. The buffer's own grid of 5 by 5, with its input ramp resolved in 4 steps, took 2.35 of those core-minutes (see ``doc/characterisation.rst``, Budget).
    * - R8
      - medium
      - The full configuration names cells the first release lacks, so ``--release`` can never pass on it.

@@ -16,7 +16,8 @@ ANCHOR_KEYS = {"cell": str, "corner": str, "fo4_delay_ps": float, "input_capacit
 SETTING_KEYS = {
     "thresholds": {"delay", "slew_low", "slew_high"},
     "grid": {"slew", "load"},
-    "timing": {"slew_floor", "slew_per_pf", "steps_per_edge", "input_steps", "lead", "settle", "settle_slews", "settled_share"},
+    "timing": {"slew_floor", "slew_per_pf", "steps_per_edge", "input_steps", "lead", "settle", "settle_slews",
+               "settled_share"},
 }
 
 

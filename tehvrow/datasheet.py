@@ -208,7 +208,8 @@ def drive_section(cell, corner_names, folder):
         figures = {corner: result["corners"][corner] for corner in corner_names}
         conditions = [result[key] for key in ("frequency_mhz", "edge_ns", "load_pf")]
     except OSError as error:
-        raise DatasheetError(f"cannot read the drive bench {path}: {error.strerror}; run tehvrow.studies.drive") from None
+        raise DatasheetError(f"cannot read the drive bench {path}: {error.strerror}; "
+                             f"run tehvrow.studies.drive") from None
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path} is not a drive bench result: {error!r}") from None
     frequency, edge, load = conditions
@@ -232,10 +233,14 @@ def drive_section(cell, corner_names, folder):
                     + [sig(carried[corner]) for corner in corner_names])
     units = {"per_um": "mA/um", "each": "mA a cut"}
     density = ", ".join(f"{layer} {sig(value)} {units[kind]}" for layer, (kind, value) in limits.items())
-    lines += ["Each conductor that carries these currents is split into equal paths, and each path is taken "
-              "to carry an equal share. The allowed average currents are those of the kit's document "
-              f"\"SG13G2 Process Specification\" ({density}). The NMOS contacts are charged with the whole "
-              "output current, though they carry only its falling edges.", ""]
+    text = ("Each conductor that carries these currents is split into equal paths, and each path is taken "
+            "to carry an equal share. The allowed average currents are those of the kit's document "
+            f"\"SG13G2 Process Specification\" ({density}).")
+    if any(strap.layer in limits and limits[strap.layer][0] == "each" and strap.carries == "output"
+           for strap in conductors):
+        text += (" A contact on the output is charged with the whole output current, though it carries only "
+                 "the edges of its own device.")
+    lines += [text, ""]
     lines += list_table(["conductor", "layer", "width", "paths", "allowed a path (mA)"]
                         + [f"at {corner} (mA)" for corner in corner_names], rows)
 

@@ -1,13 +1,7 @@
-"""tehvrow_buf_tp: four inverting stages of 1, 3, 9 and 27 units, one finger a unit.
-
-The stages stand in two strips of Activ. Stages 1 and 2 share a source column, and so do
-stages 3 and 4, so that the 40 fingers fit between two tap columns (72 sites). In the gap
-between the NMOS and PMOS bands run three Metal1 levels: a lower and an upper bar, which join
-the NMOS and PMOS halves of a stage's first drain column, and between them the channel, which
-carries each stage's output to the poly contact of the next stage. That contact sits over a
-source column inside the next stage, where no drain strap crosses the gap. The last stage's
-drains join in one wide bar, the output Y.
-"""
+"""Stages 1 and 2 share a source column, and so do stages 3 and 4, so that the 40 fingers fit in
+the gap between two tap columns. Each stage's output reaches the next stage's poly contact through
+a Metal1 channel in the middle of the gap; where it crosses a drain column, that column is split
+into a lower and an upper bar."""
 from tehvrow.layout import Cell, main
 
 STAGES = (1, 3, 9, 27)
@@ -17,8 +11,7 @@ def build(t):
     r = t.rules
     n_low, n_high = t.nmos_band
     p_low, p_high = t.pmos_band
-    sites = 72
-    cell = Cell("tehvrow_buf_tp", sites, t)
+    cell = Cell("tehvrow_buf_tp", t.sites(t.tap_gap), t)
     cell.frame()
     pitch = cell.finger_pitch()
     half_cut = r["Cnt.a"] / 2
@@ -42,9 +35,6 @@ def build(t):
         left, right = cell.column(strip, j)
         return (left + right) / 2
 
-    def gate(strip, j):
-        return cell.gate(strip, j)
-
     # columns of each strip: stage 1 is mirrored, its drain left and its source shared with stage 2
     #   strip A: D1 S D2 S D2        strip B: D3 S D3 ... D3 S D4 S ... D4
     drains = {
@@ -55,10 +45,10 @@ def build(t):
     }
     sources = [col(xa, 1), col(xa, 3)] + [col(xb, j) for j in range(1, 37, 2)]
     gates = {
-        1: [gate(xa, 0)],
-        2: [gate(xa, j) for j in range(1, 4)],
-        3: [gate(xb, j) for j in range(0, 9)],
-        4: [gate(xb, j) for j in range(9, 36)],
+        1: [cell.gate(xa, 0)],
+        2: [cell.gate(xa, j) for j in range(1, 4)],
+        3: [cell.gate(xb, j) for j in range(0, 9)],
+        4: [cell.gate(xb, j) for j in range(9, 36)],
     }
     # the contact of each stage's gate bar: stage 1's is the input; the others sit over the
     # second source column of their stage, past the first drain column

@@ -233,7 +233,7 @@ The cell drives 1.00 pF at 100 MHz from an input whose edges take 0.500 ns from 
      - 859
      - 0.612
 
-Each conductor that carries these currents is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). The NMOS contacts are charged with the whole output current, though they carry only its falling edges.
+Each conductor that carries these currents is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). A contact on the output is charged with the whole output current, though it carries only the edges of its own device.
 
 .. list-table::
    :header-rows: 1

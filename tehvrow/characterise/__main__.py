@@ -11,7 +11,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tehvrow.characterise",
                                      description="characterise logic cells on their extracted netlists")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--config", default=str(corner_table.CONFIGURATION), help="signoff configuration naming the corners")
+    parser.add_argument("--config", default=str(corner_table.CONFIGURATION),
+                        help="signoff configuration naming the corners")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--work", default="build/characterise/work", help="folder of the workers' folders")
     parser.add_argument("--out", default="build/characterise")

@@ -107,7 +107,8 @@ class Cell:
         return self._device("nmosHV", x, y, round(w * ng, 6), ng)
 
     def pmos(self, x, w, ng=1, y=None):
-        """pmosHV of ng fingers of w um each, its Activ's lower left corner at x and its top at the PMOS band's ceiling."""
+        """pmosHV of ng fingers of w um each, its Activ's lower left corner at x and its top at the PMOS
+        band's ceiling."""
         low, high = self.t.pmos_band
         y = high - w if y is None else y
         if y < low - 1e-9 or y + w > high + 1e-9:
