@@ -8,6 +8,7 @@ import pytest
 from tehvrow import cells, corners, liberty
 from tehvrow.datasheet import DatasheetError, drive_section, interpolate
 from tehvrow.studies.drive import DriveError, Strap, deck, densities, figures, judge, loading, read_values, straps
+from tehvrow.studies.drive import job as drive_job
 
 BUFFER = "tehvrow_buf_tp"
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
@@ -20,11 +21,11 @@ LOAD = 1.0
 # a log of one corner, values in A and s as ngspice prints them
 LOG = """Circuit: * tehvrow_buf_tp at 100 MHz
 supply              =  -4.414485e-04 from=  1.000000e-08 to=  2.000000e-08
-value supply -0.000441449
-value sink 0.000441448
-value output 0.000673429
-value rise 5.77367E-10
-value fall 6.10836E-10
+value 0 supply -0.000441449
+value 0 sink 0.000441448
+value 0 output 0.000673429
+value 0 rise 5.77367E-10
+value 0 fall 6.10836E-10
 """
 
 
@@ -54,22 +55,32 @@ def bench(supply=-4.4e-4, sink=4.4e-4, output=6.7e-4, rise=5.8e-10, fall=6.1e-10
 
 
 # read_values
-def test_read_values():
-    assert read_values(LOG, "here") == {"supply": -0.000441449, "sink": 0.000441448, "output": 0.000673429,
-                                         "rise": 5.77367e-10, "fall": 6.10836e-10}
+@pytest.fixture
+def bench_job(typical, tmp_path):
+    return drive_job(cells.load(BUFFER), typical, tmp_path / f"{BUFFER}.spice")
+
+
+def test_read_values(bench_job):
+    assert read_values(LOG, bench_job) == {"supply": -0.000441449, "sink": 0.000441448, "output": 0.000673429,
+                                           "rise": 5.77367e-10, "fall": 6.10836e-10}
+
+
+def test_job(bench_job):
+    assert bench_job.name == f"{BUFFER}_typ_3p30V_25C_drive"
+    assert bench_job.expected == [(0, "supply"), (0, "sink"), (0, "output"), (0, "rise"), (0, "fall")]
 
 
 @pytest.mark.parametrize("log, message", [
-    (LOG.replace("value fall 6.10836E-10\n", ""), "measurement fall did not trigger"),
-    (LOG.replace("value supply -0.000441449\n", ""), "measurement supply did not trigger"),
-    ("", "measurement supply did not trigger"),
-    (LOG.replace("value rise 5.77367E-10", "value rise failed"), "'value rise failed'"),
-    (LOG.replace("value rise 5.77367E-10", "value rise"), "'value rise'"),
-    (LOG.replace("value output 0.000673429", "value output 1e-3 A"), "'value output 1e-3 A'"),
+    (LOG.replace("value 0 fall 6.10836E-10\n", ""), "measurement fall at point 0 did not trigger"),
+    (LOG.replace("value 0 supply -0.000441449\n", ""), "measurement supply at point 0 did not trigger"),
+    ("", "measurement supply at point 0 did not trigger"),
+    (LOG.replace("value 0 rise 5.77367E-10", "value 0 rise failed"), "'value 0 rise failed'"),
+    (LOG.replace("value 0 rise 5.77367E-10", "value 0 rise"), "'value 0 rise'"),
+    (LOG.replace("value 0 output 0.000673429", "value 0 output 1e-3 A"), "'value 0 output 1e-3 A'"),
 ], ids=["missing fall", "missing supply", "empty log", "word for a value", "no value", "trailing unit"])
-def test_bad_log(log, message):
+def test_bad_log(bench_job, log, message):
     with pytest.raises(DriveError, match=re.escape(message)):
-        read_values(log, "cell at corner")
+        read_values(log, bench_job)
 
 
 # figures
@@ -353,7 +364,7 @@ def test_deck_control(buffer_deck, tmp_path):
     measured = [fields[2] for fields in elements(buffer_deck, "meas tran")]
     assert measured == ["supply", "sink", "output", "rise", "fall"]
     for name in measured:
-        assert f'echo "value {name} $&{name}"' in lines
+        assert f'echo "value 0 {name} $&{name}"' in lines
 
 
 def test_deck_measures(buffer_deck):

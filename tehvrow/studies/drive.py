@@ -6,7 +6,6 @@ currents; each one's share is compared with the current densities of tech/curren
 """
 import argparse
 import json
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -15,6 +14,8 @@ from pathlib import Path
 from tehvrow import cells as cell_sources
 from tehvrow import corners as corner_table
 from tehvrow import function, spice
+from tehvrow.characterise import CharacteriseError, Job, execute
+from tehvrow.characterise import read_values as characterise_values
 from tehvrow.template import ROOT
 
 FREQUENCY = 100e6
@@ -25,7 +26,6 @@ STEP = 5e-12
 DENSITIES = ROOT / "tech" / "current_density.toml"
 CARRIES = ("supply", "output")
 MEASURES = ("supply", "sink", "output", "rise", "fall")
-VALUE = re.compile(r"^value (\w+) (\S+)\s*$")
 
 
 class DriveError(RuntimeError):
@@ -139,27 +139,26 @@ def deck(cell, corner, netlist):
         f"meas tran rise trig v({pin}) val={mid:g} {cause['rise']}={PERIODS} targ v({out}) val={mid:g} rise={PERIODS}",
         f"meas tran fall trig v({pin}) val={mid:g} {cause['fall']}={PERIODS} targ v({out}) val={mid:g} fall={PERIODS}",
     ]
-    lines += [f'echo "value {name} $&{name}"' for name in MEASURES]
+    lines += [f'echo "value 0 {name} $&{name}"' for name in MEASURES]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_values(log, where):
-    values = {}
-    for line in log.splitlines():
-        if not line.startswith("value "):
-            continue
-        found = VALUE.match(line)
-        try:
-            if not found:
-                raise ValueError
-            values[found.group(1)] = float(found.group(2))
-        except ValueError:
-            raise DriveError(f"{where}: a measurement gave no value (it did not trigger): {line.strip()!r}") from None
-    missing = [name for name in MEASURES if name not in values]
-    if missing:
-        raise DriveError(f"{where}: measurement {missing[0]} did not trigger")
-    return values
+def job(cell, corner, netlist):
+    """The bench of one corner as a job of the characteriser, whose runner and reader it shares."""
+    return Job(f"{cell.name}_{corner.name}_drive", corner, cell, deck(cell, corner, netlist),
+               [(0, name) for name in MEASURES], "drive")
+
+
+def read_values(log, bench):
+    try:
+        return _named(characterise_values(log, bench))
+    except CharacteriseError as error:
+        raise DriveError(str(error)) from None
+
+
+def _named(found):
+    return {name: found[(0, name)] for name in MEASURES}
 
 
 def figures(values, vdd, where):
@@ -184,7 +183,7 @@ def allowed(strap, limits):
 
 def loading(strap, limits, currents):
     """The current of one path of a strap at each corner, its limit, and the corner that loads it most."""
-    carried = {corner: figures[f"{strap.carries}_ma"] / strap.paths for corner, figures in currents.items()}
+    carried = {corner: figure[f"{strap.carries}_ma"] / strap.paths for corner, figure in currents.items()}
     if not carried:
         raise DriveError("no corner to judge the straps at")
     worst = max(carried, key=lambda corner: carried[corner])
@@ -215,15 +214,12 @@ def run(names, config, netlists, work, out):
             raise DriveError(f"no extracted netlist {netlist}; run `signoff extract` on {name} first")
         currents = {}
         for corner in corners:
-            folder = spice.prepare(Path(work) / name / corner.name)
-            path = folder / "drive.sp"
-            path.write_text(deck(cell, corner, netlist))
+            bench = job(cell, corner, netlist)
             try:
-                log, _ = spice.run(path, folder, env, measures_checked=True)
-            except spice.SpiceError as error:
-                raise DriveError(f"{name} at {corner.name}: {error}") from None
-            currents[corner.name] = figures(read_values(log, f"{name} at {corner.name}"), corner.vdd,
-                                            f"{name} at {corner.name}")
+                found, _ = execute(bench, spice.prepare(Path(work) / name / corner.name), env)
+            except CharacteriseError as error:
+                raise DriveError(str(error)) from None
+            currents[corner.name] = figures(_named(found), corner.vdd, f"{name} at {corner.name}")
         problems = judge(conductors, limits, currents)
         if problems:
             raise DriveError(f"{name}: " + "; ".join(problems))
