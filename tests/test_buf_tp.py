@@ -1,3 +1,4 @@
+import re
 import tomllib
 
 import pytest
@@ -87,7 +88,6 @@ def test_fills_the_tap_gap(root, template):
 
 
 def test_block_feeds_rails_over_the_buffer(root, template):
-    import re
     path = root / "build" / "row_block" / "6_final.def"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(root)} is missing; run `make row-block` first")

@@ -122,11 +122,7 @@ class Cell:
 
     def finger(self, x):
         """Source, gate and drain columns of a one-finger PCell whose Activ starts at x."""
-        r = self.t.rules
-        source = (x + r["Cnt.c"], x + r["Cnt.c"] + r["Cnt.a"])
-        gate = (source[1] + r["Cnt.f"], source[1] + r["Cnt.f"] + self.t.gate_length)
-        drain = (gate[1] + r["Cnt.f"], gate[1] + r["Cnt.f"] + r["Cnt.a"])
-        return source, gate, drain
+        return self.column(x, 0), self.gate(x, 0), self.column(x, 1)
 
     def finger_pitch(self):
         """Distance between the gates of a PCell with several fingers: a contact column and its spaces."""
