@@ -47,6 +47,15 @@ Corners and models
      - mos_ss, dio_ss
      - 3.00
      - 125
+   * - fast_3p60V_m40C
+     - mos_ff, dio_ff
+     - 3.60
+     - -40
+
+The locked limits name the typical and slow corners, and ``signoff/tehvrow.toml``
+adds the fast one, where the devices are quickest and the dual-path buffer's
+dead time is shortest. Every locked row holds at all three. The corners keep the
+order in which the configuration first names them.
 
 Each deck loads ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` in the corner's MOS
 section, ``cornerRES.lib`` (res_typ), ``cornerCAP.lib`` (cap_typ),
@@ -313,11 +322,14 @@ figures with a second calculation.
    * - every table
      - the same characterisation on one worker instead of two
      - ``test_same_tables_on_fewer_workers``
+   * - rise and fall delay of ``tehvrow_inv_x1`` at fast_3p60V_m40C
+     - a deck of the same extracted netlist with the corner written out by hand (``mos_ff`` of ``cornerMOShv.lib``, 3.6 V, -40 C), at 150 ps and 25 fF, within 1 %. The same deck at tt, at 3.3 V or at 25 C moves a delay by more than 2 %
+     - ``test_delay_against_hand_written_corner``, ``test_slip_moves_delay``
    * - drive bench, output current
-     - the hand calculation 2 C V f, within 5 %, at both corners
+     - the hand calculation 2 C V f, within 5 %, at every corner
      - ``test_output_current``
    * - drive bench, supply current
-     - the Liberty tables: f (C V^2 + rise and fall internal energy) / V plus leakage, within 10 %, at both corners
+     - the Liberty tables: f (C V^2 + rise and fall internal energy) / V plus leakage, within 10 %, at every corner
      - ``test_supply_against_liberty``
    * - drive bench, rise and fall delay
      - cell_rise and cell_fall interpolated at 0.3 ns and 1 pF, within 1.5 %, which the two edges, about 3.4 % apart at the slow corner, can't pass swapped

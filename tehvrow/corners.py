@@ -37,9 +37,11 @@ def _number(entry, key, where):
 
 
 def load(path=CONFIGURATION, root=ROOT):
-    """The corners of a signoff configuration and the files it includes, in file order.
+    """The corners of a signoff configuration and the files it includes.
 
-    Includes are relative to the project's root, as signoff reads them.
+    They come in the order in which a name first appears, the given file ahead of its includes,
+    so a lib-only entry sets its corner's place. Includes are relative to the project's root, as
+    signoff reads them.
     """
     path = Path(path)
     root = Path(root)
@@ -83,7 +85,8 @@ def load(path=CONFIGURATION, root=ROOT):
             raise CornerError(f"{source}: corner {entry['name']} names no corner defined elsewhere")
     if not corners:
         raise CornerError(f"{path} and its includes define no [[corner]]")
-    return list(corners.values())
+    order = list(dict.fromkeys(entry["name"] for _, entry in entries))
+    return [corners[name] for name in order]
 
 
 def typical(corners):

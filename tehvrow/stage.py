@@ -7,6 +7,9 @@ import time
 from pathlib import Path
 
 LOG = Path("build") / "stages.tsv"
+# a stage's command finds its stage and log here, to record the CPU time of its parts
+STAGE_VARIABLE = "TEHVROW_STAGE"
+LOG_VARIABLE = "TEHVROW_STAGES"
 
 
 def children_cpu():
@@ -17,8 +20,9 @@ def children_cpu():
 def run(name, command, log=LOG):
     """Run one stage, record its wall and CPU seconds, and pass its exit status on."""
     start_wall, start_cpu = time.monotonic(), children_cpu()
+    environment = dict(os.environ, **{STAGE_VARIABLE: name, LOG_VARIABLE: str(Path(log).resolve())})
     try:
-        status = subprocess.call(command)
+        status = subprocess.call(command, env=environment)
     except OSError as error:
         print(f"stage {name}: cannot start {command[0]}: {error.strerror}", file=sys.stderr)
         status = 127
@@ -30,7 +34,21 @@ def run(name, command, log=LOG):
     return status
 
 
+def part(name, cpu, environment=None):
+    """Record the CPU seconds of one part of the running stage; False outside a stage."""
+    environment = os.environ if environment is None else environment
+    stage, log = environment.get(STAGE_VARIABLE), environment.get(LOG_VARIABLE)
+    if not stage or not log:
+        return False
+    if "\t" in name or "\n" in name or "/" in stage:
+        raise ValueError(f"stage part {name!r} of {stage!r} can't be logged")
+    with open(log, "a") as handle:
+        handle.write(f"{stage}/{name}\t-\t{cpu:.1f}\t-\n")
+    return True
+
+
 def read(log=LOG):
+    """Stage rows (name, wall, CPU, status); a part's row has no wall time or status."""
     rows = []
     if not log.is_file():
         raise SystemExit(f"stage: no stage log {log}")
@@ -39,19 +57,34 @@ def read(log=LOG):
         if len(fields) != 4:
             raise SystemExit(f"stage: {log}:{number}: unreadable line {line!r}")
         name, wall, cpu, status = fields
+        is_part = name.count("/") == 1 and all(name.split("/")) and wall == status == "-"
         try:
-            rows.append((name, float(wall), float(cpu), int(status)))
+            if is_part:
+                rows.append((name, None, float(cpu), None))
+            else:
+                rows.append((name, float(wall), float(cpu), int(status)))
         except ValueError:
             raise SystemExit(f"stage: {log}:{number}: unreadable line {line!r}") from None
     return rows
 
 
 def table(rows):
+    """The stages in order, each followed by its parts, which the totals leave out."""
     lines = [f"{'stage':<16}{'wall s':>9}{'CPU s':>9}{'core-min':>10}  exit"]
+    waiting = {}
     for name, wall, cpu, status in rows:
+        if wall is None:
+            stage, label = name.split("/")
+            waiting.setdefault(stage, []).append(f"  {label:<23}{cpu:>9.1f}{cpu / 60:>10.2f}")
+            continue
         lines.append(f"{name:<16}{wall:>9.1f}{cpu:>9.1f}{cpu / 60:>10.2f}  {status}")
-    wall = sum(row[1] for row in rows)
-    cpu = sum(row[2] for row in rows)
+        lines += waiting.pop(name, [])
+    for stage, parts in waiting.items():
+        lines.append(f"{stage} (no stage row)")
+        lines += parts
+    stages = [row for row in rows if row[1] is not None]
+    wall = sum(row[1] for row in stages)
+    cpu = sum(row[2] for row in stages)
     lines.append(f"{'total':<16}{wall:>9.1f}{cpu:>9.1f}{cpu / 60:>10.2f}")
     return "\n".join(lines)
 

@@ -7,8 +7,9 @@ from tehvrow.corners import Corner, CornerError, load, typical
 
 TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
 SLOW = Corner("slow_3p00V_125C", "ss", 3.0, 125.0)
+FAST = Corner("fast_3p60V_m40C", "ff", 3.6, -40.0)
 
-FAST = """
+FAST_ENTRY = """
 [[corner]]
 name = "fast_3p60V_m40C"
 process = "ff"
@@ -31,12 +32,12 @@ def append(path, text):
 
 # the project's own configuration
 def test_signoff_corners(root):
-    assert load(root / "signoff" / "tehvrow.toml", root) == [TYPICAL, SLOW]
+    assert load(root / "signoff" / "tehvrow.toml", root) == [TYPICAL, SLOW, FAST]
 
 
 def test_default_configuration(root):
     assert corners.CONFIGURATION == root / "signoff" / "tehvrow.toml"
-    assert load() == [TYPICAL, SLOW]
+    assert load() == [TYPICAL, SLOW, FAST]
 
 
 # variants
@@ -66,9 +67,23 @@ def test_name_only_entry(folder):
     assert load(folder / "main.toml", root=folder) == [TYPICAL, SLOW]
 
 
-def test_corner_order_follows_files(folder):
-    append(folder / "main.toml", FAST)
-    assert load(folder / "main.toml", root=folder) == [Corner("fast_3p60V_m40C", "ff", 3.6, -40.0), TYPICAL, SLOW]
+# a lib-only entry places its corner, as the project's fast corner comes after the two it names first
+def test_corner_order_follows_names(folder):
+    append(folder / "main.toml", FAST_ENTRY)
+    assert load(folder / "main.toml", root=folder) == [TYPICAL, SLOW, FAST]
+
+
+def test_corner_order_named_first(folder):
+    text = (folder / "main.toml").read_text().replace('include = "limits.toml"\n', "")
+    (folder / "main.toml").write_text('include = "limits.toml"\n' + FAST_ENTRY + text)
+    assert load(folder / "main.toml", root=folder) == [FAST, TYPICAL, SLOW]
+
+
+def test_corner_order_of_include(folder):
+    (folder / "main.toml").write_text('include = "limits.toml"\n')
+    text = (folder / "limits.toml").read_text()
+    (folder / "limits.toml").write_text(FAST_ENTRY + text)
+    assert load(folder / "main.toml", root=folder) == [FAST, TYPICAL, SLOW]
 
 
 def test_include_loop(folder):

@@ -12,7 +12,9 @@ from tehvrow.studies.drive import (DriveError, Rail, Strap, deck, densities, fig
 from tehvrow.studies.drive import job as drive_job
 
 BUFFER = "tehvrow_buf_tp"
-CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
+CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C", "fast_3p60V_m40C")
+# the datasheet section's cases give two corners of their own
+SYNTHETIC = CORNERS[:2]
 LIMITS = {"Metal1": ("per_um", 1.0), "Cont": ("each", 0.3)}
 
 # the bench's conditions, in ns and pF
@@ -627,14 +629,14 @@ def last_paragraph(lines):
 
 def test_section(buffer, tmp_path):
     (tmp_path / f"{BUFFER}.json").write_text(json.dumps(drive_result({CORNERS[0]: 0.3, CORNERS[1]: 0.25})))
-    text = "\n".join(drive_section(buffer, list(CORNERS), tmp_path))
+    text = "\n".join(drive_section(buffer, list(SYNTHETIC), tmp_path))
     assert text.startswith("Drive\n-----\n")
     assert "   * - typ_3p30V_25C\n     - 0.300\n     - 1.40\n     - 580\n     - 610\n     - 0.670\n" in text
 
 
 def test_section_missing(buffer, tmp_path):
     with pytest.raises(DatasheetError, match="cannot read the drive bench .*tehvrow_buf_tp.json"):
-        drive_section(buffer, list(CORNERS), tmp_path)
+        drive_section(buffer, list(SYNTHETIC), tmp_path)
 
 
 @pytest.mark.parametrize("text", [
@@ -647,7 +649,7 @@ def test_section_missing(buffer, tmp_path):
 def test_section_garbled(buffer, tmp_path, text):
     (tmp_path / f"{BUFFER}.json").write_text(text)
     with pytest.raises(DatasheetError, match="is not a drive bench result"):
-        drive_section(buffer, list(CORNERS), tmp_path)
+        drive_section(buffer, list(SYNTHETIC), tmp_path)
 
 
 # a rail of 0.44 um may carry 0.44 mA; with a share of 0.5 that is a supply current of 0.88 mA
@@ -659,7 +661,7 @@ def test_section_garbled(buffer, tmp_path, text):
 ], ids=["over at typical", "over at slow", "within at typical", "within at slow"])
 def test_section_rail(buffer, tmp_path, supplies, verdict):
     (tmp_path / f"{BUFFER}.json").write_text(json.dumps(drive_result(supplies)))
-    lines = drive_section(buffer, list(CORNERS), tmp_path)
+    lines = drive_section(buffer, list(SYNTHETIC), tmp_path)
     worst = max(supplies, key=lambda corner: supplies[corner])
     assert last_paragraph(lines) == (f"The worst segment carries {supplies[worst] / 2:.3f} mA at {worst}, {verdict} "
                                      f"the 0.440 mA that the rail may carry.")
@@ -674,7 +676,7 @@ def test_section_rail(buffer, tmp_path, supplies, verdict):
 
 def test_section_rail_rows(buffer, tmp_path):
     (tmp_path / f"{BUFFER}.json").write_text(json.dumps(drive_result({CORNERS[0]: 0.4, CORNERS[1]: 0.3})))
-    text = "\n".join(drive_section(buffer, list(CORNERS), tmp_path))
+    text = "\n".join(drive_section(buffer, list(SYNTHETIC), tmp_path))
 
     # the conductor table charges the rail with its share
     assert ("   * - VDD and VSS rails, fed by the row's straps\n     - Metal1\n     - 0.440 um\n"
@@ -695,7 +697,7 @@ def test_section_rail_picks_the_worse_rail(buffer, tmp_path, order):
         [rail_case("row", orientation, net, shares[net] + 0.1, ("N", "N")) for orientation in ("N", "FN")
          for net in order]
     (tmp_path / f"{BUFFER}.json").write_text(json.dumps(result))
-    text = "\n".join(drive_section(buffer, list(CORNERS), tmp_path))
+    text = "\n".join(drive_section(buffer, list(SYNTHETIC), tmp_path))
     assert "   * - lone\n     - N\n     - VDD\n     - 16.48 to 16.705\n     - 60.0 %\n" in text
     assert "     - VSS\n" not in text.split("share of the supply current")[1]
 
@@ -717,7 +719,7 @@ def test_section_rail_garbled(buffer, tmp_path, change, message):
     change(result)
     (tmp_path / f"{BUFFER}.json").write_text(json.dumps(result))
     with pytest.raises(DatasheetError, match=re.escape(message)):
-        drive_section(buffer, list(CORNERS), tmp_path)
+        drive_section(buffer, list(SYNTHETIC), tmp_path)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -730,7 +732,8 @@ def test_result_rail(result, corner):
 
 def test_page_names_its_sources(buffer, tmp_path, root):
     libraries = {corner: liberty.read(root / "views" / "lib" / f"tehvrow_{corner}.lib") for corner in CORNERS}
-    (tmp_path / f"{BUFFER}.json").write_text(json.dumps(drive_result({CORNERS[0]: 0.3, CORNERS[1]: 0.25})))
+    (tmp_path / f"{BUFFER}.json").write_text(json.dumps(drive_result({CORNERS[0]: 0.3, CORNERS[1]: 0.25,
+                                                                      CORNERS[2]: 0.35})))
     first = page(buffer, libraries, tmp_path).splitlines()[3]
     assert first.startswith(f".. written by tehvrow.datasheet from the Liberty files, cells/{BUFFER} and the drive "
                             f"bench's results;")

@@ -11,7 +11,7 @@ from tehvrow import liberty
 from tehvrow.liberty import Group, LibertyError, parse, table
 
 DRAWN = ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"]
-CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
+CORNERS = [corner.name for corner in corner_table.load()]
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SLEWS = [0.1, 0.4]
 LOADS = [0.01, 0.02, 0.05]
@@ -380,6 +380,19 @@ def test_command_line_missing_data(tmp_path, lef, capsys):
     arguments = ["tehvrow_inv_x1", "--characterised", str(tmp_path), "--lef", str(lef), "--out", str(tmp_path / "out")]
     assert liberty.main(arguments) == 1
     assert "liberty: cannot read the characterisation" in capsys.readouterr().err
+
+
+def test_unknown_process_writes_nothing(characterised, lef, root, tmp_path, capsys):
+    text = (root / "signoff" / "tehvrow.toml").read_text()
+    assert text.count('process = "ff"') == 1
+    config = tmp_path / "tehvrow.toml"
+    config.write_text(text.replace('process = "ff"', 'process = "nokit"'))
+    out = tmp_path / "out"
+    arguments = [*DRAWN, "--characterised", str(characterised), "--lef", str(lef), "--out", str(out),
+                 "--config", str(config)]
+    assert liberty.main(arguments) == 1
+    assert "corner fast_3p60V_m40C has process 'nokit', not one of tt, ss, ff" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # reader

@@ -86,3 +86,70 @@ def test_command_line(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.splitlines()[-1].startswith("total")
     assert stage.main(["--reset"]) == 0
     assert not log.exists()
+
+
+# parts of a stage, such as the characteriser's corners
+PART = "import sys\nfrom tehvrow import stage\nsys.exit(0 if stage.part('ngspice fast', 90.0) else 3)\n"
+
+
+def test_part_logged_by_child(tmp_path, root, monkeypatch):
+    monkeypatch.setenv("PYTHONPATH", str(root))
+    log = tmp_path / "stages.tsv"
+    assert stage.run("characterise", [sys.executable, "-c", PART], log) == 0
+    rows = stage.read(log)
+    assert rows[0] == ("characterise/ngspice fast", None, 90.0, None)
+    assert rows[1][0] == "characterise"
+
+
+def test_part_outside_a_stage(tmp_path):
+    assert not stage.part("ngspice fast", 1.0, {})
+    assert not stage.part("ngspice fast", 1.0, {"TEHVROW_STAGE": "characterise"})
+
+
+def test_part_name_refused(tmp_path):
+    environment = {"TEHVROW_STAGE": "characterise", "TEHVROW_STAGES": str(tmp_path / "stages.tsv")}
+    with pytest.raises(ValueError, match="can't be logged"):
+        stage.part("ngspice\tfast", 1.0, environment)
+    assert not (tmp_path / "stages.tsv").exists()
+
+
+TYPICAL_PART = ("characterise/ngspice typ", None, 60.0, None)
+FAST_PART = ("characterise/ngspice fast", None, 30.0, None)
+CHARACTERISE = ("characterise", 50.0, 120.0, 0)
+
+
+def test_table_parts_after_their_stage():
+    lines = stage.table([SHORT, TYPICAL_PART, FAST_PART, CHARACTERISE, LONG]).splitlines()
+    assert [line.split()[0] for line in lines[1:6]] == ["lef", "characterise", "ngspice", "ngspice", "netlists"]
+    assert lines[3] == "  ngspice typ" + " " * 17 + "60.0      1.00"
+    assert lines[4] == "  ngspice fast" + " " * 16 + "30.0      0.50"
+    assert lines[-1] == "total" + " " * 15 + "125.4    270.6      4.51"
+
+
+def test_table_parts_in_log_order():
+    lines = stage.table([FAST_PART, TYPICAL_PART, CHARACTERISE]).splitlines()
+    assert "fast" in lines[2] and "typ" in lines[3]
+
+
+def test_table_part_without_stage_row():
+    lines = stage.table([SHORT, FAST_PART]).splitlines()
+    assert lines[2:4] == ["characterise (no stage row)", "  ngspice fast" + " " * 16 + "30.0      0.50"]
+    assert lines[-1] == "total" + " " * 17 + "0.4      0.6      0.01"
+
+
+def test_read_part(tmp_path):
+    log = tmp_path / "stages.tsv"
+    log.write_text("characterise/ngspice typ\t-\t60.0\t-\ncharacterise\t50.0\t120.0\t0\n")
+    assert stage.read(log) == [TYPICAL_PART, CHARACTERISE]
+
+
+@pytest.mark.parametrize("line", [
+    "characterise/ngspice typ\t-\t60.0\t0", "characterise/ngspice typ\t5.0\t60.0\t-",
+    "characterise/ngspice typ\t-\tfast\t-", "/ngspice typ\t-\t60.0\t-", "characterise/\t-\t60.0\t-",
+    "characterise/typ/fast\t-\t60.0\t-", "characterise\t-\t60.0\t-",
+], ids=["status", "wall", "word for seconds", "no stage", "no part", "two slashes", "stage without wall"])
+def test_read_garbled_part(tmp_path, line):
+    log = tmp_path / "stages.tsv"
+    log.write_text(f"{line}\n")
+    with pytest.raises(SystemExit, match=r"stages.tsv:1: unreadable line"):
+        stage.read(log)

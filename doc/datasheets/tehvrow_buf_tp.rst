@@ -18,14 +18,17 @@ Pins
      - use
      - capacitance at typ_3p30V_25C (fF)
      - capacitance at slow_3p00V_125C (fF)
+     - capacitance at fast_3p60V_m40C (fF)
    * - A
      - input
      - signal
      - 5.87
      - 5.64
+     - 6.13
    * - Y
      - output
      - signal, Y = A
+     - 
      - 
      - 
    * - VDD
@@ -33,9 +36,11 @@ Pins
      - supply
      - 
      - 
+     - 
    * - VSS
      - inout
      - ground
+     - 
      - 
      - 
 
@@ -155,6 +160,32 @@ A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - 1910
      - 1720
 
+A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (fF)
+     - rise delay (ps)
+     - rise slew (ps)
+     - fall delay (ps)
+     - fall slew (ps)
+   * - 54.0
+     - 353
+     - 28.3
+     - 370
+     - 26.6
+   * - 675
+     - 423
+     - 104
+     - 456
+     - 121
+   * - 5400
+     - 875
+     - 734
+     - 1050
+     - 897
+
 Power
 -----
 
@@ -184,6 +215,15 @@ Leakage from VDD in each input state:
    * - slow_3p00V_125C
      - worst (!A)
      - 3660
+   * - fast_3p60V_m40C
+     - !A
+     - 129
+   * - fast_3p60V_m40C
+     - A
+     - 43.8
+   * - fast_3p60V_m40C
+     - worst (!A)
+     - 129
 
 Internal energy of each output edge at the middle of the grid, beyond leakage and the energy that charges the load. A negative figure means that the input edge pushed more charge into VDD through the gate capacitance than the cell drew from it.
 
@@ -205,6 +245,11 @@ Internal energy of each output edge at the middle of the grid, beyond leakage an
      - 675
      - 1470
      - 1410
+   * - fast_3p60V_m40C
+     - A to Y
+     - 675
+     - 2460
+     - 2350
 
 Drive
 -----
@@ -232,6 +277,12 @@ The cell drives 1.00 pF at 100 MHz from an input whose edges take 0.500 ns from 
      - 831
      - 859
      - 0.612
+   * - fast_3p60V_m40C
+     - 0.492
+     - 1.77
+     - 437
+     - 474
+     - 0.737
 
 Each conductor but the rails is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). A contact on the output is charged with the whole output current, though it carries only the edges of its own device.
 
@@ -245,6 +296,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - allowed a path (mA)
      - at typ_3p30V_25C (mA)
      - at slow_3p00V_125C (mA)
+     - at fast_3p60V_m40C (mA)
    * - VDD and VSS rails, fed by the row's straps
      - Metal1
      - 0.440 um
@@ -252,6 +304,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.440
      - 0.301
      - 0.270
+     - 0.335
    * - output bar Y
      - Metal1
      - 0.880 um
@@ -259,6 +312,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.880
      - 0.673
      - 0.612
+     - 0.737
    * - drain straps of stage 4
      - Metal1
      - 0.160 um
@@ -266,6 +320,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.160
      - 0.0481
      - 0.0437
+     - 0.0527
    * - source straps of stage 4
      - Metal1
      - 0.160 um
@@ -273,6 +328,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.160
      - 0.0315
      - 0.0283
+     - 0.0351
    * - NMOS drain contacts of stage 4
      - Cont
      - one cut
@@ -280,6 +336,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.300
      - 0.0241
      - 0.0218
+     - 0.0263
    * - NMOS source contacts of stage 4
      - Cont
      - one cut
@@ -287,6 +344,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.300
      - 0.0158
      - 0.0142
+     - 0.0176
 
 The rails are the row's, 0.440 um wide, and the row's grid feeds them only through its Metal4 straps, one VSS and one VDD strap in each gap between tap columns, every 36 um. In the gap that the cell fills, the VSS strap stands over 16.08 to 16.88 um and the VDD strap stands over 17.68 to 18.48 um from the cell's left edge, in either orientation. Each rail is taken as a uniform Metal1 resistor chain held at the straps of its net, and the whole supply current is drawn from it in equal parts at the 14 source columns beside the drain columns of Y. The table gives the segment that carries the most, for a lone cell and for a row of these cells with the neighbours' orientations that load it most. A negative position lies under the neighbour to the left.
 
@@ -300,6 +358,7 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - share of the supply current
      - at typ_3p30V_25C (mA)
      - at slow_3p00V_125C (mA)
+     - at fast_3p60V_m40C (mA)
    * - lone
      - N
      - VSS
@@ -307,6 +366,7 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - 53.3 %
      - 0.235
      - 0.211
+     - 0.262
    * - lone
      - FN
      - VDD
@@ -314,6 +374,7 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - 53.3 %
      - 0.235
      - 0.211
+     - 0.262
    * - row, left N, right FN
      - N
      - VSS
@@ -321,6 +382,7 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - 68.2 %
      - 0.301
      - 0.270
+     - 0.335
    * - row, left N, right N
      - FN
      - VSS
@@ -328,5 +390,6 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - 68.2 %
      - 0.301
      - 0.270
+     - 0.335
 
-The worst segment carries 0.301 mA at typ_3p30V_25C, within the 0.440 mA that the rail may carry.
+The worst segment carries 0.335 mA at fast_3p60V_m40C, within the 0.440 mA that the rail may carry.

@@ -18,14 +18,17 @@ Pins
      - use
      - capacitance at typ_3p30V_25C (fF)
      - capacitance at slow_3p00V_125C (fF)
+     - capacitance at fast_3p60V_m40C (fF)
    * - A
      - input
      - signal
      - 5.63
      - 5.41
+     - 5.91
    * - Y
      - output
      - signal, Y = !A
+     - 
      - 
      - 
    * - VDD
@@ -33,9 +36,11 @@ Pins
      - supply
      - 
      - 
+     - 
    * - VSS
      - inout
      - ground
+     - 
      - 
      - 
 
@@ -119,6 +124,32 @@ A to Y at slow_3p00V_125C, with an input slew of 350 ps (20 % to 80 %). Delays a
      - 1390
      - 1720
 
+A to Y at fast_3p60V_m40C, with an input slew of 350 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (fF)
+     - rise delay (ps)
+     - rise slew (ps)
+     - fall delay (ps)
+     - fall slew (ps)
+   * - 1.00
+     - 58.4
+     - 58.3
+     - 42.5
+     - 59.1
+   * - 25.0
+     - 180
+     - 152
+     - 178
+     - 171
+   * - 200
+     - 638
+     - 732
+     - 773
+     - 897
+
 Power
 -----
 
@@ -148,6 +179,15 @@ Leakage from VDD in each input state:
    * - slow_3p00V_125C
      - worst (A)
      - 116
+   * - fast_3p60V_m40C
+     - !A
+     - 0.0279
+   * - fast_3p60V_m40C
+     - A
+     - 4.30
+   * - fast_3p60V_m40C
+     - worst (A)
+     - 4.30
 
 Internal energy of each output edge at the middle of the grid, beyond leakage and the energy that charges the load. A negative figure means that the input edge pushed more charge into VDD through the gate capacitance than the cell drew from it.
 
@@ -169,6 +209,11 @@ Internal energy of each output edge at the middle of the grid, beyond leakage an
      - 25.0
      - 46.1
      - -6.53
+   * - fast_3p60V_m40C
+     - A to Y
+     - 25.0
+     - 111
+     - 26.2
 
 Fanout of four
 --------------
@@ -193,6 +238,11 @@ A stage drives four copies of its own input capacitance, and its input slew is t
      - 219
      - 230
      - 5.41
+   * - tehvrow_inv_x1, fast_3p60V_m40C
+     - 116
+     - 111
+     - 120
+     - 5.91
    * - sg13g2_stdcell_hv inv_1, typical
      - 142
      - 

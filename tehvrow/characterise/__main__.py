@@ -3,7 +3,7 @@ import sys
 
 from tehvrow import cells as cell_sources
 from tehvrow import corners as corner_table
-from tehvrow import spice
+from tehvrow import spice, stage
 from tehvrow.characterise import CharacteriseError, characterise, workers_default, write
 
 
@@ -33,6 +33,7 @@ def main(argv=None):
         total = sum(cpu[corner.name].values())
         print(f"characterise: {corner.name}: {len(cells)} cells, {total / 60:.2f} core-minutes "
               f"of ngspice on {workers} workers")
+        stage.part(f"ngspice {corner.name}", total)
         for name, seconds in cpu[corner.name].items():
             print(f"characterise: {corner.name}: {name}, {seconds / 60:.2f} core-minutes")
     return 0
