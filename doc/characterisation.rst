@@ -121,8 +121,9 @@ because the kit's PWL breakpoints place the ramp's corners exactly and the outpu
 edge is what the tables measure. ``tehvrow_buf_tp`` takes 4 steps for the ramp
 and 20 for the output edge. Sign-off's arcs check simulates one point of each
 delay and slew table again with steps of its own. In ``bash .ci/run`` on a fresh
-clone of commit 928b975 it found every such point of ``tehvrow_buf_tp`` within
-0.4 ps of its table at both corners. A check that fails stops the
+clone of commit cfecef9 under ``taskset -c 0,1`` it found every such point of
+``tehvrow_buf_tp`` within 0.4 ps of its table at the typical and slow corners,
+and within 3.7 ps, or 0.4 %, at the fast corner. A check that fails stops the
 characterisation before any file is written:
 
 - a measurement that does not trigger, or a value that can't be read,
@@ -200,7 +201,7 @@ layer allows at any corner. A contact of the output's NMOS columns is charged
 with the whole output current, though it carries only the falling edges.
 
 Figures of ``tehvrow_buf_tp`` from ``bash .ci/run`` on a fresh clone of commit
-ed81a4c under ``taskset -c 0,1``:
+cfecef9 under ``taskset -c 0,1``:
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +221,11 @@ ed81a4c under ``taskset -c 0,1``:
      - 1.19
      - 831
      - 859
+   * - fast_3p60V_m40C
+     - 0.492
+     - 1.77
+     - 437
+     - 474
 
 The rails of the template are 0.44 um wide and may carry 0.44 mA. The row's
 grid feeds them only through the Metal4 straps of ``pdn.tcl``, a VSS and a VDD
@@ -249,7 +255,8 @@ whichever orientation loads the segment most. In the row, the span between two
 straps carries stage 4 of one cell and, in the orientation that faces it, stage
 4 of the next. The pair is centred on the gap, so N and FN mirror each other
 and the worst VSS segment of one is the worst VDD segment of the other. The
-figures below come from ``bash .ci/run`` on a fresh clone of commit d19f44a.
+figures below come from ``bash .ci/run`` on a fresh clone of commit cfecef9
+under ``taskset -c 0,1``.
 Each is a share of the supply current and its current in mA at each corner,
 with the segment in um from the cell's left edge:
 
@@ -263,6 +270,7 @@ with the segment in um from the cell's left edge:
      - share
      - typ_3p30V_25C (mA)
      - slow_3p00V_125C (mA)
+     - fast_3p60V_m40C (mA)
    * - lone
      - N
      - VSS
@@ -270,6 +278,7 @@ with the segment in um from the cell's left edge:
      - 53.3 %
      - 0.235
      - 0.211
+     - 0.262
    * - lone
      - FN
      - VDD
@@ -277,6 +286,7 @@ with the segment in um from the cell's left edge:
      - 53.3 %
      - 0.235
      - 0.211
+     - 0.262
    * - row, left N, right FN
      - N
      - VSS
@@ -284,6 +294,7 @@ with the segment in um from the cell's left edge:
      - 68.2 %
      - 0.301
      - 0.270
+     - 0.335
    * - row, left N, right N
      - FN
      - VDD
@@ -291,10 +302,11 @@ with the segment in um from the cell's left edge:
      - 68.2 %
      - 0.301
      - 0.270
+     - 0.335
 
-The worst segment, beside a strap in a row of buffers, carries 0.301 mA at the
-typical corner, within the 0.44 mA the rail may carry. A lone cell's worst
-segment carries 0.235 mA. ``test_two_columns_between_point_straps`` compares
+The worst segment, beside a strap in a row of buffers, carries 0.335 mA at the
+fast corner and 0.301 mA at the typical one, within the 0.44 mA the rail may
+carry. A lone cell's worst segment carries 0.262 mA at the fast corner. ``test_two_columns_between_point_straps`` compares
 the split with a worked case of two columns between two straps, and
 ``test_buffer_lone_n`` and ``test_buffer_row`` the buffer's figures with the
 same sums written out.
@@ -342,8 +354,9 @@ Budget
 ------
 
 The characterisation prints the ngspice CPU time of each corner and of each
-cell, and ``.ci/run`` prints the wall and CPU time of each stage. The figures
-below come from ``bash .ci/run`` on a fresh clone of commit ed81a4c under
+cell, and ``.ci/run`` prints the wall and CPU time of each stage, with each
+corner's ngspice time under the characterise stage. The figures below come
+from ``bash .ci/run`` on a fresh clone of commit cfecef9 under
 ``taskset -c 0,1``.
 
 .. list-table::
@@ -355,30 +368,38 @@ below come from ``bash .ci/run`` on a fresh clone of commit ed81a4c under
      - core-minutes
    * - extract
      - 4.1
-     - 4.3
+     - 4.2
      - 0.07
    * - characterise, typ_3p30V_25C
      -
      -
-     - 1.56 of ngspice: 0.24 for ``tehvrow_inv_x1``, 1.32 for ``tehvrow_buf_tp``
+     - 1.40 of ngspice: 0.20 for ``tehvrow_inv_x1``, 1.19 for ``tehvrow_buf_tp``
    * - characterise, slow_3p00V_125C
      -
      -
-     - 1.27 of ngspice: 0.24 for ``tehvrow_inv_x1``, 1.03 for ``tehvrow_buf_tp``
-   * - characterise, both corners
-     - 93.8
-     - 170.2
-     - 2.84
+     - 1.49 of ngspice: 0.20 for ``tehvrow_inv_x1``, 1.29 for ``tehvrow_buf_tp``
+   * - characterise, fast_3p60V_m40C
+     -
+     -
+     - 1.44 of ngspice: 0.18 for ``tehvrow_inv_x1``, 1.26 for ``tehvrow_buf_tp``
+   * - characterise, three corners
+     - 141.6
+     - 260.1
+     - 4.33
    * - drive bench
-     - 12.9
-     - 12.9
-     - 0.21
+     - 24.9
+     - 24.9
+     - 0.41
+   * - signoff
+     - 75.8
+     - 138.2
+     - 2.30
    * - the whole run
-     - 271.4
-     - 421.4
-     - 7.02
+     - 341.6
+     - 530.0
+     - 8.83
 
-``tehvrow_buf_tp`` added 2.35 core-minutes of ngspice over both corners. The plan
-gives extraction and characterisation of the whole library 35 core-minutes for
-two corners, so the grids of the other buffers are sized when those cells are
-added.
+The fast corner added 1.44 core-minutes of ngspice to the characterisation. The
+plan gives extraction and characterisation of the whole library 35
+core-minutes, a budget written for two corners that now covers three, so the
+grids of the other buffers are sized when those cells are added.

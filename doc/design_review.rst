@@ -108,7 +108,7 @@ hv models, and the results are below. Each case that held stays open in
    * - S1
      - The dead time is sized at the slow corner, but shrinks at ff, 3.6 V, -40 C, which no locked row checks.
      - holds
-     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``tehvrow_buf_dp`` is sized for its smallest dead time at ff, 3.60 V, -40 C, and project rows check 10 ps there before the first release, with the locked file unchanged. Open: ``project:dead_time_fast_corner``.
+     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``signoff/tehvrow.toml`` now adds the corner fast_3p60V_m40C (ff, 3.60 V, -40 C) beside the locked two, with the locked file unchanged, and sign-off holds every row at every corner of the configuration, so the locked rows dead_time_rise and dead_time_fall are judged there too. ``tehvrow_buf_dp`` is sized for its smallest dead time. ``bash .ci/run`` on a fresh clone of commit cfecef9 passed logic, liberty, arcs and rebuilt at the fast corner for ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``. The two dead-time rows stay open under ``tehvrow:spec:dead_time_rise`` and ``tehvrow:spec:dead_time_fall`` until ``tehvrow_buf_dp`` and its bench are built.
    * - S2
      - Loads tied to the bank's own ground discharge on the die and bypass the ground pad's inductance.
      - holds in part
