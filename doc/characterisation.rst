@@ -335,8 +335,8 @@ figures with a second calculation.
      - the same characterisation on one worker instead of two
      - ``test_same_tables_on_fewer_workers``
    * - rise and fall delay of ``tehvrow_inv_x1`` at fast_3p60V_m40C
-     - a deck of the same extracted netlist with the corner written out by hand (``mos_ff`` of ``cornerMOShv.lib``, 3.6 V, -40 C), at 150 ps and 25 fF, within 1 %. The same deck at tt, at 3.3 V or at 25 C moves a delay by more than 2 %
-     - ``test_delay_against_hand_written_corner``, ``test_slip_moves_delay``
+     - a deck of the same extracted netlist whose corner lines are literal rather than taken from ``tehvrow.spice`` (``mos_ff`` of ``cornerMOShv.lib``, 3.6 V, -40 C), at 150 ps and 25 fF, within 1 %. The same deck at tt, at 3.3 V or at 25 C moves a delay by more than 2 %
+     - ``test_delay_against_literal_corner``, ``test_slip_moves_delay``
    * - drive bench, output current
      - the hand calculation 2 C V f, within 5 %, at every corner
      - ``test_output_current``

@@ -40,7 +40,7 @@ def part(name, cpu, environment=None):
     stage, log = environment.get(STAGE_VARIABLE), environment.get(LOG_VARIABLE)
     if not stage or not log:
         return False
-    if "\t" in name or "\n" in name or "/" in stage:
+    if any(mark in name for mark in "\t\n/") or "/" in stage:
         raise ValueError(f"stage part {name!r} of {stage!r} can't be logged")
     with open(log, "a") as handle:
         handle.write(f"{stage}/{name}\t-\t{cpu:.1f}\t-\n")

@@ -23,8 +23,8 @@ def table_delays(root):
     return delays
 
 
-def hand_run(case, root, folder, change=None):
-    """The deck with the fast corner written out by hand, and one line of it changed; delays in ns."""
+def literal_run(case, root, folder, change=None):
+    """The deck whose corner lines are literal, not from tehvrow.spice, with one line changed; delays in ns."""
     netlist = root / "build" / "extracted" / f"{CELL}.spice"
     if not netlist.is_file():
         pytest.fail(f"no {netlist}; `make extract` writes it")
@@ -50,8 +50,8 @@ def test_configuration_names_the_corner(root):
     assert (fast.process, fast.vdd, fast.temperature) == ("ff", 3.6, -40.0)
 
 
-def test_delay_against_hand_written_corner(cases, root, table_delays, tmp_path):
-    delays = hand_run(cases / "characterise", root, tmp_path)
+def test_delay_against_literal_corner(cases, root, table_delays, tmp_path):
+    delays = literal_run(cases / "characterise", root, tmp_path)
     for edge in ("rise", "fall"):
         assert table_delays[edge] == pytest.approx(delays[edge], rel=TOLERANCE), edge
 
@@ -61,7 +61,7 @@ def test_delay_against_hand_written_corner(cases, root, table_delays, tmp_path):
     ("mos_ff", "mos_tt"), ("supply=3.6", "supply=3.3"), (".temp -40", ".temp 25"),
 ], ids=["process falls back to tt", "typical supply", "typical temperature"])
 def test_slip_moves_delay(cases, root, table_delays, tmp_path, change):
-    delays = hand_run(cases / "characterise", root, tmp_path, change)
+    delays = literal_run(cases / "characterise", root, tmp_path, change)
     assert any(abs(delays[edge] / table_delays[edge] - 1) > 2 * TOLERANCE for edge in ("rise", "fall"))
 
 

@@ -106,10 +106,11 @@ def test_part_outside_a_stage(tmp_path):
     assert not stage.part("ngspice fast", 1.0, {"TEHVROW_STAGE": "characterise"})
 
 
-def test_part_name_refused(tmp_path):
+@pytest.mark.parametrize("name", ["ngspice\tfast", "ngspice\nfast", "ngspice/fast"], ids=["tab", "newline", "slash"])
+def test_part_name_refused(tmp_path, name):
     environment = {"TEHVROW_STAGE": "characterise", "TEHVROW_STAGES": str(tmp_path / "stages.tsv")}
     with pytest.raises(ValueError, match="can't be logged"):
-        stage.part("ngspice\tfast", 1.0, environment)
+        stage.part(name, 1.0, environment)
     assert not (tmp_path / "stages.tsv").exists()
 
 

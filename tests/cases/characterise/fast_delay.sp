@@ -1,4 +1,4 @@
-rise and fall delay of tehvrow_inv_x1 at ff, 3.6 V and -40 C, with the corner written out by hand
+rise and fall delay of tehvrow_inv_x1 at ff, 3.6 V and -40 C, with the corner's model section, supply and temperature given literally
 .lib @MODELS@/cornerMOShv.lib mos_ff
 .temp -40
 .param supply=3.6
