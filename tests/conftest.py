@@ -77,3 +77,14 @@ def simple_cell():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture
+def unknown_process(tmp_path):
+    """A copy of the project's configuration whose fast corner names the made-up process nokit, and the
+    message it must raise."""
+    text = (ROOT / "signoff" / "tehvrow.toml").read_text()
+    assert text.count('process = "ff"') == 1
+    config = tmp_path / "nokit.toml"
+    config.write_text(text.replace('process = "ff"', 'process = "nokit"'))
+    return config, "corner fast_3p60V_m40C has process 'nokit', not one of tt, ss, ff"

@@ -214,15 +214,12 @@ def test_failure_writes_nothing(case, tmp_path, capsys, folder, message):
     assert not out.exists()
 
 
-def test_unknown_process_writes_nothing(root, tmp_path, capsys):
-    text = (root / "signoff" / "tehvrow.toml").read_text()
-    assert text.count('process = "ff"') == 1
-    config = tmp_path / "tehvrow.toml"
-    config.write_text(text.replace('process = "ff"', 'process = "nokit"'))
+def test_unknown_process_writes_nothing(unknown_process, tmp_path, capsys):
+    config, message = unknown_process
     out = tmp_path / "out"
     status = main([CELL, "--config", str(config), "--work", str(tmp_path / "work"), "--out", str(out)])
     assert status == 1
-    assert "corner fast_3p60V_m40C has process 'nokit', not one of tt, ss, ff" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not out.exists() and not (tmp_path / "work").exists()
 
 

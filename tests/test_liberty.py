@@ -382,16 +382,13 @@ def test_command_line_missing_data(tmp_path, lef, capsys):
     assert "liberty: cannot read the characterisation" in capsys.readouterr().err
 
 
-def test_unknown_process_writes_nothing(characterised, lef, root, tmp_path, capsys):
-    text = (root / "signoff" / "tehvrow.toml").read_text()
-    assert text.count('process = "ff"') == 1
-    config = tmp_path / "tehvrow.toml"
-    config.write_text(text.replace('process = "ff"', 'process = "nokit"'))
+def test_unknown_process_writes_nothing(characterised, lef, unknown_process, tmp_path, capsys):
+    config, message = unknown_process
     out = tmp_path / "out"
     arguments = [*DRAWN, "--characterised", str(characterised), "--lef", str(lef), "--out", str(out),
                  "--config", str(config)]
     assert liberty.main(arguments) == 1
-    assert "corner fast_3p60V_m40C has process 'nokit', not one of tt, ss, ff" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not out.exists()
 
 
