@@ -11,7 +11,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAGE := $(PY) -m tehvrow.stage
 
-LOGIC := tehvrow_inv_x1 tehvrow_buf_tp
+LOGIC := tehvrow_inv_x1 tehvrow_buf_tp tehvrow_buf_dp
 DRAWN := $(LOGIC) tehvrow_tap tehvrow_fill_x1 tehvrow_fill_x2 tehvrow_fill_x4
 GDS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(DRAWN:%=build/netlist/%.spice)
@@ -33,7 +33,7 @@ WORKERS ?=
 .PHONY: all views venv layout netlist lef extract characterise liberty verilog datasheets layout-files netlist-files \
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
-	pin-access drive drive-files
+	pin-access drive drive-files dual-path-study dual-path-files
 
 all: views
 
@@ -70,6 +70,9 @@ characterise: extract
 drive: extract
 	$(STAGE) drive $(MAKE) --no-print-directory drive-files
 
+dual-path-study: extract
+	$(STAGE) dual_path $(MAKE) --no-print-directory dual-path-files
+
 liberty: characterise lef
 	$(STAGE) liberty $(MAKE) --no-print-directory liberty-files
 
@@ -91,6 +94,7 @@ lef-files: $(LEFS)
 extract-files: $(EXTRACTED)
 characterise-files: build/characterise/done
 drive-files: build/studies/drive/done
+dual-path-files: build/studies/dual_path/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
@@ -126,6 +130,12 @@ build/studies/drive/done: $(EXTRACTED) $(DRIVEN:%=cells/%/straps.toml) $(SOURCES
 		tehvrow/platform.py tehvrow/layout/__init__.py $(TEMPLATE)
 	rm -rf build/studies/drive
 	$(PY) -m tehvrow.studies.drive $(DRIVEN)
+	touch $@
+
+build/studies/dual_path/done: build/extracted/tehvrow_buf_dp.spice $(SOURCES) $(CORNERS) tehvrow/spice.py \
+		tehvrow/netlist.py tehvrow/dead_time.py tehvrow/characterise/__init__.py tehvrow/studies/dual_path.py
+	rm -rf build/studies/dual_path
+	$(PY) -m tehvrow.studies.dual_path $(if $(WORKERS),--workers $(WORKERS))
 	touch $@
 
 build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py
@@ -205,6 +215,7 @@ check: venv
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory row-block
 	$(MAKE) --no-print-directory pin-access
+	$(MAKE) --no-print-directory dual-path-study
 	$(MAKE) --no-print-directory signoff-run
 	$(MAKE) --no-print-directory pending
 	$(STAGE) --table

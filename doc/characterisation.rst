@@ -311,6 +311,20 @@ the split with a worked case of two columns between two straps, and
 ``test_buffer_lone_n`` and ``test_buffer_row`` the buffer's figures with the
 same sums written out.
 
+A cell wider than the gap, such as ``tehvrow_buf_dp``, carries its own ties.
+It takes the place of the tap columns it covers and can stand at any site, so
+it has no fixed place under the straps. The bench places it at each of the 75
+sites of one column pitch, alone and in a row where the same cell abuts it on
+both sides in each pair of orientations. The grid is drawn far enough out that
+every column of the cell and its neighbours has a strap of each net on both
+sides. Only the segments under the cell are judged, because the neighbours' own
+neighbours are not drawn. For each placement, orientation and rail the bench
+reports the worst segment over the 75 offsets, the offset at which it occurs
+and the straps of that rail over the cell there. A Metal1 column on Activ that
+no GatPoly crosses is a tie, which is not counted as a source column even where
+it stands beside a drain column of Y. ``test_wide_lone`` and ``test_wide_row``
+hold a worked case of a small row.
+
 Checks
 ------
 

@@ -260,14 +260,17 @@ def drive_section(cell, corner_names, folder):
 def _rail_result(result, path):
     try:
         rail = result["rail"]
-        checked = {"share": float(rail["share"]), "output": str(rail["output"]),
+        checked = {"share": float(rail["share"]), "output": str(rail["output"]), "fit": str(rail["fit"]),
+                   "offsets": int(rail["offsets"]),
                    "columns": {net: int(count) for net, count in rail["columns"].items()},
                    "straps": [(str(strap["net"]), float(strap["left"]), float(strap["right"]))
                               for strap in rail["straps"]],
                    "cases": [{"placement": str(case["placement"]), "orientation": str(case["orientation"]),
                               "neighbours": [str(item) for item in case["neighbours"]], "net": str(case["net"]),
                               "left": float(case["left"]), "right": float(case["right"]),
-                              "share": float(case["share"])} for case in rail["cases"]]}
+                              "share": float(case["share"]), "offset": float(case["offset"]),
+                              "straps": [(float(strap["left"]), float(strap["right"])) for strap in case["straps"]]}
+                             for case in rail["cases"]]}
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise DatasheetError(f"{path} is not a drive bench result with the rail's figures: {error!r}") from None
     if not checked["cases"] or not checked["straps"] or not checked["columns"]:
@@ -275,23 +278,46 @@ def _rail_result(result, path):
     if any(len(case["neighbours"]) not in (0, 2) for case in checked["cases"]):
         raise DatasheetError(f"{path} is not a drive bench result with the rail's figures: a case needs no "
                              f"neighbour or one on each side")
+    if checked["fit"] not in ("gap", "wide"):
+        raise DatasheetError(f"{path} is not a drive bench result with the rail's figures: the cell must fill "
+                             f"the gap or be wider, not {checked['fit']!r}")
+    if checked["offsets"] < 1:
+        raise DatasheetError(f"{path} is not a drive bench result with the rail's figures: "
+                             f"{checked['offsets']} offsets")
+    if checked["fit"] == "wide" and any(not case["straps"] for case in checked["cases"]):
+        raise DatasheetError(f"{path} is not a drive bench result with the rail's figures: a case of a wide "
+                             f"cell has no strap over the cell")
     return checked
 
 
 def rail_paragraph(conductor, rail, figures, corner_names, limits):
     pitch = template_table.load().column_pitch
     allowed = drive.allowed(conductor, limits)
-    straps = " and ".join(f"the {net} strap stands over {left:g} to {right:g} um"
-                          for net, left, right in rail["straps"])
+    wide = rail["fit"] == "wide"
     count = " or ".join(str(number) for number in sorted(set(rail["columns"].values())))
-    lines = [f"The rails are the row's, {sig(conductor.width)} um wide, and the row's grid feeds them only through "
-             f"its Metal4 straps, one VSS and one VDD strap in each gap between tap columns, every {pitch:g} um. "
-             f"In the gap that the cell fills, {straps} from the cell's left edge, in either orientation. "
-             f"Each rail is taken as a uniform {conductor.layer} resistor chain held at the straps of its "
+    chain = (f"Each rail is taken as a uniform {conductor.layer} resistor chain held at the straps of its "
              f"net, and the whole supply current is drawn from it in equal parts at the {count} source columns "
-             f"beside the drain columns of {rail['output']}. The table gives the segment that carries the most, "
-             f"for a lone cell and for a row of these cells with the neighbours' orientations that load it most. "
-             f"A negative position lies under the neighbour to the left.", ""]
+             f"beside the drain columns of {rail['output']}.")
+    if wide:
+        text = (f"The rails are the row's, {sig(conductor.width)} um wide, and the row's grid feeds them only "
+                f"through its Metal4 straps, one VSS and one VDD strap every {pitch:g} um. The cell carries its "
+                f"own ties, so it stands in for the tap columns it covers and can be placed at any site of the "
+                f"row. {chain} The cell is placed at each of the {rail['offsets']} sites of one column pitch, "
+                f"which puts the strap grid under it at every offset it can take. The table gives the segment "
+                f"that carries the most over these offsets, for a lone cell and for a row of these cells abutting "
+                f"on both sides with the neighbours' orientations that load it most, and where the straps of that "
+                f"rail stand over the cell in that worst case. Positions count from the cell's left edge, and a "
+                f"position below 0 or beyond the cell's width lies under a neighbour.")
+    else:
+        straps = " and ".join(f"the {net} strap stands over {left:g} to {right:g} um"
+                              for net, left, right in rail["straps"])
+        text = (f"The rails are the row's, {sig(conductor.width)} um wide, and the row's grid feeds them only "
+                f"through its Metal4 straps, one VSS and one VDD strap in each gap between tap columns, every "
+                f"{pitch:g} um. In the gap that the cell fills, {straps} from the cell's left edge, in either "
+                f"orientation. {chain} The table gives the segment that carries the most, for a lone cell and for "
+                f"a row of these cells with the neighbours' orientations that load it most. A negative position "
+                f"lies under the neighbour to the left.")
+    lines = [text, ""]
 
     rows = []
     for placement in ("lone", "row"):
@@ -302,10 +328,12 @@ def rail_paragraph(conductor, rail, figures, corner_names, limits):
                 raise DatasheetError(f"the drive bench gives no rail case for a {placement} cell in {orientation}")
             case = max(found, key=lambda item: item["share"])
             beside = ", left {}, right {}".format(*case["neighbours"]) if case["neighbours"] else ""
-            rows.append([f"{placement}{beside}", orientation, case["net"], f"{case['left']:g} to {case['right']:g}",
-                         f"{sig(case['share'] * 100)} %"]
+            over = [", ".join(f"{left:g} to {right:g}" for left, right in case["straps"])] if wide else []
+            rows.append([f"{placement}{beside}", orientation, case["net"], f"{case['left']:g} to {case['right']:g}"]
+                        + over + [f"{sig(case['share'] * 100)} %"]
                         + [sig(case["share"] * figures[corner]["supply_ma"]) for corner in corner_names])
-    lines += list_table(["placement", "orientation", "rail", "segment (um)", "share of the supply current"]
+    header = ["placement", "orientation", "rail", "segment (um)"] + (["straps of the rail (um)"] if wide else [])
+    lines += list_table(header + ["share of the supply current"]
                         + [f"at {corner} (mA)" for corner in corner_names], rows)
 
     carried = {corner: rail["share"] * figures[corner]["supply_ma"] for corner in corner_names}

@@ -60,6 +60,12 @@ def abstract(gds, symbol, cell, template):
     except xschem.XschemError as error:
         raise LefError(str(error)) from None
     shapes = {name: [] for name, _ in pins}
+    # a label that names an inner net of the schematic, for probes, is no pin
+    schematic = Path(symbol).with_suffix(".sch")
+    try:
+        inner = xschem.nets(schematic) - set(shapes) if schematic.is_file() else set()
+    except xschem.XschemError as error:
+        raise LefError(str(error)) from None
     obstructions = []
     for layer, drawing, text in METALS:
         metal = db.Region(top.begin_shapes_rec(layout.layer(*drawing)))
@@ -71,7 +77,7 @@ def abstract(gds, symbol, cell, template):
 
         taken = db.Region()
         pieces = []
-        for name in sorted(labels):
+        for name in sorted(set(labels) - inner):
             if name not in shapes:
                 raise LefError(f"{gds}: label {name} on {layer} is not a pin of {symbol}")
             pin = db.Region()

@@ -4,14 +4,40 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from tehvrow import xschem
 from tehvrow.template import ROOT
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
+
+
 class NetlistError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Element:
+    """One line of a flat .subckt: a device (M or X), a resistor (R) or a capacitor (C)."""
+    name: str
+    nodes: tuple
+    model: str = ""
+    value: float = 0.0
+    parameters: tuple = ()
+    line: int = 0
+
+    @property
+    def kind(self):
+        return {"M": "device", "X": "device", "R": "resistor", "C": "capacitor"}[self.name[0].upper()]
+
+    def parameter(self, key):
+        for name, text in self.parameters:
+            if name.lower() == key.lower():
+                return text
+        return None
 
 
 def xschemrc():
@@ -32,6 +58,81 @@ def subckt_ports(text, cell):
     if not re.search(r"^\.ends\b", text[found.end():], re.M | re.I):
         raise NetlistError(f"the .subckt {cell} has no .ends")
     return found.group(1).split()
+
+
+def number(text):
+    """A SPICE number with its scale suffix, such as 2.19u, 1.5e-16 or 3meg."""
+    found = NUMBER.fullmatch(text.strip())
+    if not found:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def _lines(text):
+    """Logical lines with their first line number, continuation lines joined."""
+    joined = []
+    for count, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not joined:
+                raise NetlistError(f"line {count} continues no line")
+            joined[-1][1] += " " + raw[1:]
+        else:
+            joined.append([count, raw])
+    return [(count, line.strip()) for count, line in joined]
+
+
+def _element(count, line):
+    words = line.split()
+    name, letter = words[0], words[0][0].upper()
+    if letter not in "MXRC" or len(name) < 2:
+        raise NetlistError(f"line {count}: {name} is no device, resistor or capacitor: {line!r}")
+    positional = []
+    for index, word in enumerate(words[1:], 1):
+        if "=" in word:
+            break
+        positional.append(word)
+    else:
+        index = len(words)
+    parameters = []
+    for word in words[index:]:
+        key, _, text = word.partition("=")
+        if not key or not text:
+            raise NetlistError(f"line {count}: {word!r} is not a key=value pair: {line!r}")
+        parameters.append((key, text))
+
+    if letter in "MX":
+        if len(positional) != 5:
+            raise NetlistError(f"line {count}: a device needs four nodes and a model: {line!r}")
+        return Element(name, tuple(positional[:4]), model=positional[4], parameters=tuple(parameters), line=count)
+    if len(positional) != 3:
+        raise NetlistError(f"line {count}: {name} needs two nodes and a value: {line!r}")
+    try:
+        value = number(positional[2])
+    except NetlistError as error:
+        raise NetlistError(f"line {count}: {error}") from None
+    return Element(name, tuple(positional[:2]), value=value, parameters=tuple(parameters), line=count)
+
+
+def read_subckt(text, cell):
+    """Ports and elements of the flat .subckt of cell; any other line inside it is an error."""
+    ports = subckt_ports(text, cell)
+    lines = _lines(text)
+    start = next(index for index, (_, line) in enumerate(lines)
+                 if re.match(rf"\.subckt\s+{re.escape(cell)}\b", line, re.I))
+    elements = []
+    for count, line in lines[start + 1:]:
+        if not line or line.startswith("*"):
+            continue
+        if re.match(r"\.ends\b", line, re.I):
+            break
+        if line.startswith("."):
+            raise NetlistError(f"line {count}: {line.split()[0]} inside .subckt {cell} is not read here")
+        elements.append(_element(count, line))
+    names = [element.name.lower() for element in elements]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise NetlistError(f".subckt {cell} names {twice[0]} twice")
+    return ports, elements
 
 
 def check(path, cell, symbol_pins):

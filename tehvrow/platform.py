@@ -33,8 +33,11 @@ def tracks(t):
 def taps(t):
     return HEAD + f"""
 # tap columns at most {_um(t.column_pitch)} um apart in every row, the first at the row's left end
-# and one at its right end, so that no Activ lies further than LU.a and LU.b allow from a tie
-proc tehvrow_place_taps {{}} {{
+# and one at its right end, so that no Activ lies further than LU.a and LU.b allow from a tie.
+# A cell wider than the gap carries ties of its own: placed before this runs and named in
+# own_ties, it takes the place of every column it covers. A column under any other placed cell
+# is an error.
+proc tehvrow_place_taps {{{{own_ties {{}}}}}} {{
   set block [ord::get_db_block]
   set master [[ord::get_db] findMaster {t.tap_cell}]
   if {{$master eq "NULL"}} {{
@@ -58,7 +61,27 @@ proc tehvrow_place_taps {{}} {{
     if {{[lindex $columns end] < $last}} {{
       lappend columns $last
     }}
+    set placed {{}}
+    foreach inst [$block getInsts] {{
+      if {{[$inst isPlaced] && [lindex [$inst getLocation] 1] == [$box yMin]}} {{
+        lappend placed $inst
+      }}
+    }}
     foreach x $columns {{
+      set covered 0
+      foreach inst $placed {{
+        set bbox [$inst getBBox]
+        if {{$x < [$bbox xMax] && $x + $width > [$bbox xMin]}} {{
+          set name [[$inst getMaster] getName]
+          if {{[lsearch -exact $own_ties $name] < 0}} {{
+            error "[$inst getName] ($name) covers the tap column at $x in row [$row getName]"
+          }}
+          set covered 1
+        }}
+      }}
+      if {{$covered}} {{
+        continue
+      }}
       set inst [odb::dbInst_create $block $master "TAP_${{index}}_$x"]
       $inst setOrient [$row getOrient]
       $inst setLocation $x [$box yMin]

@@ -4,6 +4,7 @@ from pathlib import Path
 DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 DEVICE = re.compile(r"^C \{(?:[^}]*/)?(sg13_(?:hv|lv)_[np]mos)\.sym\}[^{]*\{(.*?)\}", re.M | re.S)
 ATTRIBUTE = re.compile(r"(\w+)=(\S+)")
+LABEL = re.compile(r"^C \{(?:[^}]*/)?(?:lab_pin|lab_wire|ipin|opin|iopin)\.sym\}[^{]*\{[^}]*\blab=([^\s}]+)", re.M)
 
 
 class XschemError(ValueError):
@@ -34,6 +35,11 @@ def symbol_pins(path):
     if not pins:
         raise XschemError(f"{path}: the symbol has no pins")
     return pins
+
+
+def nets(path):
+    """Net names that the labels of a schematic give."""
+    return set(LABEL.findall(_text(path, "schematic")))
 
 
 def devices(path):

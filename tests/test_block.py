@@ -3,7 +3,7 @@ from collections import Counter
 
 import pytest
 
-from tehvrow import block, lef_reader
+from tehvrow import block, layout, lef_reader
 from tehvrow import cells as library
 from tehvrow.block import (BlockError, by_row, check, compare, flips, neighbours, possible, read_def, read_netlist,
                            widths)
@@ -11,9 +11,10 @@ from tehvrow.block import (BlockError, by_row, check, compare, flips, neighbours
 TAP = "tehvrow_tap"
 INV = "tehvrow_inv_x1"
 BUF = "tehvrow_buf_tp"
+DUAL = "tehvrow_buf_dp"
 FILL1, FILL2, FILL4 = "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"
 FILLS = {FILL1, FILL2, FILL4}
-DRAWN = [INV, BUF, TAP, FILL1, FILL2, FILL4]
+DRAWN = [INV, BUF, DUAL, TAP, FILL1, FILL2, FILL4]
 FILLER_0_6 = "    - FILLER_0_6 tehvrow_fill_x1 + SOURCE DIST + PLACED ( 5280 5040 ) N ;\n"
 
 
@@ -109,7 +110,7 @@ def test_real_neighbours(real_block):
     rows, problems = by_row(design, width_of)
     assert problems == []
     pairs = neighbours(rows, width_of)
-    narrow = [master for master in DRAWN if master != BUF]
+    narrow = [master for master in DRAWN if master not in (BUF, DUAL)]
     for orient in ("N", "FS"):
         for left in narrow:
             for right in narrow:
@@ -119,8 +120,19 @@ def test_real_neighbours(real_block):
         assert (TAP, BUF, orient) in pairs and (BUF, TAP, orient) in pairs
         assert not [pair for pair in pairs if BUF in pair[:2] and TAP not in pair[:2]]
 
+        # the dual-path buffer is wider than a gap: it stands beside a tap column on either side
+        assert (TAP, DUAL, orient) in pairs and (DUAL, TAP, orient) in pairs
 
-def test_real_tap_columns(real_block, template):
+
+def own_ties(root, master, template, drawn={}):
+    """Tie centres of a row cell that carries its own, in um from its left edge, by kind."""
+    if master not in drawn:
+        spans = layout.ties(root / "build" / "gds" / f"{master}.gds", master, template)
+        drawn[master] = {kind: [(left + right) / 2 for left, right in found] for kind, found in spans.items()}
+    return drawn[master]
+
+
+def test_real_tap_columns(root, real_block, template):
     _, design = real_block
     taps = [c for c in design.components if c.name.startswith("TAP_")]
     assert design.rows and taps
@@ -128,14 +140,26 @@ def test_real_tap_columns(real_block, template):
     assert {tap.status for tap in taps} <= {"PLACED", "FIRM", "FIXED"}
     pitch = round(template.column_pitch * design.dbu)
     width = round(template.tap_width * design.dbu)
+    logic = {c.master for c in design.components} - {template.tap_cell} - FILLS
+
+    # a cell wider than the gap stands in for the columns it covers with ties of its own
     for row in design.rows:
         start, end = row.x, row.x + row.sites * row.step
-        columns = sorted(tap.x + width // 2 for tap in taps if tap.y == row.y)
-        assert len(columns) >= 2, f"row {row.name} has {len(columns)} tap columns"
-        assert columns[0] - start <= pitch / 2, f"first tap of row {row.name} at {columns[0]}"
-        assert end - columns[-1] <= pitch / 2, f"last tap of row {row.name} at {columns[-1]}"
-        for left, right in zip(columns, columns[1:]):
-            assert right - left <= pitch, f"taps of row {row.name} at {left} and {right}"
+        for kind in ("substrate", "well"):
+            columns = [tap.x + width // 2 for tap in taps if tap.y == row.y]
+            for component in design.components:
+                if component.y != row.y or component.master not in logic:
+                    continue
+                size = lef_width(root, component.master, design.dbu)
+                for centre in own_ties(root, component.master, template)[kind]:
+                    offset = round(centre * design.dbu)
+                    columns.append(component.x + (size - offset if component.orient in ("FN", "S") else offset))
+            columns.sort()
+            assert len(columns) >= 2, f"row {row.name} has {len(columns)} {kind} tie columns"
+            assert columns[0] - start <= pitch / 2, f"first {kind} tie of row {row.name} at {columns[0]}"
+            assert end - columns[-1] <= pitch / 2, f"last {kind} tie of row {row.name} at {columns[-1]}"
+            for left, right in zip(columns, columns[1:]):
+                assert right - left <= pitch, f"{kind} ties of row {row.name} at {left} and {right}"
 
 
 # hand-written cases

@@ -1,12 +1,16 @@
+import json
 import re
 from string import Template
 
 import pytest
 
 from tehvrow import cells, corners, datasheet, liberty
-from tehvrow.datasheet import DatasheetError, fanout_delay, interpolate, page, sig, worst_leakage, write
+from tehvrow.datasheet import (DatasheetError, drive_section, fanout_delay, interpolate, page, sig, worst_leakage,
+                               write)
 
 INVERTER = "tehvrow_inv_x1"
+DUAL = "tehvrow_buf_dp"
+DRIVE_CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
 
 # unequal steps on both axes, in ns and pF
 SLEWS = [0.02, 0.06, 0.15, 0.35, 0.8, 1.6]
@@ -337,3 +341,71 @@ def test_write(root, tmp_path, libraries, inverter_page):
 def test_main_reports_missing_liberty(tmp_path, capsys):
     assert datasheet.main([INVERTER, "--lib", str(tmp_path / "lib"), "--out", str(tmp_path / "out")]) == 1
     assert "datasheet: cannot read" in capsys.readouterr().err
+
+
+# rail paragraph of a cell wider than the gap between tap columns
+@pytest.fixture
+def wide_result(cases):
+    return json.loads((cases / "datasheet" / f"{DUAL}.json").read_text())
+
+
+def wide_section(folder, result):
+    (folder / f"{DUAL}.json").write_text(json.dumps(result))
+    return "\n".join(drive_section(cells.load(DUAL), DRIVE_CORNERS, folder))
+
+
+def test_wide_rail_paragraph(cases):
+    text = "\n".join(drive_section(cells.load(DUAL), DRIVE_CORNERS, cases / "datasheet"))
+    assert "one VSS and one VDD strap every 36 um. The cell carries its own ties, so it stands in for the tap " \
+        "columns it covers and can be placed at any site of the row." in text
+    assert "The cell is placed at each of the 75 sites of one column pitch" in text
+    assert "the segment that carries the most over these offsets" in text
+    assert "where the straps of that rail stand over the cell in that worst case" in text
+    assert "In the gap that the cell fills" not in text
+    assert "     - straps of the rail (um)\n     - share of the supply current\n" in text
+
+    # the share 0.755 of 0.5 mA at typical
+    assert text.rstrip().endswith("The worst segment carries 0.378 mA at typ_3p30V_25C, within the 0.440 mA that "
+                                  "the rail may carry.")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as written", "reversed"])
+def test_wide_rail_rows(tmp_path, wide_result, reverse):
+    # the worse rail of each placement and orientation, whichever comes first
+    if reverse:
+        wide_result["rail"]["cases"].reverse()
+    text = wide_section(tmp_path, wide_result)
+    assert ("   * - lone\n     - N\n     - VDD\n     - 27.6 to 27.62\n     - 26.8 to 27.6\n     - 69.0 %\n"
+            "     - 0.345\n     - 0.276\n") in text
+    assert ("   * - lone\n     - FN\n     - VSS\n     - 23.74 to 23.76\n     - 23.76 to 24.56\n     - 70.0 %\n"
+            in text)
+    assert ("   * - row, left N, right N\n     - FN\n     - VSS\n     - 8.8 to 8.88\n"
+            "     - 8.88 to 9.68, 44.88 to 45.68\n     - 75.5 %\n     - 0.378\n     - 0.302\n") in text
+    assert "   * - row, left N, right FN\n     - N\n     - VDD\n" in text
+
+
+# 0.44 mA over a share of 0.755 is a supply current of 0.5828 mA
+@pytest.mark.parametrize("supplies, verdict", [
+    ((0.583, 0.3), "over"),
+    ((0.3, 0.583), "over"),
+    ((0.582, 0.3), "within"),
+    ((0.3, 0.582), "within"),
+], ids=["over at typical", "over at slow", "within at typical", "within at slow"])
+def test_wide_rail_verdict(tmp_path, wide_result, supplies, verdict):
+    for corner, supply in zip(DRIVE_CORNERS, supplies):
+        wide_result["corners"][corner]["supply_ma"] = supply
+    text = wide_section(tmp_path, wide_result)
+    worst = DRIVE_CORNERS[supplies.index(max(supplies))]
+    assert text.rstrip().endswith(f"at {worst}, {verdict} the 0.440 mA that the rail may carry.")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rail: rail["cases"][2].update(straps=[]), "a case of a wide cell has no strap over the cell"),
+    (lambda rail: rail["cases"][2]["straps"][0].pop("left"), "is not a drive bench result with the rail's figures"),
+    (lambda rail: rail["cases"][2].pop("straps"), "is not a drive bench result with the rail's figures"),
+    (lambda rail: rail.update(offsets="all"), "is not a drive bench result with the rail's figures"),
+], ids=["no strap over the cell", "strap without left", "case without straps", "offsets not a number"])
+def test_wide_rail_garbled(tmp_path, wide_result, change, message):
+    change(wide_result["rail"])
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        wide_section(tmp_path, wide_result)

@@ -601,7 +601,7 @@ def test_delays_against_liberty(result, libraries, corner):
 # datasheet section
 def rail_case(placement, orientation, net, share, neighbours=()):
     return {"placement": placement, "orientation": orientation, "neighbours": list(neighbours), "net": net,
-            "left": 16.48, "right": 16.705, "share": share}
+            "left": 16.48, "right": 16.705, "share": share, "offset": 1.44, "straps": [{"left": 15.68, "right": 16.48}]}
 
 
 def rail_result(share=0.5):
@@ -610,8 +610,8 @@ def rail_result(share=0.5):
         for orientation in ("N", "FN"):
             cases += [rail_case(placement, orientation, "VSS", share, neighbours),
                       rail_case(placement, orientation, "VDD", share - 0.01, neighbours)]
-    return {"name": "VDD and VSS rails, fed by the row's straps", "output": "Y", "share": share,
-            "columns": {"VSS": 14, "VDD": 14},
+    return {"name": "VDD and VSS rails, fed by the row's straps", "output": "Y", "fit": "gap", "offsets": 1,
+            "share": share, "columns": {"VSS": 14, "VDD": 14},
             "straps": [{"net": "VSS", "left": 15.68, "right": 16.48}, {"net": "VDD", "left": 17.28, "right": 18.08}],
             "cases": cases}
 
@@ -712,8 +712,12 @@ def test_section_rail_picks_the_worse_rail(buffer, tmp_path, order):
     (lambda result: result["rail"].update(cases=result["rail"]["cases"][:4]),
      "the drive bench gives no rail case for a row cell in N"),
     (lambda result: result["rail"]["cases"][-1].update(neighbours=["N"]), "one on each side"),
+    (lambda result: result["rail"].pop("fit"), "is not a drive bench result with the rail's figures"),
+    (lambda result: result["rail"].update(fit="narrow"), "the cell must fill the gap or be wider, not 'narrow'"),
+    (lambda result: result["rail"].update(offsets=0), "0 offsets"),
+    (lambda result: result["rail"]["cases"][0].pop("offset"), "is not a drive bench result with the rail's figures"),
 ], ids=["no rail", "no share", "share not a number", "no case", "no strap", "case without net", "no row case",
-        "one neighbour"])
+        "one neighbour", "no fit", "unknown fit", "no offset", "case without offset"])
 def test_section_rail_garbled(buffer, tmp_path, change, message):
     result = drive_result({CORNERS[0]: 0.4, CORNERS[1]: 0.3})
     change(result)

@@ -60,6 +60,15 @@ def test_bad_labels(simple_cell, tmp_path, symbol, template, labels, message):
     assert message in str(error.value)
 
 
+def test_inner_net_label(simple_cell, tmp_path, case, template):
+    symbol = tmp_path / "simple_x1.sym"
+    symbol.write_text((case / "simple_x1.sym").read_text())
+    symbol.with_suffix(".sch").write_text("C {lab_pin.sym} 0 0 0 0 {name=l1 sig_type=std_logic lab=B}\n")
+    labels = {"A": (0.40, 2.20), "B": (0.44, 3.40), "Y": (1.12, 2.50), "VDD": (0.72, 5.04), "VSS": (0.72, 0.0)}
+    gds = drawn(simple_cell, tmp_path, labels=labels)
+    assert abstract(gds, symbol, "simple_x1", template) == (case / "simple_x1.lef").read_text()
+
+
 def test_two_pins_on_one_piece(simple_cell, tmp_path, symbol, template):
     labels = {"A": (0.40, 2.20), "Y": (0.30, 2.00), "VDD": (0.72, 5.04), "VSS": (0.72, 0.0)}
     gds = drawn(simple_cell, tmp_path, labels=labels)

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from tehvrow import netlist as netlist_module
-from tehvrow.netlist import NetlistError, check, netlist, subckt_ports
+from tehvrow.netlist import NetlistError, check, netlist, number, read_subckt, subckt_ports
 from tehvrow.xschem import XschemError
 
 INVERTER = """** sch_path: cells/tehvrow_inv_x1/tehvrow_inv_x1.sch
@@ -73,6 +73,51 @@ def test_check(tmp_path):
 def test_check_missing_file(tmp_path):
     with pytest.raises(NetlistError, match="xschem wrote no netlist"):
         check(tmp_path / "tehvrow_inv_x1.spice", "tehvrow_inv_x1", ["A", "Y", "VDD", "VSS"])
+
+
+# read_subckt and number
+EXTRACTED = """* extracted
+.subckt tehvrow_inv_x1 A Y VDD VSS
+X0 Y__1 A VDD VDD sg13_hv_pmos ad=0.4161p
++ w=2.19u l=0.45u
+X1 Y A VSS VSS sg13_hv_nmos w=0.73u l=0.45u
+R0 Y Y__1 12.5
+C0 Y 0 1.5e-16
+.ends tehvrow_inv_x1
+X9 outside the cell
+"""
+
+
+def test_read_subckt():
+    ports, elements = read_subckt(EXTRACTED, "tehvrow_inv_x1")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    assert [(element.name, element.kind) for element in elements] == [
+        ("X0", "device"), ("X1", "device"), ("R0", "resistor"), ("C0", "capacitor")]
+    assert elements[0].nodes == ("Y__1", "A", "VDD", "VDD") and elements[0].model == "sg13_hv_pmos"
+    assert elements[0].parameter("W") == "2.19u" and elements[0].line == 3
+    assert elements[2].value == 12.5 and elements[3].value == pytest.approx(1.5e-16)
+
+
+@pytest.mark.parametrize("text, value", [("2.19u", 2.19e-6), ("0.4161p", 0.4161e-12), ("1.5e-16", 1.5e-16),
+                                         ("3meg", 3e6), ("12k", 12e3), ("5m", 5e-3), ("-2", -2.0), ("10fF", 1e-14)])
+def test_number(text, value):
+    assert number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("R0 Y Y__1 12.5", "R0 Y Y__1 ohm", "'ohm' is not a number"),
+    ("R0 Y Y__1 12.5", "L0 Y Y__1 1n", "L0 is no device, resistor or capacitor"),
+    ("R0 Y Y__1 12.5", "R0 Y 12.5", "R0 needs two nodes and a value"),
+    ("X1 Y A VSS VSS", "X1 Y A VSS", "a device needs four nodes and a model"),
+    ("ad=0.4161p", "ad=", "'ad=' is not a key=value pair"),
+    ("C0 Y 0", ".param x=1\nC0 Y 0", ".param inside .subckt tehvrow_inv_x1"),
+    ("C0 Y 0", "R0 Y 0", "names r0 twice"),
+    ("* extracted\n", "+ w=1u\n", "line 1 continues no line"),
+], ids=["value", "inductor", "short", "three nodes", "empty", "param", "twice", "continuation"])
+def test_read_subckt_garbled(old, new, message):
+    assert old in EXTRACTED
+    with pytest.raises(NetlistError, match=message):
+        read_subckt(EXTRACTED.replace(old, new, 1), "tehvrow_inv_x1")
 
 
 # set-up faults

@@ -74,7 +74,7 @@ def test_taps(generated, template):
     assert tap_numbers(text) == (template.site_width, template.column_pitch)
     assert template.column_pitch == 36.0
     assert "at most 36 um apart" in text
-    assert "proc tehvrow_place_taps {} {" in text
+    assert "proc tehvrow_place_taps {{own_ties {}}} {" in text
 
 
 def test_pdn(generated, template):
@@ -117,17 +117,23 @@ def routed(root):
         pytest.fail(f"{path.relative_to(root)} is missing; run `make row-block` first")
     grid = power_grid(path)
     found = {net: [(left / grid.dbu, right / grid.dbu) for left, right in spans] for net, spans in grid.straps.items()}
-    core = min(row.x for row in read_def(path).rows) / grid.dbu
-    return core, found
+    rows = read_def(path).rows
+    core = min(row.x for row in rows) / grid.dbu
+    length = max(row.sites * row.step for row in rows) / grid.dbu
+    return core, length, found
 
 
 def test_straps_in_routed_block(routed, template):
-    core, found = routed
+    core, length, found = routed
     assert sorted(found) == ["VDD", "VSS"]
     pitch = template.column_pitch
+
+    # one pair in each gap between tap columns
+    gaps = int(length // pitch)
+    assert gaps == 4
     for net, left, right in platform.straps(template):
         placed = sorted(found[net])
-        assert len(placed) == 2
+        assert len(placed) == gaps
         for index, (strap_left, strap_right) in enumerate(placed):
             assert strap_left - core == pytest.approx(left + index * pitch), net
             assert strap_right - core == pytest.approx(right + index * pitch), net
@@ -186,3 +192,31 @@ def test_template_past_a_rule(tmp_path, root, capsys):
     assert platform.main(["--template", str(path), "--out", str(out)]) == 2
     assert not out.exists()
     assert "breaks the rules" in capsys.readouterr().err
+
+
+# tehvrow_place_taps in OpenROAD, on one row with a buffer over its second column
+def place_taps(root, generated_dir, own_ties):
+    import os
+    import shutil
+    import subprocess
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    environment = dict(os.environ, TAPS=str(generated_dir / "taps.tcl"), OWN_TIES=own_ties)
+    return subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "tests/cases/platform/covered.tcl"],
+                          cwd=root, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def test_taps_leave_out_a_column_under_an_own_ties_cell(root, tmp_path):
+    generate(tmp_path / "platform")
+    result = place_taps(root, tmp_path / "platform", "tehvrow_buf_tp")
+    assert result.returncode == 0, result.stdout + result.stderr
+    columns = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("column ")]
+    assert sorted(columns) == [0.0, 72.0]
+    assert "taps 2" in result.stdout.splitlines()
+
+
+def test_taps_refuse_a_column_under_another_cell(root, tmp_path):
+    generate(tmp_path / "platform")
+    result = place_taps(root, tmp_path / "platform", "tehvrow_buf_dp")
+    assert result.returncode != 0
+    assert "wide (tehvrow_buf_tp) covers the tap column at" in result.stdout + result.stderr

@@ -1,12 +1,14 @@
 import dataclasses
+import tomllib
 
 import pytest
 
 from tehvrow.layout import LAYERS
-from tehvrow.studies.rails import (Case, Columns, RailError, cases, feeds, largest, placed, read, segments,
-                                   summary, worst)
+from tehvrow.studies.rails import (Case, Columns, RailError, cases, feeds, largest, offsets, placed, read,
+                                   segments, summary, worst)
 
 BUFFER = "tehvrow_buf_tp"
+DUAL = "tehvrow_buf_dp"
 
 
 def flows(pieces):
@@ -143,13 +145,16 @@ def test_small_row(small):
     # the cell stands at 1 um; VSS straps at -5.5, 4.5 and 14.5 um
     # N: the VSS column at 1 + 1 = 2 um takes (2 + 5.5) / 10 = 0.75 from the strap at 4.5 um,
     # through the piece 2 to 4.5 um, or 1 to 3.5 um from the cell's left edge
-    assert find(found, "lone", "N", "VSS") == Case("lone", "N", (), "VSS", 1.0, 3.5, pytest.approx(0.75))
+    assert find(found, "lone", "N", "VSS") == Case("lone", "N", (), "VSS", 1.0, 3.5, pytest.approx(0.75), 1.0,
+                                                   ((3.5, 3.5),))
 
     # FN: the column stands at 1 + 9 - 1 = 9 um and takes (14.5 - 9) / 10 = 0.55 from the strap at 4.5 um
-    assert find(found, "lone", "FN", "VSS") == Case("lone", "FN", (), "VSS", 3.5, 8.0, pytest.approx(0.55))
+    assert find(found, "lone", "FN", "VSS") == Case("lone", "FN", (), "VSS", 3.5, 8.0, pytest.approx(0.55), 1.0,
+                                                    ((3.5, 3.5),))
 
     # VDD straps at -4.5, 5.5 and 15.5 um; N: the column at 9 um takes (15.5 - 9) / 10 = 0.65 from 5.5 um
-    assert find(found, "lone", "N", "VDD") == Case("lone", "N", (), "VDD", 4.5, 8.0, pytest.approx(0.65))
+    assert find(found, "lone", "N", "VDD") == Case("lone", "N", (), "VDD", 4.5, 8.0, pytest.approx(0.65), 1.0,
+                                                   ((4.5, 4.5),))
 
     # row, N: a neighbour in FN on the left has its VSS column at 1 - 10 + 8 = -1 um, which takes
     # (-1 + 5.5) / 10 = 0.45 from the strap at 4.5 um through the same piece: 0.75 + 0.45 = 1.2;
@@ -184,7 +189,8 @@ def test_cell_must_fill_the_gap(small):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["larger first", "larger last"])
 def test_largest(order):
-    pair = [Case("lone", "N", (), "VSS", 0.0, 1.0, 0.6), Case("lone", "FN", (), "VDD", 0.0, 1.0, 0.59)]
+    pair = [Case("lone", "N", (), "VSS", 0.0, 1.0, 0.6, 1.0, ()),
+            Case("lone", "FN", (), "VDD", 0.0, 1.0, 0.59, 1.0, ())]
     assert largest([pair[index] for index in order]).share == 0.6
 
 
@@ -200,8 +206,113 @@ def test_summary(small):
     assert written["share"] == pytest.approx(1.2)
     assert written["straps"] == [{"net": "VSS", "left": 3.5, "right": 3.5}, {"net": "VDD", "left": 4.5, "right": 4.5}]
     assert written["columns"] == {"VSS": 1, "VDD": 1}
+    assert (written["fit"], written["offsets"]) == ("gap", 1)
     assert len(written["cases"]) == 8
     assert all(isinstance(case["neighbours"], list) for case in written["cases"])
+    assert {case["offset"] for case in written["cases"]} == {1.0}
+    assert written["cases"][0]["straps"] == [{"left": 3.5, "right": 3.5}]
+
+
+# a cell wider than the gap, placed at every site
+@pytest.fixture
+def wide(cases, template):
+    table = tomllib.loads((cases / "rails" / "wide.toml").read_text())
+    row = dataclasses.replace(template, **table["row"])
+    straps = [(strap["net"], strap["left"], strap["right"]) for strap in table["strap"]]
+    cell = table["cell"]
+    columns = Columns(cell["name"], cell["width"], cell["output"], cell["drawing"], cell["drawing"])
+    return row, straps, columns
+
+
+def test_wide_lone(wide):
+    row, straps, columns = wide
+    found = cases(columns, row, straps)
+    assert len(found) == 8
+
+    # VSS straps every 4 um from 0.5 um; in N the column stands at 1.4 + offset:
+    #   offset 0: 1.4 um takes (4.5 - 1.4) / 4 = 0.775 from the strap at 0.5 um
+    #   offset 1: 2.4 um takes (4.5 - 2.4) / 4 = 0.525 from 0.5 um
+    #   offset 2: 3.4 um takes (3.4 - 0.5) / 4 = 0.725 from 4.5 um
+    #   offset 3: 4.4 um takes (4.4 - 0.5) / 4 = 0.975 from 4.5 um, through 4.4 to 4.5 um, or 1.4 to 1.5 um
+    # from the cell's left edge, the greatest at the last offset; the straps at 4.5 and 8.5 um stand over the cell
+    case = find(found, "lone", "N", "VSS")
+    assert (case.offset, case.left, case.right, case.straps) == (3.0, 1.4, 1.5, ((1.5, 1.5), (5.5, 5.5)))
+    assert case.share == pytest.approx(0.975)
+
+    # in FN the column stands at 6 - 1.4 + offset: 4.6 um takes (8.5 - 4.6) / 4 = 0.975 from 4.5 um, and
+    # 5.6, 6.6 and 7.6 um take 0.725, 0.525 and 0.775, so the greatest is at the first offset
+    case = find(found, "lone", "FN", "VSS")
+    assert (case.offset, case.left, case.right, case.straps) == (0.0, 4.5, 4.6, ((0.5, 0.5), (4.5, 4.5)))
+    assert case.share == pytest.approx(0.975)
+
+    # VDD straps every 4 um from 2.5 um; in N the column at 2.4 um, offset 1, takes (2.4 + 1.5) / 4 = 0.975
+    case = find(found, "lone", "N", "VDD")
+    assert (case.offset, case.left, case.right) == (1.0, 1.4, 1.5)
+    assert case.share == pytest.approx(0.975)
+
+
+def test_wide_row(wide):
+    row, straps, columns = wide
+    found = cases(columns, row, straps)
+
+    # in N at offset 3 the cell runs from 3 to 9 um; a neighbour in FN on the left, from -3 to 3 um, has its
+    # column at -3 + 4.6 = 1.6 um, in the same span as the cell's own at 4.4 um. The strap at 4.5 um gives
+    # (1.6 - 0.5) / 4 + (4.4 - 0.5) / 4 = 1.25 through 4.4 to 4.5 um.
+    # At offsets 0, 1 and 2 no piece under the cell carries more than 0.775, 0.525 and 0.75, and the
+    # neighbour on the right, from 9 um, sends nothing over 4.5 to 8.5 um
+    case = find(found, "row", "N", "VSS")
+    assert (case.offset, case.left, case.right) == (3.0, 1.4, 1.5)
+    assert case.share == pytest.approx(1.25)
+    assert case.neighbours[0] == "FN"
+
+
+@pytest.mark.parametrize("width, kind", [(2.99, None), (3.0, "gap"), (3.01, "wide")],
+                         ids=["just narrower", "exactly the gap", "just wider"])
+def test_wide_limit(wide, width, kind):
+    row, straps, columns = wide
+    cell = dataclasses.replace(columns, width=width)
+    if kind is None:
+        with pytest.raises(RailError, match="wide is 2.99 um wide; the rail model takes a cell that fills the 3 um "
+                                            "gap between tap columns or one wider than it"):
+            cases(cell, row, straps)
+        return
+    found = cases(cell, row, straps)
+    assert len(found) == 8
+    assert summary("rails", cell, found, row, straps)["fit"] == kind
+    expected = {1.0} if kind == "gap" else {0.0, 1.0, 2.0, 3.0}
+    assert {case.offset for case in found} <= expected
+
+
+def test_wide_column_beyond_every_strap(wide):
+    # a VSS strap 40 um outside the pitch leaves the grid's straps from 24.5 um on, past every column
+    row, straps, columns = wide
+    with pytest.raises(RailError, match="wide at 0 um from a tap column, N, VSS rail: the column at 1.4 um has no "
+                                        "strap on its left"):
+        cases(columns, row, [("VSS", 40.5, 40.5), straps[1]])
+
+
+def test_wide_sites_off_the_pitch(wide):
+    row, straps, columns = wide
+    with pytest.raises(RailError, match="the column pitch of 4 um is not a whole number of 0.48 um sites"):
+        cases(columns, dataclasses.replace(row, site_width=0.48), straps)
+
+
+def test_offsets(template):
+    found = offsets(template)
+    assert (len(found), found[0], found[1], found[-1]) == (75, 0.0, 0.48, 35.52)
+
+
+def test_wide_summary(wide):
+    row, straps, columns = wide
+    written = summary("rails", columns, cases(columns, row, straps), row, straps)
+    assert (written["fit"], written["offsets"], written["share"]) == ("wide", 4, pytest.approx(1.25))
+
+    # the grid counts from a tap column's left edge, as the offsets do
+    assert written["straps"] == [{"net": "VSS", "left": 0.5, "right": 0.5}, {"net": "VDD", "left": 2.5, "right": 2.5}]
+    lone = [case for case in written["cases"] if (case["placement"], case["orientation"], case["net"])
+            == ("lone", "FN", "VSS")]
+    assert lone[0]["offset"] == 0.0
+    assert lone[0]["straps"] == [{"left": 0.5, "right": 0.5}, {"left": 4.5, "right": 4.5}]
 
 
 # the layout reader on small drawn cells
@@ -218,7 +329,8 @@ def draw(path, template, change=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("small")
-    shapes = {name: top.shapes(layout.layer(*LAYERS[name])) for name in ("Metal1", "Metal1.text", "prBoundary")}
+    shapes = {name: top.shapes(layout.layer(*LAYERS[name]))
+              for name in ("Metal1", "Metal1.text", "prBoundary", "Activ", "GatPoly")}
     half = template.rail_width / 2
     n_low, n_high = template.nmos_band
     p_low, p_high = template.pmos_band
@@ -230,10 +342,11 @@ def draw(path, template, change=None):
         "drains": [("Metal1", (2.92, n_low, 3.08, p_high)), ("Metal1", (4.92, n_low, 5.08, n_high)),
                    ("Metal1", (4.92, p_low, 5.08, p_high))],
         "labels": [("VSS", 4.8, 0.0), ("VDD", 4.8, HEIGHT), ("Y", 3.0, 1.8)],
+        "devices": [],
     }
     if change:
         change(parts)
-    for name, corners in parts["boundary"] + parts["rails"] + parts["sources"] + parts["drains"]:
+    for name, corners in parts["boundary"] + parts["rails"] + parts["sources"] + parts["drains"] + parts["devices"]:
         shapes[name].insert(box(db, *corners))
     for text, x, y in parts["labels"]:
         shapes["Metal1.text"].insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
@@ -248,6 +361,23 @@ def test_read_small(tmp_path, template):
 
     # the sources either side of the drain of Y at 3 um; the one at 6 um has the drain at 5 um only
     assert columns.drawing == {"VSS": [2.0, 4.0], "VDD": [2.0, 4.0]}
+
+
+def tie_beside_drain(parts):
+    parts["devices"].append(("Activ", (3.76, 0.44, 4.24, 1.17)))
+
+
+def source_beside_drain(parts):
+    parts["devices"] += [("Activ", (1.76, 0.44, 4.24, 1.17)), ("GatPoly", (2.3, 0.3, 2.7, 1.3))]
+
+
+@pytest.mark.parametrize("change, vss", [(tie_beside_drain, [2.0]), (source_beside_drain, [2.0, 4.0])],
+                         ids=["tie", "gated Activ"])
+def test_read_skips_ties(tmp_path, template, change, vss):
+    # Activ that no GatPoly crosses is a tie, whose column joins the rail but draws no source current
+    columns = read(draw(tmp_path / "small.gds", template, change), "small", "Y", template)
+    assert columns.drawing == {"VSS": vss, "VDD": [2.0, 4.0]}
+    assert columns.sources["VSS"] == [2.0, 4.0, 6.0]
 
 
 def label_twice(parts):
@@ -383,3 +513,41 @@ def test_buffer_row(buffer_columns, template):
     case = find(found, "row", "N", "VSS")
     assert (case.left, case.right) == (16.88, 18.365)
     assert case.share == pytest.approx(0.53257 + 0.14948, abs=1e-5)
+
+    # in FN beside two in N, the same load falls on the left neighbour's piece from its strap at -19.12 um to
+    # its first column at -36 + 18.365 um; the gap-filling cell is judged over every piece of the three straps
+    case = find(found, "row", "FN", "VSS")
+    assert (case.left, case.right, case.neighbours, case.offset) == (-19.12, -17.635, ("N", "N"), 1.44)
+    assert case.share == pytest.approx(0.53257 + 0.14948, abs=1e-5)
+
+
+# the dual-path buffer as built
+@pytest.fixture(scope="module")
+def dual_columns(root, template):
+    path = root / "build" / "gds" / f"{DUAL}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(root)} is missing; run `make layout` first")
+    return read(path, DUAL, "Y", template)
+
+
+def test_dual_columns(dual_columns):
+    # the tie columns at both ends and inside are no sources; the one at 50.63 um stands beside a drain of Y
+    assert dual_columns.width == 51.36
+    for net in ("VSS", "VDD"):
+        drawing = dual_columns.drawing[net]
+        assert len(drawing) == 14
+        assert (drawing[0], drawing[-1]) == (pytest.approx(27.62), pytest.approx(49.2))
+        assert 50.63 in dual_columns.sources[net]
+
+
+def test_dual_lone_n(dual_columns, template):
+    found = cases(dual_columns, template)
+    assert len(found) == 8
+
+    # at 26.88 um from a tap column the VSS strap stands over 26.64 to 27.44 um from the cell's left edge, just
+    # left of the first column at 27.62 um, and the next one at 62.64 um lies past the cell; the 14 columns
+    # (mean 38.41 um) then take (62.64 - 38.41) / 35.2 = 0.68835 through 27.44 to 27.62 um. One site left
+    # the strap covers the first column, and one site right it stands 0.48 um further from all of them
+    case = find(found, "lone", "N", "VSS")
+    assert (case.offset, case.left, case.right, case.straps) == (26.88, 27.44, 27.62, ((26.64, 27.44),))
+    assert case.share == pytest.approx((62.64 - 38.41) / 35.2, rel=1e-9)

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from tehvrow import dead_time
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "review"
-CASES = Path(__file__).resolve().parent / "cases" / "review"
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(BENCHES))
 
-import dead_time  # noqa: E402
 import run_dead_time_corners as corners  # noqa: E402
 
 VDD = 3.3
@@ -28,7 +29,7 @@ def environment():
 
 
 def synthetic_wave(name, folder, environment):
-    shutil.copy(CASES / name, folder / name)
+    shutil.copy(CASES / "dead_time" / name, folder / name)
     result = subprocess.run(
         ["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True
     )
@@ -36,42 +37,17 @@ def synthetic_wave(name, folder, environment):
     return folder / "wave.txt"
 
 
-# synthetic waveforms
-
-def test_gap_in_both_directions(tmp_path, environment):
-    wave = dead_time.read_table(synthetic_wave("dead_time_gap.sp", tmp_path, environment))
-    rise, fall = dead_time.dead_times(wave, VDD, VTN, VTP, *CYCLE)
-
-    # N3 through 0.5 V at 2.78 ns, N2 through 2.5 V at 3.08 ns
-    assert rise == pytest.approx(0.30e-9, abs=1e-13)
-
-    # N2 through 2.5 V at 7.75 ns, N3 through 0.5 V at 7.95 ns
-    assert fall == pytest.approx(0.20e-9, abs=1e-13)
-
-
-def test_overlap_reads_negative(tmp_path, environment):
-    wave = dead_time.read_table(synthetic_wave("dead_time_overlap.sp", tmp_path, environment))
-    rise, fall = dead_time.dead_times(wave, VDD, VTN, VTP, *CYCLE)
-
-    # N2 through 2.5 V at 2.58 ns, N3 through 0.5 V at 2.88 ns
-    assert rise == pytest.approx(-0.30e-9, abs=1e-13)
-
-    # N3 through 0.5 V at 7.55 ns, N2 through 2.5 V at 7.95 ns
-    assert fall == pytest.approx(-0.40e-9, abs=1e-13)
-
+# command line of the review measurement, on synthetic waveforms
 
 @pytest.mark.parametrize(
     "deck, message",
     [
-        ("dead_time_n3_stuck.sp", "N3 never falls through 0.5 V between 2.25 ns and 7.25 ns"),
-        ("dead_time_n2_stuck.sp", "N2 never rises through 2.5 V between 7.25 ns and 10 ns"),
+        ("n3_stuck.sp", "N3 never falls through 0.5 V between 2.25 ns and 7.25 ns"),
+        ("n2_stuck.sp", "N2 never rises through 2.5 V between 7.25 ns and 10 ns"),
     ],
 )
 def test_missing_crossing_fails(tmp_path, environment, deck, message):
     wave_path = synthetic_wave(deck, tmp_path, environment)
-    with pytest.raises(dead_time.MeasurementError, match=message):
-        dead_time.dead_times(dead_time.read_table(wave_path), VDD, VTN, VTP, *CYCLE)
-
     command = [
         sys.executable, str(BENCHES / "dead_time.py"), str(wave_path),
         "--vdd", str(VDD), "--vtn", str(VTN), "--vtp", str(VTP),
@@ -83,41 +59,22 @@ def test_missing_crossing_fails(tmp_path, environment, deck, message):
     assert result.stdout == ""
 
 
-# thresholds and logic
-
-def sweep(slope_n, slope_p, stop=VDD):
-    gate = [step * 0.01 for step in range(round(stop / 0.01) + 1)]
-    return {
-        "v-sweep": gate,
-        "per_square_n": [slope_n * level for level in gate],
-        "per_square_p": [slope_p * level for level in gate],
-    }
-
-
-def test_thresholds_from_sweep():
-    vtn, vtp = dead_time.thresholds(sweep(100e-9 / 0.55, 100e-9 / 0.62), VDD)
-    assert vtn == pytest.approx(0.55, abs=1e-9)
-    assert vtp == pytest.approx(0.62, abs=1e-9)
+def test_gap_on_the_command_line(tmp_path, environment):
+    wave_path = synthetic_wave("gap.sp", tmp_path, environment)
+    command = [
+        sys.executable, str(BENCHES / "dead_time.py"), str(wave_path),
+        "--vdd", str(VDD), "--vtn", str(VTN), "--vtp", str(VTP),
+        "--start", str(CYCLE[0]), "--stop", str(CYCLE[1]),
+    ]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["dead_time_rise_ns", "0.3", "dead_time_fall_ns", "0.2"]
 
 
-def test_threshold_never_reached():
-    with pytest.raises(dead_time.MeasurementError, match="M1 current per square never rises"):
-        dead_time.thresholds(sweep(1e-6, 1e-9), VDD)
-
-
-def test_short_sweep_fails():
-    with pytest.raises(dead_time.MeasurementError, match="not at VDD"):
-        dead_time.thresholds(sweep(1e-6, 1e-6, stop=3.0), VDD)
-
-
-def test_inverted_logic_fails():
-    table = {"v(a)": [0.0, VDD], "v(y)": [VDD, 0.0]}
-    with pytest.raises(dead_time.MeasurementError, match="Y = A does not hold"):
-        dead_time.check_logic(table, VDD)
-
+# runner
 
 def test_failed_analysis_stops_the_run(tmp_path, environment):
-    shutil.copy(CASES / "failed_analysis.sp", tmp_path)
+    shutil.copy(CASES / "review" / "failed_analysis.sp", tmp_path)
     with pytest.raises(dead_time.MeasurementError, match="ngspice failed"):
         corners.run_ngspice(tmp_path / "failed_analysis.sp", tmp_path, environment)
 

@@ -7,8 +7,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 
-from dead_time import MeasurementError, column, crossing, print_table, read_table  # noqa: E402
+from tehvrow.dead_time import MeasurementError, column, crossing, read_table  # noqa: E402
+from dead_time import print_table  # noqa: E402
 from run_dead_time_corners import figure, kit_environment, run_ngspice  # noqa: E402
 
 DECK = HERE / "bank_ground_return.sp"

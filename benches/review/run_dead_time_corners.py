@@ -9,9 +9,10 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 from tehvrow import spice  # noqa: E402
-from dead_time import (  # noqa: E402
-    MeasurementError, check_logic, dead_times, delays, print_table, read_table, thresholds,
+from tehvrow.dead_time import (  # noqa: E402
+    CYCLE_START, CYCLE_STOP, MeasurementError, check_logic, dead_times, delays, read_table, thresholds,
 )
+from dead_time import print_table  # noqa: E402
 
 DECK = HERE / "dead_time_corners.sp"
 
@@ -20,10 +21,6 @@ CORNERS = {
     "slow_3p00V_125C": ("mos_ss", 3.00, 125),
     "fast_3p60V_m40C": ("mos_ff", 3.60, -40),
 }
-
-# third input cycle, after the start-up edge has settled
-CYCLE_START = 20e-9
-CYCLE_STOP = 30e-9
 
 
 def kit_environment():

@@ -10,18 +10,35 @@ read_verilog flow/row_block/row_block.v
 link_design row_block
 read_sdc flow/row_block/row_block.sdc
 
-# four rows of 153 sites, so that tap columns fall at 0, 36 and 72 um; the margin is a whole
-# number of sites and of Metal1 pitches, so that every track of the block lies on the cells' grid
-initialize_floorplan -site tehvrow_site -die_area {0 0 83.04 30.24} -core_area {4.80 5.04 78.24 25.20}
+# six rows of 303 sites, so that tap columns fall at 0, 36, 72, 108 and 144 um; the margin is a
+# whole number of sites and of Metal1 pitches, so that every track of the block lies on the cells'
+# grid
+initialize_floorplan -site tehvrow_site -die_area {0 0 155.04 40.32} -core_area {4.80 5.04 150.24 35.28}
 source flow/platform/tracks.tcl
-tehvrow_place_taps
-
-# the neighbour showcase, left to right from the first tap column in the two lower rows
 set block [ord::get_db_block]
 set rows [$block getRows]
+set tap [[[ord::get_db] findMaster tehvrow_tap] getWidth]
+
+# the dual-path buffers are wider than the gap and carry their own ties, so they go in before the
+# taps: in each of the two upper rows, one right of the first column and one left of the last
+foreach prefix {bd_n bd_s} row [lrange $rows 4 5] {
+  set box [$row getBBox]
+  set step [[$row getSite] getWidth]
+  set last [expr {[$box xMin] + (([$box xMax] - $tap - [$box xMin]) / $step) * $step}]
+  set first [$block findInst ${prefix}0]
+  set second [$block findInst ${prefix}1]
+  foreach inst [list $first $second] x [list [expr {[$box xMin] + $tap}] [expr {$last - [[$second getMaster] getWidth]}]] {
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x [$box yMin]
+    $inst setPlacementStatus FIRM
+  }
+}
+tehvrow_place_taps tehvrow_buf_dp
+
+# the neighbour showcase, left to right from the first tap column in the two lower rows
 foreach prefix {sc_n sc_s} row [lrange $rows 0 1] {
   set box [$row getBBox]
-  set x [expr {[$box xMin] + [[[ord::get_db] findMaster tehvrow_tap] getWidth]}]
+  set x [expr {[$box xMin] + $tap}]
   set names {}
   foreach inst [$block getInsts] {
     if {[string match ${prefix}_* [$inst getName]]} {
@@ -47,7 +64,6 @@ foreach name {bt_n bt_s} row [lrange $rows 0 1] index {0 1} {
       lappend columns [lindex [$inst getLocation] 0]
     }
   }
-  set tap [[[ord::get_db] findMaster tehvrow_tap] getWidth]
   set inst [$block findInst $name]
   $inst setOrient [$row getOrient]
   $inst setLocation [expr {[lindex [lsort -integer $columns] 1] + $tap}] [$box yMin]

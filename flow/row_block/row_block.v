@@ -1,6 +1,6 @@
-module row_block (in0, in1, in2, in3, out0, out1, out2, out3, out4, out5);
-  input in0, in1, in2, in3;
-  output out0, out1, out2, out3, out4, out5;
+module row_block (in0, in1, in2, in3, in4, in5, out0, out1, out2, out3, out4, out5, out6, out7);
+  input in0, in1, in2, in3, in4, in5;
+  output out0, out1, out2, out3, out4, out5, out6, out7;
 
   // every pair of neighbours, placed in a row of each flip by the script
   wire sc_n_n00, sc_n_n01, sc_n_n03, sc_n_n05, sc_n_n07, sc_n_n25;
@@ -64,6 +64,13 @@ module row_block (in0, in1, in2, in3, out0, out1, out2, out3, out4, out5);
 
   // the tapered buffer fills the second tap gap of the row
   tehvrow_buf_tp bt_s (.A(sc_s_n25), .Y(out1));
+
+  // the dual-path buffers, two in a row of each flip, each driving the next
+  wire bd_n_mid, bd_s_mid;
+  tehvrow_buf_dp bd_n0 (.A(in4), .Y(bd_n_mid));
+  tehvrow_buf_dp bd_n1 (.A(bd_n_mid), .Y(out6));
+  tehvrow_buf_dp bd_s0 (.A(in5), .Y(bd_s_mid));
+  tehvrow_buf_dp bd_s1 (.A(bd_s_mid), .Y(out7));
 
   // inverter chain
   wire ch_n00, ch_n01, ch_n02, ch_n03, ch_n04, ch_n05, ch_n06, ch_n07, ch_n08, ch_n09,

@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 from tehvrow import template as template_table
@@ -13,6 +15,8 @@ LAYERS = {
     "Metal1.text": (8, 25),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
 }
@@ -34,7 +38,16 @@ def _pcell_library():
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
     import pya  # noqa: F401  the kit's PCell code imports pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the kit's library writes preprocessed modules under fixed names in the temporary folder and
+    # deletes them again, so two layout runs at once race; each run gets a folder of its own
+    private = tempfile.mkdtemp(prefix="tehvrow_pcells_")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     import klayout.db as db
     _library = db.Library.library_by_name("SG13_dev")
     if _library is None:
@@ -61,6 +74,25 @@ def read(path, cell):
     if top is None:
         raise LayoutError(f"{path} has no cell {cell}")
     return layout, top
+
+
+def ties(path, cell, template=None):
+    """The x spans of a drawn cell's ties, in um, as {"substrate": [...], "well": [...]}: Activ with no
+    GatPoly on it, in the NMOS band for the substrate and in the PMOS band for the NWell."""
+    import klayout.db as db
+    t = template or template_table.load()
+    layout, top = read(path, cell)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
+    found = {"substrate": [], "well": []}
+    bands = {"substrate": t.nmos_band, "well": t.pmos_band}
+    for polygon in activ.not_interacting(poly).each():
+        box = polygon.bbox()
+        low, high = box.bottom * layout.dbu, box.top * layout.dbu
+        for kind, (floor, ceiling) in bands.items():
+            if low >= floor - 1e-9 and high <= ceiling + 1e-9:
+                found[kind].append((box.left * layout.dbu, box.right * layout.dbu))
+    return {kind: sorted(spans) for kind, spans in found.items()}
 
 
 def um(value):

@@ -324,8 +324,9 @@ def main(argv=None):
                   f"delay {figure['rise_ns']:.3f}/{figure['fall_ns']:.3f} ns")
         for case in result.get("rail", {}).get("cases", []):
             beside = f" beside {'/'.join(case['neighbours'])}" if case["neighbours"] else ""
-            print(f"drive: {name} {case['placement']} {case['orientation']}{beside}, {case['net']} rail: "
-                  f"{case['share']:.3f} of the supply current from {case['left']:g} to {case['right']:g} um")
+            print(f"drive: {name} {case['placement']} {case['orientation']}{beside} at {case['offset']:g} um from a "
+                  f"tap column's left edge, {case['net']} rail: {case['share']:.3f} of the supply current from "
+                  f"{case['left']:g} to {case['right']:g} um")
     return 0
 
 

@@ -1,12 +1,17 @@
-"""Current in the rails of a cell that fills the gap between two tap columns, fed by the row's straps.
+"""Current in the rails of a cell, fed by the row's straps.
 
 Each rail is a uniform Metal1 resistor chain held at equal potential under every strap of its net.
 A column between two straps then takes its current from the two in inverse proportion to its
 distance from each, and a strap shields the rail beyond it, so each span between two straps is
 solved alone. The supply current is drawn in equal parts at the source columns that stand beside a
 drain column of the output.
+
+A cell that fills the gap between two tap columns has one place in the column pitch. A cell wider than
+the gap carries its own ties and can stand at any site, so it is placed at every site of one column
+pitch and each case gives the worst of these offsets.
 """
 import bisect
+import math
 from dataclasses import asdict, dataclass
 from itertools import product
 from pathlib import Path
@@ -35,6 +40,8 @@ class Columns:
 
 @dataclass(frozen=True)
 class Case:
+    """The worst piece of one rail. offset is the cell's left edge from a tap column's left edge; left,
+    right and the net's straps over the cell, as (left, right), count from the cell's left edge."""
     placement: str
     orientation: str
     neighbours: tuple
@@ -42,6 +49,8 @@ class Case:
     left: float
     right: float
     share: float
+    offset: float
+    straps: tuple
 
 
 def segments(feeds, columns):
@@ -120,40 +129,102 @@ def largest(cases):
     return max(cases, key=lambda case: case.share)
 
 
-def _case(placement, orientation, neighbours, net, rail, drawn, origin):
-    left, right, current = worst(segments(rail, drawn))
+def fills(width, template):
+    """Whether a cell of this width fills the gap between two tap columns."""
+    return abs(width - template.tap_gap) <= 1e-6
+
+
+def _case(placement, orientation, neighbours, net, rail, drawn, origin, width, under=False):
+    end = origin + width
+    pieces = segments(rail, drawn)
+    if under:
+        pieces = [piece for piece in pieces if piece[0] < end - EPS and piece[1] > origin + EPS]
+    left, right, current = worst(pieces)
+    over = tuple((round(start - origin, 6), round(stop - origin, 6)) for start, stop in rail
+                 if start < end - EPS and stop > origin + EPS)
     return Case(placement, orientation, neighbours, net, round(left - origin, 6), round(right - origin, 6),
-                abs(current))
+                abs(current), round(origin, 6), over)
+
+
+def _drawing(columns, net):
+    xs = columns.drawing.get(net)
+    if not xs:
+        raise RailError(f"{columns.cell} draws no current from its {net} rail")
+    return xs
 
 
 def cases(columns, template, straps=None):
-    """The worst rail piece of each net and orientation, for the cell alone and among neighbours of its own kind."""
+    """The worst rail piece of each net and orientation, for the cell alone and among neighbours of its own
+    kind. A cell wider than the gap between tap columns gives the worst over every site of one column pitch."""
     straps = platform.straps(template) if straps is None else straps
+    if fills(columns.width, template):
+        return _gap(columns, template, straps)
+    if columns.width > template.tap_gap:
+        return _wide(columns, template, straps)
+    raise RailError(f"{columns.cell} is {columns.width:g} um wide; the rail model takes a cell that fills the "
+                    f"{template.tap_gap:g} um gap between tap columns or one wider than it")
+
+
+def _gap(columns, template, straps):
     pitch = template.column_pitch
     width = columns.width
-    if abs(width - template.tap_gap) > 1e-6:
-        raise RailError(f"{columns.cell} is {width:g} um wide; the rail model takes a cell that fills the "
-                        f"{template.tap_gap:g} um gap between tap columns")
     origin = template.tap_width
     found = []
     for net in SUPPLIES:
-        xs = columns.drawing.get(net)
-        if not xs:
-            raise RailError(f"{columns.cell} draws no current from its {net} rail")
+        xs = _drawing(columns, net)
         each = 1 / len(xs)
         rail = feeds(net, straps, pitch)
         inner = (rail[0][1], rail[-1][0])
         for orientation in ORIENTATIONS:
             own = [(x, each) for x in placed(xs, width, orientation, origin)]
-            found.append(_case("lone", orientation, (), net, rail, own, origin))
+            found.append(_case("lone", orientation, (), net, rail, own, origin, width))
 
             # a neighbour's columns past the outer straps feed spans that this cell never reaches
             row = []
             for left, right in product(ORIENTATIONS, repeat=2):
                 others = placed(xs, width, left, origin - pitch) + placed(xs, width, right, origin + pitch)
                 drawn = own + [(x, each) for x in others if inner[0] < x < inner[1]]
-                row.append(_case("row", orientation, (left, right), net, rail, drawn, origin))
+                row.append(_case("row", orientation, (left, right), net, rail, drawn, origin, width))
             found.append(largest(row))
+    return found
+
+
+def offsets(template):
+    """The sites of one column pitch, as the cell's left edge from a tap column's left edge."""
+    count = round(template.column_pitch / template.site_width)
+    if count < 1 or abs(count * template.site_width - template.column_pitch) > 1e-6:
+        raise RailError(f"the column pitch of {template.column_pitch:g} um is not a whole number of "
+                        f"{template.site_width:g} um sites")
+    return [round(step * template.site_width, 6) for step in range(count)]
+
+
+def _wide(columns, template, straps):
+    pitch = template.column_pitch
+    width = columns.width
+
+    # straps far enough out that the cell and both neighbours stand between two of each net at every
+    # offset. Only the pieces under the cell are judged, because the neighbours' own neighbours are not drawn.
+    reach = math.ceil(2 * width / pitch) + 1
+    found = []
+    for net in SUPPLIES:
+        xs = _drawing(columns, net)
+        each = 1 / len(xs)
+        rail = feeds(net, straps, pitch, reach)
+        for orientation in ORIENTATIONS:
+            lone, row = [], []
+            for origin in offsets(template):
+                try:
+                    own = [(x, each) for x in placed(xs, width, orientation, origin)]
+                    lone.append(_case("lone", orientation, (), net, rail, own, origin, width, True))
+                    for left, right in product(ORIENTATIONS, repeat=2):
+                        others = placed(xs, width, left, origin - width) + placed(xs, width, right, origin + width)
+                        drawn = own + [(x, each) for x in others]
+                        row.append(_case("row", orientation, (left, right), net, rail, drawn, origin, width,
+                                         True))
+                except RailError as error:
+                    raise RailError(f"{columns.cell} at {origin:g} um from a tap column, {orientation}, {net} "
+                                    f"rail: {error}") from None
+            found += [largest(lone), largest(row)]
     return found
 
 
@@ -163,6 +234,7 @@ def read(gds, cell, output, template):
     path = Path(gds)
     try:
         layout, top = layout_file.read(path, cell)
+        ties = layout_file.ties(path, cell, template)
     except layout_file.LayoutError as error:
         raise RailError(str(error)) from None
     dbu = layout.dbu
@@ -216,11 +288,16 @@ def read(gds, cell, output, template):
         low, high = (round(value / dbu) for value in bands[point.y])
         pieces = sorted((metal & db.Region(db.Box(extent.left, low, extent.right, high))).each(),
                         key=lambda polygon: polygon.bbox().center().x)
+
+        # a tie column of a cell that carries its own ties joins the rail but is no source
+        spans = ties["substrate" if point.y == 0 else "well"]
         kinds = []
         for polygon in pieces:
             probe = db.Region(polygon)
             on_supply, on_output = (not probe.interacting(other).is_empty() for other in (region, drain))
-            kinds.append(supply if on_supply else output if on_output else "")
+            box = polygon.bbox()
+            on_tie = any(box.left * dbu < right - EPS and box.right * dbu > left + EPS for left, right in spans)
+            kinds.append("" if on_tie else supply if on_supply else output if on_output else "")
         beside = []
         for index, polygon in enumerate(pieces):
             neighbours = kinds[max(index - 1, 0):index] + kinds[index + 1:index + 2]
@@ -234,11 +311,17 @@ def read(gds, cell, output, template):
 
 
 def summary(name, columns, found, template, straps=None):
-    """The rail figures as the drive bench writes them: the strap positions in the cell, the columns and each case."""
+    """The rail figures as the drive bench writes them: the columns, each case and one column pitch of
+    straps. For a cell that fills the gap the straps count from its left edge; for a wider cell, which
+    has no fixed place, they count from a tap column's left edge, as the cases' offsets do."""
     straps = platform.straps(template) if straps is None else straps
-    origin = template.tap_width
-    return {"name": name, "output": columns.output, "share": largest(found).share,
+    gap = fills(columns.width, template)
+    origin = template.tap_width if gap else 0.0
+    return {"name": name, "output": columns.output, "fit": "gap" if gap else "wide",
+            "offsets": 1 if gap else len(offsets(template)), "share": largest(found).share,
             "columns": {net: len(columns.drawing[net]) for net in SUPPLIES},
             "straps": [{"net": net, "left": round(left - origin, 6), "right": round(right - origin, 6)}
                        for net, left, right in straps],
-            "cases": [dict(asdict(case), neighbours=list(case.neighbours)) for case in found]}
+            "cases": [dict(asdict(case), neighbours=list(case.neighbours),
+                           straps=[{"left": left, "right": right} for left, right in case.straps])
+                      for case in found]}

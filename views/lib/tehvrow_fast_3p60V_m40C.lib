@@ -55,6 +55,18 @@ library (tehvrow_fast_3p60V_m40C) {
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
     index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
   }
+  lu_table_template (tehvrow_buf_dp_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_dp_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -296,6 +308,123 @@ library (tehvrow_fast_3p60V_m40C) {
             "2.43735, 2.36817, 2.3515, 2.36002, 2.38475", \
             "2.74079, 2.66779, 2.64437, 2.6643, 2.81483", \
             "3.47602, 3.39414, 3.35794, 3.36231, 3.45082" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_dp) {
+    area : 258.854;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.123081;
+    leakage_power () {
+      when : "!A";
+      value : 0.129413;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.116749;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00613792;
+      rise_capacitance : 0.00614061;
+      rise_capacitance_range (0.00604656, 0.00622881);
+      fall_capacitance : 0.00613522;
+      fall_capacitance_range (0.00600489, 0.00626842);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.054;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.434923, 0.471626, 0.536308, 0.638614, 1.01015", \
+            "0.452924, 0.489642, 0.554361, 0.657062, 1.03044", \
+            "0.515761, 0.552476, 0.617166, 0.719896, 1.09492", \
+            "0.608275, 0.644991, 0.709707, 0.81248, 1.18836", \
+            "0.724356, 0.761151, 0.825974, 0.928824, 1.30438" \
+          );
+        }
+        rise_transition (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0359831, 0.063311, 0.124734, 0.247242, 0.759552", \
+            "0.0359895, 0.0632911, 0.124748, 0.247689, 0.759828", \
+            "0.0359924, 0.0632906, 0.124754, 0.247631, 0.760523", \
+            "0.0360637, 0.063396, 0.124793, 0.247597, 0.760478", \
+            "0.0363364, 0.063662, 0.124966, 0.247841, 0.760586" \
+          );
+        }
+        cell_fall (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.477514, 0.523218, 0.604297, 0.735558, 1.22272", \
+            "0.503524, 0.549254, 0.630462, 0.762109, 1.25008", \
+            "0.584289, 0.630022, 0.711239, 0.84295, 1.33555", \
+            "0.721793, 0.767504, 0.848691, 0.980392, 1.47263", \
+            "0.944615, 0.990302, 1.07154, 1.20332, 1.69201" \
+          );
+        }
+        fall_transition (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0450758, 0.0756713, 0.147825, 0.296359, 0.923015", \
+            "0.0450753, 0.0756768, 0.147913, 0.296628, 0.923425", \
+            "0.0450742, 0.0757017, 0.14783, 0.296539, 0.923316", \
+            "0.045108, 0.0757613, 0.147915, 0.296653, 0.923948", \
+            "0.0453567, 0.0760535, 0.148131, 0.296811, 0.923651" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_dp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "2.99837, 3.04182, 3.10144, 3.14244, 3.17304", \
+            "3.00337, 3.04744, 3.10914, 3.14089, 3.21372", \
+            "3.08401, 3.12775, 3.18881, 3.22542, 3.348", \
+            "3.34667, 3.38904, 3.44981, 3.49952, 3.65292", \
+            "4.02685, 4.06598, 4.12034, 4.15919, 4.31424" \
+          );
+        }
+        fall_power (tehvrow_buf_dp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "3.08158, 3.179, 3.3001, 3.38467, 3.44577", \
+            "3.0861, 3.18357, 3.30563, 3.3872, 3.48181", \
+            "3.16445, 3.26172, 3.37961, 3.46179, 3.5429", \
+            "3.43068, 3.52624, 3.64356, 3.73072, 3.84253", \
+            "4.12481, 4.21625, 4.33256, 4.4222, 4.47573" \
           );
         }
       }

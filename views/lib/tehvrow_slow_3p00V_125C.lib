@@ -55,6 +55,18 @@ library (tehvrow_slow_3p00V_125C) {
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
     index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
   }
+  lu_table_template (tehvrow_buf_dp_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_dp_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -296,6 +308,123 @@ library (tehvrow_slow_3p00V_125C) {
             "1.41965, 1.39984, 1.41445, 1.43705, 1.45829", \
             "1.47616, 1.45508, 1.46866, 1.491, 1.5126", \
             "1.6344, 1.6106, 1.62117, 1.64278, 1.67465" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_dp) {
+    area : 258.854;
+    cell_footprint : "buf";
+    cell_leakage_power : 3.61172;
+    leakage_power () {
+      when : "!A";
+      value : 3.81936;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3.40407;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00564313;
+      rise_capacitance : 0.00564273;
+      rise_capacitance_range (0.0055694, 0.00566713);
+      fall_capacitance : 0.00564353;
+      fall_capacitance_range (0.0055716, 0.00565957);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.054;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.886177, 0.963282, 1.10188, 1.32641, 2.15418", \
+            "0.907169, 0.984309, 1.12297, 1.34764, 2.17591", \
+            "0.99805, 1.07517, 1.21386, 1.43858, 2.26775", \
+            "1.16043, 1.23757, 1.37626, 1.60107, 2.43066", \
+            "1.40781, 1.48499, 1.62374, 1.84858, 2.67811" \
+          );
+        }
+        rise_transition (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0766189, 0.135137, 0.272279, 0.550541, 1.71287", \
+            "0.0766209, 0.135154, 0.272327, 0.550655, 1.713", \
+            "0.0766209, 0.135125, 0.272343, 0.550661, 1.71299", \
+            "0.0766531, 0.135178, 0.272312, 0.550683, 1.71298", \
+            "0.0768445, 0.135373, 0.272479, 0.550695, 1.71329" \
+          );
+        }
+        cell_fall (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.920181, 1.00952, 1.16593, 1.41389, 2.31218", \
+            "0.944326, 1.0337, 1.19025, 1.43824, 2.33675", \
+            "1.03706, 1.12644, 1.28301, 1.53115, 2.43083", \
+            "1.19738, 1.28678, 1.44335, 1.6915, 2.59168", \
+            "1.44177, 1.53105, 1.68763, 1.93583, 2.83583" \
+          );
+        }
+        fall_transition (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0957602, 0.15539, 0.295951, 0.578777, 1.76386", \
+            "0.09576, 0.155393, 0.29594, 0.578887, 1.76398", \
+            "0.0957589, 0.15539, 0.295948, 0.57895, 1.76432", \
+            "0.0957949, 0.155443, 0.296002, 0.578985, 1.7643", \
+            "0.0958677, 0.1556, 0.296126, 0.579046, 1.76412" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_dp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "1.88886, 1.91702, 1.95086, 1.97137, 1.98506", \
+            "1.88678, 1.91495, 1.9487, 1.96852, 1.98776", \
+            "1.89588, 1.92398, 1.95764, 1.97944, 2.00816", \
+            "1.94477, 1.97266, 2.00623, 2.0278, 2.06605", \
+            "2.0882, 2.11539, 2.14818, 2.17076, 2.19114" \
+          );
+        }
+        fall_power (tehvrow_buf_dp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "1.88723, 1.95093, 2.02588, 2.07379, 2.10703", \
+            "1.88579, 1.94939, 2.02504, 2.07244, 2.11026", \
+            "1.89361, 1.95706, 2.03266, 2.07913, 2.13165", \
+            "1.94082, 2.00381, 2.07896, 2.12569, 2.17836", \
+            "2.08482, 2.14624, 2.22003, 2.26909, 2.30014" \
           );
         }
       }

@@ -55,6 +55,18 @@ library (tehvrow_typ_3p30V_25C) {
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
     index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
   }
+  lu_table_template (tehvrow_buf_dp_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_dp_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -296,6 +308,123 @@ library (tehvrow_typ_3p30V_25C) {
             "1.84428, 1.80616, 1.81103, 1.83534, 1.83205", \
             "1.97994, 1.93989, 1.94349, 1.9634, 1.97966", \
             "2.33169, 2.28637, 2.28293, 2.30288, 2.35789" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_dp) {
+    area : 258.854;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.0280418;
+    leakage_power () {
+      when : "!A";
+      value : 0.0283298;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0277537;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00587067;
+      rise_capacitance : 0.00586945;
+      rise_capacitance_range (0.0057773, 0.00589124);
+      fall_capacitance : 0.00587188;
+      fall_capacitance_range (0.00576758, 0.00590258);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.054;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.591934, 0.642625, 0.733337, 0.87931, 1.41527", \
+            "0.611143, 0.661849, 0.752604, 0.898872, 1.43673", \
+            "0.685134, 0.735858, 0.826625, 0.972953, 1.5119", \
+            "0.798555, 0.849283, 0.940069, 1.08634, 1.62581", \
+            "0.954098, 1.00488, 1.09577, 1.24218, 1.78176" \
+          );
+        }
+        rise_transition (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0498736, 0.0883836, 0.177081, 0.35567, 1.10165", \
+            "0.0498701, 0.0883835, 0.177103, 0.355869, 1.10178", \
+            "0.0498755, 0.08841, 0.177106, 0.355823, 1.10222", \
+            "0.0499188, 0.0884375, 0.177134, 0.35594, 1.10193", \
+            "0.0501736, 0.0887097, 0.177268, 0.356026, 1.10239" \
+          );
+        }
+        cell_fall (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.629176, 0.690204, 0.79768, 0.96943, 1.59841", \
+            "0.654655, 0.715705, 0.823327, 0.995198, 1.62515", \
+            "0.74282, 0.803877, 0.911522, 1.08355, 1.71465", \
+            "0.891784, 0.952808, 1.06042, 1.23243, 1.86302", \
+            "1.13635, 1.19726, 1.30491, 1.47698, 2.10787" \
+          );
+        }
+        fall_transition (tehvrow_buf_dp_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "0.062763, 0.103373, 0.198734, 0.392563, 1.20873", \
+            "0.062755, 0.103367, 0.198788, 0.39281, 1.209", \
+            "0.062761, 0.10338, 0.198736, 0.392765, 1.20928", \
+            "0.0627634, 0.103399, 0.198809, 0.392794, 1.2094", \
+            "0.0629225, 0.103642, 0.198956, 0.392892, 1.20911" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_dp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "2.38429, 2.41946, 2.46487, 2.4944, 2.51526", \
+            "2.38351, 2.41883, 2.46434, 2.49157, 2.53374", \
+            "2.41406, 2.44933, 2.49529, 2.52193, 2.57697", \
+            "2.53115, 2.56605, 2.61116, 2.63881, 2.72811", \
+            "2.85272, 2.88568, 2.93004, 2.96165, 3.05448" \
+          );
+        }
+        fall_power (tehvrow_buf_dp_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          values ( \
+            "2.40384, 2.48219, 2.57709, 2.641, 2.68609", \
+            "2.40292, 2.48118, 2.577, 2.6446, 2.67739", \
+            "2.4317, 2.50983, 2.60403, 2.6673, 2.75572", \
+            "2.54829, 2.62568, 2.7212, 2.78992, 2.88036", \
+            "2.87707, 2.95165, 3.04291, 3.11094, 3.16653" \
           );
         }
       }

@@ -29,6 +29,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module tehvrow_buf_dp (A, Y);
+  input A;
+  output Y;
+
+  assign Y = A;
+
+  specify
+    (A => Y) = (0.827, 0.912);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tehvrow_tap ();
 endmodule
 `endcelldefine

@@ -1,0 +1,323 @@
+"""A tie column, INV1 and INV2 as in the tapered buffer, INV3 with M5 over M4 and then M3 over M6,
+a tie column that holds the contacts of the output gates, M1 over M2 and a last tie column. Past
+INV3 the two bands are packed apart, and a band whose run grows beyond LU.a or LU.b takes a tie of
+its own before M3 or M6. Every N1 finger reaches one poly bar in the gap. N4 runs on an upper and a
+lower Metal1 bar, and further right N2 and N3 run on the same two levels to the output gates.
+M5's N3 columns and M4's N2 columns stand between N4 columns, so Metal2 joins them."""
+import math
+
+from tehvrow.layout import Cell, main, um
+
+NAME = "tehvrow_buf_dp"
+
+INV1 = 1
+INV2 = 3
+INV3 = 5
+M3 = 17
+M6 = 12
+M4 = 8
+M5 = 2
+M1 = 27
+M2 = 27
+
+GRID = 0.005
+
+# kit rules of Metal2, which the template does not hold
+M2_WIDTH = 0.20
+M2_ENCLOSURE = 0.005
+M2_ENDCAP = 0.05
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def plan(t, pitch, span, extra):
+    """Activ origins and tie columns in um from the first tie's left edge, and the width they take."""
+    tie, space = t.tie_width, t.rules["Act.b"]
+    x_inv3 = tie + space + span(INV1 + INV2) + space
+    strips = {"input": tie + space, "inv3": x_inv3, "series": x_inv3 + INV3 * pitch}
+    ties = {"top": [0.0], "bottom": [0.0]}
+    ends = []
+    for band, near, far, name in (("top", M5, M3, "M3"), ("bottom", M4, M6, "M6")):
+        x = strips["series"] + span(near) + space
+        if band in extra:
+            ties[band].append(x)
+            x += tie + space
+        strips[name] = x
+        ends.append(x + span(far))
+    middle = max(ends) + space
+    strips["output"] = middle + tie + space
+    last = strips["output"] + span(M1) + space
+    for band in ties:
+        ties[band] += [middle, last]
+    return strips, ties, last + tie
+
+
+def far_runs(t, ties):
+    """Bands in which two neighbouring ties stand further apart than twice the reach of LU.a and LU.b."""
+    reach = min(t.rules["LU.a"], t.rules["LU.b"])
+    return {band for band, lefts in ties.items()
+            if any(right - left - t.tie_width > 2 * reach for left, right in zip(lefts, lefts[1:]))}
+
+
+def build(t):
+    r = t.rules
+    n_low, n_high = t.nmos_band
+    p_low, p_high = t.pmos_band
+    if M1 != M2:
+        raise ValueError(f"{NAME}: the output's drain columns cross the gap, so M1 and M2 need equal fingers")
+    if INV1 != 1 or INV2 < 3 or INV2 % 2 == 0:
+        raise ValueError(f"{NAME}: the input strip is drawn for one INV1 finger and an odd count of INV2")
+
+    # tie plan
+    probe = Cell(NAME, 1, t)
+    pitch, span = probe.finger_pitch(), probe.fingers_width
+    extra = set()
+    while True:
+        strips, ties, content = plan(t, pitch, span, extra)
+        if not far_runs(t, ties) - extra:
+            break
+        extra |= far_runs(t, ties)
+    if far_runs(t, ties):
+        raise ValueError(f"{NAME}: a run of devices lies beyond the reach of LU.a or LU.b from every tie")
+
+    # the end ties leave pSD.a of pSD inside the cell beside their holes, as the tap does
+    hole = r["pSD.d1"]
+    least = max(t.activ_margin, r["pSD.a"] + hole)
+    cell = Cell(NAME, math.ceil((content + 2 * least) / t.site_width - 1e-9), t)
+    margin = math.floor((cell.width - content) / 2 / GRID + 1e-9) * GRID
+    cell.frame(psd=False)
+    x = {name: margin + value for name, value in strips.items()}
+
+    strap = r["Cnt.a"] / 2
+    half_cut = r["Cnt.a"] / 2
+    endcap = r["M1.c1"]
+    land = half_cut + endcap
+    poly_half = half_cut + r["Cnt.d"]
+    lower = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
+    channel = (lower[1] + r["M1.b"], lower[1] + r["M1.b"] + r["M1.a"])
+    upper = (channel[1] + r["M1.b"], channel[1] + r["M1.b"] + r["M1.a"])
+    if upper[1] + r["M1.b"] > p_low + 1e-9:
+        raise ValueError(f"{NAME}: three Metal1 levels do not fit between the bands")
+    middle = (channel[0] + channel[1]) / 2
+    low_mid, high_mid = (lower[0] + lower[1]) / 2, (upper[0] + upper[1]) / 2
+
+    def col(origin, j):
+        left, right = cell.column(origin, j)
+        return (left + right) / 2
+
+    def to_rail(xc, band):
+        if band == "top":
+            cell.box("Metal1", xc - strap, p_high, xc + strap, t.height)
+        else:
+            cell.box("Metal1", xc - strap, 0, xc + strap, n_low)
+
+    def full(xc):
+        cell.box("Metal1", xc - strap, n_high, xc + strap, p_low)
+
+    def stub(xc, band):
+        if band == "top":
+            cell.box("Metal1", xc - strap, upper[0], xc + strap, p_low)
+        else:
+            cell.box("Metal1", xc - strap, n_high, xc + strap, lower[1])
+
+    def label(name, xc, yc):
+        cell.top.shapes(cell.layers["Metal1.text"]).insert(cell.db.Text(name, cell.db.Trans(um(xc), um(yc))))
+
+    # ties
+    inset = r["Cnt.c"]
+    recess = inset - r["M1.c1"]
+    grow = r["pSD.c1"]
+    holes = []
+    for band, lefts in ties.items():
+        for left in lefts:
+            x1, x2 = margin + left, margin + left + t.tie_width
+            if band == "bottom":
+                cell.box("Activ", x1, n_low, x2, n_high)
+                cell.box("pSD", x1 - grow, n_low - grow, x2 + grow, n_high + grow)
+                cell.contact_grid(x1 + inset, n_low + inset, x2 - inset, n_high - inset)
+                cell.box("Metal1", x1 + inset, 0, x2 - inset, n_high - recess)
+            else:
+                cell.box("Activ", x1, p_low, x2, p_high)
+                cell.contact_grid(x1 + inset, p_low + inset, x2 - inset, p_high - inset)
+                cell.box("Metal1", x1 + inset, p_low + recess, x2 - inset, t.height)
+                holes.append((x1 - hole, x2 + hole))
+
+    # pSD band with a hole over each NWell tie
+    start = -t.psd_side
+    for x1, x2 in sorted(holes):
+        cell.box("pSD", start, t.psd_edge, x1, t.psd_top)
+        cell.box("pSD", x1, t.psd_edge, x2, p_low - hole)
+        cell.box("pSD", x1, p_high + hole, x2, t.psd_top)
+        start = x2
+    cell.box("pSD", start, t.psd_edge, cell.width + t.psd_side, t.psd_top)
+
+    # devices
+    xa, x3, xs = x["input"], x["inv3"], x["series"]
+    for origin, units in ((xa, INV1 + INV2), (x3, INV3), (x["output"], M1)):
+        cell.nmos(origin, t.wn, units)
+        cell.pmos(origin, t.wp, units)
+    cell.pmos(xs, t.wp, M5)
+    cell.nmos(xs, t.wn, M4)
+    cell.pmos(x["M3"], t.wp, M3)
+    cell.nmos(x["M6"], t.wn, M6)
+
+    # input strip: D1 S D2 S D2
+    d1 = col(xa, 0)
+    d2 = [col(xa, j) for j in range(2, INV2 + 2, 2)]
+    for j in range(1, INV2 + 1, 2):
+        to_rail(col(xa, j), "top")
+        to_rail(col(xa, j), "bottom")
+    for j in range(INV1 + INV2):
+        left, right = cell.gate(xa, j)
+        cell.box("GatPoly", left, n_high, right, p_low)
+    first, last = cell.gate(xa, 1), cell.gate(xa, INV2)
+    n0_contact = col(xa, 3)
+    cell.box("GatPoly", first[0], middle - poly_half, last[1], middle + poly_half)
+    cell.poly_contact(n0_contact, middle)
+    full(d1)
+    stub(d2[0], "top")
+    stub(d2[0], "bottom")
+    for xc in d2[1:]:
+        full(xc)
+    cell.box("Metal1", d2[0] - strap, lower[0], d2[-1] + strap, lower[1])
+    cell.box("Metal1", d2[0] - strap, upper[0], d2[-1] + strap, upper[1])
+
+    # input landing, INV1's drain dropped under it
+    across, along = cell.via_landing()
+    track = min(t.m1_tracks(), key=lambda y: abs(y - high_mid))
+    a_low, a_high = track - across, track + across
+    if a_high + r["M1.b"] > p_low + 1e-9:
+        raise ValueError(f"{NAME}: the input landing on the track at {track} um comes too near the PMOS band")
+    g_left, g_right = cell.gate(xa, 0)
+    cell.poly_contact((g_left + g_right) / 2, track)
+    drop = (a_low - r["M1.b"] - r["M1.a"], a_low - r["M1.b"])
+    drop_end = d2[0] - strap - r["M1.b"]
+    rise_start = drop_end - r["M1.a"]
+    a = (d1 + strap + r["M1.b"], a_low, rise_start - r["M1.b"], a_high)
+    cell.box("Metal1", d1 - strap, drop[0], drop_end, drop[1])
+    cell.box("Metal1", rise_start, channel[0], n0_contact + land, channel[1])
+    cell.box("Metal1", *a)
+    cell.pin("A", *a)
+
+    # INV3, ending on the shared N4 column
+    inv3 = [col(x3, j) for j in range(INV3 + 1)]
+    inv3_sources = inv3[(INV3 + 1) % 2::2]
+    inv3_drains = inv3[INV3 % 2::2]
+    for xc in inv3_sources:
+        to_rail(xc, "top")
+        to_rail(xc, "bottom")
+
+    # N1 contact, past a split drain column
+    n1_contact = inv3_sources[0]
+    for xc in inv3_drains:
+        if xc < n1_contact:
+            stub(xc, "top")
+            stub(xc, "bottom")
+        else:
+            full(xc)
+    cell.box("Metal1", d2[-1] - strap, channel[0], n1_contact + land, channel[1])
+    cell.poly_contact(n1_contact, middle)
+    label("N1", (d2[-1] + n1_contact) / 2, middle)
+
+    # M5 over M4
+    top_n4 = [col(xs, j) for j in range(0, M5 + 1, 2)]
+    bottom_n4 = [col(xs, j) for j in range(0, M4 + 1, 2)]
+    n3_columns = [col(xs, j) for j in range(1, M5 + 1, 2)]
+    n2_columns = [col(xs, j) for j in range(1, M4 + 1, 2)]
+    for xc in top_n4[1:]:
+        stub(xc, "top")
+    for xc in bottom_n4[1:]:
+        stub(xc, "bottom")
+    cell.box("Metal1", inv3_drains[0] - strap, upper[0], top_n4[-1] + strap, upper[1])
+    cell.box("Metal1", inv3_drains[0] - strap, lower[0], bottom_n4[-1] + strap, lower[1])
+    label("N4", top_n4[0], middle)
+
+    # M3 over M6
+    m3 = [col(x["M3"], j) for j in range(M3 + 1)]
+    m6 = [col(x["M6"], j) for j in range(M6 + 1)]
+    for xc in m3[0::2]:
+        to_rail(xc, "top")
+    for xc in m6[0::2]:
+        to_rail(xc, "bottom")
+    for xc in m3[1::2]:
+        stub(xc, "top")
+    for xc in m6[1::2]:
+        stub(xc, "bottom")
+
+    # N1 poly bar
+    top_gates = [cell.gate(x3, j) for j in range(INV3)] + [cell.gate(xs, j) for j in range(M5)] + \
+        [cell.gate(x["M3"], j) for j in range(M3)]
+    bottom_gates = [cell.gate(x3, j) for j in range(INV3)] + [cell.gate(xs, j) for j in range(M4)] + \
+        [cell.gate(x["M6"], j) for j in range(M6)]
+    for left, right in top_gates:
+        cell.box("GatPoly", left, middle, right, p_low)
+    for left, right in bottom_gates:
+        cell.box("GatPoly", left, n_high, right, middle)
+    bar_left = min(n1_contact - poly_half, top_gates[0][0])
+    bar_right = max(top_gates[-1][1], bottom_gates[-1][1])
+    cell.box("GatPoly", bar_left, middle - poly_half, bar_right, middle + poly_half)
+
+    # output gate contacts
+    xo = x["output"]
+    contact = margin + ties["top"][-2] + t.tie_width / 2
+    output_gates = [cell.gate(xo, j) for j in range(M1)]
+    cell.poly_contact(contact, high_mid)
+    cell.poly_contact(contact, low_mid)
+    cell.box("GatPoly", contact - poly_half, high_mid - poly_half, output_gates[-1][1], high_mid + poly_half)
+    cell.box("GatPoly", contact - poly_half, low_mid - poly_half, output_gates[-1][1], low_mid + poly_half)
+    for left, right in output_gates:
+        cell.box("GatPoly", left, high_mid, right, p_low)
+        cell.box("GatPoly", left, n_high, right, low_mid)
+    n2_bar = (m3[1] - strap, upper[0], contact + land, upper[1])
+    n3_bar = (m6[1] - strap, lower[0], contact + land, lower[1])
+    cell.box("Metal1", *n2_bar)
+    cell.box("Metal1", *n3_bar)
+    label("N2", (n2_bar[0] + n2_bar[2]) / 2, high_mid)
+    label("N3", (n3_bar[0] + n3_bar[2]) / 2, low_mid)
+
+    # metal2 paths: the N2 drop stands right of the N3 drop, so that the two never cross
+    via = r["V1.a"] / 2
+    via_side = via + r["V1.c"]
+    via_end = via + r["V1.c1"]
+    m2_half = max(M2_WIDTH / 2, via + M2_ENCLOSURE)
+    m2_end = via + M2_ENDCAP
+    drop_n3 = m6[1]
+    drop_n2 = max(drop_n3 + pitch, m3[1])
+    if drop_n2 + via_end > n2_bar[2] + 1e-9:
+        raise ValueError(f"{NAME}: the N2 bar ends before its Metal2 drop")
+    y_top = snap((p_low + p_high) / 2)
+    y_bottom = snap((n_low + n_high) / 2)
+
+    def cut(xc, yc):
+        cell.box("Via1", xc - via, yc - via, xc + via, yc + via)
+
+    paths = ((n3_columns, y_top, drop_n3, low_mid), (n2_columns, y_bottom, drop_n2, high_mid))
+    for columns, yc, drop, level in paths:
+        for xc in columns:
+            cell.box("Metal1", xc - via_side, yc - via_end, xc + via_side, yc + via_end)
+            cut(xc, yc)
+        cell.box("Metal1", drop - via_end, level - via_side, drop + via_end, level + via_side)
+        cut(drop, level)
+        cell.box("Metal2", min(columns) - m2_end, yc - m2_half, drop + m2_half, yc + m2_half)
+        if level < yc:
+            cell.box("Metal2", drop - m2_half, level - m2_end, drop + m2_half, yc + m2_half)
+        else:
+            cell.box("Metal2", drop - m2_half, yc - m2_half, drop + m2_half, level + m2_end)
+
+    # output stage and Y bar
+    out = [col(xo, j) for j in range(M1 + 1)]
+    for xc in out[0::2]:
+        to_rail(xc, "top")
+        to_rail(xc, "bottom")
+    for xc in out[1::2]:
+        full(xc)
+    y_bar = (out[1] - strap, n_high + r["M1.b"], out[-1 if M1 % 2 else -2] + strap, p_low - r["M1.b"])
+    cell.box("Metal1", *y_bar)
+    cell.pin("Y", *y_bar)
+    return cell
+
+
+if __name__ == "__main__":
+    main(build)
