@@ -118,12 +118,18 @@ in the library's settings. The guess is 25 ps plus 6 ns per pF of load and unit
 of drive. These numbers, with the grids, are in ``tech/characterise.toml``. A
 cell whose input drives only an inner stage can resolve its ramp in fewer steps,
 because the kit's PWL breakpoints place the ramp's corners exactly and the output
-edge is what the tables measure. ``tehvrow_buf_tp`` takes 4 steps for the ramp
-and 20 for the output edge. Sign-off's arcs check simulates one point of each
+edge is what the tables measure. ``tehvrow_buf_tp`` and ``tehvrow_buf_dp``
+take 4 steps for the ramp and 20 for the output edge. ``tehvrow_buf_dp`` also
+waits 2 ns in place of 0.5 ns after the ramp, because its five stages from A to
+Y take over 1.2 ns at the slow corner with no load, and the shorter run ended
+before its output crossed 50 % at the smallest slew and load. Sign-off's arcs check simulates one point of each
 delay and slew table again with steps of its own. In ``bash .ci/run`` on a fresh
 clone of commit cfecef9 under ``taskset -c 0,1`` it found every such point of
 ``tehvrow_buf_tp`` within 0.4 ps of its table at the typical and slow corners,
-and within 3.7 ps, or 0.4 %, at the fast corner. A check that fails stops the
+and within 3.7 ps, or 0.4 %, at the fast corner. In ``bash .ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1``
+it found those of ``tehvrow_buf_dp`` within 5.0 ps (a falling slew of 1209 ps,
+0.4 %) at the typical corner, 1.0 ps at the slow one and 2.5 ps at the fast one.
+A check that fails stops the
 characterisation before any file is written:
 
 - a measurement that does not trigger, or a value that can't be read,
@@ -151,14 +157,14 @@ the cell's drive.
    * - load for one unit of drive (pF)
      - 0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2
 
-``tehvrow_buf_tp`` has a grid of its own, five by five, so that its
-characterisation fits the budget below. Its load axis, scaled by its drive of 27,
-reaches 5.4 pF.
+``tehvrow_buf_tp`` and ``tehvrow_buf_dp`` have a grid of their own, five by
+five, so that their characterisation fits the budget below. Its load axis,
+scaled by the drive of 27, reaches 5.4 pF.
 
 .. list-table::
    :header-rows: 1
 
-   * - axis of tehvrow_buf_tp
+   * - axis of both buffers
      - points
    * - input slew (ns)
      - 0.02, 0.1, 0.4, 1.2, 3.2
@@ -185,7 +191,7 @@ Drive bench
 -----------
 
 ``python -m tehvrow.studies.drive`` runs the bench of the paper's comparison on
-each cell that has a ``straps.toml``, now ``tehvrow_buf_tp``: the extracted
+each cell that has a ``straps.toml``, now ``tehvrow_buf_tp`` and ``tehvrow_buf_dp``: the extracted
 netlist drives 1 pF at 100 MHz from an input whose edges take 0.5 ns from rail
 to rail, at every corner. The average current from VDD, the power, the 50 %
 delays and the average magnitude of the load current are taken over the second
@@ -325,6 +331,42 @@ no GatPoly crosses is a tie, which is not counted as a source column even where
 it stands beside a drain column of Y. ``test_wide_lone`` and ``test_wide_row``
 hold a worked case of a small row.
 
+Figures of ``tehvrow_buf_dp`` from ``bash .ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1``. Its worst rail
+segment lies in a row of these cells, at an offset of 28.32 um (VDD, N) or
+29.76 um (VSS, FN) from a tap column, and takes 75.5 % of the supply current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current (mA)
+     - power (mW)
+     - rise delay (ps)
+     - fall delay (ps)
+     - worst rail segment (mA)
+   * - typ_3p30V_25C
+     - 0.485
+     - 1.60
+     - 858
+     - 948
+     - 0.366
+   * - slow_3p00V_125C
+     - 0.434
+     - 1.30
+     - 1266
+     - 1344
+     - 0.328
+   * - fast_3p60V_m40C
+     - 0.542
+     - 1.95
+     - 637
+     - 735
+     - 0.410
+
+The worst segment carries 0.410 mA at the fast corner, 93 % of the 0.44 mA that
+the rail may carry, so the rail and not the cell's own straps bounds this cell's
+drive at 100 MHz into 1 pF. The output bar carries 0.756 mA of its 0.88 mA.
+
 Checks
 ------
 
@@ -370,7 +412,7 @@ Budget
 The characterisation prints the ngspice CPU time of each corner and of each
 cell, and ``.ci/run`` prints the wall and CPU time of each stage, with each
 corner's ngspice time under the characterise stage. The figures below come
-from ``bash .ci/run`` on a fresh clone of commit cfecef9 under
+from ``bash .ci/run`` on a fresh clone of commit a4634e3 under
 ``taskset -c 0,1``.
 
 .. list-table::
@@ -381,39 +423,48 @@ from ``bash .ci/run`` on a fresh clone of commit cfecef9 under
      - CPU (s)
      - core-minutes
    * - extract
-     - 4.1
-     - 4.2
-     - 0.07
+     - 7.4
+     - 7.5
+     - 0.12
    * - characterise, typ_3p30V_25C
      -
      -
-     - 1.40 of ngspice: 0.20 for ``tehvrow_inv_x1``, 1.19 for ``tehvrow_buf_tp``
+     - 4.63 of ngspice: 0.22 for ``tehvrow_inv_x1``, 1.29 for ``tehvrow_buf_tp``, 3.12 for ``tehvrow_buf_dp``
    * - characterise, slow_3p00V_125C
      -
      -
-     - 1.49 of ngspice: 0.20 for ``tehvrow_inv_x1``, 1.29 for ``tehvrow_buf_tp``
+     - 4.53 of ngspice: 0.21, 1.25 and 3.07
    * - characterise, fast_3p60V_m40C
      -
      -
-     - 1.44 of ngspice: 0.18 for ``tehvrow_inv_x1``, 1.26 for ``tehvrow_buf_tp``
+     - 3.69 of ngspice: 0.16, 1.15 and 2.38
    * - characterise, three corners
-     - 141.6
-     - 260.1
-     - 4.33
+     - 402.0
+     - 771.5
+     - 12.86
    * - drive bench
-     - 24.9
-     - 24.9
-     - 0.41
+     - 56.7
+     - 56.6
+     - 0.94
+   * - dual-path study
+     - 189.4
+     - 282.7
+     - 4.71
    * - signoff
-     - 75.8
-     - 138.2
-     - 2.30
+     - 544.3
+     - 1059.3
+     - 17.65
    * - the whole run
-     - 341.6
-     - 530.0
-     - 8.83
+     - 1333.6
+     - 2331.4
+     - 38.86
 
-The fast corner added 1.44 core-minutes of ngspice to the characterisation. The
-plan gives extraction and characterisation of the whole library 35
-core-minutes, a budget written for two corners that now covers three, so the
-grids of the other buffers are sized when those cells are added.
+``tehvrow_buf_dp`` added 8.57 core-minutes of ngspice to the characterisation,
+about 2.3 times the tapered buffer's on the same grid, because its extracted
+netlist carries the wire resistance of 354 resistors and every finger as a
+device of its own. Extraction and characterisation of the three logic cells
+take 12.98 core-minutes of the 35 that the plan gives the whole library over two
+corners. The grids of the other buffers are sized when those cells are added.
+Sign-off's time grew from 2.30 to 17.65 core-minutes with the cell, mostly in
+its arcs check on the new cell and in the dead-time bench, which runs once for
+the rows and once more under each of the four planted faults of the cell.

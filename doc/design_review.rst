@@ -22,17 +22,17 @@ First review
      - high
      - Every buffer has the function Y = A, so the flow's timing-driven placement removes them, including the buffer inside a ring.
      - The row block and the die are placed and routed by the project's own OpenROAD script, with dont_touch on every instance after the supplies are connected.
-     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and sign-off's routed check passes on the block. The block holds two ``tehvrow_buf_tp``, one in each flip, and the count finds both in the final database. Each other buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
+     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and sign-off's routed check passes on the block. The block holds two ``tehvrow_buf_tp`` and four ``tehvrow_buf_dp``, each kind in both flips, and the count finds all of them in the final database. Each other buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
    * - R2
      - high
      - INV3 and M4 sit on the turn-on path, so shrinking INV3 and enlarging M4 lengthens the dead time instead of closing it.
      - Plant that fault as worded and keep it as a listed miss with its dead times, and add a second fault (INV3 enlarged, M3 and M6 shrunk) that closes the gap in both directions.
-     - Not built yet: ``project:fault_inv3_shrunk_m4_enlarged`` and ``project:fault_turn_on_faster``.
+     - The faults ``inv3_shrunk_m4_enlarged_rise`` and ``_fall`` (``tests/faults/inv3_shrunk_m4_enlarged.patch``, INV3 from 5 fingers to 1 and M4 from 8 to 16 in the schematic and the layout) and ``turn_on_faster_rise`` and ``_fall`` (``tests/faults/turn_on_faster.patch``, INV3 from 5 to 10, M3 from 17 to 6 and M6 from 12 to 4) in ``signoff/tehvrow.toml``. In sign-off's faults check, the closing fault failed both rows at every corner, with dead times of -64 and -83 ps typical, -84 and -121 ps slow and -55 and -62 ps fast (rise and fall). The fault as worded lengthened them to 243 and 148 ps typical, 364 and 232 ps slow and 173 and 105 ps fast, so neither row failed, and both entries stand in ``signoff/pending`` as listed misses with these dead times.
    * - R3
      - high
      - Under a planted layout fault a bench finds no net N2 or N3, because only nets labelled in the layout's top cell keep their names.
      - Label N1 to N4 in the layout's top cell as well as in the schematic.
-     - Not built yet: the rows of ``tehvrow_buf_dp``.
+     - ``cells/tehvrow_buf_dp/layout.py`` labels N1 to N4 on Metal1 in the top cell, and the extracted netlist keeps the four names. Under the planted layout faults above, sign-off's dead-time bench found N2 and N3 in each patched layout and measured both dead times at every corner.
    * - R4
      - high
      - Structures with their own supply pads in shared rows join through the merged NWell and the shared rail, and the bank's taps short its ground pad to the substrate.
@@ -52,7 +52,7 @@ First review
      - high
      - Characterisation on 7 by 7 grids needs about 97 core-minutes, so CI on 2 cores would pass 60 minutes.
      - A budget in core-minutes, grids fixed in the repository, one thread per ngspice run, and a timed 2-core run whenever a heavy stage is added.
-     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``, ``.ci/run`` on a fresh clone of commit ed81a4c under ``taskset -c 0,1`` spent 2.84 core-minutes on characterisation and 7.02 core-minutes in all, in 4.5 minutes of wall time. The buffer's own grid of 5 by 5, with its input ramp resolved in 4 steps, took 2.35 of those core-minutes (see ``doc/characterisation.rst``, Budget).
+     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``, ``.ci/run`` on a fresh clone of commit ed81a4c under ``taskset -c 0,1`` spent 2.84 core-minutes on characterisation and 7.02 core-minutes in all, in 4.5 minutes of wall time. The buffer's own grid of 5 by 5, with its input ramp resolved in 4 steps, took 2.35 of those core-minutes (see ``doc/characterisation.rst``, Budget). With ``tehvrow_buf_dp`` added, ``.ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1`` spent 12.86 core-minutes on characterisation and 38.86 core-minutes in all, in 22.2 minutes of wall time.
    * - R8
      - medium
      - The full configuration names cells the first release lacks, so ``--release`` can never pass on it.
@@ -77,7 +77,7 @@ First review
      - medium
      - With tap columns 40 um apart, the middle of a 53 um dual-path buffer lies about 26 um from a tie.
      - Tap columns at most 36 um apart, and a cell wider than the gap between columns carries its own ties.
-     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36 and 72 um of every row, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``). ``tehvrow_buf_tp`` is 34.56 um wide, so it needs no ties of its own. Sign-off's drc check ran it between taps without violation, and the row block holds one in each flip, each filling a gap between two tap columns.
+     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36 and 72 um of every row, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``). ``tehvrow_buf_tp`` is 34.56 um wide, so it needs no ties of its own. Sign-off's drc check ran it between taps without violation, and the row block holds one in each flip, each filling a gap between two tap columns. ``tehvrow_buf_dp`` is 51.36 um wide and carries substrate and NWell ties at both ends and one column inside, so that no Activ lies more than 20 um from a tie. In the row block it takes the place of the tap column it covers (``tehvrow_place_taps`` leaves out a column under a cell named to it, and stops on any other, tested in ``tests/test_platform.py``), and ``tests/test_block.py`` checks that no two ties of a row lie more than 36 um apart. Sign-off's drc check ran the cell between taps, and its routed check ran the kit's DRC on the block, both without violation.
    * - R13
      - high
      - A library-wide pin-access count run as a sign-off bench reads no netlist and gives no value, so its locked rows could never pass.
@@ -108,7 +108,7 @@ hv models, and the results are below. Each case that held stays open in
    * - S1
      - The dead time is sized at the slow corner, but shrinks at ff, 3.6 V, -40 C, which no locked row checks.
      - holds
-     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``signoff/tehvrow.toml`` now adds the corner fast_3p60V_m40C (ff, 3.60 V, -40 C) beside the locked two, with the locked file unchanged, and sign-off holds every row at every corner of the configuration, so the locked rows dead_time_rise and dead_time_fall are judged there too. ``tehvrow_buf_dp`` is sized for its smallest dead time. ``bash .ci/run`` on a fresh clone of commit cfecef9 passed logic, liberty, arcs and rebuilt at the fast corner for ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``. The two dead-time rows stay open under ``tehvrow:spec:dead_time_rise`` and ``tehvrow:spec:dead_time_fall`` until ``tehvrow_buf_dp`` and its bench are built.
+     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``signoff/tehvrow.toml`` now adds the corner fast_3p60V_m40C (ff, 3.60 V, -40 C) beside the locked two, with the locked file unchanged, and sign-off holds every row at every corner of the configuration, so the locked rows dead_time_rise and dead_time_fall are judged there too. ``tehvrow_buf_dp`` is sized for its smallest dead time. ``bash .ci/run`` on a fresh clone of commit cfecef9 passed logic, liberty, arcs and rebuilt at the fast corner for ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``. ``tehvrow_buf_dp`` was sized with both dead times at least 40 ps at the fast corner on the schematic, and on the extracted netlist sign-off's rows gave 93.5 and 70.8 ps typical, 139 and 91.0 ps slow and 67.9 and 65.4 ps fast (rise and fall) in the run named in ``doc/dual_path_buffer.rst``. Both are smallest at the fast corner, as the case expects.
    * - S2
      - Loads tied to the bank's own ground discharge on the die and bypass the ground pad's inductance.
      - holds in part
@@ -167,9 +167,9 @@ are the constant-current thresholds (100 nA x W/L) of M2 and M1.
 The plan's own run at the typical corner gave 183 ps and 92 ps. The run above
 splits every device into the fewest fingers of at most 10 um, which the plan does
 not state, and that split moves the falling dead time by some tens of ps. The
-measurement in ``benches/review/dead_time.py`` is tested in
-``tests/test_review_benches.py`` on synthetic waveforms with known crossings in
-both directions, with a negative gap and with a crossing that never comes.
+measurement in ``tehvrow/dead_time.py`` is tested in ``tests/test_dead_time.py``
+on synthetic waveforms with known crossings in both directions, with a negative
+gap and with a crossing that never comes.
 
 Peak bounce of the bank's ground with eight drivers of 27 units, each into
 1 pF, a 1 nH and 0.1 ohm ground pad, 0.5 ns input edges and the typical corner,
