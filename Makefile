@@ -133,7 +133,8 @@ build/studies/drive/done: $(EXTRACTED) $(DRIVEN:%=cells/%/straps.toml) $(SOURCES
 	touch $@
 
 build/studies/dual_path/done: build/extracted/tehvrow_buf_dp.spice $(SOURCES) $(CORNERS) tehvrow/spice.py \
-		tehvrow/netlist.py tehvrow/dead_time.py tehvrow/characterise/__init__.py tehvrow/studies/dual_path.py
+		tehvrow/netlist.py tehvrow/dead_time.py tehvrow/characterise/__init__.py tehvrow/studies/dual_path.py \
+		benches/dead_time.sp
 	rm -rf build/studies/dual_path
 	$(PY) -m tehvrow.studies.dual_path $(if $(WORKERS),--workers $(WORKERS))
 	touch $@

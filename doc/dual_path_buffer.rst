@@ -414,8 +414,9 @@ Running the study
 ``build/studies/dual_path/``, printing the report as well. ``--netlist`` names
 another netlist, and ``--out`` another folder. Each corner takes one fit run and
 one bench run, with one ngspice thread each, and the runs go in parallel. The
-study's bench copies the stimulus, the threshold probes and the tables of
-``benches/dead_time.sp``, so ``tehvrow.dead_time`` reads both.
+bench run is ``benches/dead_time.sp`` itself, the deck of sign-off's dead-time
+rows, with the copies of the drivers and the charge measurement added, so
+``tehvrow.dead_time`` reads the same tables from both.
 
 A missing netlist, a netlist without N2 or N3, a line or device it cannot read,
 a failed ngspice run, a fit that misses a held-out point by more than 2 %, and a

@@ -124,12 +124,10 @@ def test_real_neighbours(real_block):
         assert (TAP, DUAL, orient) in pairs and (DUAL, TAP, orient) in pairs
 
 
-def own_ties(root, master, template, drawn={}):
+def own_ties(root, master, template):
     """Tie centres of a row cell that carries its own, in um from its left edge, by kind."""
-    if master not in drawn:
-        spans = layout.ties(root / "build" / "gds" / f"{master}.gds", master, template)
-        drawn[master] = {kind: [(left + right) / 2 for left, right in found] for kind, found in spans.items()}
-    return drawn[master]
+    spans = layout.ties(root / "build" / "gds" / f"{master}.gds", master, template)
+    return {kind: [(left + right) / 2 for left, right in found] for kind, found in spans.items()}
 
 
 def test_real_tap_columns(root, real_block, template):
@@ -141,6 +139,7 @@ def test_real_tap_columns(root, real_block, template):
     pitch = round(template.column_pitch * design.dbu)
     width = round(template.tap_width * design.dbu)
     logic = {c.master for c in design.components} - {template.tap_cell} - FILLS
+    ties = {master: own_ties(root, master, template) for master in logic}
 
     # a cell wider than the gap stands in for the columns it covers with ties of its own
     for row in design.rows:
@@ -151,7 +150,7 @@ def test_real_tap_columns(root, real_block, template):
                 if component.y != row.y or component.master not in logic:
                     continue
                 size = lef_width(root, component.master, design.dbu)
-                for centre in own_ties(root, component.master, template)[kind]:
+                for centre in ties[component.master][kind]:
                     offset = round(centre * design.dbu)
                     columns.append(component.x + (size - offset if component.orient in ("FN", "S") else offset))
             columns.sort()

@@ -556,3 +556,8 @@ def test_run_of_no_arc_refused(inverter, typical, tmp_path):
     stray.details = {**stray.details, "output": "Z"}
     with pytest.raises(CharacteriseError, match="Y_0_0: A to Z is no arc of tehvrow_inv_x1's function"):
         characterise.assemble(cell, typical, jobs + [stray], results + [results[1]])
+
+
+def test_own_folders_one_for_each_job(tmp_path):
+    with pytest.raises(CharacteriseError, match="1 folders for 2 jobs"):
+        characterise.run_jobs(["first", "second"], 1, tmp_path, [tmp_path / "first"])

@@ -262,3 +262,22 @@ def test_wire_pieces_take_their_net():
     assert dual_path.base("n2__label5xt0") == "N2"
     assert dual_path.base("VDD__label1xn13") == "VDD"
     assert dual_path.base("n0") == "N0"
+
+
+def test_bench_is_the_dead_time_deck():
+    circuit, control = dual_path.bench_deck()
+    assert any(line.startswith("Xdut a y vdd 0 tehvrow_buf_dp") for line in circuit)
+    assert control[0].strip().lower() == ".control"
+    assert not [line for line in circuit + control if line.strip().lower() in (".endc", ".end")]
+
+
+def test_bench_missing_or_without_control(tmp_path):
+    with pytest.raises(DualPathError, match="cannot read the bench"):
+        dual_path.bench_deck(tmp_path / "none.sp")
+    deck = tmp_path / "flat.sp"
+    deck.write_text("title\nXdut a y vdd 0 tehvrow_buf_dp\n.end\n")
+    with pytest.raises(DualPathError, match="no single .control block"):
+        dual_path.bench_deck(deck)
+    deck.write_text("title\n.endc\n.control\n.end\n")
+    with pytest.raises(DualPathError, match="no single .control block"):
+        dual_path.bench_deck(deck)

@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -196,9 +199,6 @@ def test_template_past_a_rule(tmp_path, root, capsys):
 
 # tehvrow_place_taps in OpenROAD, on one row with a buffer over its second column
 def place_taps(root, generated_dir, own_ties):
-    import os
-    import shutil
-    import subprocess
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not on PATH")
     environment = dict(os.environ, TAPS=str(generated_dir / "taps.tcl"), OWN_TIES=own_ties)

@@ -465,13 +465,17 @@ def test_read_wrong_cell(tmp_path, template):
         read(path, "other", "Y", template)
 
 
-# the buffer as built
-@pytest.fixture(scope="module")
-def buffer_columns(root, template):
-    path = root / "build" / "gds" / f"{BUFFER}.gds"
+# the buffers as built
+def built(root, template, cell):
+    path = root / "build" / "gds" / f"{cell}.gds"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(root)} is missing; run `make layout` first")
-    return read(path, BUFFER, "Y", template)
+    return read(path, cell, "Y", template)
+
+
+@pytest.fixture(scope="module")
+def buffer_columns(root, template):
+    return built(root, template, BUFFER)
 
 
 def test_buffer_columns(buffer_columns):
@@ -521,13 +525,9 @@ def test_buffer_row(buffer_columns, template):
     assert case.share == pytest.approx(0.53257 + 0.14948, abs=1e-5)
 
 
-# the dual-path buffer as built
 @pytest.fixture(scope="module")
 def dual_columns(root, template):
-    path = root / "build" / "gds" / f"{DUAL}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(root)} is missing; run `make layout` first")
-    return read(path, DUAL, "Y", template)
+    return built(root, template, DUAL)
 
 
 def test_dual_columns(dual_columns):

@@ -209,22 +209,30 @@ def execute(job, folder, env):
     return read_values(log, job), cpu
 
 
-def run_jobs(jobs, workers, work):
-    """Run every job in a pool of workers, each with its own folder; the first failure in job order stops all."""
+def run_jobs(jobs, workers, work, folders=None):
+    """Run every job in a pool of workers; the first failure in job order stops all. Each worker has its own
+    folder, or, given folders, each job has its own, where its files stay for the caller to read."""
     env = spice.environment()
-    folders = queue.Queue()
-    for index in range(workers):
-        folders.put(spice.prepare(Path(work) / f"worker_{index}"))
+    if folders is not None and len(folders) != len(jobs):
+        raise CharacteriseError(f"{len(folders)} folders for {len(jobs)} jobs")
+    shared = queue.Queue()
+    if folders is None:
+        for index in range(workers):
+            shared.put(spice.prepare(Path(work) / f"worker_{index}"))
+    else:
+        folders = [spice.prepare(folder) for folder in folders]
 
-    def task(job):
-        folder = folders.get()
+    def task(index):
+        if folders is not None:
+            return execute(jobs[index], folders[index], env)
+        folder = shared.get()
         try:
-            return execute(job, folder, env)
+            return execute(jobs[index], folder, env)
         finally:
-            folders.put(folder)
+            shared.put(folder)
 
     pool = ThreadPoolExecutor(max_workers=workers)
-    futures = [pool.submit(task, job) for job in jobs]
+    futures = [pool.submit(task, index) for index in range(len(jobs))]
     results = []
     try:
         for future in futures:

@@ -11,15 +11,16 @@ import math
 import re
 import sys
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from tehvrow import cells as cell_sources
+from tehvrow import characterise
 from tehvrow import corners as corner_table
 from tehvrow import dead_time, spice, stage
-from tehvrow.characterise import CharacteriseError, Job, check_netlist, execute, workers_default
+from tehvrow.characterise import CharacteriseError, Job, check_netlist, workers_default
 from tehvrow.netlist import NetlistError, number, read_subckt
+from tehvrow.template import ROOT
 
 CELL = "tehvrow_buf_dp"
 NETLIST = Path("build/extracted") / f"{CELL}.spice"
@@ -36,13 +37,12 @@ GATE_FROM = 0.7
 GATE_POINTS = 13
 TOLERANCE = 0.02
 
-# the paper's bench, timed as benches/dead_time.sp so that tehvrow.dead_time reads its third cycle
+# the dead_time bench, run as it stands with the charge measurement added; the timing of its input,
+# which the charge windows follow
+BENCH = ROOT / "benches" / "dead_time.sp"
 FREQUENCY = 100e6
 EDGE = 0.5e-9
-LOAD = 1e-12
 DELAY = 2e-9
-STOP = 32e-9
-STEP = 1e-12
 CYCLE = 2
 
 # c of the output's two edges must agree this closely, and each node must swing this share of VDD
@@ -484,46 +484,35 @@ def instants():
     return rising, rising + period / 2, rising + period
 
 
+def bench_deck(path=BENCH):
+    """The circuit lines and the control lines of the dead_time bench, without its title, .endc and .end."""
+    try:
+        lines = Path(path).read_text().splitlines()[1:]
+    except OSError as error:
+        raise DualPathError(f"cannot read the bench {path}: {error.strerror}") from None
+    words = [line.strip().lower() for line in lines]
+    if words.count(".control") != 1 or words.count(".endc") != 1 or words.index(".control") > words.index(".endc"):
+        raise DualPathError(f"{path} has no single .control block")
+    return lines[:words.index(".control")], lines[words.index(".control"):words.index(".endc")]
+
+
 def bench_job(netlist, corner):
     vdd = corner.vdd
-    period = 1 / FREQUENCY
     rising, falling, end = instants()
     subckt, sources = copy(netlist)
-    widths = {role: netlist.fingers[role] * UNIT[ROLES[role][0]] for role in ("m1", "m2")}
+    circuit, control = bench_deck()
     ramp = (f"pwl(0 {_number(vdd)} {_number(rising)} {_number(vdd)} {_number(rising + EDGE)} 0 "
             f"{_number(falling)} 0 {_number(falling + EDGE)} {_number(vdd)})")
     lines = [
-        f"* {CELL} on the paper's bench, {FREQUENCY / 1e6:g} MHz, {EDGE * 1e9:g} ns edges, {LOAD * 1e12:g} pF, "
-        f"{corner.name}",
+        f"* {CELL} on the dead_time bench with the charge on N2 and N3, {corner.name}",
         spice.header(corner.process, vdd, corner.temperature).rstrip(),
         *subckt,
-        f"vvdd vdd 0 {_number(vdd)}",
-        f"vin a 0 pulse(0 {_number(vdd)} {_number(DELAY)} {_number(EDGE)} {_number(EDGE)} "
-        f"{_number(period / 2 - EDGE)} {_number(period)})",
-        f"xdut a y vdd 0 {CELL}",
-        f"cload y 0 {_number(LOAD)}",
-        "vgate gate 0 0",
-        "egate gate_p vdd 0 gate 1",
-        f"vdrain_n drain_n 0 {_number(vdd)}",
-        "vdrain_p drain_p 0 0",
-        f"xprobe_n drain_n gate 0 0 sg13_hv_nmos w={_number(widths['m2'])} l={_number(LENGTH)} "
-        f"ng={netlist.fingers['m2']}",
-        f"xprobe_p drain_p gate_p vdd vdd sg13_hv_pmos w={_number(widths['m1'])} l={_number(LENGTH)} "
-        f"ng={netlist.fingers['m1']}",
+        *circuit,
         f"vramp2 ramp2 0 {ramp}",
         f"vramp3 ramp3 0 {ramp}",
         *ghosts(netlist, "N2", "ramp2"),
         *ghosts(netlist, "N3", "ramp3"),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc vgate 0 {_number(vdd)} 1m",
-        f"let per_square_n = -i(vdrain_n) / {_number(widths['m2'] / LENGTH)}",
-        f"let per_square_p = i(vdrain_p) / {_number(widths['m1'] / LENGTH)}",
-        f"wrdata {dead_time.THRESHOLD_TABLE} per_square_n per_square_p",
-        f"tran {_number(STEP)} {_number(STOP)} 0 {_number(2 * STEP)}",
-        f"wrdata {dead_time.WAVE_TABLE} v(a) v(y) v(xdut.n2) v(xdut.n3)",
+        *control,
     ]
     names = []
     for net, ramp_node in (("N2", "ramp2"), ("N3", "ramp3")):
@@ -571,23 +560,12 @@ def capacitances(values, vdd, where):
 # runs
 
 def run_jobs(jobs, work, workers):
-    """Every job in its own folder, at most workers at a time; the first failure in job order stops the study."""
-    env = spice.environment()
-    folders = [spice.prepare(Path(work) / job.name) for job in jobs]
-    pool = ThreadPoolExecutor(max_workers=workers)
-    futures = [pool.submit(execute, job, folder, env) for job, folder in zip(jobs, folders)]
-    results = []
+    """Every job in its own folder, which keeps the bench's tables for the dead-time measurement."""
+    folders = [Path(work) / job.name for job in jobs]
     try:
-        for future in futures:
-            results.append(future.result())
+        return characterise.run_jobs(jobs, workers, work, folders), folders
     except CharacteriseError as error:
-        pool.shutdown(wait=True, cancel_futures=True)
         raise DualPathError(str(error)) from None
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
-    return results, folders
 
 
 def study(netlist_path, corners, work, workers, tolerance=TOLERANCE):

@@ -157,36 +157,18 @@ def cases(columns, template, straps=None):
     """The worst rail piece of each net and orientation, for the cell alone and among neighbours of its own
     kind. A cell wider than the gap between tap columns gives the worst over every site of one column pitch."""
     straps = platform.straps(template) if straps is None else straps
-    if fills(columns.width, template):
-        return _gap(columns, template, straps)
-    if columns.width > template.tap_gap:
-        return _wide(columns, template, straps)
-    raise RailError(f"{columns.cell} is {columns.width:g} um wide; the rail model takes a cell that fills the "
-                    f"{template.tap_gap:g} um gap between tap columns or one wider than it")
-
-
-def _gap(columns, template, straps):
     pitch = template.column_pitch
     width = columns.width
-    origin = template.tap_width
-    found = []
-    for net in SUPPLIES:
-        xs = _drawing(columns, net)
-        each = 1 / len(xs)
-        rail = feeds(net, straps, pitch)
-        inner = (rail[0][1], rail[-1][0])
-        for orientation in ORIENTATIONS:
-            own = [(x, each) for x in placed(xs, width, orientation, origin)]
-            found.append(_case("lone", orientation, (), net, rail, own, origin, width))
-
-            # a neighbour's columns past the outer straps feed spans that this cell never reaches
-            row = []
-            for left, right in product(ORIENTATIONS, repeat=2):
-                others = placed(xs, width, left, origin - pitch) + placed(xs, width, right, origin + pitch)
-                drawn = own + [(x, each) for x in others if inner[0] < x < inner[1]]
-                row.append(_case("row", orientation, (left, right), net, rail, drawn, origin, width))
-            found.append(largest(row))
-    return found
+    if fills(width, template):
+        # one place, with the same cell in the gaps either side
+        return _cases(columns, straps, pitch, [template.tap_width], pitch, 1, False)
+    if width > template.tap_gap:
+        # straps far enough out that the cell and both neighbours stand between two of each net at every
+        # offset. Only the pieces under the cell are judged, because the neighbours' own neighbours are not
+        # drawn.
+        return _cases(columns, straps, pitch, offsets(template), width, math.ceil(2 * width / pitch) + 1, True)
+    raise RailError(f"{columns.cell} is {width:g} um wide; the rail model takes a cell that fills the "
+                    f"{template.tap_gap:g} um gap between tap columns or one wider than it")
 
 
 def offsets(template):
@@ -198,29 +180,26 @@ def offsets(template):
     return [round(step * template.site_width, 6) for step in range(count)]
 
 
-def _wide(columns, template, straps):
-    pitch = template.column_pitch
+def _cases(columns, straps, pitch, origins, spacing, reach, under):
     width = columns.width
-
-    # straps far enough out that the cell and both neighbours stand between two of each net at every
-    # offset. Only the pieces under the cell are judged, because the neighbours' own neighbours are not drawn.
-    reach = math.ceil(2 * width / pitch) + 1
     found = []
     for net in SUPPLIES:
         xs = _drawing(columns, net)
         each = 1 / len(xs)
         rail = feeds(net, straps, pitch, reach)
+        inner = (rail[0][1], rail[-1][0])
         for orientation in ORIENTATIONS:
             lone, row = [], []
-            for origin in offsets(template):
+            for origin in origins:
                 try:
                     own = [(x, each) for x in placed(xs, width, orientation, origin)]
-                    lone.append(_case("lone", orientation, (), net, rail, own, origin, width, True))
+                    lone.append(_case("lone", orientation, (), net, rail, own, origin, width, under))
+
+                    # a neighbour's columns past the outer straps feed spans that this cell never reaches
                     for left, right in product(ORIENTATIONS, repeat=2):
-                        others = placed(xs, width, left, origin - width) + placed(xs, width, right, origin + width)
-                        drawn = own + [(x, each) for x in others]
-                        row.append(_case("row", orientation, (left, right), net, rail, drawn, origin, width,
-                                         True))
+                        others = placed(xs, width, left, origin - spacing) + placed(xs, width, right, origin + spacing)
+                        drawn = own + [(x, each) for x in others if inner[0] < x < inner[1]]
+                        row.append(_case("row", orientation, (left, right), net, rail, drawn, origin, width, under))
                 except RailError as error:
                     raise RailError(f"{columns.cell} at {origin:g} um from a tap column, {orientation}, {net} "
                                     f"rail: {error}") from None
