@@ -70,7 +70,7 @@ characterise: extract
 drive: extract
 	$(STAGE) drive $(MAKE) --no-print-directory drive-files
 
-dual-path-study: extract
+dual-path-study: venv
 	$(STAGE) dual_path $(MAKE) --no-print-directory dual-path-files
 
 liberty: characterise lef

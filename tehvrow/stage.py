@@ -17,17 +17,38 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def outer_stage(log, environment=None):
+    """The stage of the same table that this run sits inside, or None."""
+    environment = os.environ if environment is None else environment
+    stage, outer = environment.get(STAGE_VARIABLE), environment.get(LOG_VARIABLE)
+    if stage and outer and Path(outer).resolve() == Path(log).resolve():
+        return stage
+    return None
+
+
 def run(name, command, log=LOG):
-    """Run one stage, record its wall and CPU seconds, and pass its exit status on."""
+    """Run one stage, record its wall and CPU seconds, and pass its exit status on.
+
+    A stage run inside another stage of the same table records no row, because its seconds are
+    already the outer stage's. A run inside a stage of another table, such as a build in signoff's
+    copy of the project, records its row in its own table.
+    """
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    outer = outer_stage(log)
     start_wall, start_cpu = time.monotonic(), children_cpu()
-    environment = dict(os.environ, **{STAGE_VARIABLE: name, LOG_VARIABLE: str(Path(log).resolve())})
+    environment = dict(os.environ)
+    if outer is None:
+        environment.update({STAGE_VARIABLE: name, LOG_VARIABLE: str(log.resolve())})
     try:
         status = subprocess.call(command, env=environment)
     except OSError as error:
         print(f"stage {name}: cannot start {command[0]}: {error.strerror}", file=sys.stderr)
         status = 127
     wall, cpu = time.monotonic() - start_wall, children_cpu() - start_cpu
-    log.parent.mkdir(parents=True, exist_ok=True)
+    if outer is not None:
+        print(f"stage {name}: {wall:.1f} s wall, {cpu:.1f} s CPU, exit {status}, counted in stage {outer}")
+        return status
     with log.open("a") as handle:
         handle.write(f"{name}\t{wall:.1f}\t{cpu:.1f}\t{status}\n")
     print(f"stage {name}: {wall:.1f} s wall, {cpu:.1f} s CPU, exit {status}")
@@ -93,10 +114,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tehvrow.stage", description="time a build stage")
     parser.add_argument("--table", action="store_true", help="print the stages run so far")
     parser.add_argument("--reset", action="store_true", help="start a new stage log")
+    parser.add_argument("--log", type=Path, default=LOG, help=f"stage log, {LOG} of the current folder by default")
     parser.add_argument("name", nargs="?")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
-    log = Path(os.environ.get("TEHVROW_STAGES", LOG))
+    log = args.log
     if args.reset:
         log.unlink(missing_ok=True)
         return 0

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 
 import pytest
@@ -78,14 +80,95 @@ def test_table_empty():
     assert stage.table([]).splitlines()[-1] == "total" + " " * 17 + "0.0      0.0      0.00"
 
 
-def test_command_line(tmp_path, monkeypatch, capsys):
+def test_command_line(tmp_path, capsys):
     log = tmp_path / "stages.tsv"
-    monkeypatch.setenv("TEHVROW_STAGES", str(log))
-    assert stage.main(["lef", "--", "true"]) == 0
-    assert stage.main(["--table"]) == 0
+    assert stage.main(["--log", str(log), "lef", "--", "true"]) == 0
+    assert stage.main(["--log", str(log), "--table"]) == 0
     assert capsys.readouterr().out.splitlines()[-1].startswith("total")
-    assert stage.main(["--reset"]) == 0
+    assert stage.main(["--log", str(log), "--reset"]) == 0
     assert not log.exists()
+
+
+def test_log_not_taken_from_the_environment(tmp_path, monkeypatch):
+    # a stage's children see the outer table's path, which a build of its own must not write to
+    outer, copy = tmp_path / "outer.tsv", tmp_path / "copy"
+    copy.mkdir()
+    monkeypatch.setenv("TEHVROW_STAGES", str(outer))
+    monkeypatch.chdir(copy)
+    assert stage.main(["lef", "--", "true"]) == 0
+    assert not outer.exists()
+    assert [row[0] for row in stage.read(copy / "build" / "stages.tsv")] == ["lef"]
+
+
+# a stage run inside another stage
+
+def nested(log, name="inner", part=False):
+    body = "import sys\nfrom tehvrow import stage\n"
+    if part:
+        body += "stage.part('ngspice', 5.0)\n"
+    child = [sys.executable, "-c", body]
+    return [sys.executable, "-m", "tehvrow.stage", "--log", str(log), name, "--", *child]
+
+
+def test_nested_run_in_the_same_table(tmp_path, root, monkeypatch, capfd):
+    monkeypatch.setenv("PYTHONPATH", str(root))
+    log = tmp_path / "stages.tsv"
+    assert stage.run("outer", nested(log, part=True), log) == 0
+    part, outer = stage.read(log)
+    assert part == ("outer/ngspice", None, 5.0, None)
+    assert outer[0] == "outer"
+    assert "counted in stage outer" in capfd.readouterr().out
+
+
+def test_nested_run_in_its_own_table(tmp_path, root, monkeypatch):
+    monkeypatch.setenv("PYTHONPATH", str(root))
+    outer, inner = tmp_path / "stages.tsv", tmp_path / "copy" / "stages.tsv"
+    assert stage.run("signoff", nested(inner, "lef", part=True), outer) == 0
+    assert [row[0] for row in stage.read(outer)] == ["signoff"]
+    assert [row[0] for row in stage.read(inner)] == ["lef/ngspice", "lef"]
+
+
+def test_nested_run_failing(tmp_path, root, monkeypatch):
+    monkeypatch.setenv("PYTHONPATH", str(root))
+    log = tmp_path / "stages.tsv"
+    command = [sys.executable, "-m", "tehvrow.stage", "--log", str(log), "inner", "--", "false"]
+    assert stage.run("outer", command, log) == 1
+    assert [row[0::3] for row in logged(log)] == [["outer", "1"]]
+
+
+@pytest.mark.parametrize("environment, expected", [
+    ({}, None),
+    ({"TEHVROW_STAGE": "signoff"}, None),
+    ({"TEHVROW_STAGE": "signoff", "TEHVROW_STAGES": "other.tsv"}, None),
+    ({"TEHVROW_STAGE": "signoff", "TEHVROW_STAGES": "stages.tsv"}, "signoff"),
+    ({"TEHVROW_STAGE": "", "TEHVROW_STAGES": "stages.tsv"}, None),
+], ids=["outside", "no table", "other table", "same table", "empty stage"])
+def test_outer_stage(tmp_path, monkeypatch, environment, expected):
+    monkeypatch.chdir(tmp_path)
+    assert stage.outer_stage(tmp_path / "stages.tsv", environment) == expected
+
+
+# the stages of make check
+
+STAGES = ["layouts", "netlists", "lef", "extract", "characterise", "drive", "liberty", "verilog", "datasheets",
+          "platform", "row_block", "pin_access", "dual_path", "signoff", "pytest"]
+
+
+def test_make_check_runs_each_stage_once(root, tmp_path):
+    """A dry run of make check prints every stage command, including those of the sub-makes that the
+    stage commands start, so a stage that a later target runs again shows up twice."""
+    log = tmp_path / "stages.tsv"
+    prefix = [sys.executable, "-m", "tehvrow.stage", "--log", str(log)]
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    environment.pop("MAKEFLAGS", None)
+    environment.pop("MAKELEVEL", None)
+    result = subprocess.run(["make", "-n", "--no-print-directory", "check", f"STAGE={' '.join(prefix)}"],
+                            cwd=root, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-2000:]
+    started = [line.split()[len(prefix)] for line in result.stdout.splitlines()
+               if line.split()[:len(prefix)] == prefix]
+    names = [name for name in started if not name.startswith("--")]
+    assert sorted(names) == sorted(STAGES), names
 
 
 # parts of a stage, such as the characteriser's corners
