@@ -21,6 +21,10 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+# datatypes of the kit's pin and text purposes
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
+
 _library = None
 
 
@@ -115,6 +119,7 @@ class Cell:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.ports = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(
@@ -137,6 +142,7 @@ class Cell:
             self.box("pSD", -t.psd_side, t.psd_edge, w + t.psd_side, t.psd_top)
 
     def pin(self, name, x1, y1, x2, y2):
+        self.ports.append(name)
         self.box("Metal1.pin", x1, y1, x2, y2)
         text = self.db.Text(name, self.db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
         self.top.shapes(self.layers["Metal1.text"]).insert(text)
@@ -225,6 +231,26 @@ class Cell:
         self.box("GatPoly", xc - pad, yc - pad, xc + pad, yc + pad)
         self.box("Cont", xc - half, yc - half, xc + half, yc + half)
 
+    def drop_stray_pins(self):
+        """Remove pin-purpose shapes that carry no port label of the cell.
+
+        The kit's PCells mark their terminals on Metal1.pin and GatPoly.pin, and a flow that reads the
+        pin purpose would take each of them for a pin of the cell.
+        """
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if info.datatype != PIN_PURPOSE:
+                continue
+            text_index = self.layout.find_layer(info.layer, TEXT_PURPOSE)
+            labels = [] if text_index is None else [
+                shape.text.trans.disp for shape in self.top.shapes(text_index).each()
+                if shape.is_text() and shape.text.string in self.ports]
+            shapes = self.top.shapes(index)
+            stray = [shape for shape in shapes.each() if not shape.is_text()
+                     and not any(shape.polygon.inside(point) for point in labels)]
+            for shape in stray:
+                shapes.erase(shape)
+
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -232,6 +258,7 @@ class Cell:
         for cell in list(self.layout.each_cell()):
             if cell.cell_index() != self.top.cell_index():
                 self.layout.delete_cell(cell.cell_index())
+        self.drop_stray_pins()
         options = self.db.SaveLayoutOptions()
         options.format = "GDS2"
         options.write_context_info = False
