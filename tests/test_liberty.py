@@ -494,3 +494,21 @@ def test_number(small):
         cell.number("cell_footprint")
     with pytest.raises(LibertyError, match=r"cell \(one_x1\) has no attribute dont_use"):
         cell.number("dont_use")
+
+
+# the least load of every table lies below one inverter input, so a path never extrapolates
+def test_first_load_below_one_inverter_input(root):
+    paths = sorted((root / "views" / "lib").glob("tehvrow_*.lib"))
+    assert [path.name for path in paths] == sorted(f"tehvrow_{corner.name}.lib" for corner in corner_table.load())
+    for path in paths:
+        top = liberty.read(path)
+        inverter = top.one("cell", "tehvrow_inv_x1").one("pin", "A")
+        limit = min(inverter.number("rise_capacitance"), inverter.number("fall_capacitance"))
+        checked = 0
+        for cell in top.find("cell"):
+            for timing in (timing for pin in cell.find("pin") for timing in pin.find("timing")):
+                for group in timing.groups:
+                    _, loads, _ = table(group)
+                    assert loads[0] <= limit, f"{path.name}: {cell.name} {group.kind} starts at {loads[0]} pF"
+                    checked += 1
+        assert checked >= 3 * len(liberty.TABLES), f"{path.name}: only {checked} tables"

@@ -142,11 +142,11 @@ A to Y at typ_3p30V_25C, with an input slew of 400 ps (20 % to 80 %). Delays are
      - rise slew (ps)
      - fall delay (ps)
      - fall slew (ps)
-   * - 54.0
-     - 685
-     - 49.9
-     - 743
-     - 62.8
+   * - 2.70
+     - 657
+     - 32.1
+     - 708
+     - 45.0
    * - 675
      - 827
      - 177
@@ -168,11 +168,11 @@ A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - rise slew (ps)
      - fall delay (ps)
      - fall slew (ps)
-   * - 54.0
-     - 998
-     - 76.6
-     - 1040
-     - 95.8
+   * - 2.70
+     - 955
+     - 50.1
+     - 986
+     - 69.7
    * - 675
      - 1210
      - 272
@@ -194,11 +194,11 @@ A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - rise slew (ps)
      - fall delay (ps)
      - fall slew (ps)
-   * - 54.0
-     - 516
-     - 36.0
-     - 584
-     - 45.1
+   * - 2.70
+     - 495
+     - 23.2
+     - 559
+     - 31.6
    * - 675
      - 617
      - 125

@@ -118,11 +118,11 @@ A to Y at typ_3p30V_25C, with an input slew of 400 ps (20 % to 80 %). Delays are
      - rise slew (ps)
      - fall delay (ps)
      - fall slew (ps)
-   * - 54.0
-     - 451
-     - 37.8
-     - 468
-     - 36.2
+   * - 2.70
+     - 436
+     - 26.4
+     - 453
+     - 23.0
    * - 675
      - 553
      - 151
@@ -144,11 +144,11 @@ A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - rise slew (ps)
      - fall delay (ps)
      - fall slew (ps)
-   * - 54.0
-     - 630
-     - 56.5
-     - 644
-     - 54.4
+   * - 2.70
+     - 608
+     - 38.6
+     - 620
+     - 34.9
    * - 675
      - 789
      - 235
@@ -170,11 +170,11 @@ A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - rise slew (ps)
      - fall delay (ps)
      - fall slew (ps)
-   * - 54.0
-     - 353
-     - 28.3
-     - 370
-     - 26.6
+   * - 2.70
+     - 342
+     - 20.4
+     - 358
+     - 16.9
    * - 675
      - 423
      - 104

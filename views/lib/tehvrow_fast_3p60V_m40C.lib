@@ -47,25 +47,25 @@ library (tehvrow_fast_3p60V_m40C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   power_lut_template (tehvrow_buf_tp_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   lu_table_template (tehvrow_buf_dp_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   power_lut_template (tehvrow_buf_dp_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
@@ -235,53 +235,53 @@ library (tehvrow_fast_3p60V_m40C) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 5.4;
-      min_capacitance : 0.054;
+      min_capacitance : 0.0027;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.271658, 0.294134, 0.342175, 0.432401, 0.790325", \
-            "0.289785, 0.312269, 0.360336, 0.451337, 0.811398", \
-            "0.352537, 0.375021, 0.42307, 0.513888, 0.875455", \
-            "0.4404, 0.462899, 0.510894, 0.601572, 0.963753", \
-            "0.541865, 0.564434, 0.612394, 0.703002, 1.06295" \
+            "0.260964, 0.287444, 0.342175, 0.432401, 0.790325", \
+            "0.279087, 0.305572, 0.360336, 0.451337, 0.811398", \
+            "0.341833, 0.368327, 0.42307, 0.513888, 0.875455", \
+            "0.429664, 0.456203, 0.510894, 0.601572, 0.963753", \
+            "0.531041, 0.557731, 0.612394, 0.703002, 1.06295" \
           );
         }
         rise_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0282719, 0.0483139, 0.104141, 0.227124, 0.732847", \
-            "0.0282668, 0.0483294, 0.104184, 0.227444, 0.733328", \
-            "0.0282821, 0.0484009, 0.104216, 0.227458, 0.733932", \
-            "0.0284586, 0.0484915, 0.104275, 0.227445, 0.73382", \
-            "0.0289284, 0.0489314, 0.104459, 0.227484, 0.733812" \
+            "0.0203772, 0.0418658, 0.104141, 0.227124, 0.732847", \
+            "0.0203823, 0.0418798, 0.104184, 0.227444, 0.733328", \
+            "0.020381, 0.0418801, 0.104216, 0.227458, 0.733932", \
+            "0.0205711, 0.0420258, 0.104275, 0.227445, 0.73382", \
+            "0.0210096, 0.0425066, 0.104459, 0.227484, 0.733812" \
           );
         }
         cell_fall (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.261282, 0.287427, 0.347855, 0.467282, 0.943414", \
-            "0.287537, 0.313706, 0.374279, 0.494379, 0.973143", \
-            "0.369702, 0.395866, 0.456415, 0.576367, 1.05482", \
-            "0.50402, 0.530173, 0.59063, 0.710476, 1.19004", \
-            "0.712183, 0.738349, 0.798652, 0.918278, 1.39778" \
+            "0.24995, 0.279483, 0.347855, 0.467282, 0.943414", \
+            "0.276199, 0.305753, 0.374279, 0.494379, 0.973143", \
+            "0.358362, 0.387916, 0.456415, 0.576367, 1.05482", \
+            "0.492663, 0.522227, 0.59063, 0.710476, 1.19004", \
+            "0.700771, 0.730412, 0.798652, 0.918278, 1.39778" \
           );
         }
         fall_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0265967, 0.0512442, 0.121113, 0.27425, 0.896081", \
-            "0.0265915, 0.0512422, 0.121081, 0.274509, 0.896518", \
-            "0.026643, 0.0512766, 0.121108, 0.274459, 0.896824", \
-            "0.0267902, 0.0514295, 0.121267, 0.274332, 0.89704", \
-            "0.0272508, 0.0518009, 0.121369, 0.27454, 0.896984" \
+            "0.0168307, 0.043345, 0.121113, 0.27425, 0.896081", \
+            "0.0168076, 0.0433107, 0.121081, 0.274509, 0.896518", \
+            "0.0168543, 0.0433483, 0.121108, 0.274459, 0.896824", \
+            "0.0170069, 0.0435261, 0.121267, 0.274332, 0.89704", \
+            "0.0174351, 0.0439651, 0.121369, 0.27454, 0.896984" \
           );
         }
       }
@@ -290,24 +290,24 @@ library (tehvrow_fast_3p60V_m40C) {
         related_pg_pin : VDD;
         rise_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.54339, 2.41146, 2.36084, 2.34958, 2.35188", \
-            "2.54949, 2.41754, 2.36488, 2.3711, 2.4084", \
-            "2.649, 2.51651, 2.46125, 2.4813, 2.48868", \
-            "2.95045, 2.81441, 2.75648, 2.76628, 2.76444", \
-            "3.69371, 3.5492, 3.47983, 3.47576, 3.56328" \
+            "2.66326, 2.4336, 2.36084, 2.34958, 2.35188", \
+            "2.66925, 2.4399, 2.36488, 2.3711, 2.4084", \
+            "2.76898, 2.53897, 2.46125, 2.4813, 2.48868", \
+            "3.07151, 2.83788, 2.75648, 2.76628, 2.76444", \
+            "3.81766, 3.57509, 3.47983, 3.47576, 3.56328" \
           );
         }
         fall_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.33288, 2.26449, 2.24558, 2.25714, 2.27493", \
-            "2.33905, 2.27048, 2.25326, 2.27025, 2.30583", \
-            "2.43735, 2.36817, 2.3515, 2.36002, 2.38475", \
-            "2.74079, 2.66779, 2.64437, 2.6643, 2.81483", \
-            "3.47602, 3.39414, 3.35794, 3.36231, 3.45082" \
+            "2.40538, 2.27666, 2.24558, 2.25714, 2.27493", \
+            "2.41166, 2.28264, 2.25326, 2.27025, 2.30583", \
+            "2.51032, 2.38041, 2.3515, 2.36002, 2.38475", \
+            "2.81518, 2.68115, 2.64437, 2.6643, 2.81483", \
+            "3.55403, 3.41014, 3.35794, 3.36231, 3.45082" \
           );
         }
       }
@@ -352,53 +352,53 @@ library (tehvrow_fast_3p60V_m40C) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 5.4;
-      min_capacitance : 0.054;
+      min_capacitance : 0.0027;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.434923, 0.471626, 0.536308, 0.638614, 1.01015", \
-            "0.452924, 0.489642, 0.554361, 0.657062, 1.03044", \
-            "0.515761, 0.552476, 0.617166, 0.719896, 1.09492", \
-            "0.608275, 0.644991, 0.709707, 0.81248, 1.18836", \
-            "0.724356, 0.761151, 0.825974, 0.928824, 1.30438" \
+            "0.413909, 0.46136, 0.536308, 0.638614, 1.01015", \
+            "0.431916, 0.479365, 0.554361, 0.657062, 1.03044", \
+            "0.494779, 0.542193, 0.617166, 0.719896, 1.09492", \
+            "0.587291, 0.634709, 0.709707, 0.81248, 1.18836", \
+            "0.70334, 0.750853, 0.825974, 0.928824, 1.30438" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0359831, 0.063311, 0.124734, 0.247242, 0.759552", \
-            "0.0359895, 0.0632911, 0.124748, 0.247689, 0.759828", \
-            "0.0359924, 0.0632906, 0.124754, 0.247631, 0.760523", \
-            "0.0360637, 0.063396, 0.124793, 0.247597, 0.760478", \
-            "0.0363364, 0.063662, 0.124966, 0.247841, 0.760586" \
+            "0.0232168, 0.0550979, 0.124734, 0.247242, 0.759552", \
+            "0.023217, 0.0551062, 0.124748, 0.247689, 0.759828", \
+            "0.023217, 0.055131, 0.124754, 0.247631, 0.760523", \
+            "0.0232641, 0.05521, 0.124793, 0.247597, 0.760478", \
+            "0.0234673, 0.0554894, 0.124966, 0.247841, 0.760586" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.477514, 0.523218, 0.604297, 0.735558, 1.22272", \
-            "0.503524, 0.549254, 0.630462, 0.762109, 1.25008", \
-            "0.584289, 0.630022, 0.711239, 0.84295, 1.33555", \
-            "0.721793, 0.767504, 0.848691, 0.980392, 1.47263", \
-            "0.944615, 0.990302, 1.07154, 1.20332, 1.69201" \
+            "0.451777, 0.510439, 0.604297, 0.735558, 1.22272", \
+            "0.477782, 0.536468, 0.630462, 0.762109, 1.25008", \
+            "0.558544, 0.617235, 0.711239, 0.84295, 1.33555", \
+            "0.696042, 0.754723, 0.848691, 0.980392, 1.47263", \
+            "0.918775, 0.97753, 1.07154, 1.20332, 1.69201" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0450758, 0.0756713, 0.147825, 0.296359, 0.923015", \
-            "0.0450753, 0.0756768, 0.147913, 0.296628, 0.923425", \
-            "0.0450742, 0.0757017, 0.14783, 0.296539, 0.923316", \
-            "0.045108, 0.0757613, 0.147915, 0.296653, 0.923948", \
-            "0.0453567, 0.0760535, 0.148131, 0.296811, 0.923651" \
+            "0.0316096, 0.0663572, 0.147825, 0.296359, 0.923015", \
+            "0.0316131, 0.0663518, 0.147913, 0.296628, 0.923425", \
+            "0.0316088, 0.0663502, 0.14783, 0.296539, 0.923316", \
+            "0.0316399, 0.0663969, 0.147915, 0.296653, 0.923948", \
+            "0.0318764, 0.0667188, 0.148131, 0.296811, 0.923651" \
           );
         }
       }
@@ -407,24 +407,24 @@ library (tehvrow_fast_3p60V_m40C) {
         related_pg_pin : VDD;
         rise_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.99837, 3.04182, 3.10144, 3.14244, 3.17304", \
-            "3.00337, 3.04744, 3.10914, 3.14089, 3.21372", \
-            "3.08401, 3.12775, 3.18881, 3.22542, 3.348", \
-            "3.34667, 3.38904, 3.44981, 3.49952, 3.65292", \
-            "4.02685, 4.06598, 4.12034, 4.15919, 4.31424" \
+            "2.96746, 3.02965, 3.10144, 3.14244, 3.17304", \
+            "2.97238, 3.03476, 3.10914, 3.14089, 3.21372", \
+            "3.0533, 3.11508, 3.18881, 3.22542, 3.348", \
+            "3.3167, 3.37687, 3.44981, 3.49952, 3.65292", \
+            "3.99924, 4.05558, 4.12034, 4.15919, 4.31424" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "3.08158, 3.179, 3.3001, 3.38467, 3.44577", \
-            "3.0861, 3.18357, 3.30563, 3.3872, 3.48181", \
-            "3.16445, 3.26172, 3.37961, 3.46179, 3.5429", \
-            "3.43068, 3.52624, 3.64356, 3.73072, 3.84253", \
-            "4.12481, 4.21625, 4.33256, 4.4222, 4.47573" \
+            "3.01906, 3.15416, 3.3001, 3.38467, 3.44577", \
+            "3.02368, 3.15857, 3.30563, 3.3872, 3.48181", \
+            "3.10216, 3.23678, 3.37961, 3.46179, 3.5429", \
+            "3.36854, 3.50182, 3.64356, 3.73072, 3.84253", \
+            "4.06336, 4.19281, 4.33256, 4.4222, 4.47573" \
           );
         }
       }

@@ -47,25 +47,25 @@ library (tehvrow_slow_3p00V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   power_lut_template (tehvrow_buf_tp_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   lu_table_template (tehvrow_buf_dp_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   power_lut_template (tehvrow_buf_dp_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
@@ -235,53 +235,53 @@ library (tehvrow_slow_3p00V_125C) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 5.4;
-      min_capacitance : 0.054;
+      min_capacitance : 0.0027;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.518209, 0.568172, 0.676145, 0.881217, 1.69328", \
-            "0.539171, 0.589161, 0.697217, 0.902549, 1.71574", \
-            "0.630458, 0.680445, 0.788518, 0.993934, 1.80793", \
-            "0.789545, 0.839569, 0.947618, 1.15303, 1.96773", \
-            "1.02214, 1.07225, 1.18032, 1.38562, 2.1997" \
+            "0.495406, 0.553249, 0.676145, 0.881217, 1.69328", \
+            "0.516345, 0.57423, 0.697217, 0.902549, 1.71574", \
+            "0.607639, 0.665512, 0.788518, 0.993934, 1.80793", \
+            "0.766698, 0.824624, 0.947618, 1.15303, 1.96773", \
+            "0.999207, 1.05729, 1.18032, 1.38562, 2.1997" \
           );
         }
         rise_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0564928, 0.103519, 0.23455, 0.519932, 1.68352", \
-            "0.0564928, 0.103526, 0.234557, 0.520072, 1.68367", \
-            "0.0565043, 0.10353, 0.234576, 0.52003, 1.68405", \
-            "0.0566645, 0.10368, 0.234638, 0.520018, 1.68363", \
-            "0.0571343, 0.104106, 0.234811, 0.520134, 1.68402" \
+            "0.0385521, 0.0884476, 0.23455, 0.519932, 1.68352", \
+            "0.0385608, 0.0884491, 0.234557, 0.520072, 1.68367", \
+            "0.0385723, 0.0884573, 0.234576, 0.52003, 1.68405", \
+            "0.0387271, 0.0886195, 0.234638, 0.520018, 1.68363", \
+            "0.0391716, 0.0890571, 0.234811, 0.520134, 1.68402" \
           );
         }
         cell_fall (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.525936, 0.577991, 0.69354, 0.915292, 1.79316", \
-            "0.55008, 0.602164, 0.717852, 0.939807, 1.81859", \
-            "0.643626, 0.695715, 0.81143, 1.03352, 1.91379", \
-            "0.801822, 0.853919, 0.969603, 1.19166, 2.07227", \
-            "1.03374, 1.08584, 1.20146, 1.4234, 2.30343" \
+            "0.502707, 0.562351, 0.69354, 0.915292, 1.79316", \
+            "0.526847, 0.586513, 0.717852, 0.939807, 1.81859", \
+            "0.62039, 0.680063, 0.81143, 1.03352, 1.91379", \
+            "0.778573, 0.838271, 0.969603, 1.19166, 2.07227", \
+            "1.01044, 1.07019, 1.20146, 1.4234, 2.30343" \
           );
         }
         fall_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0543819, 0.102387, 0.23648, 0.528166, 1.71702", \
-            "0.0543823, 0.102395, 0.236534, 0.528215, 1.71719", \
-            "0.0543847, 0.102397, 0.236533, 0.528226, 1.71747", \
-            "0.0545045, 0.102513, 0.236568, 0.528317, 1.71753", \
-            "0.0548773, 0.102868, 0.236693, 0.528262, 1.71721" \
+            "0.0348592, 0.087046, 0.23648, 0.528166, 1.71702", \
+            "0.0348604, 0.0870441, 0.236534, 0.528215, 1.71719", \
+            "0.0348616, 0.0870531, 0.236533, 0.528226, 1.71747", \
+            "0.0349757, 0.0871696, 0.236568, 0.528317, 1.71753", \
+            "0.0353207, 0.0875313, 0.236693, 0.528262, 1.71721" \
           );
         }
       }
@@ -290,24 +290,24 @@ library (tehvrow_slow_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.47861, 1.45821, 1.46205, 1.47278, 1.48198", \
-            "1.4817, 1.4562, 1.45968, 1.47158, 1.49128", \
-            "1.49733, 1.46772, 1.47102, 1.48223, 1.51468", \
-            "1.55676, 1.52579, 1.52789, 1.53923, 1.53988", \
-            "1.71768, 1.68392, 1.68332, 1.6933, 1.73697" \
+            "1.49903, 1.46114, 1.46205, 1.47278, 1.48198", \
+            "1.51783, 1.45947, 1.45968, 1.47158, 1.49128", \
+            "1.54566, 1.47123, 1.47102, 1.48223, 1.51468", \
+            "1.60648, 1.5296, 1.52789, 1.53923, 1.53988", \
+            "1.76883, 1.68845, 1.68332, 1.6933, 1.73697" \
           );
         }
         fall_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.40357, 1.39063, 1.40492, 1.42586, 1.44456", \
-            "1.40555, 1.38916, 1.40397, 1.42642, 1.44541", \
-            "1.41965, 1.39984, 1.41445, 1.43705, 1.45829", \
-            "1.47616, 1.45508, 1.46866, 1.491, 1.5126", \
-            "1.6344, 1.6106, 1.62117, 1.64278, 1.67465" \
+            "1.41659, 1.3918, 1.40492, 1.42586, 1.44456", \
+            "1.42851, 1.39047, 1.40397, 1.42642, 1.44541", \
+            "1.45218, 1.40137, 1.41445, 1.43705, 1.45829", \
+            "1.50999, 1.4569, 1.46866, 1.491, 1.5126", \
+            "1.66938, 1.61317, 1.62117, 1.64278, 1.67465" \
           );
         }
       }
@@ -352,53 +352,53 @@ library (tehvrow_slow_3p00V_125C) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 5.4;
-      min_capacitance : 0.054;
+      min_capacitance : 0.0027;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.886177, 0.963282, 1.10188, 1.32641, 2.15418", \
-            "0.907169, 0.984309, 1.12297, 1.34764, 2.17591", \
-            "0.99805, 1.07517, 1.21386, 1.43858, 2.26775", \
-            "1.16043, 1.23757, 1.37626, 1.60107, 2.43066", \
-            "1.40781, 1.48499, 1.62374, 1.84858, 2.67811" \
+            "0.843237, 0.941594, 1.10188, 1.32641, 2.15418", \
+            "0.864218, 0.962611, 1.12297, 1.34764, 2.17591", \
+            "0.955102, 1.05348, 1.21386, 1.43858, 2.26775", \
+            "1.11751, 1.21587, 1.37626, 1.60107, 2.43066", \
+            "1.36493, 1.46328, 1.62374, 1.84858, 2.67811" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0766189, 0.135137, 0.272279, 0.550541, 1.71287", \
-            "0.0766209, 0.135154, 0.272327, 0.550655, 1.713", \
-            "0.0766209, 0.135125, 0.272343, 0.550661, 1.71299", \
-            "0.0766531, 0.135178, 0.272312, 0.550683, 1.71298", \
-            "0.0768445, 0.135373, 0.272479, 0.550695, 1.71329" \
+            "0.0500693, 0.117334, 0.272279, 0.550541, 1.71287", \
+            "0.0500769, 0.117335, 0.272327, 0.550655, 1.713", \
+            "0.0500691, 0.117335, 0.272343, 0.550661, 1.71299", \
+            "0.0500952, 0.117367, 0.272312, 0.550683, 1.71298", \
+            "0.0502398, 0.11757, 0.272479, 0.550695, 1.71329" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.920181, 1.00952, 1.16593, 1.41389, 2.31218", \
-            "0.944326, 1.0337, 1.19025, 1.43824, 2.33675", \
-            "1.03706, 1.12644, 1.28301, 1.53115, 2.43083", \
-            "1.19738, 1.28678, 1.44335, 1.6915, 2.59168", \
-            "1.44177, 1.53105, 1.68763, 1.93583, 2.83583" \
+            "0.869489, 0.984639, 1.16593, 1.41389, 2.31218", \
+            "0.893632, 1.0088, 1.19025, 1.43824, 2.33675", \
+            "0.986365, 1.10154, 1.28301, 1.53115, 2.43083", \
+            "1.14673, 1.26186, 1.44335, 1.6915, 2.59168", \
+            "1.39123, 1.50618, 1.68763, 1.93583, 2.83583" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0957602, 0.15539, 0.295951, 0.578777, 1.76386", \
-            "0.09576, 0.155393, 0.29594, 0.578887, 1.76398", \
-            "0.0957589, 0.15539, 0.295948, 0.57895, 1.76432", \
-            "0.0957949, 0.155443, 0.296002, 0.578985, 1.7643", \
-            "0.0958677, 0.1556, 0.296126, 0.579046, 1.76412" \
+            "0.0697115, 0.137112, 0.295951, 0.578777, 1.76386", \
+            "0.0697096, 0.137116, 0.29594, 0.578887, 1.76398", \
+            "0.0697091, 0.137122, 0.295948, 0.57895, 1.76432", \
+            "0.0697243, 0.137167, 0.296002, 0.578985, 1.7643", \
+            "0.0697802, 0.137311, 0.296126, 0.579046, 1.76412" \
           );
         }
       }
@@ -407,24 +407,24 @@ library (tehvrow_slow_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.88886, 1.91702, 1.95086, 1.97137, 1.98506", \
-            "1.88678, 1.91495, 1.9487, 1.96852, 1.98776", \
-            "1.89588, 1.92398, 1.95764, 1.97944, 2.00816", \
-            "1.94477, 1.97266, 2.00623, 2.0278, 2.06605", \
-            "2.0882, 2.11539, 2.14818, 2.17076, 2.19114" \
+            "1.87039, 1.90952, 1.95086, 1.97137, 1.98506", \
+            "1.86831, 1.90748, 1.9487, 1.96852, 1.98776", \
+            "1.87745, 1.91651, 1.95764, 1.97944, 2.00816", \
+            "1.92655, 1.96525, 2.00623, 2.0278, 2.06605", \
+            "2.07055, 2.10819, 2.14818, 2.17076, 2.19114" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.88723, 1.95093, 2.02588, 2.07379, 2.10703", \
-            "1.88579, 1.94939, 2.02504, 2.07244, 2.11026", \
-            "1.89361, 1.95706, 2.03266, 2.07913, 2.13165", \
-            "1.94082, 2.00381, 2.07896, 2.12569, 2.17836", \
-            "2.08482, 2.14624, 2.22003, 2.26909, 2.30014" \
+            "1.84875, 1.93449, 2.02588, 2.07379, 2.10703", \
+            "1.84738, 1.93295, 2.02504, 2.07244, 2.11026", \
+            "1.85528, 1.94066, 2.03266, 2.07913, 2.13165", \
+            "1.90266, 1.98752, 2.07896, 2.12569, 2.17836", \
+            "2.047, 2.13035, 2.22003, 2.26909, 2.30014" \
           );
         }
       }

@@ -47,25 +47,25 @@ library (tehvrow_typ_3p30V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   power_lut_template (tehvrow_buf_tp_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   lu_table_template (tehvrow_buf_dp_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   power_lut_template (tehvrow_buf_dp_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-    index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
@@ -224,7 +224,7 @@ library (tehvrow_typ_3p30V_25C) {
       related_ground_pin : VSS;
       capacitance : 0.00586603;
       rise_capacitance : 0.00586479;
-      rise_capacitance_range (0.00577476, 0.00588812);
+      rise_capacitance_range (0.00577476, 0.0058903);
       fall_capacitance : 0.00586727;
       fall_capacitance_range (0.00574055, 0.00588136);
       max_transition : 3.2;
@@ -235,53 +235,53 @@ library (tehvrow_typ_3p30V_25C) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 5.4;
-      min_capacitance : 0.054;
+      min_capacitance : 0.0027;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.35773, 0.389915, 0.459404, 0.591088, 1.11284", \
-            "0.376967, 0.409172, 0.478711, 0.610888, 1.1346", \
-            "0.451102, 0.483307, 0.552835, 0.684957, 1.21014", \
-            "0.560867, 0.593092, 0.662601, 0.794709, 1.31878", \
-            "0.700864, 0.733159, 0.802625, 0.934654, 1.45899" \
+            "0.342887, 0.380291, 0.459404, 0.591088, 1.11284", \
+            "0.362123, 0.39954, 0.478711, 0.610888, 1.1346", \
+            "0.436252, 0.473673, 0.552835, 0.684957, 1.21014", \
+            "0.545988, 0.583457, 0.662601, 0.794709, 1.31878", \
+            "0.685899, 0.723513, 0.802625, 0.934654, 1.45899" \
           );
         }
         rise_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0377724, 0.0676885, 0.150581, 0.33202, 1.07365", \
-            "0.0377675, 0.0676885, 0.150534, 0.332223, 1.074", \
-            "0.0377943, 0.0677073, 0.15053, 0.33225, 1.07426", \
-            "0.0379578, 0.0678462, 0.150592, 0.332268, 1.07436", \
-            "0.0383829, 0.0682513, 0.15088, 0.332299, 1.07402" \
+            "0.0263808, 0.0581209, 0.150581, 0.33202, 1.07365", \
+            "0.0263832, 0.0581012, 0.150534, 0.332223, 1.074", \
+            "0.0264029, 0.0581229, 0.15053, 0.33225, 1.07426", \
+            "0.0265686, 0.0582921, 0.150592, 0.332268, 1.07436", \
+            "0.0269667, 0.0587087, 0.15088, 0.332299, 1.07402" \
           );
         }
         cell_fall (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.353512, 0.388815, 0.468362, 0.623067, 1.23761", \
-            "0.379045, 0.414376, 0.494075, 0.649146, 1.26508", \
-            "0.46821, 0.503542, 0.583242, 0.738445, 1.35631", \
-            "0.615318, 0.650647, 0.730287, 0.885386, 1.50301", \
-            "0.844253, 0.8796, 0.959136, 1.11406, 1.73099" \
+            "0.337952, 0.378183, 0.468362, 0.623067, 1.23761", \
+            "0.363479, 0.40373, 0.494075, 0.649146, 1.26508", \
+            "0.452641, 0.492897, 0.583242, 0.738445, 1.35631", \
+            "0.599732, 0.640008, 0.730287, 0.885386, 1.50301", \
+            "0.82862, 0.868953, 0.959136, 1.11406, 1.73099" \
           );
         }
         fall_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0361409, 0.068669, 0.160201, 0.360345, 1.17478", \
-            "0.0361491, 0.0686875, 0.160209, 0.36038, 1.175", \
-            "0.0361723, 0.0687106, 0.160252, 0.360512, 1.1755", \
-            "0.0362955, 0.068792, 0.160264, 0.360523, 1.17519", \
-            "0.0367329, 0.0692334, 0.1605, 0.360441, 1.17545" \
+            "0.0229821, 0.0582769, 0.160201, 0.360345, 1.17478", \
+            "0.0229831, 0.058294, 0.160209, 0.36038, 1.175", \
+            "0.0229956, 0.0582838, 0.160252, 0.360512, 1.1755", \
+            "0.0231273, 0.0584512, 0.160264, 0.360523, 1.17519", \
+            "0.0235103, 0.0588527, 0.1605, 0.360441, 1.17545" \
           );
         }
       }
@@ -290,24 +290,24 @@ library (tehvrow_typ_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.92112, 1.85971, 1.84896, 1.85803, 1.86912", \
-            "1.9205, 1.85909, 1.84793, 1.8582, 1.91268", \
-            "1.95956, 1.89776, 1.88628, 1.89717, 1.93842", \
-            "2.09744, 2.03362, 2.01927, 2.02957, 2.05854", \
-            "2.44952, 2.38075, 2.36161, 2.37032, 2.32518" \
+            "2.00047, 1.86879, 1.84896, 1.85803, 1.86912", \
+            "1.99987, 1.86829, 1.84793, 1.8582, 1.91268", \
+            "2.03913, 1.90704, 1.88628, 1.89717, 1.93842", \
+            "2.17785, 2.04349, 2.01927, 2.02957, 2.05854", \
+            "2.53216, 2.39191, 2.36161, 2.37032, 2.32518" \
           );
         }
         fall_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.8071, 1.76946, 1.7745, 1.7938, 1.81373", \
-            "1.80642, 1.76874, 1.77463, 1.79836, 1.8199", \
-            "1.84428, 1.80616, 1.81103, 1.83534, 1.83205", \
-            "1.97994, 1.93989, 1.94349, 1.9634, 1.97966", \
-            "2.33169, 2.28637, 2.28293, 2.30288, 2.35789" \
+            "1.85685, 1.77461, 1.7745, 1.7938, 1.81373", \
+            "1.8563, 1.77383, 1.77463, 1.79836, 1.8199", \
+            "1.89437, 1.81137, 1.81103, 1.83534, 1.83205", \
+            "2.0308, 1.94567, 1.94349, 1.9634, 1.97966", \
+            "2.3848, 2.29364, 2.28293, 2.30288, 2.35789" \
           );
         }
       }
@@ -341,7 +341,7 @@ library (tehvrow_typ_3p30V_25C) {
       related_ground_pin : VSS;
       capacitance : 0.00587067;
       rise_capacitance : 0.00586945;
-      rise_capacitance_range (0.0057773, 0.00589124);
+      rise_capacitance_range (0.0057773, 0.00589515);
       fall_capacitance : 0.00587188;
       fall_capacitance_range (0.00576758, 0.00590258);
       max_transition : 3.2;
@@ -352,53 +352,53 @@ library (tehvrow_typ_3p30V_25C) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 5.4;
-      min_capacitance : 0.054;
+      min_capacitance : 0.0027;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.591934, 0.642625, 0.733337, 0.87931, 1.41527", \
-            "0.611143, 0.661849, 0.752604, 0.898872, 1.43673", \
-            "0.685134, 0.735858, 0.826625, 0.972953, 1.5119", \
-            "0.798555, 0.849283, 0.940069, 1.08634, 1.62581", \
-            "0.954098, 1.00488, 1.09577, 1.24218, 1.78176" \
+            "0.563552, 0.62838, 0.733337, 0.87931, 1.41527", \
+            "0.582763, 0.647592, 0.752604, 0.898872, 1.43673", \
+            "0.656753, 0.721602, 0.826625, 0.972953, 1.5119", \
+            "0.770207, 0.835012, 0.940069, 1.08634, 1.62581", \
+            "0.925761, 0.990597, 1.09577, 1.24218, 1.78176" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0498736, 0.0883836, 0.177081, 0.35567, 1.10165", \
-            "0.0498701, 0.0883835, 0.177103, 0.355869, 1.10178", \
-            "0.0498755, 0.08841, 0.177106, 0.355823, 1.10222", \
-            "0.0499188, 0.0884375, 0.177134, 0.35594, 1.10193", \
-            "0.0501736, 0.0887097, 0.177268, 0.356026, 1.10239" \
+            "0.0320832, 0.0767648, 0.177081, 0.35567, 1.10165", \
+            "0.0320862, 0.0767607, 0.177103, 0.355869, 1.10178", \
+            "0.0320875, 0.0767471, 0.177106, 0.355823, 1.10222", \
+            "0.0321194, 0.076819, 0.177134, 0.35594, 1.10193", \
+            "0.03231, 0.0770626, 0.177268, 0.356026, 1.10239" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.629176, 0.690204, 0.79768, 0.96943, 1.59841", \
-            "0.654655, 0.715705, 0.823327, 0.995198, 1.62515", \
-            "0.74282, 0.803877, 0.911522, 1.08355, 1.71465", \
-            "0.891784, 0.952808, 1.06042, 1.23243, 1.86302", \
-            "1.13635, 1.19726, 1.30491, 1.47698, 2.10787" \
+            "0.594667, 0.673158, 0.79768, 0.96943, 1.59841", \
+            "0.62014, 0.698655, 0.823327, 0.995198, 1.62515", \
+            "0.708289, 0.786827, 0.911522, 1.08355, 1.71465", \
+            "0.857277, 0.93575, 1.06042, 1.23243, 1.86302", \
+            "1.10188, 1.18024, 1.30491, 1.47698, 2.10787" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.062763, 0.103373, 0.198734, 0.392563, 1.20873", \
-            "0.062755, 0.103367, 0.198788, 0.39281, 1.209", \
-            "0.062761, 0.10338, 0.198736, 0.392765, 1.20928", \
-            "0.0627634, 0.103399, 0.198809, 0.392794, 1.2094", \
-            "0.0629225, 0.103642, 0.198956, 0.392892, 1.20911" \
+            "0.045053, 0.0909732, 0.198734, 0.392563, 1.20873", \
+            "0.0450522, 0.090974, 0.198788, 0.39281, 1.209", \
+            "0.0450452, 0.0909707, 0.198736, 0.392765, 1.20928", \
+            "0.0450382, 0.0909977, 0.198809, 0.392794, 1.2094", \
+            "0.0451698, 0.091226, 0.198956, 0.392892, 1.20911" \
           );
         }
       }
@@ -407,24 +407,24 @@ library (tehvrow_typ_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.38429, 2.41946, 2.46487, 2.4944, 2.51526", \
-            "2.38351, 2.41883, 2.46434, 2.49157, 2.53374", \
-            "2.41406, 2.44933, 2.49529, 2.52193, 2.57697", \
-            "2.53115, 2.56605, 2.61116, 2.63881, 2.72811", \
-            "2.85272, 2.88568, 2.93004, 2.96165, 3.05448" \
+            "2.36143, 2.40992, 2.46487, 2.4944, 2.51526", \
+            "2.36057, 2.40913, 2.46434, 2.49157, 2.53374", \
+            "2.39113, 2.43972, 2.49529, 2.52193, 2.57697", \
+            "2.5087, 2.55651, 2.61116, 2.63881, 2.72811", \
+            "2.8316, 2.87681, 2.93004, 2.96165, 3.05448" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
-          index_2 ("0.054, 0.216, 0.675, 1.62, 5.4");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.40384, 2.48219, 2.57709, 2.641, 2.68609", \
-            "2.40292, 2.48118, 2.577, 2.6446, 2.67739", \
-            "2.4317, 2.50983, 2.60403, 2.6673, 2.75572", \
-            "2.54829, 2.62568, 2.7212, 2.78992, 2.88036", \
-            "2.87707, 2.95165, 3.04291, 3.11094, 3.16653" \
+            "2.35355, 2.46197, 2.57709, 2.641, 2.68609", \
+            "2.35265, 2.46096, 2.577, 2.6446, 2.67739", \
+            "2.38143, 2.48964, 2.60403, 2.6673, 2.75572", \
+            "2.4981, 2.60565, 2.7212, 2.78992, 2.88036", \
+            "2.82764, 2.93234, 3.04291, 3.11094, 3.16653" \
           );
         }
       }
