@@ -304,11 +304,15 @@ def test_post_prints_every_figure(tmp_path):
         ("wave.txt", "thresholds.txt", "run", "3.6", "ends at 3.3 V, not at VDD 3.6 V"),
         ("wave.txt", "thresholds.txt", "run", None, "SIGNOFF_VDD is not set"),
         ("wave.txt", "thresholds.txt", "run", "3.3V", "SIGNOFF_VDD holds '3.3V', not a voltage"),
+        ("wave.txt", "thresholds.txt", "run", "0", "SIGNOFF_VDD holds '0', not a positive voltage"),
+        ("wave.txt", "thresholds.txt", "run", "-3.3", "SIGNOFF_VDD holds '-3.3', not a positive voltage"),
+        ("wave.txt", "thresholds.txt", "run", "nan", "SIGNOFF_VDD holds 'nan', not a positive voltage"),
         ("wave.txt", "thresholds.txt", None, "3.3", "SIGNOFF_DIR is not set"),
         ("wave.txt", "thresholds.txt", "absent", "3.3", "which is not a folder"),
     ],
     ids=["missing net", "missing wave", "missing sweep", "cut row", "bad number", "no crossing",
-         "short run", "sweep short of VDD", "no VDD", "unparsed VDD", "no folder", "absent folder"],
+         "short run", "sweep short of VDD", "no VDD", "unparsed VDD", "zero VDD", "negative VDD", "VDD not a number",
+         "no folder", "absent folder"],
 )
 def test_post_fails_without_a_figure(tmp_path, wave, thresholds, folder, vdd, message):
     run_folder(tmp_path, wave, thresholds)
