@@ -184,7 +184,9 @@ def test_netlist_without_node(case, tmp_path, net):
     ("w=4.38u l=0.45u ng=2", "w=4.38u l=0.45u ng=3", r"MM5 has fingers of 1.46 by 0.45 um"),
     ("MM6 N3 N1 VSS VSS", "MM6 N2 N1 N3 VSS", r"MM6 \(nmos, gate N1, between N2 and N3\) is no device"),
     ("MM6 N3 N1 VSS VSS sg13_hv_nmos w=8.76u l=0.45u ng=12 m=1\n", "", r"no M6 \(nmos, gate N1, between N3 and VSS\)"),
-], ids=["inductor", "model", "finger", "stray device", "no m6"])
+    ("w=5.84u l=0.45u ng=8 m=1", "w=5.84u l=0.45u ng=8 m=0", r"MM4 has ng=8 and m=0; both must be whole numbers"),
+    ("w=5.84u l=0.45u ng=8 m=1", "w=5.84u l=0.45u ng=0 m=1", r"MM4 has ng=0 and m=1; both must be whole numbers"),
+], ids=["inductor", "model", "finger", "stray device", "no m6", "no multiplier", "no fingers"])
 def test_garbled_netlist(case, tmp_path, old, new, message):
     path = tmp_path / "garbled.spice"
     text = (case / "buffer.spice").read_text()
