@@ -155,6 +155,16 @@ def test_origin_shifts_the_pin(tmp_path, tech, tracks, rect, origin, anchor, exp
     assert count(macros[0], tech, tracks) == {"A": expected}
 
 
+# track pitches
+@pytest.mark.parametrize("pitch", [0, -0.42], ids=["zero", "negative"])
+@pytest.mark.parametrize("key, layer", [("m1_pitch", "Metal1"), ("m2_pitch", "Metal2")], ids=["Metal1", "Metal2"])
+def test_pitch_must_be_positive(tmp_path, tech, tracks, key, layer, pitch):
+    # template.load refuses such a pitch, so the template is changed after loading
+    macros = read_macros([one_cell(tmp_path, CELL)])
+    with pytest.raises(PinAccessError, match=f"the {layer} pitch must be positive"):
+        count(macros[0], tech, dataclasses.replace(tracks, **{key: pitch}))
+
+
 # pin shapes other than RECT
 @pytest.mark.parametrize("shapes, expected", [
     ("RECT MASK 1 0.615 1.000 0.825 2.000 ;", (2, 1)),
