@@ -1,6 +1,8 @@
-import tomllib
-
 import pytest
+
+from tehvrow import layout as layout_file
+from tehvrow.studies import drive
+from tehvrow.studies.drive import Rail, Strap
 
 CELL = "tehvrow_buf_tp"
 
@@ -8,12 +10,10 @@ CELL = "tehvrow_buf_tp"
 @pytest.fixture(scope="module")
 def drawn(root):
     import klayout.db as db
-    path = root / "build" / "gds" / f"{CELL}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(root)} is missing; run `make layout` first")
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(CELL)
+    try:
+        layout, top = layout_file.read(root / "build" / "gds" / f"{CELL}.gds", CELL)
+    except layout_file.LayoutError as error:
+        pytest.fail(f"{error}; run `make layout` first")
 
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
@@ -32,25 +32,29 @@ def drawn(root):
 
 
 @pytest.fixture(scope="module")
-def table(root):
-    return tomllib.loads((root / "cells" / CELL / "straps.toml").read_text())
+def conductors(root):
+    try:
+        return drive.straps(root / "cells" / CELL / "straps.toml",
+                            drive.densities(root / "tech" / "current_density.toml"))
+    except drive.DriveError as error:
+        pytest.fail(str(error))
 
 
 @pytest.fixture(scope="module")
-def straps(table):
-    return {entry["name"]: entry for entry in table["strap"]}
+def straps(conductors):
+    return {strap.name: strap for strap in conductors if isinstance(strap, Strap)}
 
 
 def test_output_columns(drawn, straps, template):
     db, region, net, band = drawn
     output = net("Y")
     columns = list((output & band(*template.nmos_band)).each())
-    assert len(columns) == straps["drain straps of stage 4"]["paths"] == 14
+    assert len(columns) == straps["drain straps of stage 4"].paths == 14
     for column in columns:
-        assert column.bbox().width() / 1000 == pytest.approx(straps["drain straps of stage 4"]["width"])
+        assert column.bbox().width() / 1000 == pytest.approx(straps["drain straps of stage 4"].width)
 
     contacts = region(6) & output
-    assert (contacts & band(*template.nmos_band)).count() == straps["NMOS drain contacts of stage 4"]["paths"] == 28
+    assert (contacts & band(*template.nmos_band)).count() == straps["NMOS drain contacts of stage 4"].paths == 28
     assert (contacts & band(*template.pmos_band)).count() == 84
 
 
@@ -63,7 +67,7 @@ def test_output_bar(drawn, straps, template):
     middle = last.center().x
     bar = gap & db.Region(db.Box(middle - 10, -10000, middle + 10, 10000))
     assert bar.count() == 1
-    assert bar.bbox().height() / 1000 == pytest.approx(straps["output bar Y"]["width"])
+    assert bar.bbox().height() / 1000 == pytest.approx(straps["output bar Y"].width)
 
 
 def test_source_columns(drawn, straps, template):
@@ -73,15 +77,15 @@ def test_source_columns(drawn, straps, template):
     first = min(polygon.bbox().left for polygon in (region(6) & net("Y") & nmos).each()) / 1000
     right = db.Region(db.Box(round((first - pitch - 0.1) * 1000), -10000, 100000, 10000))
     sources = net("VSS") & nmos & right
-    assert sources.count() == straps["source straps of stage 4"]["paths"] == 14
+    assert sources.count() == straps["source straps of stage 4"].paths == 14
     for column in sources.each():
-        assert column.bbox().width() / 1000 == pytest.approx(straps["source straps of stage 4"]["width"])
-    assert (region(6) & sources).count() == straps["NMOS source contacts of stage 4"]["paths"] == 28
+        assert column.bbox().width() / 1000 == pytest.approx(straps["source straps of stage 4"].width)
+    assert (region(6) & sources).count() == straps["NMOS source contacts of stage 4"].paths == 28
 
 
-def test_rails(table, template):
-    [rail] = table["rail"]
-    assert rail["width"] == template.rail_width
+def test_rails(conductors, template):
+    [rail] = [conductor for conductor in conductors if isinstance(conductor, Rail)]
+    assert rail.width == template.rail_width
 
 
 def test_fills_the_tap_gap(root, template):
