@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from tehvrow import cells, characterise, corners, function, liberty, spice
+from tehvrow import cells, characterise, corners, dead_time, function, liberty, spice
 from tehvrow.characterise import CharacteriseError, Job, extreme, read_values
 from tehvrow.characterise.__main__ import main
 
@@ -67,8 +67,8 @@ def crossing(times, values, level, rising):
 def waveform(work, slew_index, load_index, edge):
     found = list(work.rglob(f"{CELL}_*_A_Y_0_{slew_index}_{load_index}_{edge}.txt"))
     assert len(found) == 1, found
-    rows = [list(map(float, line.split())) for line in found[0].read_text().splitlines() if line.strip()]
-    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    table = dead_time.read_table(found[0])
+    return [dead_time.column(table, name) for name in ("time", "v(a)", "v(y)")]
 
 
 def test_delay_against_waveform(waves, typical):

@@ -120,6 +120,8 @@ def timing_job(cell, corner, netlist, output, arc, side_index, slew_index, waves
         lines.append(f"vin_{_node(other)} {_node(other)} 0 {_si(vdd * level)}")
     lines += _instance(cell, netlist)
     lines += [f"cload {out} 0 {_si(loads[0] * 1e-12)}", ".control", "set num_threads=1"]
+    if waves:
+        lines += ["set wr_singlescale", "set wr_vecnames"]
 
     expected = []
     for index, load in enumerate(loads):
