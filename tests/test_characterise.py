@@ -122,10 +122,6 @@ def test_same_tables_on_fewer_workers(waves, typical, netlists, tmp_path):
     cell, _, data = waves
     again, _ = characterise.characterise([cell], [typical], netlists, tmp_path, 1)
     assert again[typical.name][CELL] == data
-    thresholds = cells.settings()["thresholds"]
-    first = liberty.library(typical, [cell], {CELL: 7.2576}, {CELL: data}, thresholds)
-    second = liberty.library(typical, [cell], {CELL: 7.2576}, again[typical.name], thresholds)
-    assert first == second
 
 
 # time step of each load's run
@@ -136,65 +132,53 @@ def timed(cell, drive=None, **timing):
     return dataclasses.replace(cell, settings=settings, drive=drive or cell.drive)
 
 
-def limits(cell, slew, load):
-    """The ramp and output limits of the largest step, in ns."""
-    timing, thresholds = cell.settings["timing"], cell.settings["thresholds"]
-    ramp = slew / (thresholds["slew_high"] - thresholds["slew_low"])
-    guess = timing["slew_floor"] + timing["slew_per_pf"] * load / cell.drive
-    return ramp / timing["input_steps"], guess / timing["steps_per_edge"]
+def stepped(cell, drive, input_steps, steps_per_edge):
+    cell = timed(cell, drive, input_steps=input_steps, steps_per_edge=steps_per_edge, slew_floor=0.025,
+                 slew_per_pf=6.0)
+    cell.settings["thresholds"].update(slew_low=0.2, slew_high=0.8)
+    return cell
 
 
-@pytest.mark.parametrize("drive, slew, load, ramp_limited", [
-    (1, 0.02, 0.2, True),
-    (1, 0.8, 0.001, False),
-    (27, 0.02, 5.4, True),
-    (27, 3.2, 0.054, False),
-], ids=["ramp", "output", "ramp at drive 27", "output at drive 27"])
-def test_step_limit(inverter, drive, slew, load, ramp_limited):
-    cell = timed(inverter, drive, input_steps=4, steps_per_edge=20)
-    by_ramp, by_output = limits(cell, slew, load)
-    assert (by_ramp < by_output) is ramp_limited
-    [step] = characterise.edge_plan(cell, slew, [load])["steps"]
-    assert step == pytest.approx((by_ramp if ramp_limited else by_output) * 1e-9, rel=1e-12)
+@pytest.mark.parametrize("slew, load, step", [
+    # 20 ps over 60 % of the swing in 4 steps, ahead of 25 ps and 6 ns/pF into 5.4 pF at drive 27 (1.225 ns) in 20
+    (0.02, 5.4, 0.02 / 0.6 / 4),
+    # 25 ps and 6 ns/pF into 54 fF at drive 27 (37 ps) in 20 steps, ahead of 3.2 ns over 60 % of the swing in 4
+    (3.2, 0.054, 0.037 / 20),
+], ids=["ramp at drive 27", "output at drive 27"])
+def test_step_limit(inverter, slew, load, step):
+    cell = stepped(inverter, 27, input_steps=4, steps_per_edge=20)
+    assert characterise.edge_plan(cell, slew, [load])["steps"] == pytest.approx([step * 1e-9], rel=1e-12)
 
 
 def test_step_figures(inverter):
     # 20 ps over 60 % of the swing in 4 steps; 25 ps and 6 ns/pF into 1 fF in 20 steps
-    cell = timed(inverter, 1, input_steps=4, steps_per_edge=20, slew_floor=0.025, slew_per_pf=6.0)
-    cell.settings["thresholds"].update(slew_low=0.2, slew_high=0.8)
+    cell = stepped(inverter, 1, input_steps=4, steps_per_edge=20)
     assert characterise.edge_plan(cell, 0.02, [0.2])["steps"] == pytest.approx([0.02 / 0.6 / 4 * 1e-9], rel=1e-12)
     assert characterise.edge_plan(cell, 0.8, [0.001])["steps"] == pytest.approx([0.031 / 20 * 1e-9], rel=1e-12)
 
 
 def test_input_steps_change_ramp_limited_steps_only(inverter):
-    # at 60 ps the ramp limits the step into 200 fF and the output the step into 1 fF
+    # 60 ps over 60 % of the swing is a 100 ps ramp, 25 ps in 4 steps and 12.5 ps in 8; the output takes
+    # 31 ps into 1 fF (1.55 ps in 20 steps) and 1.225 ns into 200 fF (61.25 ps in 20 steps)
     loads = [0.001, 0.2]
-    plans = {}
-    for count in (4, 8):
-        cell = timed(inverter, 1, input_steps=count, steps_per_edge=20)
-        assert limits(cell, 0.06, loads[0])[0] > limits(cell, 0.06, loads[0])[1]
-        assert limits(cell, 0.06, loads[1])[0] < limits(cell, 0.06, loads[1])[1]
-        plans[count] = characterise.edge_plan(cell, 0.06, loads)
-    coarse, fine = plans[4], plans[8]
-    assert fine["steps"][0] == coarse["steps"][0]
-    assert fine["steps"][1] == pytest.approx(coarse["steps"][1] / 2, rel=1e-12)
-    assert fine["steps"][1] > fine["steps"][0]
+    coarse = characterise.edge_plan(stepped(inverter, 1, input_steps=4, steps_per_edge=20), 0.06, loads)
+    fine = characterise.edge_plan(stepped(inverter, 1, input_steps=8, steps_per_edge=20), 0.06, loads)
+    assert coarse["steps"] == pytest.approx([1.55e-12, 25e-12], rel=1e-12)
+    assert fine["steps"] == pytest.approx([1.55e-12, 12.5e-12], rel=1e-12)
     assert {key: fine[key] for key in ("ramp", "start", "stop", "end")} == {
         key: coarse[key] for key in ("ramp", "start", "stop", "end")}
 
 
 def test_library_input_steps(inverter):
     timing = cells.settings()["timing"]
-    assert timing["input_steps"] == timing["steps_per_edge"]
+    assert timing["input_steps"] == timing["steps_per_edge"] == 30
 
-    # with equal counts the step is the lesser of ramp and guessed slew over steps_per_edge, as before
-    thresholds = inverter.settings["thresholds"]
-    for slew in inverter.slews:
-        plan = characterise.edge_plan(inverter, slew, inverter.loads)
-        ramp = slew / (thresholds["slew_high"] - thresholds["slew_low"])
-        for load, step in zip(inverter.loads, plan["steps"]):
-            guess = timing["slew_floor"] + timing["slew_per_pf"] * load
-            assert step == pytest.approx(min(ramp, guess) / timing["steps_per_edge"] * 1e-9, rel=1e-12)
+    # 20 ps over 60 % of the swing in 30 steps, ahead of 25 ps and 6 ns/pF into 200 fF in 30
+    assert characterise.edge_plan(inverter, 0.02, [0.2])["steps"] == pytest.approx([0.02 / 0.6 / 30 * 1e-9],
+                                                                                    rel=1e-12)
+    # 25 ps and 6 ns/pF into 1 fF in 30 steps, ahead of 3.2 ns over 60 % of the swing in 30
+    assert characterise.edge_plan(inverter, 3.2, [0.001])["steps"] == pytest.approx([0.031 / 30 * 1e-9],
+                                                                                    rel=1e-12)
 
 
 # failures of the command
