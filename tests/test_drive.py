@@ -180,8 +180,13 @@ def test_straps(case):
 
 def test_buffer_straps(root):
     found = straps(root / "cells" / BUFFER / "straps.toml", densities(root / "tech" / "current_density.toml"))
-    assert found
-    assert all(strap.width > 0 for strap in found if strap.layer == "Metal1")
+    assert [strap for strap in found if isinstance(strap, Strap)] == [
+        Strap("output bar Y", "Metal1", "output", 1, 0.88),
+        Strap("drain straps of stage 4", "Metal1", "output", 14, 0.16),
+        Strap("source straps of stage 4", "Metal1", "supply", 14, 0.16),
+        Strap("NMOS drain contacts of stage 4", "Cont", "output", 28, 0.0),
+        Strap("NMOS source contacts of stage 4", "Cont", "supply", 28, 0.0),
+    ]
 
 
 def edit(index, **changes):
