@@ -82,13 +82,22 @@ def test_failed_analysis_stops_the_run(tmp_path, environment):
 # bench at the typical corner
 
 def test_typical_corner(tmp_path, environment):
-    row = corners.run_corner("typ_3p30V_25C", tmp_path / "typ")
+    row = corners.run_corner(corners.signoff_corners()["typ_3p30V_25C"], tmp_path / "typ")
     assert 0.3 < row["vtn"] < 0.9
     assert 0.3 < row["vtp"] < 0.9
     assert 0 < row["dead_rise"] < 1e-9
     assert 0 < row["dead_fall"] < 1e-9
     assert 0.3e-9 < row["delay_rise"] < 3e-9
     assert 0.3e-9 < row["delay_fall"] < 3e-9
+
+
+def test_unknown_corner_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        corners.main(["--out", str(tmp_path), "nokit_3p30V_25C"])
+    assert stop.value.code == 2
+    assert ("unknown corner nokit_3p30V_25C, choose from typ_3p30V_25C, slow_3p00V_125C, fast_3p60V_m40C"
+            in capsys.readouterr().err)
+    assert not any(tmp_path.iterdir())
 
 
 # bank ground figures on a synthetic table

@@ -8,6 +8,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
+from tehvrow import corners as corner_table  # noqa: E402
 from tehvrow import spice  # noqa: E402
 from tehvrow.dead_time import (  # noqa: E402
     CYCLE_START, CYCLE_STOP, MeasurementError, check_logic, dead_times, delays, read_table, thresholds,
@@ -16,11 +17,13 @@ from dead_time import print_table  # noqa: E402
 
 DECK = HERE / "dead_time_corners.sp"
 
-CORNERS = {
-    "typ_3p30V_25C": ("mos_tt", 3.30, 25),
-    "slow_3p00V_125C": ("mos_ss", 3.00, 125),
-    "fast_3p60V_m40C": ("mos_ff", 3.60, -40),
-}
+
+def signoff_corners():
+    """The corners of signoff/tehvrow.toml, by name."""
+    try:
+        return {corner.name: corner for corner in corner_table.load()}
+    except corner_table.CornerError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def kit_environment():
@@ -40,14 +43,15 @@ def run_ngspice(deck, folder, environment):
     return log
 
 
-def run_corner(name, folder):
-    model, vdd, temperature = CORNERS[name]
+def run_corner(corner, folder):
+    vdd = corner.vdd
     environment = kit_environment()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECK, folder / DECK.name)
-    (folder / "corner.inc").write_text(
-        f".lib cornerMOShv.lib {model}\n.param vdd={vdd}\n.temp {temperature}\n"
-    )
+    try:
+        (folder / "corner.inc").write_text(spice.header(corner.process, vdd, corner.temperature))
+    except spice.SpiceError as error:
+        raise MeasurementError(str(error)) from None
     run_ngspice(folder / DECK.name, folder, environment)
 
     check_logic(read_table(folder / "logic.txt"), vdd)
@@ -56,7 +60,7 @@ def run_corner(name, folder):
     dead_rise, dead_fall = dead_times(wave, vdd, vtn, vtp, CYCLE_START, CYCLE_STOP)
     delay_rise, delay_fall = delays(wave, vdd, CYCLE_START, CYCLE_STOP)
     return {
-        "corner": name,
+        "corner": corner.name,
         "vtn": vtn,
         "vtp": vtp,
         "dead_rise": dead_rise,
@@ -71,18 +75,24 @@ def figure(value):
 
 
 def main(argv=None):
+    try:
+        corners = signoff_corners()
+    except MeasurementError as error:
+        print(error, file=sys.stderr)
+        return 1
+
     parser = argparse.ArgumentParser(description="dual-path buffer dead time at every corner")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "review" / "dead_time")
-    parser.add_argument("corners", nargs="*", help=", ".join(CORNERS))
+    parser.add_argument("corners", nargs="*", help=", ".join(corners))
     args = parser.parse_args(argv)
-    unknown = [name for name in args.corners if name not in CORNERS]
+    unknown = [name for name in args.corners if name not in corners]
     if unknown:
-        parser.error(f"unknown corner {unknown[0]}, choose from {', '.join(CORNERS)}")
+        parser.error(f"unknown corner {unknown[0]}, choose from {', '.join(corners)}")
 
     rows = []
-    for name in args.corners or CORNERS:
+    for name in args.corners or corners:
         try:
-            rows.append(run_corner(name, args.out / name))
+            rows.append(run_corner(corners[name], args.out / name))
         except MeasurementError as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1
