@@ -22,7 +22,7 @@ First review
      - high
      - Every buffer has the function Y = A, so the flow's timing-driven placement removes them, including the buffer inside a ring.
      - The row block and the die are placed and routed by the project's own OpenROAD script, with dont_touch on every instance after the supplies are connected.
-     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and sign-off's routed check passes on the block. The block holds two ``tehvrow_buf_tp`` and four ``tehvrow_buf_dp``, each kind in both flips, and the count finds all of them in the final database. Each other buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
+     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and sign-off's routed check, which runs DRC and LVS and does not cover the block's timing, antennas or density, passes on the block. The block holds two ``tehvrow_buf_tp`` and four ``tehvrow_buf_dp``, each kind in both flips, and the count finds all of them in the final database. Each other buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
    * - R2
      - high
      - INV3 and M4 sit on the turn-on path, so shrinking INV3 and enlarging M4 lengthens the dead time instead of closing it.
@@ -77,7 +77,7 @@ First review
      - medium
      - With tap columns 40 um apart, the middle of a 53 um dual-path buffer lies about 26 um from a tie.
      - Tap columns at most 36 um apart, and a cell wider than the gap between columns carries its own ties.
-     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36 and 72 um of every row, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``). ``tehvrow_buf_tp`` is 34.56 um wide, so it needs no ties of its own. Sign-off's drc check ran it between taps without violation, and the row block holds one in each flip, each filling a gap between two tap columns. ``tehvrow_buf_dp`` is 51.36 um wide and carries substrate and NWell ties at both ends and one column inside, so that no Activ lies more than 20 um from a tie. In the row block it takes the place of the tap column it covers (``tehvrow_place_taps`` leaves out a column under a cell named to it, and stops on any other, tested in ``tests/test_platform.py``), and ``tests/test_block.py`` checks that no two ties of a row lie more than 36 um apart. Sign-off's drc check ran the cell between taps, and its routed check ran the kit's DRC on the block, both without violation.
+     - ``doc/template.rst`` (Taps) states the 36 um column pitch and the widest tapless cell, 34.56 um. ``tehvrow.template`` refuses a column pitch whose middle lies farther than LU.a or LU.b from a tie, with a case just past that limit in ``tests/test_template.py``. Sign-off's drc check runs each cell between taps. The row block has tap columns at 0, 36, 72, 108 and 144 um of every row, less those at 36 and 108 um in the two upper rows, which the dual-path buffers cover, and its DRC in sign-off's routed check has no violation (``doc/row_block.rst``). ``tehvrow_buf_tp`` is 34.56 um wide, so it needs no ties of its own. Sign-off's drc check ran it between taps without violation, and the row block holds one in each flip, each filling a gap between two tap columns. ``tehvrow_buf_dp`` is 51.36 um wide and carries substrate and NWell ties at both ends and one column inside, so that no Activ lies more than 20 um from a tie. In the row block it takes the place of the tap column it covers (``tehvrow_place_taps`` leaves out a column under a cell named to it, and stops on any other, tested in ``tests/test_platform.py``), and ``tests/test_block.py`` checks that no two ties of a row lie more than 36 um apart. Sign-off's drc check ran the cell between taps, and its routed check ran the kit's DRC on the block, both without violation. None of these DRC results covers antennas or density. The drc check runs no antenna rules, and runs the density rules only on cells with density = true, which no cell of ``signoff/tehvrow.toml`` sets. The routed check does not cover the block's timing, antennas or density.
    * - R13
      - high
      - A library-wide pin-access count run as a sign-off bench reads no netlist and gives no value, so its locked rows could never pass.
@@ -87,7 +87,7 @@ First review
      - high
      - The flow's own steps stop with RSZ-0022 without a buffer, and dont_touch set before global_connect leaves every supply pin unconnected.
      - The project's own OpenROAD script connects the supplies before it sets dont_touch.
-     - ``flow/row_block/row_block.tcl`` runs global_connect and pdngen before set_dont_touch. Sign-off's routed LVS of the block matches every device with VDD and VSS connected (``doc/row_block.rst``).
+     - ``flow/row_block/row_block.tcl`` runs global_connect and pdngen before set_dont_touch. Sign-off's routed LVS of the block matches every device with VDD and VSS connected (``doc/row_block.rst``). The routed check does not cover the block's timing, antennas or density.
 
 Second review
 -------------

@@ -126,10 +126,19 @@ and on a Metal2 track. ``make check`` counts this for every committed LEF with
 tracks on which some Via1 of the kit's technology LEF, centred on the track at
 a point of the manufacturing grid, has all its Metal1 inside the pin, and the
 Metal2 tracks on which the same holds. The run fails when a signal pin has no
-track of either layer, writes every count to
+track on Metal1 or none on Metal2, writes every count to
 ``build/pin_access/pin_access.tsv`` and prints the smallest count of each
 layer. Tracks are counted from the cell's origin. Both offsets are symmetric
 within a cell of whole sites and whole rows, so the counts hold in every flip.
+
+The counts in the table below are those that ``bash .ci/run`` on commit d79ee4a
+wrote to ``build/pin_access/pin_access.tsv``. ``python -m tehvrow.pin_access
+views/lef/*.lef``, run on the same commit, gave the same counts and printed
+``smallest Metal1 access: 1 (tehvrow_buf_dp/A)`` and ``smallest Metal2 access:
+1 (tehvrow_buf_dp/A)``. The A pin of ``tehvrow_buf_tp`` also has one track of
+each layer, and the count names the first pin in sorted order on a tie. The
+count gives no positions, so these were found by applying its Via1 fit to each
+track of the committed LEF of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +158,12 @@ within a cell of whole sites and whole rows, so the counts hold in every flip.
    * - ``tehvrow_buf_tp`` Y
      - 1.68, 2.10
      - 14.64 to 33.84, 41 tracks
+   * - ``tehvrow_buf_dp`` A
+     - 2.10
+     - 2.16
+   * - ``tehvrow_buf_dp`` Y
+     - 1.68, 2.10
+     - 28.56 to 49.68, 45 tracks
 
 A Via1 fits the 0.29 um wide input pin of the inverter exactly on its Metal2
 track, with Via1_XX's Metal1 of 0.29 um. A planted fault that moves the Metal2
@@ -239,14 +254,15 @@ sweep below was made by ``make unit-ratio``, which runs
 Taps
 ----
 
-The cells carry no ties. ``tehvrow_tap`` (3 sites, 1.44 um) holds a substrate tie
-of P+ Activ in the NMOS band, inside a pSD patch 0.03 um larger (pSD.c1), and an
-NWell tie of N+ Activ in the PMOS band, inside a hole of the pSD band 0.03 um
-larger (pSD.d1). Both ties are 0.48 um wide and strapped to their rails. The
-NWell encloses the NWell tie by 0.62 um below and above and by 1.00 um at the
-sides (NW.e1), and the substrate tie lies 0.62 um below the NWell (NW.f1). Two
-sites would leave pSD strips of 0.21 um beside the hole, under pSD.a (0.31 um),
-so the tap is three sites wide.
+The tapless cells carry no ties, and a cell wider than the gap between tap
+columns carries its own (``tehvrow_buf_dp``). ``tehvrow_tap`` (3 sites,
+1.44 um) holds a substrate tie of P+ Activ in the NMOS band, inside a pSD patch
+0.03 um larger (pSD.c1), and an NWell tie of N+ Activ in the PMOS band, inside a
+hole of the pSD band 0.03 um larger (pSD.d1). Both ties are 0.48 um wide and
+strapped to their rails. The NWell encloses the NWell tie by 0.62 um below and
+above and by 1.00 um at the sides (NW.e1), and the substrate tie lies 0.62 um
+below the NWell (NW.f1). Two sites would leave pSD strips of 0.21 um beside the
+hole, under pSD.a (0.31 um), so the tap is three sites wide.
 
 Taps are placed in columns at most 36 um apart, with one at each end of a row.
 The farthest Activ between two columns then lies (36 - 0.48) / 2 = 17.76 um
@@ -255,7 +271,9 @@ from a tie, within LU.a and LU.b (20 um). The widest cell that may be tapless is
 ties, placed so that none of its Activ lies more than 20 um from one.
 ``tehvrow_buf_tp`` is exactly 72 sites wide, so it is tapless and takes a whole
 gap. Its stages share two source columns, one between stages 1 and 2 and one
-between stages 3 and 4, so that its 40 fingers fit.
+between stages 3 and 4, so that its 40 fingers fit. ``tehvrow_buf_dp`` is
+51.36 um (107 sites) wide and carries substrate and NWell ties at both ends and
+one column inside. In a row it takes the place of the tap column that it covers.
 
 Cells on the template
 ---------------------
@@ -272,6 +290,9 @@ Cells on the template
    * - ``tehvrow_buf_tp``
      - 72
      - 174
+   * - ``tehvrow_buf_dp``
+     - 107
+     - 259
    * - ``tehvrow_tap``
      - 3
      - 7.26
@@ -288,6 +309,9 @@ Cells on the template
 The fill cells carry the rails, NWell, pSD and ThickGateOx of the template and
 nothing else, so that a gap filled in a row keeps the wells and ThickGateOx
 unbroken. ``make check`` puts every cell through ``signoff run
-signoff/tehvrow.toml``, whose drc check runs the kit's DRC deck on each cell
-between taps and whose abutment check runs it on every pair of cells in every
-flip, in rows that share rails.
+signoff/tehvrow.toml``. Its drc check runs the kit's DRC deck on each cell
+between taps. It runs no antenna rules, and it runs the density rules only on
+cells with density = true, which no cell of ``signoff/tehvrow.toml`` sets, so no
+cell is checked for density. The abutment check runs the deck on every pair of
+cells side by side in every flip, in rows that share rails. Above and below, a
+cell meets itself and only a sample of the others.

@@ -11,21 +11,24 @@ Each cell has one xschem schematic, one KLayout Python layout script and a short
 | `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, the drive bench of the buffers (`build/studies/drive`), Liberty (`build/views/lib`), Verilog (`build/views/verilog`), datasheets (`build/views/datasheets`) and the flow's platform scripts (`build/views/platform`) |
 | `make check` | the tests: builds every view, places and routes the row block (`build/row_block`), counts the pin access of every cell, runs the dual-path buffer's sizing study (`build/studies/dual_path`), runs `signoff run signoff/tehvrow.toml`, prints `signoff/pending` and the stage times, then runs pytest |
 
-Both commands do their own set-up. They make a Python environment in `build/venv` with the packages of `pyproject.toml`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation runs one ngspice process for each CPU it may use; `make WORKERS=2` sets the number.
+Both commands do their own set-up. The Makefile makes a Python environment in `build/venv` from `$PYTHON_EXE` and installs `klayout==0.30.12` and `pytest==9.2.0` into it, pinned in its own `venv` rule. These are the versions that `pyproject.toml` names as its dependency and its `test` extra, but the rule does not read them from there. The package itself is not installed, and the Makefile puts the repository on `PYTHONPATH`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation and the dual-path buffer's sizing study run one ngspice process for each CPU they may use, and `make WORKERS=2` sets the number.
 
 ## Tools
 
 | tool | used for |
 | --- | --- |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, the routed block, logic, Liberty and its arcs, rebuilt views and planted faults. `signoff extract` also writes the netlists that the characterisation simulates |
+| `signoff` | the project's sign-off: the locked files, DRC, LVS, extraction, LEF, abutment, originality, the routed block, logic, Liberty and its arcs, the specification's rows, rebuilt views, goals and planted faults. `signoff extract` also writes the netlists that the characterisation simulates |
 | IHP SG13G2 open PDK under `$PDK_ROOT` | device models, SG13_dev PCells, xschem symbols, DRC and LVS decks |
-| KLayout's Python module under `$PYTHON_EXE` | the layout scripts, which place the kit's PCells |
+| Python 3.11 with KLayout's Python module, as `$PYTHON_EXE` | the layout scripts, which place the kit's PCells, in the build and in the tests, and the base of `build/venv` |
+| `python3` on the `PATH` | `util/generate_klayout_tech.py` of OpenROAD-flow-scripts for the row block's GDS, and the post script of sign-off's dead-time bench (`python3 -m tehvrow.dead_time`) |
 | xschem | schematics, netlisted in batch mode with the kit's xschemrc |
-| ngspice | simulation, with the kit's `.spiceinit` or sign-off's header |
-| OpenSTA (`sta`), Yosys, Icarus Verilog | the tests read the Liberty files back and simulate the Verilog models |
-| OpenROAD | places and routes the row block with the project's own script, `flow/row_block/row_block.tcl` |
-| OpenROAD-flow-scripts under `$FLOW_HOME` | its `util/def2stream.py` and `util/generate_klayout_tech.py`, and the layer map and KLayout technology of its `ihp-sg13g2` platform, all used where they lie, merge the block's GDS in KLayout |
-| GNU make, Python 3.11 | the build; the packages are `klayout` and `pytest` from PyPI |
+| ngspice | simulation in the characterisation, the drive bench, the sizing study, `make unit-ratio` and several tests, with the kit's `.spiceinit` or sign-off's header |
+| Icarus Verilog (`iverilog`, `vvp`) | the tests simulate the Verilog models |
+| OpenSTA (`sta`), Yosys | sign-off's liberty check reads the Liberty files with them. Nothing else in the project calls them |
+| OpenROAD | places and routes the row block with the project's own script, `flow/row_block/row_block.tcl`, and runs `tehvrow_place_taps` on a small case in the tests |
+| `klayout` | merges the cells' GDS into the row block's `6_final.gds` with `util/def2stream.py` of OpenROAD-flow-scripts |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | its `util/def2stream.py` and `util/generate_klayout_tech.py`, and the layer map and KLayout technology of its `ihp-sg13g2` platform, all used where they lie |
+| GNU make, patch, rsync | `.ci/run` installs any of the three that the machine lacks. make runs the build, and sign-off's faults check plants each fault with patch. No script of the repository calls rsync |
 
 `PDK_ROOT` (the folder holding `ihp-sg13g2`), `PYTHON_EXE` and `FLOW_HOME` (the `flow` folder of OpenROAD-flow-scripts) must be set. The Makefile sets `PDK=ihp-sg13g2` for the kit's xschemrc and `.spiceinit`.
 
@@ -39,10 +42,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tech/characterise.toml` | thresholds, grids and run lengths of the characterisation |
 | `tech/current_density.toml` | the allowed average currents of Metal1, Cont and Via1 |
 | `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell, and for a buffer `straps.toml`, the conductors that the drive bench judges |
+| `benches/` | ngspice decks: `dead_time.sp`, the dual-path buffer's bench that sign-off and the sizing study run, `unit_ratio.sp` for `make unit-ratio`, and in `review/` the design review's decks with their run scripts |
 | `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), and `studies/` (the drive bench and its rail model, and the dual-path buffer's sizing study) |
 | `views/` | committed LEF abstracts, Liberty files and Verilog models |
 | `flow/platform/` | what the flow needs from the library: `platform.tcl` and the track, tap and power-grid scripts generated from `tech/template.toml` |
 | `flow/row_block/` | the row block's structural netlist, SDC and OpenROAD script |
 | `signoff/` | `tehvrow.toml`, the locked `tehvrow.limits.toml` and `pending` |
 | `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `row_block.rst`, the project's design review and `datasheets/` |
-| `tests/` | pytest, with `tests/cases` (inputs written here) and `tests/faults` (planted faults). Files taken from elsewhere will go in `tests/fixtures`, which holds none yet |
+| `tests/` | pytest, with `tests/cases` (inputs written here) and `tests/faults` (planted faults). Files taken from elsewhere will go in `tests/fixtures`, which does not exist yet because there are none |
+| `.ci/run` | the CI job: installs what the machine lacks of make, patch and rsync, makes `build/venv`, runs `make check` and prints the stage times |
