@@ -15,15 +15,16 @@ def drawn(root):
     except layout_file.LayoutError as error:
         pytest.fail(f"{error}; run `make layout` first")
 
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layout_file.LAYERS[name]))).merged()
 
     def net(label):
-        texts = [shape.text for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text()]
+        texts = [shape.text for shape in top.shapes(layout.layer(*layout_file.LAYERS["Metal1.text"])).each()
+                 if shape.is_text()]
         found = [text for text in texts if text.string == label]
         assert len(found) == 1, f"{CELL} has {len(found)} labels {label}"
         point = found[0].trans.disp
-        return region(8).interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        return region("Metal1").interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
 
     def band(low, high):
         return db.Region(db.Box(-10000, round(low * 1000), 100000, round(high * 1000)))
@@ -53,7 +54,7 @@ def test_output_columns(drawn, straps, template):
     for column in columns:
         assert column.bbox().width() / 1000 == pytest.approx(straps["drain straps of stage 4"].width)
 
-    contacts = region(6) & output
+    contacts = region("Cont") & output
     assert (contacts & band(*template.nmos_band)).count() == straps["NMOS drain contacts of stage 4"].paths == 28
     assert (contacts & band(*template.pmos_band)).count() == 84
 
@@ -74,13 +75,13 @@ def test_source_columns(drawn, straps, template):
     db, region, net, band = drawn
     pitch = template.gate_length + 2 * template.rules["Cnt.f"] + template.rules["Cnt.a"]
     nmos = band(*template.nmos_band)
-    first = min(polygon.bbox().left for polygon in (region(6) & net("Y") & nmos).each()) / 1000
+    first = min(polygon.bbox().left for polygon in (region("Cont") & net("Y") & nmos).each()) / 1000
     right = db.Region(db.Box(round((first - pitch - 0.1) * 1000), -10000, 100000, 10000))
     sources = net("VSS") & nmos & right
     assert sources.count() == straps["source straps of stage 4"].paths == 14
     for column in sources.each():
         assert column.bbox().width() / 1000 == pytest.approx(straps["source straps of stage 4"].width)
-    assert (region(6) & sources).count() == straps["NMOS source contacts of stage 4"].paths == 28
+    assert (region("Cont") & sources).count() == straps["NMOS source contacts of stage 4"].paths == 28
 
 
 def test_rails(conductors, template):

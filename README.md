@@ -9,7 +9,7 @@ Each cell has one xschem schematic, one KLayout Python layout script and a short
 | command | what it does |
 | --- | --- |
 | `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, the drive bench of the buffers (`build/studies/drive`), Liberty (`build/views/lib`), Verilog (`build/views/verilog`), datasheets (`build/views/datasheets`) and the flow's platform scripts (`build/views/platform`) |
-| `make check` | the tests: builds every view, places and routes the row block (`build/row_block`), counts the pin access of every cell, runs the dual-path buffer's sizing study (`build/studies/dual_path`), runs `signoff run signoff/tehvrow.toml`, prints `signoff/pending` and the stage times, then runs pytest |
+| `make check` | the tests: builds every view, places and routes the row block (`build/row_block`), counts the pin access of every cell, runs the dual-path buffer's sizing study (`build/studies/dual_path`), runs `signoff run -v signoff/tehvrow.toml`, prints `signoff/pending` and the stage times, then runs pytest |
 
 Both commands do their own set-up. The Makefile makes a Python environment in `build/venv` from `$PYTHON_EXE` and installs `klayout==0.30.12` and `pytest==9.2.0` into it, pinned in its own `venv` rule. These are the versions that `pyproject.toml` names as its dependency and its `test` extra, but the rule does not read them from there. The package itself is not installed, and the Makefile puts the repository on `PYTHONPATH`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation and the dual-path buffer's sizing study run one ngspice process for each CPU they may use, and `make WORKERS=2` sets the number.
 
@@ -28,7 +28,7 @@ Both commands do their own set-up. The Makefile makes a Python environment in `b
 | OpenROAD | places and routes the row block with the project's own script, `flow/row_block/row_block.tcl`, and runs `tehvrow_place_taps` on a small case in the tests |
 | `klayout` | merges the cells' GDS into the row block's `6_final.gds` with `util/def2stream.py` of OpenROAD-flow-scripts |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | its `util/def2stream.py` and `util/generate_klayout_tech.py`, and the layer map and KLayout technology of its `ihp-sg13g2` platform, all used where they lie |
-| GNU make, patch, rsync | `.ci/run` installs any of the three that the machine lacks. make runs the build, and sign-off's faults check plants each fault with patch. No script of the repository calls rsync |
+| GNU make, patch | `.ci/run` installs either of them where the machine lacks it. make runs the build, and sign-off's faults check plants each fault with patch |
 
 `PDK_ROOT` (the folder holding `ihp-sg13g2`), `PYTHON_EXE` and `FLOW_HOME` (the `flow` folder of OpenROAD-flow-scripts) must be set. The Makefile sets `PDK=ihp-sg13g2` for the kit's xschemrc and `.spiceinit`.
 
@@ -50,4 +50,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `signoff/` | `tehvrow.toml`, the locked `tehvrow.limits.toml` and `pending` |
 | `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `row_block.rst`, the project's design review and `datasheets/` |
 | `tests/` | pytest, with `tests/cases` (inputs written here) and `tests/faults` (planted faults). Files taken from elsewhere will go in `tests/fixtures`, which does not exist yet because there are none |
-| `.ci/run` | the CI job: installs what the machine lacks of make, patch and rsync, makes `build/venv`, runs `make check` and prints the stage times |
+| `.ci/run` | the CI job: installs make and patch where the machine lacks them, makes `build/venv`, runs `make check` and prints the stage times |
