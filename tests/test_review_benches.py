@@ -83,12 +83,13 @@ def test_failed_analysis_stops_the_run(tmp_path, environment):
 
 def test_typical_corner(tmp_path, environment):
     row = corners.run_corner(corners.signoff_corners()["typ_3p30V_25C"], tmp_path / "typ")
-    assert 0.3 < row["vtn"] < 0.9
-    assert 0.3 < row["vtp"] < 0.9
-    assert 0 < row["dead_rise"] < 1e-9
-    assert 0 < row["dead_fall"] < 1e-9
-    assert 0.3e-9 < row["delay_rise"] < 3e-9
-    assert 0.3e-9 < row["delay_fall"] < 3e-9
+    # the typical row of the design review's table, which gives three figures
+    assert row["vtn"] == pytest.approx(0.548, abs=0.0005)
+    assert row["vtp"] == pytest.approx(0.627, abs=0.0005)
+    assert row["dead_rise"] == pytest.approx(181e-12, abs=0.5e-12)
+    assert row["dead_fall"] == pytest.approx(100e-12, abs=0.5e-12)
+    assert row["delay_rise"] == pytest.approx(1220e-12, abs=5e-12)
+    assert row["delay_fall"] == pytest.approx(1110e-12, abs=5e-12)
 
 
 def test_unknown_corner_refused(tmp_path, capsys):
