@@ -122,13 +122,32 @@ edge is what the tables measure. ``tehvrow_buf_tp`` and ``tehvrow_buf_dp``
 take 4 steps for the ramp and 20 for the output edge. ``tehvrow_buf_dp`` also
 waits 2 ns in place of 0.5 ns after the ramp, because its five stages from A to
 Y take over 1.2 ns at the slow corner with no load, and the shorter run ended
-before its output crossed 50 % at the smallest slew and load. Sign-off's arcs check simulates one point of each
-delay and slew table again with steps of its own. In ``bash .ci/run`` on a fresh
-clone of commit cfecef9 under ``taskset -c 0,1`` it found every such point of
-``tehvrow_buf_tp`` within 0.4 ps of its table at the typical and slow corners,
-and within 3.7 ps, or 0.4 %, at the fast corner. In ``bash .ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1``
-it found those of ``tehvrow_buf_dp`` within 5.0 ps (a falling slew of 1209 ps,
-0.4 %) at the typical corner, 1.0 ps at the slow one and 2.5 ps at the fast one.
+before its output crossed 50 % at the smallest slew and load. Sign-off's arcs
+check simulates points of each delay and slew table again with steps of its own.
+In ``bash .ci/run`` on a fresh clone of commit 050b970 under ``taskset -c 0,1``
+every such point lay within 0.5 % of its table. The largest differences are
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ_3p30V_25C
+     - slow_3p00V_125C
+     - fast_3p60V_m40C
+   * - ``tehvrow_inv_x1``
+     - 2.0 ps (fall slew of 647 ps)
+     - 3.2 ps (rise slew of 875 ps)
+     - 4.2 ps (rise slew of 914 ps)
+   * - ``tehvrow_buf_tp``
+     - 0.2 ps (rise delay of 663 ps)
+     - 0.3 ps (rise slew of 88.5 ps)
+     - 3.7 ps (fall slew of 897 ps)
+   * - ``tehvrow_buf_dp``
+     - 5.0 ps (fall slew of 1209 ps)
+     - 1.1 ps (slew of 272 ps)
+     - 2.0 ps (rise delay of 1030 ps)
+
 A check that fails stops the
 characterisation before any file is written:
 
@@ -159,7 +178,12 @@ the cell's drive.
 
 ``tehvrow_buf_tp`` and ``tehvrow_buf_dp`` have a grid of their own, five by
 five, so that their characterisation fits the budget below. Its load axis,
-scaled by the drive of 27, reaches 5.4 pF.
+scaled by the drive of 27, reaches 5.4 pF. Its first load, 2.7 fF, lies below
+one input of ``tehvrow_inv_x1`` at every corner (5.41 fF to 5.91 fF in the
+committed Liberty files that the run of the Budget section rebuilt), so a
+buffer that drives a single inverter is read inside its tables and not
+extrapolated below them. ``tests/test_liberty.py`` holds the first load of every
+table of the committed Liberty files to that limit.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +193,7 @@ scaled by the drive of 27, reaches 5.4 pF.
    * - input slew (ns)
      - 0.02, 0.1, 0.4, 1.2, 3.2
    * - load (pF)
-     - 0.054, 0.216, 0.675, 1.62, 5.4
+     - 0.0027, 0.162, 0.675, 1.62, 5.4
 
 ``max_transition`` of an input is the last slew of its grid, and
 ``max_capacitance`` of an output the last load.
@@ -411,9 +435,12 @@ Budget
 
 The characterisation prints the ngspice CPU time of each corner and of each
 cell, and ``.ci/run`` prints the wall and CPU time of each stage, with each
-corner's ngspice time under the characterise stage. The figures below come
-from ``bash .ci/run`` on a fresh clone of commit a4634e3 under
-``taskset -c 0,1``.
+corner's ngspice time under the characterise stage. Each stage appears once in
+the table. A stage that runs inside another stage of the same table, such as a
+build that sign-off makes in its own copy of the project for a planted fault,
+writes no row of its own, because its time is already inside the outer stage.
+The figures below come from ``bash .ci/run`` on a fresh clone of commit 050b970
+under ``taskset -c 0,1``, with no other job on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -422,49 +449,65 @@ from ``bash .ci/run`` on a fresh clone of commit a4634e3 under
      - wall (s)
      - CPU (s)
      - core-minutes
-   * - extract
-     - 7.4
-     - 7.5
-     - 0.12
+   * - install, layouts, netlists, LEF and extraction
+     - 30.6
+     - 30.0
+     - 0.51
    * - characterise, typ_3p30V_25C
      -
      -
-     - 4.63 of ngspice: 0.22 for ``tehvrow_inv_x1``, 1.29 for ``tehvrow_buf_tp``, 3.12 for ``tehvrow_buf_dp``
+     - 5.98 of ngspice: 0.22 for ``tehvrow_inv_x1``, 1.59 for ``tehvrow_buf_tp``, 4.16 for ``tehvrow_buf_dp``
    * - characterise, slow_3p00V_125C
      -
      -
-     - 4.53 of ngspice: 0.21, 1.25 and 3.07
+     - 6.48 of ngspice: 0.21, 1.78 and 4.49
    * - characterise, fast_3p60V_m40C
      -
      -
-     - 3.69 of ngspice: 0.16, 1.15 and 2.38
+     - 6.46 of ngspice: 0.21, 1.47 and 4.78
    * - characterise, three corners
-     - 402.0
-     - 771.5
-     - 12.86
+     - 597.2
+     - 1135.5
+     - 18.93
    * - drive bench
-     - 56.7
-     - 56.6
-     - 0.94
+     - 87.7
+     - 87.4
+     - 1.46
+   * - row block
+     - 29.6
+     - 50.3
+     - 0.84
    * - dual-path study
-     - 189.4
-     - 282.7
-     - 4.71
+     - 182.3
+     - 291.2
+     - 4.85
    * - signoff
-     - 544.3
-     - 1059.3
-     - 17.65
+     - 731.0
+     - 1419.2
+     - 23.65
+   * - pytest
+     - 72.9
+     - 77.0
+     - 1.28
    * - the whole run
-     - 1333.6
-     - 2331.4
-     - 38.86
+     - 1740.9
+     - 3100.2
+     - 51.67
 
-``tehvrow_buf_dp`` added 8.57 core-minutes of ngspice to the characterisation,
-about 2.3 times the tapered buffer's on the same grid, because its extracted
-netlist carries the wire resistance of 354 resistors and every finger as a
-device of its own. Extraction and characterisation of the three logic cells
-take 12.98 core-minutes of the 35 that the plan gives the whole library over two
-corners. The grids of the other buffers are sized when those cells are added.
-Sign-off's time grew from 2.30 to 17.65 core-minutes with the cell, mostly in
-its arcs check on the new cell and in the dead-time bench, which runs once for
-the rows and once more under each of the four planted faults of the cell.
+The same commit, run once before in the same way while other jobs used the
+remaining cores of the machine during its characterisation, took 1481.8 s and
+43.70 core-minutes, with 14.68 core-minutes of characterisation and 21.42 of
+sign-off. The CPU time of one stage thus moves by up to a third between runs of
+the same inputs on this machine, and the budget is read with that spread. Both
+runs are far inside the 60 minutes that CI may take on 2 cores.
+
+The buffers' first load of 2.7 fF, in place of 54 fF, shortens the largest time
+step of the runs at that load. On 8 CPUs, ``bash .ci/run`` spent 10.46
+core-minutes on the characterisation on commit d79ee4a and 13.22 on commit
+1cb00c2, which has the new first load. Extraction and characterisation of
+the three logic cells take 19.05 core-minutes of the 35 that the plan gives the
+whole library over two corners, although the three corners here are one more
+than the plan counts. The grids of the other buffers are sized when those cells
+are added. Sign-off's time is mostly its arcs check and the dead-time bench,
+which runs once for the rows and once more under each of the four planted faults
+of ``tehvrow_buf_dp``.

@@ -22,17 +22,17 @@ First review
      - high
      - Every buffer has the function Y = A, so the flow's timing-driven placement removes them, including the buffer inside a ring.
      - The row block and the die are placed and routed by the project's own OpenROAD script, with dont_touch on every instance after the supplies are connected.
-     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and sign-off's routed check, which runs DRC and LVS and does not cover the block's timing, antennas or density, passes on the block. The block holds two ``tehvrow_buf_tp`` and four ``tehvrow_buf_dp``, each kind in both flips, and the count finds all of them in the final database. Each other buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
+     - ``flow/row_block/row_block.tcl`` sets dont_touch on every instance. ``python -m tehvrow.block`` at the end of ``make row-block`` and ``tests/test_block.py`` count each master in ``build/row_block/6_final.def`` against ``flow/row_block/row_block.v``, and every item of sign-off's routed check that judges the block passes. That check runs DRC and LVS and does not cover the block's timing, antennas or density. The block holds two ``tehvrow_buf_tp`` and four ``tehvrow_buf_dp``, each kind in both flips, and the count finds all of them in the final database. Each other buffer joins the block when it is drawn, and until then its rows ``tehvrow:routed:*CELL`` stay in ``signoff/pending``.
    * - R2
      - high
      - INV3 and M4 sit on the turn-on path, so shrinking INV3 and enlarging M4 lengthens the dead time instead of closing it.
      - Plant that fault as worded and keep it as a listed miss with its dead times, and add a second fault (INV3 enlarged, M3 and M6 shrunk) that closes the gap in both directions.
-     - The faults ``inv3_shrunk_m4_enlarged_rise`` and ``_fall`` (``tests/faults/inv3_shrunk_m4_enlarged.patch``, INV3 from 5 fingers to 1 and M4 from 8 to 16 in the schematic and the layout) and ``turn_on_faster_rise`` and ``_fall`` (``tests/faults/turn_on_faster.patch``, INV3 from 5 to 10, M3 from 17 to 6 and M6 from 12 to 4) in ``signoff/tehvrow.toml``. In sign-off's faults check, the closing fault failed both rows at every corner, with dead times of -64 and -83 ps typical, -84 and -121 ps slow and -55 and -62 ps fast (rise and fall). The fault as worded lengthened them to 243 and 148 ps typical, 364 and 232 ps slow and 173 and 105 ps fast, so neither row failed, and both entries stand in ``signoff/pending`` as listed misses with these dead times.
+     - The faults ``inv3_shrunk_m4_enlarged_rise`` and ``_fall`` (``tests/faults/inv3_shrunk_m4_enlarged.patch``, INV3 from 5 fingers to 1 and M4 from 8 to 16 in the schematic and the layout) and ``turn_on_faster_rise`` and ``_fall`` (``tests/faults/turn_on_faster.patch``, INV3 from 5 to 10, M3 from 17 to 6 and M6 from 12 to 4) in ``signoff/tehvrow.toml``. In sign-off's faults check of ``bash .ci/run`` on a fresh clone of commit 050b970 under ``taskset -c 0,1``, the closing fault failed both rows at every corner, with dead times of -64 and -83 ps typical, -84 and -121 ps slow and -55 and -62 ps fast (rise and fall). The fault as worded lengthened them to 243 and 148 ps typical, 364 and 232 ps slow and 173 and 105 ps fast, so neither row failed, and both entries stand in ``signoff/pending`` as listed misses with these dead times.
    * - R3
      - high
      - Under a planted layout fault a bench finds no net N2 or N3, because only nets labelled in the layout's top cell keep their names.
      - Label N1 to N4 in the layout's top cell as well as in the schematic.
-     - ``cells/tehvrow_buf_dp/layout.py`` labels N1 to N4 on Metal1 in the top cell, and the extracted netlist keeps the four names. Under the planted layout faults above, sign-off's dead-time bench found N2 and N3 in each patched layout and measured both dead times at every corner.
+     - ``cells/tehvrow_buf_dp/layout.py`` labels N1 to N4 on Metal1 in the top cell, and the extracted netlist keeps the four names. Under the four planted faults above, in the same run, sign-off's dead-time bench found N2 and N3 in each patched layout and measured both dead times at every corner.
    * - R4
      - high
      - Structures with their own supply pads in shared rows join through the merged NWell and the shared rail, and the bank's taps short its ground pad to the substrate.
@@ -52,7 +52,7 @@ First review
      - high
      - Characterisation on 7 by 7 grids needs about 97 core-minutes, so CI on 2 cores would pass 60 minutes.
      - A budget in core-minutes, grids fixed in the repository, one thread per ngspice run, and a timed 2-core run whenever a heavy stage is added.
-     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``, ``.ci/run`` on a fresh clone of commit ed81a4c under ``taskset -c 0,1`` spent 2.84 core-minutes on characterisation and 7.02 core-minutes in all, in 4.5 minutes of wall time. The buffer's own grid of 5 by 5, with its input ramp resolved in 4 steps, took 2.35 of those core-minutes (see ``doc/characterisation.rst``, Budget). With ``tehvrow_buf_dp`` added, ``.ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1`` spent 12.86 core-minutes on characterisation and 38.86 core-minutes in all, in 22.2 minutes of wall time.
+     - The stage table that ``make check`` and ``.ci/run`` print, with wall and CPU seconds of each stage, and the characterisation's own ngspice CPU time for each corner. The grids are fixed in ``tech/characterise.toml``. With ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``, ``.ci/run`` on a fresh clone of commit ed81a4c under ``taskset -c 0,1`` spent 2.84 core-minutes on characterisation and 7.02 core-minutes in all, in 4.5 minutes of wall time. The buffer's own grid of 5 by 5, with its input ramp resolved in 4 steps, took 2.35 of those core-minutes (see ``doc/characterisation.rst``, Budget). With ``tehvrow_buf_dp`` added, ``.ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1`` spent 12.86 core-minutes on characterisation and 38.86 core-minutes in all, in 22.2 minutes of wall time. That total counted some stages twice, because builds that sign-off made for its planted faults and the dual-path study's own build wrote rows to the same table. Each stage now appears once, and a stage inside another writes no row (``tests/test_stage.py``). On commit 050b970, with the buffers' first table load at 2.7 fF, ``.ci/run`` under ``taskset -c 0,1`` spent 18.93 core-minutes on characterisation and 51.67 in all, in 29.0 minutes of wall time (``doc/characterisation.rst``, Budget).
    * - R8
      - medium
      - The full configuration names cells the first release lacks, so ``--release`` can never pass on it.
@@ -129,8 +129,10 @@ hv models, and the results are below. Each case that held stays open in
 Dead time of the dual-path buffer at the plan's first-guess sizes (INV1 1/2 um,
 INV2 6/12 um, INV3 1/2 um, M3 24 um, M6 12 um, M4 6 um, M5 12 um, M1 54 um,
 M2 27 um), schematic only, 100 MHz with 0.5 ns edges into 1 pF, made by
-``build/venv/bin/python benches/review/run_dead_time_corners.py``. VTN and VTP
-are the constant-current thresholds (100 nA x W/L) of M2 and M1.
+``build/venv/bin/python benches/review/run_dead_time_corners.py`` on commit
+050b970. VTN and VTP are the constant-current thresholds (100 nA x W/L) of M2
+and M1. ``tests/test_review_benches.py`` runs the typical corner again and
+holds it to the first row of the table.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +176,8 @@ gap and with a crossing that never comes.
 Peak bounce of the bank's ground with eight drivers of 27 units, each into
 1 pF, a 1 nH and 0.1 ohm ground pad, 0.5 ns input edges and the typical corner,
 quiet drivers with their inputs held high, made by
-``build/venv/bin/python benches/review/run_bank_ground_return.py``. Its peak,
+``build/venv/bin/python benches/review/run_bank_ground_return.py`` on commit
+050b970. Its peak,
 lowest point and charge are tested on a synthetic table with a known integral in
 ``tests/test_review_benches.py``.
 

@@ -98,10 +98,11 @@ same for the fall. The study ``tehvrow/studies/dual_path.py`` takes each left
 side as the predicted gap. The inequalities size the cell and are never a pass
 mark. Sign-off judges the simulated dead time.
 
-The figures on this page come from ``make dual-path-study`` on the netlist that
-sign-off extracts from the layout, ``build/extracted/tehvrow_buf_dp.spice``, with
-wire resistance (``parasitics = "rc"``), in ``bash .ci/run`` on a fresh clone of commit a4634e3 under ``taskset -c 0,1``. The cell is
-51.36 um wide and carries its own ties, and its layout, ``layout.py``, draws
+Apart from the schematic search under Choice of sizes, the figures on this page
+come from ``make dual-path-study`` on the netlist that sign-off extracts from the
+layout, ``build/extracted/tehvrow_buf_dp.spice``, with wire resistance
+(``parasitics = "rc"``), in ``bash .ci/run`` on a fresh clone of commit 050b970
+under ``taskset -c 0,1``. The cell is 51.36 um wide and carries its own ties, and its layout, ``layout.py``, draws
 the finger counts of the table above.
 
 On-resistance model
@@ -276,10 +277,12 @@ without those capacitors, c2 differs by 190 fF and c3 by 80 fF, within 1 %.
 The extracted wire on each path adds 7.5 ohm to r3n, 4.3 ohm to r3p, 18.6 ohm
 to r3, 36.9 ohm to r4, 46.6 ohm to r5 and 20.5 ohm to r6, and the wiring
 capacitors on N2 and N3 sum to 17.3 fF and 10.6 fF. The same study on the
-schematic netlist (``--netlist build/netlist/tehvrow_buf_dp.spice``), where
-every wire is zero and each device is one instance of many fingers, gave c2 of
-135 fF to 147 fF and c3 of 48 fF to 53 fF. The reason that the extracted c2 is
-lower, although it carries 17 fF of wiring more, was not looked into.
+schematic netlist, run on commit 050b970 as ``python -m tehvrow.studies.dual_path
+--netlist build/netlist/tehvrow_buf_dp.spice``, where every wire is zero and each
+device is one instance of many fingers, gave c2 of 135 fF to 147 fF (of which
+13.6 fF to 14.6 fF the drivers' own) and c3 of 48.2 fF to 52.9 fF (4.5 fF to
+4.8 fF). The reason that the extracted c2 is lower, although it carries 17 fF
+of wiring more, was not looked into.
 
 Predicted and simulated gaps
 ----------------------------

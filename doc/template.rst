@@ -220,7 +220,7 @@ Unit device pair
 cell's width is set by the contacted gate pitch and not by W, so the unit takes
 the whole 2.92 um that one finger pair of the row allows. The split gives equal
 fanout-of-4 rise and fall delays at the typical corner (tt, 3.30 V, 25 C). The
-sweep below was made by ``make unit-ratio``, which runs
+sweep below was made by ``make unit-ratio`` on commit 050b970, which runs
 ``benches/unit_ratio.sp`` on the schematic without wiring parasitics.
 
 .. list-table::
