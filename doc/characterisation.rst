@@ -452,7 +452,7 @@ under ``taskset -c 0,1``, with no other job on the machine.
    * - install, layouts, netlists, LEF and extraction
      - 30.6
      - 30.0
-     - 0.51
+     - 0.50
    * - characterise, typ_3p30V_25C
      -
      -
@@ -489,6 +489,10 @@ under ``taskset -c 0,1``, with no other job on the machine.
      - 72.9
      - 77.0
      - 1.28
+   * - Liberty, Verilog, datasheets, platform scripts and pin access
+     - 9.6
+     - 9.6
+     - 0.16
    * - the whole run
      - 1740.9
      - 3100.2
