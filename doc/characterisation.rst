@@ -225,8 +225,8 @@ them.
 ``straps.toml`` lists the conductors that carry these currents, each with its
 layer, width and the number of equal paths that share the current.
 ``tech/current_density.toml`` holds the allowed average currents of the kit's
-document "SG13G2 Process Specification": 1 mA per um of Metal1, 0.3 mA a
-contact and 0.4 mA a Via1. The bench fails when one path carries more than its
+document "SG13G2 Process Specification": 1 mA per um of Metal1, 2 mA per um
+of Metal2, 0.3 mA a contact and 0.4 mA a Via1. The bench fails when one path carries more than its
 layer allows at any corner. A contact of the output's NMOS columns is charged
 with the whole output current, though it carries only the falling edges.
 

@@ -34,7 +34,7 @@ SCHEMA = {
 }
 
 RULES = [
-    "Gat.a3", "Gat.a4", "Gat.c", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "Gat.a3", "Gat.a4", "Gat.b", "Gat.c", "Gat.d", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "V1.a", "V1.c", "V1.c1",
     "NW.a", "NW.b", "NW.c1", "NW.d1", "NW.e1", "NW.f1",
     "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1",

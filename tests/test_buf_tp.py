@@ -21,10 +21,12 @@ def drawn(root):
     def net(label):
         texts = [shape.text for shape in top.shapes(layout.layer(*layout_file.LAYERS["Metal1.text"])).each()
                  if shape.is_text()]
-        found = [text for text in texts if text.string == label]
-        assert len(found) == 1, f"{CELL} has {len(found)} labels {label}"
-        point = found[0].trans.disp
-        return region("Metal1").interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        found = [text.trans.disp for text in texts if text.string == label]
+        assert found, f"{CELL} has no label {label}"
+        probes = db.Region()
+        for point in found:
+            probes.insert(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        return region("Metal1").interacting(probes)
 
     def band(low, high):
         return db.Region(db.Box(-10000, round(low * 1000), 100000, round(high * 1000)))

@@ -142,6 +142,7 @@ def test_densities(case):
 def test_project_densities(root):
     limits = densities(root / "tech" / "current_density.toml")
     assert limits["Metal1"][0] == "per_um"
+    assert limits["Metal2"][0] == "per_um"
     assert limits["Cont"][0] == "each"
 
 
@@ -182,6 +183,8 @@ def test_buffer_straps(root):
     found = straps(root / "cells" / BUFFER / "straps.toml", densities(root / "tech" / "current_density.toml"))
     assert [strap for strap in found if isinstance(strap, Strap)] == [
         Strap("output bar Y", "Metal1", "output", 1, 0.88),
+        Strap("Y bridge over the second gate feed", "Metal2", "output", 1, 0.42),
+        Strap("Via1 at each end of the Y bridge", "Via1", "output", 2, 0.0),
         Strap("drain straps of stage 4", "Metal1", "output", 14, 0.16),
         Strap("source straps of stage 4", "Metal1", "supply", 14, 0.16),
         Strap("NMOS drain contacts of stage 4", "Cont", "output", 28, 0.0),

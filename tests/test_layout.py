@@ -78,3 +78,25 @@ def test_drawn_cells_pin_only_their_ports(draw, name):
         assert names, f"{name}: pin shape {polygon.bbox()} carries no port label"
         carried |= names
     assert carried == ports
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_gate_feed(template, side):
+    import klayout.db as db
+    cell = layout.Cell("tehvrow_feed", 6, template)
+    landing, via = cell.gate_feed(1.5, 1.35, via=side)
+
+    def boxes(name):
+        return [shape.box for shape in cell.top.shapes(cell.layers[name]).each()]
+
+    r = template.rules
+    cuts = boxes("Cont")
+    assert len(cuts) == 2 and all(round(box.width() / 1000, 3) == r["Cnt.a"] for box in cuts)
+    assert min(abs(a.left - b.right) for a in cuts for b in cuts if a != b) / 1000 == pytest.approx(r["Cnt.b"])
+    [cut] = boxes("Via1")
+    metal = db.Box(*(layout.um(value) for value in landing))
+    assert all(metal.contains(box.p1) and metal.contains(box.p2) for box in cuts + [cut])
+    assert (cut.center().x < min(box.left for box in cuts)) == (side == "left")
+    assert landing[3] - landing[1] == pytest.approx(r["V1.a"] + 2 * r["V1.c"])
+    assert (via[0], via[1]) == pytest.approx((cut.center().x / 1000, cut.center().y / 1000))
+    assert boxes("Metal2") and boxes("GatPoly")

@@ -363,6 +363,16 @@ def test_read_small(tmp_path, template):
     assert columns.drawing == {"VSS": [2.0, 4.0], "VDD": [2.0, 4.0]}
 
 
+def output_in_two_pieces(parts):
+    parts["labels"].append(("Y", 5.0, 0.8))
+
+
+def test_read_output_in_pieces(tmp_path, template):
+    # an output bar cut and bridged in Metal2 has a label on each piece; the lower drain at 5 um joins Y
+    columns = read(draw(tmp_path / "small.gds", template, output_in_two_pieces), "small", "Y", template)
+    assert columns.drawing == {"VSS": [2.0, 4.0, 6.0], "VDD": [2.0, 4.0]}
+
+
 def tie_beside_drain(parts):
     parts["devices"].append(("Activ", (3.76, 0.44, 4.24, 1.17)))
 

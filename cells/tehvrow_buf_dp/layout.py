@@ -6,7 +6,7 @@ lower Metal1 bar, and further right N2 and N3 run on the same two levels to the 
 M5's N3 columns and M4's N2 columns stand between N4 columns, so Metal2 joins them."""
 import math
 
-from tehvrow.layout import Cell, main, um
+from tehvrow.layout import M2_SPACE, M2_WIDTH, VIA_GAP, Cell, main, snap, um
 
 NAME = "tehvrow_buf_dp"
 
@@ -21,15 +21,6 @@ M1 = 27
 M2 = 27
 
 GRID = 0.005
-
-# kit rules of Metal2, which the template does not hold
-M2_WIDTH = 0.20
-M2_ENCLOSURE = 0.005
-M2_ENDCAP = 0.05
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def plan(t, pitch, span, extra):
@@ -101,7 +92,7 @@ def build(t):
     if upper[1] + r["M1.b"] > p_low + 1e-9:
         raise ValueError(f"{NAME}: three Metal1 levels do not fit between the bands")
     middle = (channel[0] + channel[1]) / 2
-    low_mid, high_mid = (lower[0] + lower[1]) / 2, (upper[0] + upper[1]) / 2
+    high_mid = (upper[0] + upper[1]) / 2
 
     def col(origin, j):
         left, right = cell.column(origin, j)
@@ -209,7 +200,9 @@ def build(t):
         to_rail(xc, "top")
         to_rail(xc, "bottom")
 
-    # N1 contact, past a split drain column
+    # N1: fed at INV3's first source column by two contacts under the channel from INV2's last drain,
+    # and through Metal2 in the gap past M4. Drains of INV3 left of the feed are split. INV2's last
+    # drain is widened across the gap to hold the Via1 of that Metal2.
     n1_contact = inv3_sources[0]
     for xc in inv3_drains:
         if xc < n1_contact:
@@ -217,9 +210,13 @@ def build(t):
             stub(xc, "bottom")
         else:
             full(xc)
-    cell.box("Metal1", d2[-1] - strap, channel[0], n1_contact + land, channel[1])
-    cell.poly_contact(n1_contact, middle)
-    label("N1", (d2[-1] + n1_contact) / 2, middle)
+    via_side = via_side_x(r)
+    cell.box("Metal1", d2[-1] - via_side, n_high, d2[-1] + via_side, p_low)
+    n1_via = (d2[-1], middle)
+    cell.via1(*n1_via)
+    n1_start = cell.poly_feed(n1_contact, middle, columns=2)
+    cell.box("Metal1", d2[-1] - strap, channel[0], n1_start[2] + endcap, channel[1])
+    label("N1", (d2[-1] + n1_start[0]) / 2, middle)
 
     # M5 over M4
     top_n4 = [col(xs, j) for j in range(0, M5 + 1, 2)]
@@ -246,7 +243,33 @@ def build(t):
     for xc in m6[1::2]:
         stub(xc, "bottom")
 
-    # N1 poly bar
+    # output gate feeds in the tie column between M3 and M6 and the output stage: N2 above with its
+    # Via1 on the right, N3 below with its Via1 on the left, so that their Metal2 never meet
+    tie_x = margin + ties["top"][-2] + t.tie_width / 2
+    n2_tie, n2_tie_via = cell.gate_feed(tie_x, p_low - r["M1.b"] - via_height(r), via="right")
+    n3_tie, n3_tie_via = cell.gate_feed(tie_x, lower[0], via="left")
+    n2_bar = (m3[1] - strap, upper[0], n2_tie[0], upper[1])
+    n3_bar = (m6[1] - strap, lower[0], n3_tie[0], lower[1])
+    cell.box("Metal1", *n2_bar)
+    cell.box("Metal1", *n3_bar)
+    label("N2", (n2_bar[0] + n2_bar[2]) / 2, (upper[0] + upper[1]) / 2)
+    label("N3", (n3_bar[0] + n3_bar[2]) / 2, (lower[0] + lower[1]) / 2)
+
+    # N1's second feed, in the gap between M4's last column and M6's first drain, short of the
+    # landing where N3's Metal2 drops onto M6's drains
+    n3_drop = (m6[1], lower[1] - via_height(r) / 2)
+    n1_gap = (bottom_n4[-1] + strap + r["M1.b"], n3_drop[0] - via_end_x(r) - r["M1.b"])
+    n1_feed = cell.poly_feed(n1_gap[0] + endcap + half_cut, (lower[0] + channel[1]) / 2, columns=1, rows=2)
+    n1_middle_via = (n1_gap[1] - via_end_x(r), n1_feed[1] + via_height(r) / 2)
+    cell.box("Metal1", n1_gap[0], lower[0], n1_gap[1], channel[1])
+    cell.via1(*n1_middle_via)
+
+    # N2's Metal2 rises onto M3's drains left of that feed, where no channel runs beside the bar
+    n2_rise = (max(xc for xc in m3[1::2] if xc + via_end_x(r) + r["M1.b"] <= n1_gap[0] + 1e-9),
+               upper[0] + via_height(r) / 2)
+
+    # N1 poly bar, as tall as the gap allows
+    bar = (n_high + r["Gat.d"], p_low - r["Gat.d"])
     top_gates = [cell.gate(x3, j) for j in range(INV3)] + [cell.gate(xs, j) for j in range(M5)] + \
         [cell.gate(x["M3"], j) for j in range(M3)]
     bottom_gates = [cell.gate(x3, j) for j in range(INV3)] + [cell.gate(xs, j) for j in range(M4)] + \
@@ -255,58 +278,25 @@ def build(t):
         cell.box("GatPoly", left, middle, right, p_low)
     for left, right in bottom_gates:
         cell.box("GatPoly", left, n_high, right, middle)
-    bar_left = min(n1_contact - poly_half, top_gates[0][0])
-    bar_right = max(top_gates[-1][1], bottom_gates[-1][1])
-    cell.box("GatPoly", bar_left, middle - poly_half, bar_right, middle + poly_half)
+    n1_bar_right = max(top_gates[-1][1], bottom_gates[-1][1])
+    cell.box("GatPoly", n1_start[0] - r["Cnt.d"], bar[0], n1_bar_right, bar[1])
 
-    # output gate contacts
+    # output bars: N2 over the upper half of the gap, N3 over the lower half, each fed at both ends
     xo = x["output"]
-    contact = margin + ties["top"][-2] + t.tie_width / 2
     output_gates = [cell.gate(xo, j) for j in range(M1)]
-    cell.poly_contact(contact, high_mid)
-    cell.poly_contact(contact, low_mid)
-    cell.box("GatPoly", contact - poly_half, high_mid - poly_half, output_gates[-1][1], high_mid + poly_half)
-    cell.box("GatPoly", contact - poly_half, low_mid - poly_half, output_gates[-1][1], low_mid + poly_half)
+    split_y = (bar[0] + bar[1]) / 2
+    n3_poly = (bar[0], snap(split_y - r["Gat.b"] / 2))
+    n2_poly = (snap(split_y + r["Gat.b"] / 2), bar[1])
+    poly_left = min(n2_tie[0], n3_tie[0]) + endcap - r["Cnt.d"]
+    if poly_left - n1_bar_right < r["Gat.b"] - 1e-9:
+        raise ValueError(f"{NAME}: the N1 bar comes within {poly_left - n1_bar_right:.3f} um of the output bars")
+    cell.box("GatPoly", poly_left, n2_poly[0], output_gates[-1][1], n2_poly[1])
+    cell.box("GatPoly", poly_left, n3_poly[0], output_gates[-1][1], n3_poly[1])
     for left, right in output_gates:
-        cell.box("GatPoly", left, high_mid, right, p_low)
-        cell.box("GatPoly", left, n_high, right, low_mid)
-    n2_bar = (m3[1] - strap, upper[0], contact + land, upper[1])
-    n3_bar = (m6[1] - strap, lower[0], contact + land, lower[1])
-    cell.box("Metal1", *n2_bar)
-    cell.box("Metal1", *n3_bar)
-    label("N2", (n2_bar[0] + n2_bar[2]) / 2, high_mid)
-    label("N3", (n3_bar[0] + n3_bar[2]) / 2, low_mid)
+        cell.box("GatPoly", left, n2_poly[0], right, p_low)
+        cell.box("GatPoly", left, n_high, right, n3_poly[1])
 
-    # metal2 paths: the N2 drop stands right of the N3 drop, so that the two never cross
-    via = r["V1.a"] / 2
-    via_side = via + r["V1.c"]
-    via_end = via + r["V1.c1"]
-    m2_half = max(M2_WIDTH / 2, via + M2_ENCLOSURE)
-    m2_end = via + M2_ENDCAP
-    drop_n3 = m6[1]
-    drop_n2 = max(drop_n3 + pitch, m3[1])
-    if drop_n2 + via_end > n2_bar[2] + 1e-9:
-        raise ValueError(f"{NAME}: the N2 bar ends before its Metal2 drop")
-    y_top = snap((p_low + p_high) / 2)
-    y_bottom = snap((n_low + n_high) / 2)
-
-    def cut(xc, yc):
-        cell.box("Via1", xc - via, yc - via, xc + via, yc + via)
-
-    paths = ((n3_columns, y_top, drop_n3, low_mid), (n2_columns, y_bottom, drop_n2, high_mid))
-    for columns, yc, drop, level in paths:
-        for xc in columns:
-            cell.box("Metal1", xc - via_side, yc - via_end, xc + via_side, yc + via_end)
-            cut(xc, yc)
-        cell.box("Metal1", drop - via_end, level - via_side, drop + via_end, level + via_side)
-        cut(drop, level)
-        cell.box("Metal2", min(columns) - m2_end, yc - m2_half, drop + m2_half, yc + m2_half)
-        if level < yc:
-            cell.box("Metal2", drop - m2_half, level - m2_end, drop + m2_half, yc + m2_half)
-        else:
-            cell.box("Metal2", drop - m2_half, yc - m2_half, drop + m2_half, level + m2_end)
-
-    # output stage and Y bar
+    # output stage: sources to the rails, drains across the gap joined by the Y bar
     out = [col(xo, j) for j in range(M1 + 1)]
     for xc in out[0::2]:
         to_rail(xc, "top")
@@ -316,7 +306,79 @@ def build(t):
     y_bar = (out[1] - strap, n_high + r["M1.b"], out[-1 if M1 % 2 else -2] + strap, p_low - r["M1.b"])
     cell.box("Metal1", *y_bar)
     cell.pin("Y", *y_bar)
+
+    # the far ends of the output bars, fed in the last tie column, the Via1 of N2 right and of N3 left
+    feed_width = 2 * endcap + 2 * r["Cnt.a"] + r["Cnt.b"] + VIA_GAP + r["V1.a"]
+    end_x = snap(max(margin + ties["top"][-1] + t.tie_width / 2, y_bar[2] + r["M1.e"] + feed_width / 2))
+    n2_end, n2_end_via = cell.gate_feed(end_x, p_low - r["M1.b"] - via_height(r), via="right")
+    n3_end, n3_end_via = cell.gate_feed(end_x, lower[0], via="left")
+    if min(n2_end[0], n3_end[0]) - y_bar[2] < r["M1.e"] - 1e-9:
+        raise ValueError(f"{NAME}: the far feeds of the output bars come too near the Y bar")
+    if cell.width - max(n2_end[2], n3_end[2]) < r["M1.b"] / 2 - 1e-9:
+        raise ValueError(f"{NAME}: the far feeds of the output bars come too near the cell's edge")
+    n2_vias, n3_vias = [n2_tie_via, n2_end_via], [n3_tie_via, n3_end_via]
+    poly_right = max(n2_end[2], n3_end[2]) - endcap + r["Cnt.d"]
+    cell.box("GatPoly", output_gates[-1][1], n2_poly[0], poly_right, n2_poly[1])
+    cell.box("GatPoly", output_gates[-1][1], n3_poly[0], poly_right, n3_poly[1])
+
+    # metal2: N1 over the PMOS band at its middle, N3 above it, N2 over the NMOS band
+    m2_half = M2_WIDTH / 2
+    y_n1 = snap((p_low + p_high) / 2)
+    y_n3 = snap(p_high - via_end_x(r))
+    y_n2 = snap((n_low + n_high) / 2)
+    if y_n3 - y_n1 < M2_WIDTH + M2_SPACE - 1e-9:
+        raise ValueError(f"{NAME}: the Metal2 of N1 and N3 come too close over the PMOS band")
+
+    def vertical(xc, y1, y2):
+        cell.box("Metal2", xc - m2_half, min(y1, y2) - m2_half, xc + m2_half, max(y1, y2) + m2_half)
+
+    def horizontal(x1, x2, yc):
+        cell.box("Metal2", min(x1, x2) - m2_half, yc - m2_half, max(x1, x2) + m2_half, yc + m2_half)
+
+    def column_via(xc, yc):
+        cell.box("Metal1", xc - via_side_x(r), yc - via_end_x(r), xc + via_side_x(r), yc + via_end_x(r))
+        cell.via1(xc, yc)
+
+    def landing_via(xc, yc):
+        cell.box("Metal1", xc - via_end_x(r), yc - via_side_x(r), xc + via_end_x(r), yc + via_side_x(r))
+        cell.via1(xc, yc)
+
+    vertical(n1_via[0], n1_via[1], y_n1)
+    horizontal(n1_via[0], n1_middle_via[0], y_n1)
+    vertical(n1_middle_via[0], n1_middle_via[1], y_n1)
+
+    # N3 and N2 each in two pieces: from M5 or M4 onto the drains of M6 or M3, and from the tie
+    # column's feed along the output stage
+    for xc in n3_columns:
+        column_via(xc, y_n3)
+    landing_via(*n3_drop)
+    horizontal(min(n3_columns), n3_drop[0], y_n3)
+    vertical(n3_drop[0], n3_drop[1], y_n3)
+    horizontal(n3_vias[0][0], max(v[0] for v in n3_vias), y_n3)
+    for xc, yc in n3_vias:
+        vertical(xc, yc, y_n3)
+
+    for xc in n2_columns:
+        column_via(xc, y_n2)
+    landing_via(*n2_rise)
+    horizontal(min(n2_columns), n2_rise[0], y_n2)
+    vertical(n2_rise[0], n2_rise[1], y_n2)
+    horizontal(n2_vias[0][0], max(v[0] for v in n2_vias), y_n2)
+    for xc, yc in n2_vias:
+        vertical(xc, yc, y_n2)
     return cell
+
+
+def via_height(r):
+    return r["V1.a"] + 2 * r["V1.c"]
+
+
+def via_side_x(r):
+    return r["V1.a"] / 2 + r["V1.c"]
+
+
+def via_end_x(r):
+    return r["V1.a"] / 2 + r["V1.c1"]
 
 
 if __name__ == "__main__":

@@ -1,10 +1,20 @@
 """Stages 1 and 2 share a source column, and so do stages 3 and 4, so that the 40 fingers fit in
-the gap between two tap columns. Each stage's output reaches the next stage's poly contact through
-a Metal1 channel in the middle of the gap; where it crosses a drain column, that column is split
-into a lower and an upper bar."""
-from tehvrow.layout import Cell, main
+the gap between two tap columns. Stage 2's output reaches stage 3 through a Metal1 channel in the
+middle of the gap, over stage 3's poly bar, with two contacts at each of its source columns; the
+drain columns that it crosses are split into a lower and an upper bar. Stage 3's output drops to a
+Metal2 strap over the NMOS band, which rises into notches of the Y bar to feed stage 4's bar at
+several source columns. Stages 3 and 4 have bars as tall as the gap allows."""
+from tehvrow.layout import M2_ENCLOSURE, M2_ENDCAP, M2_WIDTH, Cell, main
 
 STAGES = (1, 3, 9, 27)
+
+# source column of strip B where stage 4's bar is fed a second time, about two thirds along it
+STAGE4_FEED = 27
+
+# the Y bridge is sized for the output current at the fast corner, 2 mA/um of Metal2 and 0.4 mA a Via1
+BRIDGE_WIDTH = 0.42
+V1_SPACE = 0.22
+M2_WIDE_SPACE = 0.22
 
 
 def build(t):
@@ -50,11 +60,11 @@ def build(t):
         3: [cell.gate(xb, j) for j in range(0, 9)],
         4: [cell.gate(xb, j) for j in range(9, 36)],
     }
-    # the contact of each stage's gate bar: stage 1's is the input; the others sit over the
-    # second source column of their stage, past the first drain column
-    contact_x = {2: col(xa, 3), 3: col(xb, 1), 4: col(xb, 11)}
-    # the first drain column of stages 2, 3 and 4 is split: the channel passes through it
-    split = {2: drains[2][0], 3: drains[3][0], 4: drains[4][0]}
+    # stage 2 feeds its bar at the second source column; stage 3's drains are split, but the last,
+    # so that stage 2's channel runs over stage 3's bar
+    contact_x = {2: col(xa, 3)}
+    split = {2: drains[2][0]}
+    split_columns = set(drains[3][:-1]) | set(split.values())
 
     strap = r["Cnt.a"] / 2        # half width of a drain or source strap, as the PCell's columns
     lower = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
@@ -64,6 +74,7 @@ def build(t):
         raise ValueError(f"{cell.name}: three Metal1 levels do not fit between the bands")
     middle = (channel[0] + channel[1]) / 2
     poly_half = half_cut + r["Cnt.d"]
+    bar = (n_high + r["Gat.d"], p_low - r["Gat.d"])
 
     # sources to the rails
     for x in sources:
@@ -74,35 +85,82 @@ def build(t):
     for stage, spans in gates.items():
         for left, right in spans:
             cell.box("GatPoly", left, n_high, right, p_low)
-        if stage > 1:
-            cell.box("GatPoly", spans[0][0], middle - poly_half, spans[-1][1], middle + poly_half)
-            cell.poly_contact(contact_x[stage], middle)
+    cell.box("GatPoly", gates[2][0][0], middle - poly_half, gates[2][-1][1], middle + poly_half)
+    cell.poly_contact(contact_x[2], middle)
+    for stage in (3, 4):
+        cell.box("GatPoly", gates[stage][0][0], bar[0], gates[stage][-1][1], bar[1])
 
     # drains: split columns reach the lower and upper bars, the others cross the gap
     for stage, columns in drains.items():
         for x in columns:
-            if x == split.get(stage):
+            if x in split_columns:
                 cell.box("Metal1", x - strap, n_high, x + strap, lower[1])
                 cell.box("Metal1", x - strap, upper[0], x + strap, p_low)
-            else:
+            elif stage != 4:
                 cell.box("Metal1", x - strap, n_high, x + strap, p_low)
         if stage in (2, 3):
             cell.box("Metal1", columns[0] - strap, lower[0], columns[-1] + strap, lower[1])
             cell.box("Metal1", columns[0] - strap, upper[0], columns[-1] + strap, upper[1])
 
-    # stage 4: the split column's bars reach the next drain, and the drains from there on join in Y
-    x4 = drains[4]
-    cell.box("Metal1", x4[0] - strap, lower[0], x4[1] + strap, lower[1])
-    cell.box("Metal1", x4[0] - strap, upper[0], x4[1] + strap, upper[1])
-    y_bar = (x4[1] - strap, n_high + r["M1.b"], x4[-1] + strap, p_low - r["M1.b"])
-    cell.box("Metal1", *y_bar)
-    cell.pin("Y", *y_bar)
-
-    # channels: each stage's last drain to the next stage's contact
+    # stage 3: two contacts at each source column under stage 2's channel
     land = half_cut + endcap
-    for stage in (3, 4):
-        start = drains[stage - 1][-1]
-        cell.box("Metal1", start - strap, channel[0], contact_x[stage] + land, channel[1])
+    feeds3 = [col(xb, j) for j in range(1, 9, 2)]
+    reach = 0.0
+    for x in feeds3:
+        x1, _, x2, _ = cell.poly_feed(x, middle, columns=2)
+        reach = x2 + endcap
+    cell.box("Metal1", drains[2][-1] - strap, channel[0], reach, channel[1])
+
+    # stage 3's output: its last drain widened across the gap to hold a Via1, and a Metal2 strap over
+    # the NMOS band
+    out3 = drains[3][-1]
+    via_half = r["V1.a"] / 2 + r["V1.c"]
+    cell.box("Metal1", out3 - via_half, n_high, out3 + via_half, p_low)
+    cell.via1(out3, middle)
+    m2_half = M2_WIDTH / 2
+    y_strap = (n_low + n_high) / 2
+
+    # stage 4, first feed: two contacts on its first gate, reached from stage 3's last drain in Metal1
+    first = gates[4][0]
+    x_first = (first[0] + first[1]) / 2
+    x1, y1, x2, y2 = cell.poly_feed(x_first, (bar[0] + bar[1]) / 2, columns=1, rows=2)
+    cell.box("Metal1", x1, y1 - endcap, x2, y2 + endcap)
+    cell.box("Metal1", out3, channel[0], x2, channel[1])
+
+    # the Y bar, cut at the second feed's source column and bridged over it in Metal2
+    x4 = drains[4]
+    feed = col(xb, STAGE4_FEED)
+    left, right = col(xb, STAGE4_FEED - 1), col(xb, STAGE4_FEED + 1)
+    if not {STAGE4_FEED - 1, STAGE4_FEED + 1} <= set(range(10, 37, 2)):
+        raise ValueError(f"{cell.name}: column {STAGE4_FEED} of strip B does not stand between two drains of stage 4")
+    y_bar = (n_high + r["M1.b"], p_low - r["M1.b"])
+    cell.box("Metal1", x4[0] - strap, y_bar[0], left + strap, y_bar[1])
+    cell.box("Metal1", right - strap, y_bar[0], x4[-1] + strap, y_bar[1])
+    for x in x4:
+        cell.box("Metal1", x - strap, n_high, x + strap, p_low)
+    cell.pin("Y", x4[0] - strap, y_bar[0], left + strap, y_bar[1])
+    cell.pin("Y", right - strap, y_bar[0], x4[-1] + strap, y_bar[1])
+
+    # second feed: two contacts and a Via1 at the bottom of the cut, fed from the strap
+    landing, via = cell.gate_feed(feed, lower[0])
+    if landing[0] - (left + strap) < r["M1.e"] - 1e-9 or (right - strap) - landing[2] < r["M1.e"] - 1e-9:
+        raise ValueError(f"{cell.name}: the second feed of stage 4 comes too near the Y bar")
+    cell.box("Metal2", out3 - m2_half, y_strap - m2_half, out3 + m2_half, middle)
+    cell.box("Metal2", out3 - m2_half, y_strap - m2_half, via[0] + m2_half, y_strap + m2_half)
+    cell.box("Metal2", via[0] - m2_half, y_strap - m2_half, via[0] + m2_half, via[1])
+
+    # the bridge: two Via1 on each side, high in the gap, clear of the feed's Via1
+    cut = r["V1.a"] / 2
+    bridge_low = via[1] + cut + M2_ENDCAP + M2_WIDE_SPACE
+    y_bridge_via = bridge_low + M2_ENCLOSURE + cut
+    if y_bridge_via + cut + r["V1.c"] > y_bar[1] + 1e-9:
+        raise ValueError(f"{cell.name}: the bridge's Via1 do not fit under the top of the Y bar")
+    bridge_vias = [left + strap - r["V1.c"] - cut - k * (r["V1.a"] + V1_SPACE) for k in range(2)] + \
+        [right - strap + r["V1.c"] + cut + k * (r["V1.a"] + V1_SPACE) for k in range(2)]
+    for x in bridge_vias:
+        cell.box("Via1", x - cut, y_bridge_via - cut, x + cut, y_bridge_via + cut)
+    cell.box("Metal2", min(bridge_vias) - cut - M2_ENDCAP, bridge_low,
+             max(bridge_vias) + cut + M2_ENDCAP, bridge_low + BRIDGE_WIDTH)
 
     # input: a contact on stage 1's gate, centred on the Metal1 track nearest the upper bar, and a
     # landing that holds a Via1 on that track

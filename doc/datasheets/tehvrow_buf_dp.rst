@@ -143,19 +143,19 @@ A to Y at typ_3p30V_25C, with an input slew of 400 ps (20 % to 80 %). Delays are
      - fall delay (ps)
      - fall slew (ps)
    * - 2.70
-     - 657
-     - 32.1
-     - 708
-     - 45.0
+     - 671
+     - 33.8
+     - 730
+     - 48.8
    * - 675
-     - 827
-     - 177
-     - 912
-     - 199
+     - 844
+     - 179
+     - 940
+     - 204
    * - 5400
-     - 1510
+     - 1530
      - 1100
-     - 1710
+     - 1750
      - 1210
 
 A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
@@ -169,20 +169,20 @@ A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - fall delay (ps)
      - fall slew (ps)
    * - 2.70
-     - 955
-     - 50.1
-     - 986
-     - 69.7
+     - 978
+     - 52.9
+     - 1020
+     - 75.8
    * - 675
-     - 1210
-     - 272
-     - 1280
-     - 296
+     - 1240
+     - 276
+     - 1330
+     - 305
    * - 5400
-     - 2270
+     - 2300
      - 1710
-     - 2430
-     - 1760
+     - 2480
+     - 1770
 
 A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
 
@@ -195,20 +195,20 @@ A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - fall delay (ps)
      - fall slew (ps)
    * - 2.70
-     - 495
-     - 23.2
-     - 559
-     - 31.6
+     - 505
+     - 24.5
+     - 574
+     - 34.1
    * - 675
-     - 617
-     - 125
-     - 711
-     - 148
+     - 629
+     - 126
+     - 732
+     - 152
    * - 5400
-     - 1090
+     - 1110
      - 761
-     - 1340
-     - 923
+     - 1360
+     - 925
 
 Power
 -----
@@ -262,18 +262,18 @@ Internal energy of each output edge at the middle of the grid, beyond leakage an
    * - typ_3p30V_25C
      - A to Y
      - 675
-     - 2500
      - 2600
+     - 2710
    * - slow_3p00V_125C
      - A to Y
      - 675
-     - 1960
-     - 2030
+     - 2040
+     - 2120
    * - fast_3p60V_m40C
      - A to Y
      - 675
-     - 3190
-     - 3380
+     - 3310
+     - 3510
 
 Drive
 -----
@@ -290,25 +290,25 @@ The cell drives 1.00 pF at 100 MHz from an input whose edges take 0.500 ns from 
      - fall delay (ps)
      - output current (mA)
    * - typ_3p30V_25C
-     - 0.485
-     - 1.60
-     - 858
-     - 948
+     - 0.492
+     - 1.62
+     - 876
+     - 978
      - 0.693
    * - slow_3p00V_125C
-     - 0.434
-     - 1.30
-     - 1270
-     - 1340
+     - 0.440
+     - 1.32
+     - 1290
+     - 1390
      - 0.627
    * - fast_3p60V_m40C
-     - 0.542
-     - 1.95
-     - 637
-     - 735
-     - 0.756
+     - 0.550
+     - 1.98
+     - 649
+     - 757
+     - 0.764
 
-Each conductor but the rails is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). A contact on the output is charged with the whole output current, though it carries only the edges of its own device.
+Each conductor but the rails is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Metal2 2.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). A contact on the output is charged with the whole output current, though it carries only the edges of its own device.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +326,9 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.440 um
      - worst segment
      - 0.440
-     - 0.366
-     - 0.328
-     - 0.410
+     - 0.371
+     - 0.332
+     - 0.415
    * - output bar Y
      - Metal1
      - 0.880 um
@@ -336,7 +336,7 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.880
      - 0.693
      - 0.627
-     - 0.756
+     - 0.764
    * - drain straps of M1 and M2
      - Metal1
      - 0.160 um
@@ -344,15 +344,15 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.160
      - 0.0495
      - 0.0448
-     - 0.0540
+     - 0.0545
    * - source straps of M1 and M2
      - Metal1
      - 0.160 um
      - 14
      - 0.160
-     - 0.0347
-     - 0.0310
-     - 0.0387
+     - 0.0351
+     - 0.0314
+     - 0.0393
    * - NMOS drain contacts of M2
      - Cont
      - one cut
@@ -360,31 +360,31 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.300
      - 0.0247
      - 0.0224
-     - 0.0270
+     - 0.0273
    * - NMOS source contacts of M2
      - Cont
      - one cut
      - 28
      - 0.300
-     - 0.0173
-     - 0.0155
-     - 0.0194
+     - 0.0176
+     - 0.0157
+     - 0.0196
    * - PMOS drain contacts of M1
      - Cont
      - one cut
      - 84
      - 0.300
      - 0.00825
-     - 0.00746
-     - 0.00901
+     - 0.00747
+     - 0.00909
    * - PMOS source contacts of M1
      - Cont
      - one cut
      - 84
      - 0.300
-     - 0.00578
-     - 0.00517
-     - 0.00646
+     - 0.00585
+     - 0.00523
+     - 0.00654
 
 The rails are the row's, 0.440 um wide, and the row's grid feeds them only through its Metal4 straps, one VSS and one VDD strap every 36 um. The cell carries its own ties, so it stands in for the tap columns it covers and can be placed at any site of the row. Each rail is taken as a uniform Metal1 resistor chain held at the straps of its net, and the whole supply current is drawn from it in equal parts at the 14 source columns beside the drain columns of Y. The cell is placed at each of the 75 sites of one column pitch, which puts the strap grid under it at every offset it can take. The table gives the segment that carries the most over these offsets, for a lone cell and for a row of these cells abutting on both sides with the neighbours' orientations that load it most, and where the straps of that rail stand over the cell in that worst case. Positions count from the cell's left edge, and a position below 0 or beyond the cell's width lies under a neighbour.
 
@@ -406,35 +406,35 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - 27.6 to 27.62
      - 26.8 to 27.6
      - 69.3 %
-     - 0.336
-     - 0.301
-     - 0.376
+     - 0.341
+     - 0.305
+     - 0.381
    * - lone
      - FN
      - VSS
      - 23.74 to 23.76
      - 23.76 to 24.56
      - 69.3 %
-     - 0.336
-     - 0.301
-     - 0.376
+     - 0.341
+     - 0.305
+     - 0.381
    * - row, left N, right FN
      - N
      - VDD
      - 27.6 to 27.62
      - 26.8 to 27.6
      - 75.5 %
-     - 0.366
-     - 0.328
-     - 0.410
+     - 0.371
+     - 0.332
+     - 0.415
    * - row, left N, right N
      - FN
      - VSS
      - 23.74 to 23.76
      - 23.76 to 24.56
      - 75.5 %
-     - 0.366
-     - 0.328
-     - 0.410
+     - 0.371
+     - 0.332
+     - 0.415
 
-The worst segment carries 0.410 mA at fast_3p60V_m40C, within the 0.440 mA that the rail may carry.
+The worst segment carries 0.415 mA at fast_3p60V_m40C, within the 0.440 mA that the rail may carry.

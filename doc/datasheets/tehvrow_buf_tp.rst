@@ -119,19 +119,19 @@ A to Y at typ_3p30V_25C, with an input slew of 400 ps (20 % to 80 %). Delays are
      - fall delay (ps)
      - fall slew (ps)
    * - 2.70
-     - 436
-     - 26.4
-     - 453
-     - 23.0
+     - 446
+     - 27.2
+     - 462
+     - 23.7
    * - 675
-     - 553
+     - 563
      - 151
-     - 583
-     - 160
+     - 594
+     - 161
    * - 5400
-     - 1210
+     - 1220
      - 1070
-     - 1360
+     - 1370
      - 1180
 
 A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
@@ -145,19 +145,19 @@ A to Y at slow_3p00V_125C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - fall delay (ps)
      - fall slew (ps)
    * - 2.70
-     - 608
-     - 38.6
-     - 620
-     - 34.9
+     - 622
+     - 39.8
+     - 635
+     - 35.9
    * - 675
-     - 789
-     - 235
-     - 811
-     - 237
+     - 805
+     - 236
+     - 827
+     - 238
    * - 5400
-     - 1810
+     - 1820
      - 1680
-     - 1910
+     - 1930
      - 1720
 
 A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays are taken at 50 % of VDD.
@@ -171,19 +171,19 @@ A to Y at fast_3p60V_m40C, with an input slew of 400 ps (20 % to 80 %). Delays a
      - fall delay (ps)
      - fall slew (ps)
    * - 2.70
-     - 342
-     - 20.4
-     - 358
-     - 16.9
+     - 348
+     - 21.0
+     - 365
+     - 17.3
    * - 675
-     - 423
-     - 104
-     - 456
-     - 121
+     - 430
+     - 105
+     - 464
+     - 122
    * - 5400
-     - 875
-     - 734
-     - 1050
+     - 883
+     - 733
+     - 1060
      - 897
 
 Power
@@ -238,18 +238,18 @@ Internal energy of each output edge at the middle of the grid, beyond leakage an
    * - typ_3p30V_25C
      - A to Y
      - 675
-     - 1890
-     - 1810
+     - 1940
+     - 1870
    * - slow_3p00V_125C
      - A to Y
      - 675
+     - 1510
      - 1470
-     - 1410
    * - fast_3p60V_m40C
      - A to Y
      - 675
-     - 2460
-     - 2350
+     - 2530
+     - 2430
 
 Drive
 -----
@@ -266,25 +266,25 @@ The cell drives 1.00 pF at 100 MHz from an input whose edges take 0.500 ns from 
      - fall delay (ps)
      - output current (mA)
    * - typ_3p30V_25C
-     - 0.441
-     - 1.46
-     - 577
-     - 611
-     - 0.673
+     - 0.445
+     - 1.47
+     - 588
+     - 621
+     - 0.674
    * - slow_3p00V_125C
-     - 0.396
-     - 1.19
-     - 831
-     - 859
+     - 0.399
+     - 1.20
+     - 847
+     - 875
      - 0.612
    * - fast_3p60V_m40C
-     - 0.492
-     - 1.77
-     - 437
-     - 474
+     - 0.496
+     - 1.78
+     - 444
+     - 482
      - 0.737
 
-Each conductor but the rails is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). A contact on the output is charged with the whole output current, though it carries only the edges of its own device.
+Each conductor but the rails is split into equal paths, and each path is taken to carry an equal share. The allowed average currents are those of the kit's document "SG13G2 Process Specification" (Metal1 1.00 mA/um, Metal2 2.00 mA/um, Cont 0.300 mA a cut, Via1 0.400 mA a cut). A contact on the output is charged with the whole output current, though it carries only the edges of its own device.
 
 .. list-table::
    :header-rows: 1
@@ -302,23 +302,39 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.440 um
      - worst segment
      - 0.440
-     - 0.301
-     - 0.270
-     - 0.335
+     - 0.303
+     - 0.272
+     - 0.338
    * - output bar Y
      - Metal1
      - 0.880 um
      - 1
      - 0.880
-     - 0.673
+     - 0.674
      - 0.612
      - 0.737
+   * - Y bridge over the second gate feed
+     - Metal2
+     - 0.420 um
+     - 1
+     - 0.840
+     - 0.674
+     - 0.612
+     - 0.737
+   * - Via1 at each end of the Y bridge
+     - Via1
+     - one cut
+     - 2
+     - 0.400
+     - 0.337
+     - 0.306
+     - 0.369
    * - drain straps of stage 4
      - Metal1
      - 0.160 um
      - 14
      - 0.160
-     - 0.0481
+     - 0.0482
      - 0.0437
      - 0.0527
    * - source straps of stage 4
@@ -326,9 +342,9 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - 0.160 um
      - 14
      - 0.160
-     - 0.0315
-     - 0.0283
-     - 0.0351
+     - 0.0318
+     - 0.0285
+     - 0.0354
    * - NMOS drain contacts of stage 4
      - Cont
      - one cut
@@ -342,9 +358,9 @@ Each conductor but the rails is split into equal paths, and each path is taken t
      - one cut
      - 28
      - 0.300
-     - 0.0158
-     - 0.0142
-     - 0.0176
+     - 0.0159
+     - 0.0143
+     - 0.0177
 
 The rails are the row's, 0.440 um wide, and the row's grid feeds them only through its Metal4 straps, one VSS and one VDD strap in each gap between tap columns, every 36 um. In the gap that the cell fills, the VSS strap stands over 16.08 to 16.88 um and the VDD strap stands over 17.68 to 18.48 um from the cell's left edge, in either orientation. Each rail is taken as a uniform Metal1 resistor chain held at the straps of its net, and the whole supply current is drawn from it in equal parts at the 14 source columns beside the drain columns of Y. The table gives the segment that carries the most, for a lone cell and for a row of these cells with the neighbours' orientations that load it most. A negative position lies under the neighbour to the left.
 
@@ -364,32 +380,32 @@ The rails are the row's, 0.440 um wide, and the row's grid feeds them only throu
      - VSS
      - 16.88 to 18.365
      - 53.3 %
-     - 0.235
-     - 0.211
-     - 0.262
+     - 0.237
+     - 0.213
+     - 0.264
    * - lone
      - FN
      - VDD
      - 16.195 to 17.68
      - 53.3 %
-     - 0.235
-     - 0.211
-     - 0.262
+     - 0.237
+     - 0.213
+     - 0.264
    * - row, left N, right FN
      - N
      - VSS
      - 16.88 to 18.365
      - 68.2 %
-     - 0.301
-     - 0.270
-     - 0.335
+     - 0.303
+     - 0.272
+     - 0.338
    * - row, left N, right N
      - FN
      - VSS
      - -19.12 to -17.635
      - 68.2 %
-     - 0.301
-     - 0.270
-     - 0.335
+     - 0.303
+     - 0.272
+     - 0.338
 
-The worst segment carries 0.335 mA at fast_3p60V_m40C, within the 0.440 mA that the rail may carry.
+The worst segment carries 0.338 mA at fast_3p60V_m40C, within the 0.440 mA that the rail may carry.

@@ -21,6 +21,15 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+# kit rules of Metal2, which the template does not hold
+M2_WIDTH = 0.20
+M2_SPACE = 0.21
+M2_ENCLOSURE = 0.005
+M2_ENDCAP = 0.05
+
+# a Via1 beside the contacts of a gate feed stands this far from them, so that the cuts never overlap
+VIA_GAP = 0.02
+
 # datatypes of the kit's pin and text purposes
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
@@ -101,6 +110,10 @@ def ties(path, cell, template=None):
 
 def um(value):
     return int(round(value * 1000))
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
 
 
 class Cell:
@@ -230,6 +243,78 @@ class Cell:
         pad = half + r["Cnt.d"]
         self.box("GatPoly", xc - pad, yc - pad, xc + pad, yc + pad)
         self.box("Cont", xc - half, yc - half, xc + half, yc + half)
+
+    def region(self, layer, region):
+        """Every polygon of a klayout.db Region in um on a layer."""
+        shapes = self.top.shapes(self.layers[layer])
+        for polygon in region.each_merged():
+            shapes.insert(polygon)
+
+    def pin_region(self, name, region, x, y):
+        """A Metal1 pin of any shape, labelled at (x, y), which must lie inside it."""
+        self.ports.append(name)
+        self.region("Metal1", region)
+        self.region("Metal1.pin", region)
+        point = self.db.Point(um(x), um(y))
+        if not any(polygon.inside(point) for polygon in region.each_merged()):
+            raise ValueError(f"{self.name}: the label of {name} at ({x}, {y}) lies outside its shape")
+        self.top.shapes(self.layers["Metal1.text"]).insert(self.db.Text(name, self.db.Trans(point)))
+
+    def rectangle(self, x1, y1, x2, y2):
+        """A klayout.db Region of one box in um."""
+        return self.db.Region(self.db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def poly_feed(self, xc, yc, columns=2, rows=1):
+        """An array of Cont on GatPoly centred at (xc, yc), at the least contact space, with the
+        GatPoly that encloses it. Returns the cuts' outline (x1, y1, x2, y2); the Metal1 that lands on
+        it is drawn by the caller, which knows its room."""
+        r = self.t.rules
+        size, pitch = r["Cnt.a"], r["Cnt.a"] + r["Cnt.b"]
+        width = (columns - 1) * pitch + size
+        height = (rows - 1) * pitch + size
+        x0, y0 = snap(xc - width / 2), snap(yc - height / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box("Cont", x, y, x + size, y + size)
+        pad = r["Cnt.d"]
+        self.box("GatPoly", x0 - pad, y0 - pad, x0 + width + pad, y0 + height + pad)
+        return x0, y0, x0 + width, y0 + height
+
+    def gate_feed(self, xc, y_low, contacts=2, via="right"):
+        """A Metal1 landing whose bottom edge is at y_low, centred on xc, holding a row of contacts
+        to GatPoly and, unless via is None, a Via1 beside them on the given side. The landing is as
+        tall as a Via1 needs. Returns the landing (x1, y1, x2, y2) and the Via1's centre."""
+        r = self.t.rules
+        cut, space, endcap = r["Cnt.a"], r["Cnt.b"], r["M1.c1"]
+        height = r["V1.a"] + 2 * r["V1.c"]
+        row = contacts * cut + (contacts - 1) * space
+        beside = 0.0 if via is None else VIA_GAP + r["V1.a"]
+        width = 2 * endcap + row + beside
+        x1, yc = snap(xc - width / 2), y_low + height / 2
+        if via == "left":
+            contacts_x = x1 + endcap + beside + row / 2
+            via_x = x1 + endcap + r["V1.a"] / 2
+        else:
+            contacts_x = x1 + endcap + row / 2
+            via_x = x1 + endcap + row + VIA_GAP + r["V1.a"] / 2
+        self.poly_feed(contacts_x, yc, columns=contacts)
+        self.box("Metal1", x1, y_low, x1 + width, y_low + height)
+        if via is not None:
+            self.via1(via_x, yc)
+        return (x1, y_low, x1 + width, y_low + height), (via_x, yc)
+
+    def via1(self, xc, yc, vertical=True):
+        """A Via1 at (xc, yc) with its Metal2 pad, the endcap along y when vertical. The Metal1
+        landing is drawn by the caller."""
+        half = self.t.rules["V1.a"] / 2
+        self.box("Via1", xc - half, yc - half, xc + half, yc + half)
+        side, end = half + M2_ENCLOSURE, half + M2_ENDCAP
+        side = max(side, M2_WIDTH / 2)
+        if vertical:
+            self.box("Metal2", xc - side, yc - end, xc + side, yc + end)
+        else:
+            self.box("Metal2", xc - end, yc - side, xc + end, yc + side)
 
     def drop_stray_pins(self):
         """Remove pin-purpose shapes that carry no port label of the cell.

@@ -229,20 +229,23 @@ def read(gds, cell, output, template):
         if shape.is_text():
             labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
 
-    def net(name):
+    def net(name, pieces=False):
+        """The Metal1 under a net's label; an output cut in pieces, bridged in Metal2, has a label on each."""
         points = labels.get(name, [])
-        if len(points) != 1:
+        if not points or (len(points) > 1 and not pieces):
             raise RailError(f"{path}: {cell} has {len(points)} Metal1 labels {name}; the rail model needs one")
-        point = points[0]
-        region = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        if region.is_empty():
-            raise RailError(f"{path}: the label {name} of {cell} stands on no Metal1")
-        return region, point
+        region = db.Region()
+        for point in points:
+            piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            if piece.is_empty():
+                raise RailError(f"{path}: the label {name} of {cell} stands on no Metal1")
+            region += piece
+        return region, points[0]
 
     half = round(template.rail_width / 2 / dbu)
     bands = {0: template.nmos_band, frame.top: template.pmos_band}
     extent = metal.bbox() + frame
-    drain, _ = net(output)
+    drain, _ = net(output, pieces=True)
     sources, drawing = {}, {}
     for supply in SUPPLIES:
         region, point = net(supply)

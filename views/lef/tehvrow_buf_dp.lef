@@ -138,11 +138,13 @@ MACRO tehvrow_buf_dp
       RECT 2.570 1.655 2.730 1.850 ;
       RECT 2.730 1.690 3.950 1.850 ;
       RECT 2.910 0.440 3.070 1.350 ;
-      RECT 2.910 1.350 4.570 1.510 ;
-      RECT 2.910 2.030 4.570 2.190 ;
+      RECT 2.910 1.350 4.545 1.510 ;
+      RECT 2.910 2.030 4.545 2.190 ;
       RECT 2.910 2.190 3.070 4.600 ;
+      RECT 4.545 1.170 4.570 2.410 ;
       RECT 4.570 0.440 4.730 4.600 ;
-      RECT 4.730 1.690 5.290 1.850 ;
+      RECT 4.730 1.170 4.755 2.410 ;
+      RECT 4.755 1.690 5.460 1.850 ;
       RECT 5.910 0.440 6.070 1.350 ;
       RECT 5.910 1.350 15.870 1.510 ;
       RECT 5.910 1.510 6.070 2.030 ;
@@ -155,17 +157,16 @@ MACRO tehvrow_buf_dp
       RECT 9.230 1.510 9.390 2.030 ;
       RECT 9.230 2.190 9.390 4.600 ;
       RECT 10.035 0.660 10.245 0.950 ;
-      RECT 10.035 3.360 10.245 3.650 ;
+      RECT 10.035 4.310 10.245 4.600 ;
       RECT 10.060 0.440 10.220 0.660 ;
       RECT 10.060 0.950 10.220 1.170 ;
-      RECT 10.060 2.410 10.220 3.360 ;
-      RECT 10.060 3.650 10.220 4.600 ;
+      RECT 10.060 2.410 10.220 4.310 ;
       RECT 10.890 0.440 11.050 1.350 ;
       RECT 10.890 2.030 11.050 4.600 ;
       RECT 11.695 0.660 11.905 0.950 ;
       RECT 11.720 0.440 11.880 0.660 ;
       RECT 11.720 0.950 11.880 1.170 ;
-      RECT 12.230 2.030 27.150 2.190 ;
+      RECT 12.230 2.030 26.615 2.190 ;
       RECT 12.230 2.190 12.390 4.600 ;
       RECT 12.550 0.440 12.710 1.350 ;
       RECT 13.355 0.660 13.565 0.950 ;
@@ -176,15 +177,14 @@ MACRO tehvrow_buf_dp
       RECT 15.015 0.660 15.225 0.950 ;
       RECT 15.040 0.440 15.200 0.660 ;
       RECT 15.040 0.950 15.200 1.170 ;
-      RECT 15.550 2.190 15.710 4.600 ;
+      RECT 15.485 2.190 15.775 2.240 ;
+      RECT 15.550 2.240 15.710 4.600 ;
       RECT 15.870 0.440 16.030 1.510 ;
-      RECT 17.145 1.325 17.435 1.350 ;
-      RECT 17.145 1.350 17.435 1.535 ;
-      RECT 17.210 0.440 17.370 1.325 ;
+      RECT 16.210 1.350 16.965 1.850 ;
+      RECT 17.145 1.300 17.435 1.350 ;
+      RECT 17.145 1.350 26.615 1.510 ;
+      RECT 17.210 0.440 17.370 1.300 ;
       RECT 17.210 2.190 17.370 4.600 ;
-      RECT 17.435 1.350 27.150 1.510 ;
-      RECT 17.975 2.005 18.265 2.030 ;
-      RECT 17.975 2.190 18.265 2.215 ;
       RECT 18.870 0.440 19.030 1.350 ;
       RECT 18.870 2.190 19.030 4.600 ;
       RECT 20.530 0.440 20.690 1.350 ;
@@ -195,11 +195,34 @@ MACRO tehvrow_buf_dp
       RECT 23.850 2.190 24.010 4.600 ;
       RECT 25.510 0.440 25.670 1.350 ;
       RECT 25.510 2.190 25.670 4.600 ;
+      RECT 26.615 1.350 27.425 1.560 ;
+      RECT 26.615 2.020 27.425 2.230 ;
+      RECT 50.330 1.350 51.140 1.560 ;
+      RECT 50.330 2.020 51.140 2.230 ;
     LAYER Metal2 ;
-      RECT 9.995 0.705 18.020 0.905 ;
-      RECT 9.995 3.405 17.190 3.605 ;
-      RECT 17.190 1.285 17.390 3.605 ;
-      RECT 18.020 0.705 18.220 2.255 ;
+      RECT 4.550 1.625 4.750 3.405 ;
+      RECT 4.550 3.405 16.720 3.605 ;
+      RECT 10.040 0.660 10.240 0.705 ;
+      RECT 10.040 0.705 15.530 0.905 ;
+      RECT 10.040 0.905 10.240 0.950 ;
+      RECT 10.040 4.310 10.240 4.355 ;
+      RECT 10.040 4.355 10.240 4.600 ;
+      RECT 10.240 4.355 17.190 4.555 ;
+      RECT 11.700 0.660 11.900 0.705 ;
+      RECT 11.700 0.905 11.900 0.950 ;
+      RECT 13.360 0.660 13.560 0.705 ;
+      RECT 13.360 0.905 13.560 0.950 ;
+      RECT 15.020 0.660 15.220 0.705 ;
+      RECT 15.020 0.905 15.220 0.950 ;
+      RECT 15.530 0.705 15.730 2.280 ;
+      RECT 16.720 1.310 16.920 3.605 ;
+      RECT 17.190 1.260 17.390 4.555 ;
+      RECT 26.660 1.310 26.860 4.355 ;
+      RECT 26.660 4.355 50.375 4.555 ;
+      RECT 27.180 0.705 50.895 0.905 ;
+      RECT 27.180 0.905 27.380 2.270 ;
+      RECT 50.375 1.310 50.575 4.555 ;
+      RECT 50.895 0.705 51.095 2.270 ;
   END
 END tehvrow_buf_dp
 

@@ -23,11 +23,9 @@ MACRO tehvrow_buf_tp
     PORT
       LAYER Metal1 ;
         RECT 12.475 0.440 12.635 1.350 ;
-        RECT 12.475 1.350 34.055 1.510 ;
-        RECT 12.475 2.030 14.135 2.190 ;
-        RECT 12.475 2.190 12.635 4.600 ;
+        RECT 12.475 1.350 25.755 2.230 ;
+        RECT 12.475 2.230 12.635 4.600 ;
         RECT 14.135 0.440 14.295 1.350 ;
-        RECT 14.135 1.510 34.055 2.230 ;
         RECT 14.135 2.230 14.295 4.600 ;
         RECT 15.795 0.440 15.955 1.350 ;
         RECT 15.795 2.230 15.955 4.600 ;
@@ -41,9 +39,9 @@ MACRO tehvrow_buf_tp
         RECT 22.435 2.230 22.595 4.600 ;
         RECT 24.095 0.440 24.255 1.350 ;
         RECT 24.095 2.230 24.255 4.600 ;
-        RECT 25.755 0.440 25.915 1.350 ;
-        RECT 25.755 2.230 25.915 4.600 ;
+        RECT 25.755 0.440 25.915 4.600 ;
         RECT 27.415 0.440 27.575 1.350 ;
+        RECT 27.415 1.350 34.055 2.230 ;
         RECT 27.415 2.230 27.575 4.600 ;
         RECT 29.075 0.440 29.235 1.350 ;
         RECT 29.075 2.230 29.235 4.600 ;
@@ -124,22 +122,29 @@ MACRO tehvrow_buf_tp
       RECT 2.005 2.030 3.665 2.190 ;
       RECT 2.005 2.190 2.165 4.600 ;
       RECT 3.665 0.440 3.825 4.600 ;
-      RECT 3.825 1.690 5.215 1.850 ;
+      RECT 3.825 1.690 10.365 1.850 ;
       RECT 4.175 0.440 4.335 1.350 ;
-      RECT 4.175 1.350 10.815 1.510 ;
-      RECT 4.175 2.030 10.815 2.190 ;
+      RECT 4.175 1.350 10.790 1.510 ;
+      RECT 4.175 2.030 10.790 2.190 ;
       RECT 4.175 2.190 4.335 4.600 ;
       RECT 5.835 0.440 5.995 1.350 ;
-      RECT 5.835 1.510 5.995 2.030 ;
       RECT 5.835 2.190 5.995 4.600 ;
       RECT 7.495 0.440 7.655 1.350 ;
-      RECT 7.495 1.510 7.655 2.030 ;
       RECT 7.495 2.190 7.655 4.600 ;
       RECT 9.155 0.440 9.315 1.350 ;
-      RECT 9.155 1.510 9.315 2.030 ;
       RECT 9.155 2.190 9.315 4.600 ;
-      RECT 10.815 0.440 10.975 4.600 ;
-      RECT 10.975 1.690 13.515 1.850 ;
+      RECT 10.790 1.170 11.000 1.690 ;
+      RECT 10.790 1.690 12.060 1.850 ;
+      RECT 10.790 1.850 11.000 2.410 ;
+      RECT 10.815 0.440 10.975 1.170 ;
+      RECT 10.815 2.410 10.975 4.600 ;
+      RECT 12.060 1.490 12.220 2.090 ;
+      RECT 26.260 1.350 27.070 1.560 ;
+    LAYER Metal2 ;
+      RECT 10.795 0.705 26.825 0.905 ;
+      RECT 10.795 0.905 10.995 1.915 ;
+      RECT 25.255 1.820 28.075 2.240 ;
+      RECT 26.825 0.705 27.025 1.600 ;
   END
 END tehvrow_buf_tp
 

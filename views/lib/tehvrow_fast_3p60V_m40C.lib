@@ -222,11 +222,11 @@ library (tehvrow_fast_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00613431;
-      rise_capacitance : 0.00613664;
-      rise_capacitance_range (0.00604847, 0.00619667);
-      fall_capacitance : 0.00613197;
-      fall_capacitance_range (0.0059865, 0.00624167);
+      capacitance : 0.00613165;
+      rise_capacitance : 0.00613253;
+      rise_capacitance_range (0.00604719, 0.00618003);
+      fall_capacitance : 0.00613078;
+      fall_capacitance_range (0.00598881, 0.00626475);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -244,44 +244,44 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.260964, 0.287444, 0.342175, 0.432401, 0.790325", \
-            "0.279087, 0.305572, 0.360336, 0.451337, 0.811398", \
-            "0.341833, 0.368327, 0.42307, 0.513888, 0.875455", \
-            "0.429664, 0.456203, 0.510894, 0.601572, 0.963753", \
-            "0.531041, 0.557731, 0.612394, 0.703002, 1.06295" \
+            "0.267521, 0.294319, 0.349374, 0.439667, 0.797582", \
+            "0.285635, 0.312438, 0.367507, 0.458606, 0.818683", \
+            "0.348396, 0.375211, 0.430284, 0.521237, 0.883442", \
+            "0.436525, 0.463388, 0.51839, 0.609232, 0.970758", \
+            "0.538597, 0.565625, 0.620624, 0.711254, 1.07225" \
           );
         }
         rise_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0203772, 0.0418658, 0.104141, 0.227124, 0.732847", \
-            "0.0203823, 0.0418798, 0.104184, 0.227444, 0.733328", \
-            "0.020381, 0.0418801, 0.104216, 0.227458, 0.733932", \
-            "0.0205711, 0.0420258, 0.104275, 0.227445, 0.73382", \
-            "0.0210096, 0.0425066, 0.104459, 0.227484, 0.733812" \
+            "0.0209431, 0.0425647, 0.104692, 0.227372, 0.732936", \
+            "0.0209445, 0.0425638, 0.104757, 0.227509, 0.733425", \
+            "0.0209618, 0.0425601, 0.104651, 0.22744, 0.733463", \
+            "0.0211267, 0.0427316, 0.104854, 0.227481, 0.733714", \
+            "0.0215755, 0.0431704, 0.105049, 0.227595, 0.734087" \
           );
         }
         cell_fall (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.24995, 0.279483, 0.347855, 0.467282, 0.943414", \
-            "0.276199, 0.305753, 0.374279, 0.494379, 0.973143", \
-            "0.358362, 0.387916, 0.456415, 0.576367, 1.05482", \
-            "0.492663, 0.522227, 0.59063, 0.710476, 1.19004", \
-            "0.700771, 0.730412, 0.798652, 0.918278, 1.39778" \
+            "0.256971, 0.286776, 0.355393, 0.474828, 0.950927", \
+            "0.283192, 0.313017, 0.381795, 0.501844, 0.980256", \
+            "0.365287, 0.395114, 0.463866, 0.583817, 1.06241", \
+            "0.499847, 0.52969, 0.598345, 0.718223, 1.19777", \
+            "0.708679, 0.738618, 0.807124, 0.926729, 1.40612" \
           );
         }
         fall_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0168307, 0.043345, 0.121113, 0.27425, 0.896081", \
-            "0.0168076, 0.0433107, 0.121081, 0.274509, 0.896518", \
-            "0.0168543, 0.0433483, 0.121108, 0.274459, 0.896824", \
-            "0.0170069, 0.0435261, 0.121267, 0.274332, 0.89704", \
-            "0.0174351, 0.0439651, 0.121369, 0.27454, 0.896984" \
+            "0.0173126, 0.0439855, 0.121552, 0.274409, 0.896164", \
+            "0.0173041, 0.0439944, 0.121507, 0.274571, 0.896625", \
+            "0.0173483, 0.0440268, 0.121605, 0.274583, 0.897008", \
+            "0.0175087, 0.0441851, 0.121714, 0.274686, 0.897105", \
+            "0.0179652, 0.0446463, 0.121849, 0.27467, 0.896847" \
           );
         }
       }
@@ -292,22 +292,22 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.66326, 2.4336, 2.36084, 2.34958, 2.35188", \
-            "2.66925, 2.4399, 2.36488, 2.3711, 2.4084", \
-            "2.76898, 2.53897, 2.46125, 2.4813, 2.48868", \
-            "3.07151, 2.83788, 2.75648, 2.76628, 2.76444", \
-            "3.81766, 3.57509, 3.47983, 3.47576, 3.56328" \
+            "2.74928, 2.5105, 2.42784, 2.41535, 2.41488", \
+            "2.7552, 2.51669, 2.43403, 2.4385, 2.53152", \
+            "2.85393, 2.61472, 2.53253, 2.55031, 2.53872", \
+            "3.1555, 2.91298, 2.82308, 2.82992, 2.85408", \
+            "3.90053, 3.64903, 3.5447, 3.53794, 3.60468" \
           );
         }
         fall_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.40538, 2.27666, 2.24558, 2.25714, 2.27493", \
-            "2.41166, 2.28264, 2.25326, 2.27025, 2.30583", \
-            "2.51032, 2.38041, 2.3515, 2.36002, 2.38475", \
-            "2.81518, 2.68115, 2.64437, 2.6643, 2.81483", \
-            "3.55403, 3.41014, 3.35794, 3.36231, 3.45082" \
+            "2.50037, 2.36336, 2.32604, 2.33583, 2.35005", \
+            "2.50649, 2.36942, 2.333, 2.34477, 2.36634", \
+            "2.60393, 2.4659, 2.4283, 2.43677, 2.46319", \
+            "2.90772, 2.76562, 2.72214, 2.73967, 2.86532", \
+            "3.64734, 3.49541, 3.43617, 3.43547, 3.50205" \
           );
         }
       }
@@ -316,15 +316,15 @@ library (tehvrow_fast_3p60V_m40C) {
   cell (tehvrow_buf_dp) {
     area : 258.854;
     cell_footprint : "buf";
-    cell_leakage_power : 0.123081;
+    cell_leakage_power : 0.123148;
     leakage_power () {
       when : "!A";
-      value : 0.129413;
+      value : 0.129396;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.116749;
+      value : 0.116901;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -339,11 +339,11 @@ library (tehvrow_fast_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00613792;
-      rise_capacitance : 0.00614061;
-      rise_capacitance_range (0.00604656, 0.00622881);
-      fall_capacitance : 0.00613522;
-      fall_capacitance_range (0.00600489, 0.00626842);
+      capacitance : 0.00613879;
+      rise_capacitance : 0.00614069;
+      rise_capacitance_range (0.00604603, 0.00620925);
+      fall_capacitance : 0.00613689;
+      fall_capacitance_range (0.00599889, 0.0062535);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -361,44 +361,44 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.413909, 0.46136, 0.536308, 0.638614, 1.01015", \
-            "0.431916, 0.479365, 0.554361, 0.657062, 1.03044", \
-            "0.494779, 0.542193, 0.617166, 0.719896, 1.09492", \
-            "0.587291, 0.634709, 0.709707, 0.81248, 1.18836", \
-            "0.70334, 0.750853, 0.825974, 0.928824, 1.30438" \
+            "0.423852, 0.472002, 0.54797, 0.650945, 1.02287", \
+            "0.441848, 0.489994, 0.565995, 0.669367, 1.04373", \
+            "0.504791, 0.55285, 0.628864, 0.732296, 1.10783", \
+            "0.597597, 0.645697, 0.72171, 0.825183, 1.20106", \
+            "0.714624, 0.762775, 0.838904, 0.942363, 1.31773" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0232168, 0.0550979, 0.124734, 0.247242, 0.759552", \
-            "0.023217, 0.0551062, 0.124748, 0.247689, 0.759828", \
-            "0.023217, 0.055131, 0.124754, 0.247631, 0.760523", \
-            "0.0232641, 0.05521, 0.124793, 0.247597, 0.760478", \
-            "0.0234673, 0.0554894, 0.124966, 0.247841, 0.760586" \
+            "0.0244506, 0.0565462, 0.126194, 0.248482, 0.760157", \
+            "0.0244517, 0.0565444, 0.126275, 0.248678, 0.760566", \
+            "0.024456, 0.0565534, 0.126302, 0.24896, 0.761066", \
+            "0.0244903, 0.0566144, 0.126354, 0.249022, 0.760769", \
+            "0.0246897, 0.0568788, 0.126571, 0.248887, 0.761027" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.451777, 0.510439, 0.604297, 0.735558, 1.22272", \
-            "0.477782, 0.536468, 0.630462, 0.762109, 1.25008", \
-            "0.558544, 0.617235, 0.711239, 0.84295, 1.33555", \
-            "0.696042, 0.754723, 0.848691, 0.980392, 1.47263", \
-            "0.918775, 0.97753, 1.07154, 1.20332, 1.69201" \
+            "0.467647, 0.528389, 0.625117, 0.758139, 1.24601", \
+            "0.493637, 0.554405, 0.651269, 0.784619, 1.27378", \
+            "0.574367, 0.635145, 0.732022, 0.865487, 1.35845", \
+            "0.712108, 0.772867, 0.869707, 1.00315, 1.49651", \
+            "0.93581, 0.996633, 1.09351, 1.22703, 1.71876" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0316096, 0.0663572, 0.147825, 0.296359, 0.923015", \
-            "0.0316131, 0.0663518, 0.147913, 0.296628, 0.923425", \
-            "0.0316088, 0.0663502, 0.14783, 0.296539, 0.923316", \
-            "0.0316399, 0.0663969, 0.147915, 0.296653, 0.923948", \
-            "0.0318764, 0.0667188, 0.148131, 0.296811, 0.923651" \
+            "0.0341471, 0.0696265, 0.151716, 0.299346, 0.923993", \
+            "0.0341453, 0.0696466, 0.151678, 0.299548, 0.924285", \
+            "0.0341439, 0.0696276, 0.151735, 0.299677, 0.924642", \
+            "0.0341602, 0.0696953, 0.151777, 0.299618, 0.924719", \
+            "0.0343864, 0.0699807, 0.152011, 0.299746, 0.924648" \
           );
         }
       }
@@ -409,22 +409,22 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.96746, 3.02965, 3.10144, 3.14244, 3.17304", \
-            "2.97238, 3.03476, 3.10914, 3.14089, 3.21372", \
-            "3.0533, 3.11508, 3.18881, 3.22542, 3.348", \
-            "3.3167, 3.37687, 3.44981, 3.49952, 3.65292", \
-            "3.99924, 4.05558, 4.12034, 4.15919, 4.31424" \
+            "3.08954, 3.15176, 3.22672, 3.27006, 3.30264", \
+            "3.0944, 3.1568, 3.22772, 3.27398, 3.39336", \
+            "3.17499, 3.23647, 3.30955, 3.34836, 3.45312", \
+            "3.4376, 3.4979, 3.56746, 3.6221, 3.76092", \
+            "4.1207, 4.17712, 4.24627, 4.30326, 4.44816" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "3.01906, 3.15416, 3.3001, 3.38467, 3.44577", \
-            "3.02368, 3.15857, 3.30563, 3.3872, 3.48181", \
-            "3.10216, 3.23678, 3.37961, 3.46179, 3.5429", \
-            "3.36854, 3.50182, 3.64356, 3.73072, 3.84253", \
-            "4.06336, 4.19281, 4.33256, 4.4222, 4.47573" \
+            "3.14956, 3.28539, 3.43063, 3.51825, 3.58444", \
+            "3.15407, 3.28982, 3.43777, 3.51777, 3.63614", \
+            "3.23176, 3.36714, 3.51172, 3.59366, 3.67959", \
+            "3.49727, 3.6315, 3.77399, 3.87382, 3.96147", \
+            "4.1922, 4.32255, 4.46292, 4.54215, 4.6296" \
           );
         }
       }

@@ -222,11 +222,11 @@ library (tehvrow_slow_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00563912;
-      rise_capacitance : 0.00563853;
-      rise_capacitance_range (0.0055694, 0.0056638);
+      capacitance : 0.00563908;
+      rise_capacitance : 0.00563847;
+      rise_capacitance_range (0.00556943, 0.00566333);
       fall_capacitance : 0.0056397;
-      fall_capacitance_range (0.00558137, 0.00565737);
+      fall_capacitance_range (0.0055814, 0.00565733);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -244,44 +244,44 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.495406, 0.553249, 0.676145, 0.881217, 1.69328", \
-            "0.516345, 0.57423, 0.697217, 0.902549, 1.71574", \
-            "0.607639, 0.665512, 0.788518, 0.993934, 1.80793", \
-            "0.766698, 0.824624, 0.947618, 1.15303, 1.96773", \
-            "0.999207, 1.05729, 1.18032, 1.38562, 2.1997" \
+            "0.509898, 0.568534, 0.692301, 0.897579, 1.70967", \
+            "0.530834, 0.589513, 0.713372, 0.918904, 1.73212", \
+            "0.622092, 0.680758, 0.804633, 1.01026, 1.82409", \
+            "0.781415, 0.840136, 0.964, 1.16961, 1.98459", \
+            "1.01487, 1.07376, 1.19768, 1.40318, 2.21752" \
           );
         }
         rise_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0385521, 0.0884476, 0.23455, 0.519932, 1.68352", \
-            "0.0385608, 0.0884491, 0.234557, 0.520072, 1.68367", \
-            "0.0385723, 0.0884573, 0.234576, 0.52003, 1.68405", \
-            "0.0387271, 0.0886195, 0.234638, 0.520018, 1.68363", \
-            "0.0391716, 0.0890571, 0.234811, 0.520134, 1.68402" \
+            "0.0397557, 0.0899457, 0.235617, 0.520406, 1.68371", \
+            "0.0397638, 0.0899451, 0.235658, 0.520529, 1.68397", \
+            "0.0397737, 0.0899582, 0.235658, 0.520445, 1.68415", \
+            "0.0399348, 0.0901121, 0.235701, 0.520538, 1.68415", \
+            "0.0403942, 0.090573, 0.235914, 0.520607, 1.68402" \
           );
         }
         cell_fall (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.502707, 0.562351, 0.69354, 0.915292, 1.79316", \
-            "0.526847, 0.586513, 0.717852, 0.939807, 1.81859", \
-            "0.62039, 0.680063, 0.81143, 1.03352, 1.91379", \
-            "0.778573, 0.838271, 0.969603, 1.19166, 2.07227", \
-            "1.01044, 1.07019, 1.20146, 1.4234, 2.30343" \
+            "0.517303, 0.577636, 0.709572, 0.931522, 1.80941", \
+            "0.541435, 0.601793, 0.733881, 0.956035, 1.83475", \
+            "0.634892, 0.695254, 0.827363, 1.04965, 1.92966", \
+            "0.793189, 0.853584, 0.985666, 1.20791, 2.08877", \
+            "1.02585, 1.08631, 1.21834, 1.44048, 2.32056" \
           );
         }
         fall_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0348592, 0.087046, 0.23648, 0.528166, 1.71702", \
-            "0.0348604, 0.0870441, 0.236534, 0.528215, 1.71719", \
-            "0.0348616, 0.0870531, 0.236533, 0.528226, 1.71747", \
-            "0.0349757, 0.0871696, 0.236568, 0.528317, 1.71753", \
-            "0.0353207, 0.0875313, 0.236693, 0.528262, 1.71721" \
+            "0.035875, 0.0884581, 0.237558, 0.528691, 1.71726", \
+            "0.0358698, 0.0884566, 0.237595, 0.528766, 1.71745", \
+            "0.0358674, 0.0884628, 0.237608, 0.528805, 1.71745", \
+            "0.0359883, 0.0885821, 0.237652, 0.528847, 1.71772", \
+            "0.0363478, 0.0889478, 0.237787, 0.528824, 1.7177" \
           );
         }
       }
@@ -292,22 +292,22 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.49903, 1.46114, 1.46205, 1.47278, 1.48198", \
-            "1.51783, 1.45947, 1.45968, 1.47158, 1.49128", \
-            "1.54566, 1.47123, 1.47102, 1.48223, 1.51468", \
-            "1.60648, 1.5296, 1.52789, 1.53923, 1.53988", \
-            "1.76883, 1.68845, 1.68332, 1.6933, 1.73697" \
+            "1.53387, 1.50823, 1.50609, 1.51619, 1.52518", \
+            "1.56214, 1.50682, 1.50378, 1.51391, 1.54708", \
+            "1.59855, 1.51862, 1.51488, 1.52591, 1.55038", \
+            "1.65964, 1.57643, 1.57115, 1.58147, 1.60498", \
+            "1.82159, 1.73489, 1.72616, 1.73629, 1.79667" \
           );
         }
         fall_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.41659, 1.3918, 1.40492, 1.42586, 1.44456", \
-            "1.42851, 1.39047, 1.40397, 1.42642, 1.44541", \
-            "1.45218, 1.40137, 1.41445, 1.43705, 1.45829", \
-            "1.50999, 1.4569, 1.46866, 1.491, 1.5126", \
-            "1.66938, 1.61317, 1.62117, 1.64278, 1.67465" \
+            "1.46303, 1.44688, 1.4571, 1.47748, 1.49605", \
+            "1.48098, 1.44572, 1.45609, 1.47815, 1.49957", \
+            "1.51125, 1.45649, 1.46627, 1.48741, 1.50931", \
+            "1.56923, 1.51134, 1.51968, 1.54127, 1.56784", \
+            "1.72793, 1.66698, 1.67157, 1.69172, 1.72412" \
           );
         }
       }
@@ -316,7 +316,7 @@ library (tehvrow_slow_3p00V_125C) {
   cell (tehvrow_buf_dp) {
     area : 258.854;
     cell_footprint : "buf";
-    cell_leakage_power : 3.61172;
+    cell_leakage_power : 3.61174;
     leakage_power () {
       when : "!A";
       value : 3.81936;
@@ -324,7 +324,7 @@ library (tehvrow_slow_3p00V_125C) {
     }
     leakage_power () {
       when : "A";
-      value : 3.40407;
+      value : 3.40413;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -339,11 +339,11 @@ library (tehvrow_slow_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00564313;
-      rise_capacitance : 0.00564273;
-      rise_capacitance_range (0.0055694, 0.00566713);
-      fall_capacitance : 0.00564353;
-      fall_capacitance_range (0.0055716, 0.00565957);
+      capacitance : 0.00564318;
+      rise_capacitance : 0.00564253;
+      rise_capacitance_range (0.00556913, 0.005668);
+      fall_capacitance : 0.00564383;
+      fall_capacitance_range (0.00556797, 0.00566193);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -361,44 +361,44 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.843237, 0.941594, 1.10188, 1.32641, 2.15418", \
-            "0.864218, 0.962611, 1.12297, 1.34764, 2.17591", \
-            "0.955102, 1.05348, 1.21386, 1.43858, 2.26775", \
-            "1.11751, 1.21587, 1.37626, 1.60107, 2.43066", \
-            "1.36493, 1.46328, 1.62374, 1.84858, 2.67811" \
+            "0.865961, 0.966137, 1.12883, 1.3549, 2.18347", \
+            "0.886938, 0.987153, 1.14993, 1.37615, 2.20515", \
+            "0.977823, 1.07802, 1.24082, 1.46709, 2.29675", \
+            "1.14054, 1.24071, 1.40352, 1.62981, 2.46039", \
+            "1.389, 1.4891, 1.65196, 1.87834, 2.7089" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0500693, 0.117334, 0.272279, 0.550541, 1.71287", \
-            "0.0500769, 0.117335, 0.272327, 0.550655, 1.713", \
-            "0.0500691, 0.117335, 0.272343, 0.550661, 1.71299", \
-            "0.0500952, 0.117367, 0.272312, 0.550683, 1.71298", \
-            "0.0502398, 0.11757, 0.272479, 0.550695, 1.71329" \
+            "0.0528785, 0.12059, 0.27588, 0.553473, 1.71426", \
+            "0.0528747, 0.120592, 0.275848, 0.553652, 1.71435", \
+            "0.0528782, 0.120596, 0.275874, 0.553681, 1.71472", \
+            "0.0528922, 0.12063, 0.275901, 0.553645, 1.71469", \
+            "0.0530145, 0.120808, 0.276025, 0.553741, 1.71455" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.869489, 0.984639, 1.16593, 1.41389, 2.31218", \
-            "0.893632, 1.0088, 1.19025, 1.43824, 2.33675", \
-            "0.986365, 1.10154, 1.28301, 1.53115, 2.43083", \
-            "1.14673, 1.26186, 1.44335, 1.6915, 2.59168", \
-            "1.39123, 1.50618, 1.68763, 1.93583, 2.83583" \
+            "0.901084, 1.02164, 1.20945, 1.46174, 2.3626", \
+            "0.925221, 1.0458, 1.23376, 1.4861, 2.38706", \
+            "1.01796, 1.13854, 1.32652, 1.57897, 2.48134", \
+            "1.17866, 1.29922, 1.48721, 1.73967, 2.64195", \
+            "1.42431, 1.54462, 1.73257, 1.98508, 2.88749" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0697115, 0.137112, 0.295951, 0.578777, 1.76386", \
-            "0.0697096, 0.137116, 0.29594, 0.578887, 1.76398", \
-            "0.0697091, 0.137122, 0.295948, 0.57895, 1.76432", \
-            "0.0697243, 0.137167, 0.296002, 0.578985, 1.7643", \
-            "0.0697802, 0.137311, 0.296126, 0.579046, 1.76412" \
+            "0.0757659, 0.144742, 0.304757, 0.586432, 1.76698", \
+            "0.0757674, 0.144742, 0.304804, 0.58659, 1.7671", \
+            "0.0757627, 0.144742, 0.304805, 0.586601, 1.76747", \
+            "0.0757633, 0.14477, 0.30482, 0.586555, 1.76731", \
+            "0.0757356, 0.144894, 0.304922, 0.586661, 1.76713" \
           );
         }
       }
@@ -409,22 +409,22 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.87039, 1.90952, 1.95086, 1.97137, 1.98506", \
-            "1.86831, 1.90748, 1.9487, 1.96852, 1.98776", \
-            "1.87745, 1.91651, 1.95764, 1.97944, 2.00816", \
-            "1.92655, 1.96525, 2.00623, 2.0278, 2.06605", \
-            "2.07055, 2.10819, 2.14818, 2.17076, 2.19114" \
+            "1.95228, 1.99178, 2.03447, 2.05642, 2.07116", \
+            "1.95023, 1.98977, 2.03207, 2.05573, 2.07386", \
+            "1.9593, 1.99871, 2.04092, 2.06341, 2.08076", \
+            "2.0082, 2.04724, 2.08936, 2.11339, 2.15305", \
+            "2.15229, 2.1903, 2.23197, 2.25332, 2.27214" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.84875, 1.93449, 2.02588, 2.07379, 2.10703", \
-            "1.84738, 1.93295, 2.02504, 2.07244, 2.11026", \
-            "1.85528, 1.94066, 2.03266, 2.07913, 2.13165", \
-            "1.90266, 1.98752, 2.07896, 2.12569, 2.17836", \
-            "2.047, 2.13035, 2.22003, 2.26909, 2.30014" \
+            "1.93089, 2.01773, 2.1109, 2.16097, 2.19625", \
+            "1.92962, 2.01622, 2.10977, 2.15881, 2.19419", \
+            "1.93764, 2.02387, 2.11726, 2.1688, 2.22187", \
+            "1.98496, 2.07061, 2.16344, 2.21327, 2.26448", \
+            "2.12928, 2.21343, 2.30513, 2.35764, 2.38439" \
           );
         }
       }

@@ -222,11 +222,11 @@ library (tehvrow_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00586603;
-      rise_capacitance : 0.00586479;
-      rise_capacitance_range (0.00577476, 0.0058903);
-      fall_capacitance : 0.00586727;
-      fall_capacitance_range (0.00574055, 0.00588136);
+      capacitance : 0.00586588;
+      rise_capacitance : 0.00586476;
+      rise_capacitance_range (0.00577491, 0.0058903);
+      fall_capacitance : 0.005867;
+      fall_capacitance_range (0.00573739, 0.00588661);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -244,44 +244,44 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.342887, 0.380291, 0.459404, 0.591088, 1.11284", \
-            "0.362123, 0.39954, 0.478711, 0.610888, 1.1346", \
-            "0.436252, 0.473673, 0.552835, 0.684957, 1.21014", \
-            "0.545988, 0.583457, 0.662601, 0.794709, 1.31878", \
-            "0.685899, 0.723513, 0.802625, 0.934654, 1.45899" \
+            "0.352233, 0.390101, 0.469708, 0.601516, 1.12328", \
+            "0.371464, 0.409343, 0.48901, 0.621345, 1.14499", \
+            "0.445595, 0.483478, 0.563147, 0.695423, 1.22053", \
+            "0.555605, 0.593539, 0.673187, 0.805412, 1.33152", \
+            "0.696356, 0.734449, 0.814109, 0.946208, 1.47036" \
           );
         }
         rise_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0263808, 0.0581209, 0.150581, 0.33202, 1.07365", \
-            "0.0263832, 0.0581012, 0.150534, 0.332223, 1.074", \
-            "0.0264029, 0.0581229, 0.15053, 0.33225, 1.07426", \
-            "0.0265686, 0.0582921, 0.150592, 0.332268, 1.07436", \
-            "0.0269667, 0.0587087, 0.15088, 0.332299, 1.07402" \
+            "0.0271484, 0.0590576, 0.151221, 0.332357, 1.07379", \
+            "0.0271469, 0.0590418, 0.151279, 0.332497, 1.0741", \
+            "0.0271943, 0.0590786, 0.151266, 0.332443, 1.07409", \
+            "0.0273398, 0.0592342, 0.151326, 0.332407, 1.07424", \
+            "0.0278024, 0.0596765, 0.151571, 0.332469, 1.07445" \
           );
         }
         cell_fall (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.337952, 0.378183, 0.468362, 0.623067, 1.23761", \
-            "0.363479, 0.40373, 0.494075, 0.649146, 1.26508", \
-            "0.452641, 0.492897, 0.583242, 0.738445, 1.35631", \
-            "0.599732, 0.640008, 0.730287, 0.885386, 1.50301", \
-            "0.82862, 0.868953, 0.959136, 1.11406, 1.73099" \
+            "0.34759, 0.388235, 0.478849, 0.633636, 1.24817", \
+            "0.373103, 0.413775, 0.504553, 0.659707, 1.2756", \
+            "0.4622, 0.502879, 0.593666, 0.748939, 1.3667", \
+            "0.609464, 0.650161, 0.740888, 0.896024, 1.51407", \
+            "0.839186, 0.879959, 0.970599, 1.12561, 1.74265" \
           );
         }
         fall_transition (tehvrow_buf_tp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0229821, 0.0582769, 0.160201, 0.360345, 1.17478", \
-            "0.0229831, 0.058294, 0.160209, 0.36038, 1.175", \
-            "0.0229956, 0.0582838, 0.160252, 0.360512, 1.1755", \
-            "0.0231273, 0.0584512, 0.160264, 0.360523, 1.17519", \
-            "0.0235103, 0.0588527, 0.1605, 0.360441, 1.17545" \
+            "0.0236438, 0.0592109, 0.160854, 0.360612, 1.17491", \
+            "0.0236436, 0.0592018, 0.160877, 0.360825, 1.17525", \
+            "0.0236618, 0.059223, 0.160857, 0.360786, 1.17538", \
+            "0.0237956, 0.0593644, 0.160947, 0.360794, 1.17558", \
+            "0.0241959, 0.0598009, 0.161136, 0.360876, 1.17535" \
           );
         }
       }
@@ -292,22 +292,22 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.00047, 1.86879, 1.84896, 1.85803, 1.86912", \
-            "1.99987, 1.86829, 1.84793, 1.8582, 1.91268", \
-            "2.03913, 1.90704, 1.88628, 1.89717, 1.93842", \
-            "2.17785, 2.04349, 2.01927, 2.02957, 2.05854", \
-            "2.53216, 2.39191, 2.36161, 2.37032, 2.32518" \
+            "2.06841, 1.92892, 1.90397, 1.911, 1.92159", \
+            "2.06791, 1.92842, 1.90228, 1.91202, 1.91796", \
+            "2.10664, 1.9666, 1.9401, 1.94928, 2.01036", \
+            "2.24454, 2.10226, 2.07336, 2.08138, 2.03247", \
+            "2.59876, 2.45048, 2.41392, 2.42629, 2.44332" \
           );
         }
         fall_power (tehvrow_buf_tp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.85685, 1.77461, 1.7745, 1.7938, 1.81373", \
-            "1.8563, 1.77383, 1.77463, 1.79836, 1.8199", \
-            "1.89437, 1.81137, 1.81103, 1.83534, 1.83205", \
-            "2.0308, 1.94567, 1.94349, 1.9634, 1.97966", \
-            "2.3848, 2.29364, 2.28293, 2.30288, 2.35789" \
+            "1.93193, 1.84346, 1.83808, 1.85707, 1.87601", \
+            "1.93142, 1.84263, 1.83859, 1.86093, 1.87904", \
+            "1.96881, 1.87949, 1.87499, 1.89595, 1.91734", \
+            "2.10418, 2.01279, 2.00451, 2.02666, 2.05788", \
+            "2.45797, 2.36055, 2.34488, 2.36352, 2.42235" \
           );
         }
       }
@@ -316,15 +316,15 @@ library (tehvrow_typ_3p30V_25C) {
   cell (tehvrow_buf_dp) {
     area : 258.854;
     cell_footprint : "buf";
-    cell_leakage_power : 0.0280418;
+    cell_leakage_power : 0.0280681;
     leakage_power () {
       when : "!A";
-      value : 0.0283298;
+      value : 0.0283145;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.0277537;
+      value : 0.0278217;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -339,11 +339,11 @@ library (tehvrow_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00587067;
-      rise_capacitance : 0.00586945;
-      rise_capacitance_range (0.0057773, 0.00589515);
-      fall_capacitance : 0.00587188;
-      fall_capacitance_range (0.00576758, 0.00590258);
+      capacitance : 0.00586986;
+      rise_capacitance : 0.00586867;
+      rise_capacitance_range (0.00577706, 0.00589936);
+      fall_capacitance : 0.00587106;
+      fall_capacitance_range (0.00576706, 0.00589155);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -361,44 +361,44 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.563552, 0.62838, 0.733337, 0.87931, 1.41527", \
-            "0.582763, 0.647592, 0.752604, 0.898872, 1.43673", \
-            "0.656753, 0.721602, 0.826625, 0.972953, 1.5119", \
-            "0.770207, 0.835012, 0.940069, 1.08634, 1.62581", \
-            "0.925761, 0.990597, 1.09577, 1.24218, 1.78176" \
+            "0.57803, 0.643922, 0.750366, 0.897303, 1.43381", \
+            "0.597234, 0.663129, 0.769635, 0.916856, 1.45501", \
+            "0.671244, 0.737161, 0.843672, 0.990947, 1.53092", \
+            "0.784988, 0.850842, 0.957377, 1.10461, 1.64378", \
+            "0.941639, 1.00749, 1.11411, 1.26146, 1.80164" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0320832, 0.0767648, 0.177081, 0.35567, 1.10165", \
-            "0.0320862, 0.0767607, 0.177103, 0.355869, 1.10178", \
-            "0.0320875, 0.0767471, 0.177106, 0.355823, 1.10222", \
-            "0.0321194, 0.076819, 0.177134, 0.35594, 1.10193", \
-            "0.03231, 0.0770626, 0.177268, 0.356026, 1.10239" \
+            "0.0338377, 0.0787886, 0.17928, 0.357503, 1.10256", \
+            "0.0338392, 0.0787938, 0.179308, 0.357702, 1.10288", \
+            "0.0338367, 0.0788048, 0.179304, 0.357694, 1.10285", \
+            "0.033858, 0.0788183, 0.179366, 0.35779, 1.10314", \
+            "0.0340356, 0.0790775, 0.179528, 0.357852, 1.10287" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.594667, 0.673158, 0.79768, 0.96943, 1.59841", \
-            "0.62014, 0.698655, 0.823327, 0.995198, 1.62515", \
-            "0.708289, 0.786827, 0.911522, 1.08355, 1.71465", \
-            "0.857277, 0.93575, 1.06042, 1.23243, 1.86302", \
-            "1.10188, 1.18024, 1.30491, 1.47698, 2.10787" \
+            "0.616035, 0.697719, 0.826371, 1.00078, 1.63109", \
+            "0.641502, 0.723208, 0.852007, 1.02656, 1.65761", \
+            "0.729648, 0.811378, 0.940202, 1.11486, 1.74663", \
+            "0.87891, 0.96056, 1.08935, 1.26397, 1.89569", \
+            "1.12485, 1.20633, 1.3351, 1.50982, 2.14242" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.045053, 0.0909732, 0.198734, 0.392563, 1.20873", \
-            "0.0450522, 0.090974, 0.198788, 0.39281, 1.209", \
-            "0.0450452, 0.0909707, 0.198736, 0.392765, 1.20928", \
-            "0.0450382, 0.0909977, 0.198809, 0.392794, 1.2094", \
-            "0.0451698, 0.091226, 0.198956, 0.392892, 1.20911" \
+            "0.0488016, 0.0957414, 0.204314, 0.397171, 1.2104", \
+            "0.0488013, 0.0957415, 0.204315, 0.397438, 1.21051", \
+            "0.0487915, 0.095743, 0.20433, 0.397344, 1.211", \
+            "0.0487692, 0.0957609, 0.204374, 0.397322, 1.21085", \
+            "0.0488498, 0.0959449, 0.204522, 0.397525, 1.21106" \
           );
         }
       }
@@ -409,22 +409,22 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.36143, 2.40992, 2.46487, 2.4944, 2.51526", \
-            "2.36057, 2.40913, 2.46434, 2.49157, 2.53374", \
-            "2.39113, 2.43972, 2.49529, 2.52193, 2.57697", \
-            "2.5087, 2.55651, 2.61116, 2.63881, 2.72811", \
-            "2.8316, 2.87681, 2.93004, 2.96165, 3.05448" \
+            "2.46243, 2.5109, 2.56852, 2.59981, 2.62218", \
+            "2.46155, 2.51034, 2.56575, 2.5972, 2.61987", \
+            "2.49177, 2.54044, 2.59604, 2.6264, 2.71986", \
+            "2.60899, 2.65686, 2.71174, 2.74266, 2.80236", \
+            "2.93248, 2.97785, 3.03187, 3.06266, 3.12444" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.35355, 2.46197, 2.57709, 2.641, 2.68609", \
-            "2.35265, 2.46096, 2.577, 2.6446, 2.67739", \
-            "2.38143, 2.48964, 2.60403, 2.6673, 2.75572", \
-            "2.4981, 2.60565, 2.7212, 2.78992, 2.88036", \
-            "2.82764, 2.93234, 3.04291, 3.11094, 3.16653" \
+            "2.45756, 2.56673, 2.68191, 2.74705, 2.79419", \
+            "2.45664, 2.56569, 2.68332, 2.7491, 2.79902", \
+            "2.48505, 2.59407, 2.71228, 2.77228, 2.8731", \
+            "2.60131, 2.70962, 2.82472, 2.89628, 2.98812", \
+            "2.93114, 3.03672, 3.15046, 3.2145, 3.28202" \
           );
         }
       }

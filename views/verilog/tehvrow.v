@@ -23,7 +23,7 @@ module tehvrow_buf_tp (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.553, 0.583);
+    (A => Y) = (0.563, 0.594);
   endspecify
 endmodule
 `endcelldefine
@@ -36,7 +36,7 @@ module tehvrow_buf_dp (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.827, 0.912);
+    (A => Y) = (0.844, 0.940);
   endspecify
 endmodule
 `endcelldefine
