@@ -395,18 +395,67 @@ dead times at every corner (``signoff/tehvrow.toml``, bench ``dead_time``).
 Gate resistance
 ---------------
 
-The kit's Magic extraction gives GatPoly no sheet resistance, so the gate bars
-are single nodes in the extracted netlist. Each output stage's fingers hang on
-one poly bar fed from its left end, 22.97 um long and 0.30 um wide (76.6
-squares), and the N1 fingers on a bar of 21.22 um (70.7 squares). At the
-7.0 ohm a square of the kit's salicided poly resistor (rsil, in its ngspice
-resistor models) a bar is about 536 ohm. Taken as a uniform RC line, the far
-finger of M1 lags N2 by about R c2 / 2, roughly 27 ps, and that of M2 lags N3 by
-about 15 ps. Both lags act on the turn-off and the turn-on of the same device,
-so at the far end of the cell the falling dead time shrinks by about the
-difference, some 12 ps, and the rising one grows by as much. This estimate was
-not simulated, and the row ``project:gate_poly_resistance`` of
-``signoff/pending`` keeps it open.
+The kit's Magic extraction gives GatPoly no sheet resistance, so each gate bar
+is a single node of the extracted netlist, and so of this study and of
+sign-off's dead-time rows. The bars of N1, N2 and N3 are therefore fed at
+several points, and the gate-poly bench puts the drawn bars back into the
+extracted netlist as poly ladders. ``doc/gate_poly.rst`` describes both and
+tables the dead times and delays with and without the poly, before and after the
+feeds were redrawn. The rows ``dead_time_rise_poly`` and ``dead_time_fall_poly``
+of ``signoff/tehvrow.toml`` hold the dead times with the poly in to 10 ps at
+every corner.
+
+The tables above come from the layout before the feeds were redrawn. On the
+redrawn layout the same study, in ``bash .ci/run`` on a fresh clone of commit e6ae650, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - c2 (fF)
+     - c3 (fF)
+     - (3) (ps)
+     - dead time, rise (ps)
+     - (4) (ps)
+     - dead time, fall (ps)
+     - delay, rise (ps)
+     - delay, fall (ps)
+   * - typ_3p30V_25C
+     - 114.3
+     - 63.1
+     - 68.0
+     - 90.7
+     - 86.8
+     - 73.4
+     - 876
+     - 978
+   * - slow_3p00V_125C
+     - 111.2
+     - 61.0
+     - 102.1
+     - 134.4
+     - 135.6
+     - 92.1
+     - 1294
+     - 1390
+   * - fast_3p60V_m40C
+     - 118.4
+     - 65.5
+     - 51.4
+     - 66.0
+     - 60.8
+     - 68.9
+     - 649
+     - 757
+
+The extracted wire adds 7.5 ohm to r3n, 4.3 ohm to r3p, 9.7 ohm to r3, 28.7 ohm
+to r4, 38.5 ohm to r5 and 11.7 ohm to r6, and the wiring capacitors on N2 and N3
+sum to 22.2 fF and 16.5 fF, 4.9 fF and 5.9 fF more than before. The fits of
+beta and Vt are those of the table above, since they do not depend on the
+layout. Against the tables above, the falling dead time is 1.1 ps to 3.5 ps
+longer, the rising one 1.9 ps to 4.6 ps shorter, and the delays 12 ps to 46 ps
+longer, the fall most. The added wire is 9 % of c3 against 4 % of c2, and N3
+drives the output's fall.
 
 Running the study
 -----------------

@@ -132,7 +132,9 @@ layer. Tracks are counted from the cell's origin. Both offsets are symmetric
 within a cell of whole sites and whole rows, so the counts hold in every flip.
 
 The counts in the table below are those that ``bash .ci/run`` on commit d79ee4a
-wrote to ``build/pin_access/pin_access.tsv``. ``python -m tehvrow.pin_access
+wrote to ``build/pin_access/pin_access.tsv``, but for the Y pin of
+``tehvrow_buf_tp``, whose output bar was cut for a gate feed since (see
+``doc/gate_poly.rst``). Its row comes from ``bash .ci/run`` on a fresh clone of commit e6ae650. ``python -m tehvrow.pin_access
 views/lef/*.lef``, run on the same commit, gave the same counts and printed
 ``smallest Metal1 access: 1 (tehvrow_buf_dp/A)`` and ``smallest Metal2 access:
 1 (tehvrow_buf_dp/A)``. The A pin of ``tehvrow_buf_tp`` also has one track of
@@ -157,7 +159,7 @@ track of the committed LEF of that commit.
      - 1.20
    * - ``tehvrow_buf_tp`` Y
      - 1.68, 2.10
-     - 14.64 to 33.84, 41 tracks
+     - 12.72 to 25.68 and 27.60 to 33.84, 42 tracks
    * - ``tehvrow_buf_dp`` A
      - 2.10
      - 2.16
