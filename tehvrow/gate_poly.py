@@ -495,7 +495,7 @@ def deck(plan, variant, header, netlist):
     probes = plan.probes[variant]
     (nmos, squares_n), (pmos, squares_p) = plan.copies["nmos"], plan.copies["pmos"]
     # a finger column of the tapered buffer carries a PMOS and an NMOS gate on one node
-    columns = " ".join(dict.fromkeys(["v(a)", "v(y)", *_columns(probes["pmos"] + probes["nmos"])]))
+    columns = " ".join(dict.fromkeys(["v(a)", "v(y)", "i(vsupply)", *_columns(probes["pmos"] + probes["nmos"])]))
     lines = [
         f"gate-poly bench of {plan.cell} {what}, 100 MHz with 0.5 ns input edges into 1 pF",
         "",
@@ -557,6 +557,26 @@ def worst_pair(table, vdd, vtn, vtp, start, stop, pmos, nmos):
     return pmos_on - nmos_off, nmos_on - pmos_off
 
 
+def average_power(table, vdd, start, stop):
+    """Power drawn from the supply, averaged over [start, stop] by the trapezoid rule, in W."""
+    time_scale = column(table, "time")
+    covers(time_scale, start, stop)
+    current = column(table, "i(vsupply)")
+    charge = 0.0
+    for index in range(1, len(time_scale)):
+        left, right = max(time_scale[index - 1], start), min(time_scale[index], stop)
+        if right <= left:
+            continue
+        span = time_scale[index] - time_scale[index - 1]
+
+        def at(moment):
+            return current[index - 1] + (current[index] - current[index - 1]) * (moment - time_scale[index - 1]) / span
+
+        charge += (at(left) + at(right)) / 2 * (right - left)
+    # the source's current flows into its positive node, so the cell's draw is negative
+    return -charge / (stop - start) * vdd
+
+
 def measure(folder, variant, vdd, probes):
     folder = Path(folder)
     vtn, vtp = dead_time.thresholds(dead_time.read_table(folder / f"{variant}_thresholds.txt"), vdd)
@@ -564,12 +584,15 @@ def measure(folder, variant, vdd, probes):
     start, stop = dead_time.CYCLE_START, dead_time.CYCLE_STOP
     rise, fall = worst_pair(wave, vdd, vtn, vtp, start, stop, _columns(probes["pmos"]), _columns(probes["nmos"]))
     delay_rise, delay_fall = dead_time.delays(wave, vdd, start, stop, {"a": "v(a)", "y": "v(y)"})
+    power = average_power(wave, vdd, start, stop)
     prefix = "" if variant == "poly" else "extracted_"
     return {
         f"{prefix}rise_ns": rise * 1e9,
         f"{prefix}fall_ns": fall * 1e9,
         f"{prefix}delay_rise_ns": delay_rise * 1e9,
         f"{prefix}delay_fall_ns": delay_fall * 1e9,
+        f"{prefix}power_mw": power * 1e3,
+        f"{prefix}pdp_pj": power * (delay_rise + delay_fall) / 2 * 1e12,
     }
 
 

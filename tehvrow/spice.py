@@ -10,6 +10,9 @@ PROCESS_SECTIONS = {
     "tt": {"mos": "mos_tt", "dio": "dio_tt"},
     "ss": {"mos": "mos_ss", "dio": "dio_ss"},
     "ff": {"mos": "mos_ff", "dio": "dio_ff"},
+    # the kit's skewed sections: slow NMOS and fast PMOS, and the converse; its diodes have no such section
+    "sf": {"mos": "mos_sf", "dio": "dio_tt"},
+    "fs": {"mos": "mos_fs", "dio": "dio_tt"},
 }
 
 

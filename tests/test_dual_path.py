@@ -283,3 +283,25 @@ def test_bench_missing_or_without_control(tmp_path):
     deck.write_text("title\n.endc\n.control\n.end\n")
     with pytest.raises(DualPathError, match="no single .control block"):
         dual_path.bench_deck(deck)
+
+
+# skewed sections
+def test_skewed_corners_take_the_fast_and_slow_conditions():
+    given = [corners.Corner("typ_3p30V_25C", "tt", 3.3, 25.0), corners.Corner("slow_3p00V_125C", "ss", 3.0, 125.0),
+             corners.Corner("fast_3p60V_m40C", "ff", 3.6, -40.0)]
+    assert dual_path.skewed_corners(given) == [
+        corners.Corner("sf_3p60V_m40C", "sf", 3.6, -40.0), corners.Corner("fs_3p60V_m40C", "fs", 3.6, -40.0),
+        corners.Corner("sf_3p00V_125C", "sf", 3.0, 125.0), corners.Corner("fs_3p00V_125C", "fs", 3.0, 125.0)]
+    for section in ("sf", "fs"):
+        assert f".lib {section}" not in spice.header(section, 3.6, -40.0)
+        assert f"mos_{section}" in spice.header(section, 3.6, -40.0)
+
+
+@pytest.mark.parametrize("given, process", [
+    ([corners.Corner("typ", "tt", 3.3, 25.0), corners.Corner("slow", "ss", 3.0, 125.0)], "ff"),
+    ([corners.Corner("fast", "ff", 3.6, -40.0), corners.Corner("fast2", "ff", 3.7, -40.0),
+      corners.Corner("slow", "ss", 3.0, 125.0)], "ff"),
+], ids=["no fast corner", "two fast corners"])
+def test_skewed_corners_need_one_fast_and_one_slow(given, process):
+    with pytest.raises(DualPathError, match=f"corners have process {process}"):
+        dual_path.skewed_corners(given)

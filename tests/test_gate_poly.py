@@ -233,3 +233,20 @@ def test_failed_run_prints_nothing(tmp_path, cases, capsys):
     assert status == 1
     assert printed.out == ""
     assert "no layout" in printed.err
+
+
+# supply power
+def test_average_power_by_hand():
+    # 2 mA drawn for 1 ns of a 10 ns window, on a ramp in and out of 0.1 ns each: 2.2 pC, so 0.726 mW at 3.3 V
+    time_scale = [0.0, 2e-9, 2.1e-9, 3.0e-9, 3.1e-9, 10e-9]
+    current = [0.0, 0.0, -2e-3, -2e-3, 0.0, 0.0]
+    table = {"time": time_scale, "i(vsupply)": current}
+    assert gate_poly.average_power(table, VDD, 0.0, 10e-9) == pytest.approx(2e-3 * 1.0e-9 * VDD / 10e-9, rel=1e-9)
+    # a window that starts inside the ramp takes only its part
+    assert gate_poly.average_power(table, VDD, 2.05e-9, 10e-9) == pytest.approx(
+        (1.5e-3 * 0.05e-9 + 2e-3 * 0.9e-9 + 2e-3 / 2 * 0.1e-9) * VDD / 7.95e-9, rel=1e-9)
+
+
+def test_average_power_needs_the_current():
+    with pytest.raises(MeasurementError, match="no column i\\(vsupply\\)"):
+        gate_poly.average_power({"time": [0.0, 10e-9]}, VDD, 0.0, 10e-9)

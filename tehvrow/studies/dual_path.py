@@ -557,6 +557,27 @@ def capacitances(values, vdd, where):
     return found
 
 
+# the kit's skewed sections at the fast and the slow conditions
+
+SKEWED = ("sf", "fs")
+
+
+def skewed_corners(corners):
+    """A corner for each skewed section at the supply and temperature of the ff and of the ss corner, named
+    after that corner with the section in place of its first word."""
+    found = []
+    for process in ("ff", "ss"):
+        matches = [corner for corner in corners if corner.process == process]
+        if len(matches) != 1:
+            raise DualPathError(f"{len(matches)} corners have process {process}; the skewed sections take the "
+                                f"supply and temperature of exactly one")
+        corner = matches[0]
+        rest = corner.name.split("_", 1)[1] if "_" in corner.name else corner.name
+        found += [corner_table.Corner(f"{section}_{rest}", section, corner.vdd, corner.temperature)
+                  for section in SKEWED]
+    return found
+
+
 # runs
 
 def run_jobs(jobs, work, workers):
@@ -669,6 +690,7 @@ def main(argv=None):
         if workers < 1:
             raise DualPathError("--workers must be at least 1")
         corners = corner_table.load(args.config)
+        corners += skewed_corners(corners)
         report = study(args.netlist, corners, out / "work", workers)
     except (DualPathError, CharacteriseError, corner_table.CornerError, cell_sources.CellError,
             spice.SpiceError) as error:
