@@ -33,7 +33,7 @@ WORKERS ?=
 .PHONY: all views venv layout netlist lef extract characterise liberty verilog datasheets layout-files netlist-files \
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
-	pin-access drive drive-files dual-path-study dual-path-files
+	pin-access drive drive-files dual-path-study dual-path-files dp-search dp-search-files
 
 all: views
 
@@ -73,6 +73,10 @@ drive: extract
 dual-path-study: venv
 	$(STAGE) dual_path $(MAKE) --no-print-directory dual-path-files
 
+# the search of the dual-path buffer's sizes, outside check
+dp-search: venv
+	$(STAGE) dp_search $(MAKE) --no-print-directory dp-search-files
+
 liberty: characterise lef
 	$(STAGE) liberty $(MAKE) --no-print-directory liberty-files
 
@@ -95,6 +99,7 @@ extract-files: $(EXTRACTED)
 characterise-files: build/characterise/done
 drive-files: build/studies/drive/done
 dual-path-files: build/studies/dual_path/done
+dp-search-files: build/studies/dp_search/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
@@ -137,6 +142,13 @@ build/studies/dual_path/done: build/extracted/tehvrow_buf_dp.spice $(SOURCES) $(
 		benches/dead_time.sp
 	rm -rf build/studies/dual_path
 	$(PY) -m tehvrow.studies.dual_path $(if $(WORKERS),--workers $(WORKERS))
+	touch $@
+
+build/studies/dp_search/done: build/extracted/tehvrow_buf_dp.spice build/gds/tehvrow_buf_dp.gds $(SOURCES) $(CORNERS) \
+		$(TEMPLATE) tehvrow/layout/__init__.py tehvrow/spice.py tehvrow/netlist.py tehvrow/dead_time.py \
+		tehvrow/gate_poly.py tehvrow/studies/dual_path.py tehvrow/studies/dp_search.py
+	rm -rf build/studies/dp_search
+	$(PY) -m tehvrow.studies.dp_search $(if $(WORKERS),--workers $(WORKERS))
 	touch $@
 
 build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py

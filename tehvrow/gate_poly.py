@@ -9,7 +9,8 @@ Each feed joins the extracted gate node to its ladder node through the contact r
 of the feed. Both values come from the kit's typical interconnect technology file.
 
 A finger's own poly from the bar to its channel, about one square with one finger's gate on it, is left out.
-The poly over the channel is left out as well, since the device model holds it.
+The poly over the channel is left out as well; the kit's PSP models have a gate resistance parameter (rshg)
+of their own, whose effect was not checked here.
 
 The fingers of a poly net are grouped by type and by the pair of diffusion nets beside them, which are traced
 through Cont, Metal1, Via1 and Metal2 because an Activ region can hold two devices that share a column. The

@@ -250,3 +250,18 @@ def test_average_power_by_hand():
 def test_average_power_needs_the_current():
     with pytest.raises(MeasurementError, match="no column i\\(vsupply\\)"):
         gate_poly.average_power({"time": [0.0, 10e-9]}, VDD, 0.0, 10e-9)
+
+
+def test_power_and_delays_agree_with_the_drive_bench(root):
+    # the drive bench runs the same stimulus on the same extracted netlist in a deck of its own
+    import json
+    log = root / "build" / "signoff" / "tehvrow" / "spec" / "gate_poly_tp" / "typ_3p30V_25C" / "command.log"
+    drive = root / "build" / "studies" / "drive" / "tehvrow_buf_tp.json"
+    for path in (log, drive):
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(root)} is missing; `make check` runs the drive bench and sign-off first")
+    printed = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+    figures = json.loads(drive.read_text())["corners"]["typ_3p30V_25C"]
+    assert float(printed["extracted_power_mw"]) == pytest.approx(figures["power_mw"], rel=0.01)
+    assert float(printed["extracted_delay_rise_ns"]) == pytest.approx(figures["rise_ns"], abs=0.001)
+    assert float(printed["extracted_delay_fall_ns"]) == pytest.approx(figures["fall_ns"], abs=0.001)

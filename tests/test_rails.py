@@ -541,23 +541,22 @@ def dual_columns(root, template):
 
 
 def test_dual_columns(dual_columns):
-    # the tie columns at both ends and inside are no sources; the one at 50.63 um stands beside a drain of Y
-    assert dual_columns.width == 51.36
+    # the tie columns at both ends and inside are no sources; the one at 58.205 um stands beside a drain of Y
+    assert dual_columns.width == 59.04
     for net in ("VSS", "VDD"):
         drawing = dual_columns.drawing[net]
         assert len(drawing) == 14
-        assert (drawing[0], drawing[-1]) == (pytest.approx(27.62), pytest.approx(49.2))
-        assert 50.63 in dual_columns.sources[net]
+        assert (drawing[0], drawing[-1]) == (pytest.approx(35.195), pytest.approx(56.775))
+        assert 58.205 in dual_columns.sources[net]
 
 
 def test_dual_lone_n(dual_columns, template):
     found = cases(dual_columns, template)
     assert len(found) == 8
 
-    # at 26.88 um from a tap column the VSS strap stands over 26.64 to 27.44 um from the cell's left edge, just
-    # left of the first column at 27.62 um, and the next one at 62.64 um lies past the cell; the 14 columns
-    # (mean 38.41 um) then take (62.64 - 38.41) / 35.2 = 0.68835 through 27.44 to 27.62 um. One site left
-    # the strap covers the first column, and one site right it stands 0.48 um further from all of them
+    # at 19.2 um from a tap column the VSS strap stands over 34.32 to 35.12 um from the cell's left edge, just
+    # left of the first column at 35.195 um, and the next one at 70.32 um lies past the cell; the 14 columns
+    # (mean 45.985 um) then take (70.32 - 45.985) / 35.2 = 0.69134 through 35.12 to 35.195 um
     case = find(found, "lone", "N", "VSS")
-    assert (case.offset, case.left, case.right, case.straps) == (26.88, 27.44, 27.62, ((26.64, 27.44),))
-    assert case.share == pytest.approx((62.64 - 38.41) / 35.2, rel=1e-9)
+    assert (case.offset, case.left, case.right, case.straps) == (19.2, 35.12, 35.195, ((34.32, 35.12),))
+    assert case.share == pytest.approx((70.32 - 45.985) / 35.2, rel=1e-9)

@@ -11,12 +11,12 @@ from tehvrow.layout import M2_SPACE, M2_WIDTH, VIA_GAP, Cell, main, snap, um
 NAME = "tehvrow_buf_dp"
 
 INV1 = 1
-INV2 = 3
-INV3 = 5
-M3 = 17
-M6 = 12
-M4 = 8
-M5 = 2
+INV2 = 5
+INV3 = 8
+M3 = 20
+M6 = 10
+M4 = 13
+M5 = 4
 M1 = 27
 M2 = 27
 
@@ -73,9 +73,12 @@ def build(t):
     if far_runs(t, ties):
         raise ValueError(f"{NAME}: a run of devices lies beyond the reach of LU.a or LU.b from every tie")
 
-    # the end ties leave pSD.a of pSD inside the cell beside their holes, as the tap does
+    # the end ties leave pSD.a of pSD inside the cell beside their holes, as the tap does, and the
+    # far feeds of the output bars reach past the last tie, half a Metal1 space short of the edge
     hole = r["pSD.d1"]
-    least = max(t.activ_margin, r["pSD.a"] + hole)
+    feed_width = 2 * r["M1.c1"] + 2 * r["Cnt.a"] + r["Cnt.b"] + VIA_GAP + r["V1.a"]
+    overhang = r["M1.e"] + feed_width - r["Act.b"] - r["Cnt.c"] - t.tie_width
+    least = max(t.activ_margin, r["pSD.a"] + hole, overhang + r["M1.b"] / 2)
     cell = Cell(NAME, math.ceil((content + 2 * least) / t.site_width - 1e-9), t)
     margin = math.floor((cell.width - content) / 2 / GRID + 1e-9) * GRID
     cell.frame(psd=False)
@@ -255,13 +258,16 @@ def build(t):
     label("N2", (n2_bar[0] + n2_bar[2]) / 2, (upper[0] + upper[1]) / 2)
     label("N3", (n3_bar[0] + n3_bar[2]) / 2, (lower[0] + lower[1]) / 2)
 
-    # N1's second feed, in the gap between M4's last column and M6's first drain, short of the
-    # landing where N3's Metal2 drops onto M6's drains
+    # N1's second feed, just past M4's last column: two contacts in a column under a Via1 that
+    # overlaps both, on Metal1 narrow enough to keep the least space to N2's bar above it
     n3_drop = (m6[1], lower[1] - via_height(r) / 2)
-    n1_gap = (bottom_n4[-1] + strap + r["M1.b"], n3_drop[0] - via_end_x(r) - r["M1.b"])
-    n1_feed = cell.poly_feed(n1_gap[0] + endcap + half_cut, (lower[0] + channel[1]) / 2, columns=1, rows=2)
-    n1_middle_via = (n1_gap[1] - via_end_x(r), n1_feed[1] + via_height(r) / 2)
-    cell.box("Metal1", n1_gap[0], lower[0], n1_gap[1], channel[1])
+    n1_feed = cell.poly_feed(col(xs, M4) + strap + r["M1.b"] + endcap + half_cut, (lower[0] + channel[1]) / 2,
+                             columns=1, rows=2)
+    n1_gap = (n1_feed[0] - endcap, n1_feed[2] + endcap)
+    if n1_gap[1] + r["M1.b"] > n3_drop[0] - via_end_x(r) + 1e-9:
+        raise ValueError(f"{NAME}: N1's second feed comes too near the Via1 of N3 on M6's drains")
+    n1_middle_via = ((n1_gap[0] + n1_gap[1]) / 2, (n1_feed[1] + n1_feed[3]) / 2)
+    cell.box("Metal1", n1_gap[0], n1_feed[1], n1_gap[1], n1_feed[3])
     cell.via1(*n1_middle_via)
 
     # N2's Metal2 rises onto M3's drains left of that feed, where no channel runs beside the bar
@@ -308,7 +314,6 @@ def build(t):
     cell.pin("Y", *y_bar)
 
     # the far ends of the output bars, fed in the last tie column, the Via1 of N2 right and of N3 left
-    feed_width = 2 * endcap + 2 * r["Cnt.a"] + r["Cnt.b"] + VIA_GAP + r["V1.a"]
     end_x = snap(max(margin + ties["top"][-1] + t.tie_width / 2, y_bar[2] + r["M1.e"] + feed_width / 2))
     n2_end, n2_end_via = cell.gate_feed(end_x, p_low - r["M1.b"] - via_height(r), via="right")
     n3_end, n3_end_via = cell.gate_feed(end_x, lower[0], via="left")
@@ -352,7 +357,7 @@ def build(t):
     for xc in n3_columns:
         column_via(xc, y_n3)
     landing_via(*n3_drop)
-    horizontal(min(n3_columns), n3_drop[0], y_n3)
+    horizontal(min(n3_columns + [n3_drop[0]]), max(n3_columns + [n3_drop[0]]), y_n3)
     vertical(n3_drop[0], n3_drop[1], y_n3)
     horizontal(n3_vias[0][0], max(v[0] for v in n3_vias), y_n3)
     for xc, yc in n3_vias:
@@ -361,7 +366,7 @@ def build(t):
     for xc in n2_columns:
         column_via(xc, y_n2)
     landing_via(*n2_rise)
-    horizontal(min(n2_columns), n2_rise[0], y_n2)
+    horizontal(min(n2_columns + [n2_rise[0]]), max(n2_columns + [n2_rise[0]]), y_n2)
     vertical(n2_rise[0], n2_rise[1], y_n2)
     horizontal(n2_vias[0][0], max(v[0] for v in n2_vias), y_n2)
     for xc, yc in n2_vias:

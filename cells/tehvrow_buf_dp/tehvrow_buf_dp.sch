@@ -30,8 +30,8 @@ C {lab_pin.sym} -20 60 0 0 {name=l7 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MINV2P
 l=0.45u
-w=6.57u
-ng=3
+w=10.95u
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -42,8 +42,8 @@ C {lab_pin.sym} 180 -60 0 0 {name=l11 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 220 -60 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MINV2N
 l=0.45u
-w=2.19u
-ng=3
+w=3.65u
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -54,8 +54,8 @@ C {lab_pin.sym} 180 60 0 0 {name=l15 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 220 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -260 0 0 {name=M3
 l=0.45u
-w=37.23u
-ng=17
+w=43.80u
+ng=20
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -66,8 +66,8 @@ C {lab_pin.sym} 380 -260 0 0 {name=l19 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 420 -260 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 260 0 0 {name=M6
 l=0.45u
-w=8.76u
-ng=12
+w=7.30u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -78,8 +78,8 @@ C {lab_pin.sym} 380 260 0 0 {name=l23 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 420 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MINV3P
 l=0.45u
-w=10.95u
-ng=5
+w=17.52u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -90,8 +90,8 @@ C {lab_pin.sym} 380 -60 0 0 {name=l27 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 420 -60 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MINV3N
 l=0.45u
-w=3.65u
-ng=5
+w=5.84u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -102,8 +102,8 @@ C {lab_pin.sym} 380 60 0 0 {name=l31 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 420 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -160 0 0 {name=M4
 l=0.45u
-w=5.84u
-ng=8
+w=9.49u
+ng=13
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -114,8 +114,8 @@ C {lab_pin.sym} 580 -160 0 0 {name=l35 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 620 -160 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 160 0 0 {name=M5
 l=0.45u
-w=4.38u
-ng=2
+w=8.76u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -665,12 +665,12 @@ def table(report):
                      f"{simulated['delay_rise_ns'] * 1e3:>12.1f}{simulated['delay_fall_ns'] * 1e3:>12.1f}")
     lines += ["", f"targets (ps) for which the least fingers are the drawn M6 {drawn['m6']} and M3 {drawn['m3']}, "
                   f"and the least fingers for {AIM * 1e12:g} ps",
-              f"{'corner':<18}{'M6 by (3)':>20}{'M3 by (4)':>20}{'M6':>6}{'M3':>6}"]
+              f"{'corner':<18}{'M6 by (3)':>20}{'M3 by (4)':>20}{'M6':>10}{'M3':>10}"]
     for name, corner in report["corners"].items():
         spans = ["{:.1f} to {:.1f}".format(*corner["windows_ps"][role]) for role in ("m6", "m3")]
         aimed = corner["aim"] or {}
         counts = [str(aimed.get(role, f"over {FINGER_LIMIT}")) for role in ("m6", "m3")]
-        lines.append(f"{name:<18}{spans[0]:>20}{spans[1]:>20}{counts[0]:>6}{counts[1]:>6}")
+        lines.append(f"{name:<18}{spans[0]:>20}{spans[1]:>20}{counts[0]:>10}{counts[1]:>10}")
     return "\n".join(lines) + "\n"
 
 

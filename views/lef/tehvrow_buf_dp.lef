@@ -6,7 +6,7 @@ MACRO tehvrow_buf_dp
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tehvrow_buf_dp 0 0 ;
-  SIZE 51.360 BY 5.040 ;
+  SIZE 59.040 BY 5.040 ;
   SYMMETRY X Y ;
   SITE tehvrow_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO tehvrow_buf_dp
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.590 1.995 2.390 2.205 ;
+        RECT 1.695 1.995 2.495 2.205 ;
     END
   END A
   PIN Y
@@ -22,34 +22,34 @@ MACRO tehvrow_buf_dp
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 28.370 0.440 28.530 1.350 ;
-        RECT 28.370 1.350 49.950 2.230 ;
-        RECT 28.370 2.230 28.530 4.600 ;
-        RECT 30.030 0.440 30.190 1.350 ;
-        RECT 30.030 2.230 30.190 4.600 ;
-        RECT 31.690 0.440 31.850 1.350 ;
-        RECT 31.690 2.230 31.850 4.600 ;
-        RECT 33.350 0.440 33.510 1.350 ;
-        RECT 33.350 2.230 33.510 4.600 ;
-        RECT 35.010 0.440 35.170 1.350 ;
-        RECT 35.010 2.230 35.170 4.600 ;
-        RECT 36.670 0.440 36.830 1.350 ;
-        RECT 36.670 2.230 36.830 4.600 ;
-        RECT 38.330 0.440 38.490 1.350 ;
-        RECT 38.330 2.230 38.490 4.600 ;
-        RECT 39.990 0.440 40.150 1.350 ;
-        RECT 39.990 2.230 40.150 4.600 ;
-        RECT 41.650 0.440 41.810 1.350 ;
-        RECT 41.650 2.230 41.810 4.600 ;
-        RECT 43.310 0.440 43.470 1.350 ;
-        RECT 43.310 2.230 43.470 4.600 ;
-        RECT 44.970 0.440 45.130 1.350 ;
-        RECT 44.970 2.230 45.130 4.600 ;
-        RECT 46.630 0.440 46.790 1.350 ;
-        RECT 46.630 2.230 46.790 4.600 ;
-        RECT 48.290 0.440 48.450 1.350 ;
-        RECT 48.290 2.230 48.450 4.600 ;
-        RECT 49.950 0.440 50.110 4.600 ;
+        RECT 35.945 0.440 36.105 1.350 ;
+        RECT 35.945 1.350 57.525 2.230 ;
+        RECT 35.945 2.230 36.105 4.600 ;
+        RECT 37.605 0.440 37.765 1.350 ;
+        RECT 37.605 2.230 37.765 4.600 ;
+        RECT 39.265 0.440 39.425 1.350 ;
+        RECT 39.265 2.230 39.425 4.600 ;
+        RECT 40.925 0.440 41.085 1.350 ;
+        RECT 40.925 2.230 41.085 4.600 ;
+        RECT 42.585 0.440 42.745 1.350 ;
+        RECT 42.585 2.230 42.745 4.600 ;
+        RECT 44.245 0.440 44.405 1.350 ;
+        RECT 44.245 2.230 44.405 4.600 ;
+        RECT 45.905 0.440 46.065 1.350 ;
+        RECT 45.905 2.230 46.065 4.600 ;
+        RECT 47.565 0.440 47.725 1.350 ;
+        RECT 47.565 2.230 47.725 4.600 ;
+        RECT 49.225 0.440 49.385 1.350 ;
+        RECT 49.225 2.230 49.385 4.600 ;
+        RECT 50.885 0.440 51.045 1.350 ;
+        RECT 50.885 2.230 51.045 4.600 ;
+        RECT 52.545 0.440 52.705 1.350 ;
+        RECT 52.545 2.230 52.705 4.600 ;
+        RECT 54.205 0.440 54.365 1.350 ;
+        RECT 54.205 2.230 54.365 4.600 ;
+        RECT 55.865 0.440 56.025 1.350 ;
+        RECT 55.865 2.230 56.025 4.600 ;
+        RECT 57.525 0.440 57.685 4.600 ;
     END
   END Y
   PIN VDD
@@ -58,38 +58,42 @@ MACRO tehvrow_buf_dp
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 51.360 5.260 ;
-        RECT 0.560 2.430 0.900 4.820 ;
-        RECT 2.080 2.410 2.240 4.820 ;
-        RECT 3.740 2.410 3.900 4.820 ;
-        RECT 5.080 2.410 5.240 4.820 ;
-        RECT 6.740 2.410 6.900 4.820 ;
-        RECT 8.400 2.410 8.560 4.820 ;
-        RECT 11.400 2.410 11.560 4.820 ;
-        RECT 13.060 2.410 13.220 4.820 ;
-        RECT 14.720 2.410 14.880 4.820 ;
-        RECT 16.380 2.410 16.540 4.820 ;
-        RECT 18.040 2.410 18.200 4.820 ;
-        RECT 19.700 2.410 19.860 4.820 ;
-        RECT 21.360 2.410 21.520 4.820 ;
-        RECT 23.020 2.410 23.180 4.820 ;
-        RECT 24.680 2.410 24.840 4.820 ;
-        RECT 26.850 2.430 27.190 4.820 ;
-        RECT 27.540 2.410 27.700 4.820 ;
-        RECT 29.200 2.410 29.360 4.820 ;
-        RECT 30.860 2.410 31.020 4.820 ;
-        RECT 32.520 2.410 32.680 4.820 ;
-        RECT 34.180 2.410 34.340 4.820 ;
-        RECT 35.840 2.410 36.000 4.820 ;
-        RECT 37.500 2.410 37.660 4.820 ;
-        RECT 39.160 2.410 39.320 4.820 ;
-        RECT 40.820 2.410 40.980 4.820 ;
-        RECT 42.480 2.410 42.640 4.820 ;
-        RECT 44.140 2.410 44.300 4.820 ;
-        RECT 45.800 2.410 45.960 4.820 ;
-        RECT 47.460 2.410 47.620 4.820 ;
-        RECT 49.120 2.410 49.280 4.820 ;
-        RECT 50.460 2.430 50.800 4.820 ;
+        RECT 0.000 4.820 59.040 5.260 ;
+        RECT 0.665 2.430 1.005 4.820 ;
+        RECT 2.185 2.410 2.345 4.820 ;
+        RECT 3.845 2.410 4.005 4.820 ;
+        RECT 5.505 2.410 5.665 4.820 ;
+        RECT 7.675 2.410 7.835 4.820 ;
+        RECT 9.335 2.410 9.495 4.820 ;
+        RECT 10.995 2.410 11.155 4.820 ;
+        RECT 12.655 2.410 12.815 4.820 ;
+        RECT 17.315 2.410 17.475 4.820 ;
+        RECT 18.975 2.410 19.135 4.820 ;
+        RECT 20.635 2.410 20.795 4.820 ;
+        RECT 22.295 2.410 22.455 4.820 ;
+        RECT 23.955 2.410 24.115 4.820 ;
+        RECT 25.615 2.410 25.775 4.820 ;
+        RECT 27.275 2.410 27.435 4.820 ;
+        RECT 28.935 2.410 29.095 4.820 ;
+        RECT 30.595 2.410 30.755 4.820 ;
+        RECT 32.255 2.410 32.415 4.820 ;
+        RECT 33.915 2.410 34.075 4.820 ;
+        RECT 34.425 2.430 34.765 4.820 ;
+        RECT 35.115 2.410 35.275 4.820 ;
+        RECT 36.775 2.410 36.935 4.820 ;
+        RECT 38.435 2.410 38.595 4.820 ;
+        RECT 40.095 2.410 40.255 4.820 ;
+        RECT 41.755 2.410 41.915 4.820 ;
+        RECT 43.415 2.410 43.575 4.820 ;
+        RECT 45.075 2.410 45.235 4.820 ;
+        RECT 46.735 2.410 46.895 4.820 ;
+        RECT 48.395 2.410 48.555 4.820 ;
+        RECT 50.055 2.410 50.215 4.820 ;
+        RECT 51.715 2.410 51.875 4.820 ;
+        RECT 53.375 2.410 53.535 4.820 ;
+        RECT 55.035 2.410 55.195 4.820 ;
+        RECT 56.695 2.410 56.855 4.820 ;
+        RECT 58.035 2.430 58.375 4.820 ;
     END
   END VDD
   PIN VSS
@@ -98,131 +102,161 @@ MACRO tehvrow_buf_dp
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 51.360 0.220 ;
-        RECT 0.560 0.220 0.900 1.150 ;
-        RECT 2.080 0.220 2.240 1.170 ;
-        RECT 3.740 0.220 3.900 1.170 ;
-        RECT 5.080 0.220 5.240 1.170 ;
-        RECT 6.740 0.220 6.900 1.170 ;
-        RECT 8.400 0.220 8.560 1.170 ;
-        RECT 16.380 0.220 16.540 1.170 ;
-        RECT 18.040 0.220 18.200 1.170 ;
-        RECT 19.700 0.220 19.860 1.170 ;
-        RECT 21.360 0.220 21.520 1.170 ;
-        RECT 23.020 0.220 23.180 1.170 ;
-        RECT 24.680 0.220 24.840 1.170 ;
-        RECT 26.340 0.220 26.500 1.170 ;
-        RECT 26.850 0.220 27.190 1.150 ;
-        RECT 27.540 0.220 27.700 1.170 ;
-        RECT 29.200 0.220 29.360 1.170 ;
-        RECT 30.860 0.220 31.020 1.170 ;
-        RECT 32.520 0.220 32.680 1.170 ;
-        RECT 34.180 0.220 34.340 1.170 ;
-        RECT 35.840 0.220 36.000 1.170 ;
-        RECT 37.500 0.220 37.660 1.170 ;
-        RECT 39.160 0.220 39.320 1.170 ;
-        RECT 40.820 0.220 40.980 1.170 ;
-        RECT 42.480 0.220 42.640 1.170 ;
-        RECT 44.140 0.220 44.300 1.170 ;
-        RECT 45.800 0.220 45.960 1.170 ;
-        RECT 47.460 0.220 47.620 1.170 ;
-        RECT 49.120 0.220 49.280 1.170 ;
-        RECT 50.460 0.220 50.800 1.150 ;
+        RECT 0.000 -0.220 59.040 0.220 ;
+        RECT 0.665 0.220 1.005 1.150 ;
+        RECT 2.185 0.220 2.345 1.170 ;
+        RECT 3.845 0.220 4.005 1.170 ;
+        RECT 5.505 0.220 5.665 1.170 ;
+        RECT 7.675 0.220 7.835 1.170 ;
+        RECT 9.335 0.220 9.495 1.170 ;
+        RECT 10.995 0.220 11.155 1.170 ;
+        RECT 12.655 0.220 12.815 1.170 ;
+        RECT 24.785 0.220 24.945 1.170 ;
+        RECT 26.445 0.220 26.605 1.170 ;
+        RECT 28.105 0.220 28.265 1.170 ;
+        RECT 29.765 0.220 29.925 1.170 ;
+        RECT 31.425 0.220 31.585 1.170 ;
+        RECT 33.085 0.220 33.245 1.170 ;
+        RECT 34.425 0.220 34.765 1.150 ;
+        RECT 35.115 0.220 35.275 1.170 ;
+        RECT 36.775 0.220 36.935 1.170 ;
+        RECT 38.435 0.220 38.595 1.170 ;
+        RECT 40.095 0.220 40.255 1.170 ;
+        RECT 41.755 0.220 41.915 1.170 ;
+        RECT 43.415 0.220 43.575 1.170 ;
+        RECT 45.075 0.220 45.235 1.170 ;
+        RECT 46.735 0.220 46.895 1.170 ;
+        RECT 48.395 0.220 48.555 1.170 ;
+        RECT 50.055 0.220 50.215 1.170 ;
+        RECT 51.715 0.220 51.875 1.170 ;
+        RECT 53.375 0.220 53.535 1.170 ;
+        RECT 55.035 0.220 55.195 1.170 ;
+        RECT 56.695 0.220 56.855 1.170 ;
+        RECT 58.035 0.220 58.375 1.150 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.250 0.440 1.410 1.655 ;
-      RECT 1.250 1.655 2.570 1.815 ;
-      RECT 1.250 1.815 1.410 4.600 ;
-      RECT 2.570 1.655 2.730 1.850 ;
-      RECT 2.730 1.690 3.950 1.850 ;
-      RECT 2.910 0.440 3.070 1.350 ;
-      RECT 2.910 1.350 4.545 1.510 ;
-      RECT 2.910 2.030 4.545 2.190 ;
-      RECT 2.910 2.190 3.070 4.600 ;
-      RECT 4.545 1.170 4.570 2.410 ;
-      RECT 4.570 0.440 4.730 4.600 ;
-      RECT 4.730 1.170 4.755 2.410 ;
-      RECT 4.755 1.690 5.460 1.850 ;
-      RECT 5.910 0.440 6.070 1.350 ;
-      RECT 5.910 1.350 15.870 1.510 ;
-      RECT 5.910 1.510 6.070 2.030 ;
-      RECT 5.910 2.030 10.890 2.190 ;
-      RECT 5.910 2.190 6.070 4.600 ;
-      RECT 7.570 0.440 7.730 1.350 ;
-      RECT 7.570 1.510 7.730 2.030 ;
-      RECT 7.570 2.190 7.730 4.600 ;
-      RECT 9.230 0.440 9.390 1.350 ;
-      RECT 9.230 1.510 9.390 2.030 ;
-      RECT 9.230 2.190 9.390 4.600 ;
-      RECT 10.035 0.660 10.245 0.950 ;
-      RECT 10.035 4.310 10.245 4.600 ;
-      RECT 10.060 0.440 10.220 0.660 ;
-      RECT 10.060 0.950 10.220 1.170 ;
-      RECT 10.060 2.410 10.220 4.310 ;
-      RECT 10.890 0.440 11.050 1.350 ;
-      RECT 10.890 2.030 11.050 4.600 ;
-      RECT 11.695 0.660 11.905 0.950 ;
-      RECT 11.720 0.440 11.880 0.660 ;
-      RECT 11.720 0.950 11.880 1.170 ;
-      RECT 12.230 2.030 26.615 2.190 ;
-      RECT 12.230 2.190 12.390 4.600 ;
-      RECT 12.550 0.440 12.710 1.350 ;
-      RECT 13.355 0.660 13.565 0.950 ;
-      RECT 13.380 0.440 13.540 0.660 ;
-      RECT 13.380 0.950 13.540 1.170 ;
-      RECT 13.890 2.190 14.050 4.600 ;
-      RECT 14.210 0.440 14.370 1.350 ;
-      RECT 15.015 0.660 15.225 0.950 ;
-      RECT 15.040 0.440 15.200 0.660 ;
-      RECT 15.040 0.950 15.200 1.170 ;
-      RECT 15.485 2.190 15.775 2.240 ;
-      RECT 15.550 2.240 15.710 4.600 ;
-      RECT 15.870 0.440 16.030 1.510 ;
-      RECT 16.210 1.350 16.965 1.850 ;
-      RECT 17.145 1.300 17.435 1.350 ;
-      RECT 17.145 1.350 26.615 1.510 ;
-      RECT 17.210 0.440 17.370 1.300 ;
-      RECT 17.210 2.190 17.370 4.600 ;
-      RECT 18.870 0.440 19.030 1.350 ;
-      RECT 18.870 2.190 19.030 4.600 ;
-      RECT 20.530 0.440 20.690 1.350 ;
-      RECT 20.530 2.190 20.690 4.600 ;
-      RECT 22.190 0.440 22.350 1.350 ;
-      RECT 22.190 2.190 22.350 4.600 ;
-      RECT 23.850 0.440 24.010 1.350 ;
-      RECT 23.850 2.190 24.010 4.600 ;
-      RECT 25.510 0.440 25.670 1.350 ;
-      RECT 25.510 2.190 25.670 4.600 ;
-      RECT 26.615 1.350 27.425 1.560 ;
-      RECT 26.615 2.020 27.425 2.230 ;
-      RECT 50.330 1.350 51.140 1.560 ;
-      RECT 50.330 2.020 51.140 2.230 ;
+      RECT 1.355 0.440 1.515 1.655 ;
+      RECT 1.355 1.655 2.675 1.815 ;
+      RECT 1.355 1.815 1.515 4.600 ;
+      RECT 2.675 1.655 2.835 1.850 ;
+      RECT 2.835 1.690 4.055 1.850 ;
+      RECT 3.015 0.440 3.175 1.350 ;
+      RECT 3.015 1.350 6.310 1.510 ;
+      RECT 3.015 2.030 6.310 2.190 ;
+      RECT 3.015 2.190 3.175 4.600 ;
+      RECT 4.675 0.440 4.835 1.350 ;
+      RECT 4.675 1.510 4.835 2.030 ;
+      RECT 4.675 2.190 4.835 4.600 ;
+      RECT 6.310 1.170 6.335 2.410 ;
+      RECT 6.335 0.440 6.495 4.600 ;
+      RECT 6.495 1.170 6.520 2.410 ;
+      RECT 6.520 1.690 8.055 1.850 ;
+      RECT 6.845 0.440 7.005 1.350 ;
+      RECT 6.845 1.350 23.445 1.510 ;
+      RECT 6.845 2.030 16.805 2.190 ;
+      RECT 6.845 2.190 7.005 4.600 ;
+      RECT 8.505 0.440 8.665 1.350 ;
+      RECT 8.505 1.510 8.665 2.030 ;
+      RECT 8.505 2.190 8.665 4.600 ;
+      RECT 10.165 0.440 10.325 1.350 ;
+      RECT 10.165 1.510 10.325 2.030 ;
+      RECT 10.165 2.190 10.325 4.600 ;
+      RECT 11.825 0.440 11.985 1.350 ;
+      RECT 11.825 1.510 11.985 2.030 ;
+      RECT 11.825 2.190 11.985 4.600 ;
+      RECT 13.485 0.440 13.645 1.350 ;
+      RECT 13.485 1.510 13.645 2.030 ;
+      RECT 13.485 2.190 13.645 4.600 ;
+      RECT 14.290 0.660 14.500 0.950 ;
+      RECT 14.290 4.310 14.500 4.600 ;
+      RECT 14.315 0.440 14.475 0.660 ;
+      RECT 14.315 0.950 14.475 1.170 ;
+      RECT 14.315 2.410 14.475 4.310 ;
+      RECT 15.145 0.440 15.305 1.350 ;
+      RECT 15.145 2.190 15.305 4.600 ;
+      RECT 15.950 0.660 16.160 0.950 ;
+      RECT 15.950 4.310 16.160 4.600 ;
+      RECT 15.975 0.440 16.135 0.660 ;
+      RECT 15.975 0.950 16.135 1.170 ;
+      RECT 15.975 2.410 16.135 4.310 ;
+      RECT 16.805 0.440 16.965 1.350 ;
+      RECT 16.805 2.030 16.965 4.600 ;
+      RECT 17.610 0.660 17.820 0.950 ;
+      RECT 17.635 0.440 17.795 0.660 ;
+      RECT 17.635 0.950 17.795 1.170 ;
+      RECT 18.145 2.030 34.190 2.190 ;
+      RECT 18.145 2.190 18.305 4.600 ;
+      RECT 18.465 0.440 18.625 1.350 ;
+      RECT 19.270 0.660 19.480 0.950 ;
+      RECT 19.295 0.440 19.455 0.660 ;
+      RECT 19.295 0.950 19.455 1.170 ;
+      RECT 19.805 2.190 19.965 4.600 ;
+      RECT 20.125 0.440 20.285 1.350 ;
+      RECT 20.930 0.660 21.140 0.950 ;
+      RECT 20.955 0.440 21.115 0.660 ;
+      RECT 20.955 0.950 21.115 1.170 ;
+      RECT 21.465 2.190 21.625 4.600 ;
+      RECT 21.785 0.440 21.945 1.350 ;
+      RECT 22.590 0.660 22.800 0.950 ;
+      RECT 22.615 0.440 22.775 0.660 ;
+      RECT 22.615 0.950 22.775 1.170 ;
+      RECT 23.060 2.190 23.350 2.240 ;
+      RECT 23.125 2.240 23.285 4.600 ;
+      RECT 23.445 0.440 23.605 1.510 ;
+      RECT 24.250 0.660 24.460 0.950 ;
+      RECT 24.275 0.440 24.435 0.660 ;
+      RECT 24.275 0.950 24.435 1.170 ;
+      RECT 24.615 1.350 24.875 1.850 ;
+      RECT 24.785 2.190 24.945 4.600 ;
+      RECT 25.550 1.300 25.840 1.350 ;
+      RECT 25.550 1.350 34.190 1.510 ;
+      RECT 25.615 0.440 25.775 1.300 ;
+      RECT 26.445 2.190 26.605 4.600 ;
+      RECT 27.275 0.440 27.435 1.350 ;
+      RECT 28.105 2.190 28.265 4.600 ;
+      RECT 28.935 0.440 29.095 1.350 ;
+      RECT 29.765 2.190 29.925 4.600 ;
+      RECT 30.595 0.440 30.755 1.350 ;
+      RECT 31.425 2.190 31.585 4.600 ;
+      RECT 32.255 0.440 32.415 1.350 ;
+      RECT 33.085 2.190 33.245 4.600 ;
+      RECT 34.190 1.350 35.000 1.560 ;
+      RECT 34.190 2.020 35.000 2.230 ;
+      RECT 57.905 1.350 58.715 1.560 ;
+      RECT 57.905 2.020 58.715 2.230 ;
     LAYER Metal2 ;
-      RECT 4.550 1.625 4.750 3.405 ;
-      RECT 4.550 3.405 16.720 3.605 ;
-      RECT 10.040 0.660 10.240 0.705 ;
-      RECT 10.040 0.705 15.530 0.905 ;
-      RECT 10.040 0.905 10.240 0.950 ;
-      RECT 10.040 4.310 10.240 4.355 ;
-      RECT 10.040 4.355 10.240 4.600 ;
-      RECT 10.240 4.355 17.190 4.555 ;
-      RECT 11.700 0.660 11.900 0.705 ;
-      RECT 11.700 0.905 11.900 0.950 ;
-      RECT 13.360 0.660 13.560 0.705 ;
-      RECT 13.360 0.905 13.560 0.950 ;
-      RECT 15.020 0.660 15.220 0.705 ;
-      RECT 15.020 0.905 15.220 0.950 ;
-      RECT 15.530 0.705 15.730 2.280 ;
-      RECT 16.720 1.310 16.920 3.605 ;
-      RECT 17.190 1.260 17.390 4.555 ;
-      RECT 26.660 1.310 26.860 4.355 ;
-      RECT 26.660 4.355 50.375 4.555 ;
-      RECT 27.180 0.705 50.895 0.905 ;
-      RECT 27.180 0.905 27.380 2.270 ;
-      RECT 50.375 1.310 50.575 4.555 ;
-      RECT 50.895 0.705 51.095 2.270 ;
+      RECT 6.315 1.625 6.515 3.405 ;
+      RECT 6.315 3.405 24.645 3.605 ;
+      RECT 14.295 0.660 14.495 0.705 ;
+      RECT 14.295 0.705 24.255 0.905 ;
+      RECT 14.295 0.905 14.495 0.950 ;
+      RECT 14.295 4.310 14.495 4.355 ;
+      RECT 14.295 4.355 25.595 4.555 ;
+      RECT 14.295 4.555 14.495 4.600 ;
+      RECT 15.955 0.660 16.155 0.705 ;
+      RECT 15.955 0.905 16.155 0.950 ;
+      RECT 15.955 4.310 16.155 4.355 ;
+      RECT 15.955 4.555 16.155 4.600 ;
+      RECT 17.615 0.660 17.815 0.705 ;
+      RECT 17.615 0.905 17.815 0.950 ;
+      RECT 19.275 0.660 19.475 0.705 ;
+      RECT 19.275 0.905 19.475 0.950 ;
+      RECT 20.935 0.660 21.135 0.705 ;
+      RECT 20.935 0.905 21.135 0.950 ;
+      RECT 22.595 0.660 22.795 0.705 ;
+      RECT 22.595 0.905 22.795 0.950 ;
+      RECT 23.105 0.905 23.305 2.280 ;
+      RECT 24.255 0.660 24.455 0.950 ;
+      RECT 24.645 1.455 24.845 3.605 ;
+      RECT 25.595 1.260 25.795 4.555 ;
+      RECT 34.235 1.310 34.435 4.355 ;
+      RECT 34.235 4.355 57.950 4.555 ;
+      RECT 34.755 0.705 58.470 0.905 ;
+      RECT 34.755 0.905 34.955 2.270 ;
+      RECT 57.950 1.310 58.150 4.555 ;
+      RECT 58.470 0.705 58.670 2.270 ;
   END
 END tehvrow_buf_dp
 

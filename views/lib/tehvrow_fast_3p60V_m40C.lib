@@ -314,17 +314,17 @@ library (tehvrow_fast_3p60V_m40C) {
     }
   }
   cell (tehvrow_buf_dp) {
-    area : 258.854;
+    area : 297.562;
     cell_footprint : "buf";
-    cell_leakage_power : 0.123148;
+    cell_leakage_power : 0.148908;
     leakage_power () {
       when : "!A";
-      value : 0.129396;
+      value : 0.138016;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.116901;
+      value : 0.1598;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -339,11 +339,11 @@ library (tehvrow_fast_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00613879;
-      rise_capacitance : 0.00614069;
-      rise_capacitance_range (0.00604603, 0.00620925);
-      fall_capacitance : 0.00613689;
-      fall_capacitance_range (0.00599889, 0.0062535);
+      capacitance : 0.0061399;
+      rise_capacitance : 0.00614064;
+      rise_capacitance_range (0.00604575, 0.00617639);
+      fall_capacitance : 0.00613917;
+      fall_capacitance_range (0.00603272, 0.00631267);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -361,44 +361,44 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.423852, 0.472002, 0.54797, 0.650945, 1.02287", \
-            "0.441848, 0.489994, 0.565995, 0.669367, 1.04373", \
-            "0.504791, 0.55285, 0.628864, 0.732296, 1.10783", \
-            "0.597597, 0.645697, 0.72171, 0.825183, 1.20106", \
-            "0.714624, 0.762775, 0.838904, 0.942363, 1.31773" \
+            "0.404664, 0.444292, 0.51174, 0.61039, 0.982908", \
+            "0.421834, 0.461471, 0.528974, 0.628113, 1.00258", \
+            "0.496005, 0.535608, 0.603148, 0.702244, 1.07755", \
+            "0.616273, 0.65585, 0.723376, 0.822553, 1.19639", \
+            "0.774343, 0.81398, 0.88161, 0.980745, 1.35603" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0244506, 0.0565462, 0.126194, 0.248482, 0.760157", \
-            "0.0244517, 0.0565444, 0.126275, 0.248678, 0.760566", \
-            "0.024456, 0.0565534, 0.126302, 0.24896, 0.761066", \
-            "0.0244903, 0.0566144, 0.126354, 0.249022, 0.760769", \
-            "0.0246897, 0.0568788, 0.126571, 0.248887, 0.761027" \
+            "0.0194035, 0.0480913, 0.116796, 0.242179, 0.763171", \
+            "0.0194181, 0.0481027, 0.116804, 0.24246, 0.763308", \
+            "0.019402, 0.0480851, 0.116802, 0.242513, 0.764011", \
+            "0.0194659, 0.0482016, 0.116888, 0.242582, 0.763899", \
+            "0.0197153, 0.048517, 0.117093, 0.242556, 0.764214" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.467647, 0.528389, 0.625117, 0.758139, 1.24601", \
-            "0.493637, 0.554405, 0.651269, 0.784619, 1.27378", \
-            "0.574367, 0.635145, 0.732022, 0.865487, 1.35845", \
-            "0.712108, 0.772867, 0.869707, 1.00315, 1.49651", \
-            "0.93581, 0.996633, 1.09351, 1.22703, 1.71876" \
+            "0.413918, 0.461584, 0.544237, 0.670379, 1.15836", \
+            "0.439922, 0.487615, 0.570411, 0.696767, 1.1855", \
+            "0.534692, 0.582394, 0.665199, 0.791706, 1.28243", \
+            "0.702872, 0.750472, 0.833215, 0.959799, 1.44985", \
+            "0.972156, 1.01976, 1.1025, 1.2291, 1.71985" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0341471, 0.0696265, 0.151716, 0.299346, 0.923993", \
-            "0.0341453, 0.0696466, 0.151678, 0.299548, 0.924285", \
-            "0.0341439, 0.0696276, 0.151735, 0.299677, 0.924642", \
-            "0.0341602, 0.0696953, 0.151777, 0.299618, 0.924719", \
-            "0.0343864, 0.0699807, 0.152011, 0.299746, 0.924648" \
+            "0.0239237, 0.054016, 0.134594, 0.288341, 0.925248", \
+            "0.0239214, 0.054034, 0.134628, 0.28863, 0.925644", \
+            "0.0239133, 0.0540241, 0.134661, 0.288607, 0.926089", \
+            "0.0238915, 0.0540276, 0.134671, 0.288628, 0.925573", \
+            "0.0240529, 0.0542698, 0.134856, 0.288582, 0.926169" \
           );
         }
       }
@@ -409,22 +409,22 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "3.08954, 3.15176, 3.22672, 3.27006, 3.30264", \
-            "3.0944, 3.1568, 3.22772, 3.27398, 3.39336", \
-            "3.17499, 3.23647, 3.30955, 3.34836, 3.45312", \
-            "3.4376, 3.4979, 3.56746, 3.6221, 3.76092", \
-            "4.1207, 4.17712, 4.24627, 4.30326, 4.44816" \
+            "3.61728, 3.68352, 3.7611, 3.80444, 3.83652", \
+            "3.62034, 3.68708, 3.76261, 3.80372, 3.8952", \
+            "3.7229, 3.78882, 3.86561, 3.89966, 3.99096", \
+            "4.07959, 4.14313, 4.21704, 4.26085, 4.35996", \
+            "4.96199, 5.01941, 5.08763, 5.14065, 5.22" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "3.14956, 3.28539, 3.43063, 3.51825, 3.58444", \
-            "3.15407, 3.28982, 3.43777, 3.51777, 3.63614", \
-            "3.23176, 3.36714, 3.51172, 3.59366, 3.67959", \
-            "3.49727, 3.6315, 3.77399, 3.87382, 3.96147", \
-            "4.1922, 4.32255, 4.46292, 4.54215, 4.6296" \
+            "3.83843, 3.98362, 4.135, 4.21567, 4.27007", \
+            "3.84098, 3.98596, 4.13975, 4.21474, 4.307", \
+            "3.94301, 4.08762, 4.24062, 4.31701, 4.39207", \
+            "4.3052, 4.44762, 4.59544, 4.66992, 4.77338", \
+            "5.20707, 5.34449, 5.48305, 5.57028, 5.63306" \
           );
         }
       }

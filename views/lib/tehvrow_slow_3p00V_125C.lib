@@ -314,17 +314,17 @@ library (tehvrow_slow_3p00V_125C) {
     }
   }
   cell (tehvrow_buf_dp) {
-    area : 258.854;
+    area : 297.562;
     cell_footprint : "buf";
-    cell_leakage_power : 3.61174;
+    cell_leakage_power : 4.17851;
     leakage_power () {
       when : "!A";
-      value : 3.81936;
+      value : 4.07082;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 3.40413;
+      value : 4.28619;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -339,11 +339,11 @@ library (tehvrow_slow_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00564318;
-      rise_capacitance : 0.00564253;
-      rise_capacitance_range (0.00556913, 0.005668);
-      fall_capacitance : 0.00564383;
-      fall_capacitance_range (0.00556797, 0.00566193);
+      capacitance : 0.00564325;
+      rise_capacitance : 0.00564263;
+      rise_capacitance_range (0.0055656, 0.00566853);
+      fall_capacitance : 0.00564387;
+      fall_capacitance_range (0.0055674, 0.00566317);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -361,44 +361,44 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.865961, 0.966137, 1.12883, 1.3549, 2.18347", \
-            "0.886938, 0.987153, 1.14993, 1.37615, 2.20515", \
-            "0.977823, 1.07802, 1.24082, 1.46709, 2.29675", \
-            "1.14054, 1.24071, 1.40352, 1.62981, 2.46039", \
-            "1.389, 1.4891, 1.65196, 1.87834, 2.7089" \
+            "0.80464, 0.887109, 1.03225, 1.24928, 2.07655", \
+            "0.825871, 0.9084, 1.05365, 1.27079, 2.09858", \
+            "0.920441, 1.00296, 1.14822, 1.36548, 2.19463", \
+            "1.12271, 1.20513, 1.35045, 1.5677, 2.39706", \
+            "1.42924, 1.51166, 1.657, 1.8744, 2.70346" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0528785, 0.12059, 0.27588, 0.553473, 1.71426", \
-            "0.0528747, 0.120592, 0.275848, 0.553652, 1.71435", \
-            "0.0528782, 0.120596, 0.275874, 0.553681, 1.71472", \
-            "0.0528922, 0.12063, 0.275901, 0.553645, 1.71469", \
-            "0.0530145, 0.120808, 0.276025, 0.553741, 1.71455" \
+            "0.0418568, 0.102938, 0.256345, 0.539939, 1.71448", \
+            "0.0418536, 0.102934, 0.256368, 0.53997, 1.7147", \
+            "0.0418575, 0.102938, 0.256398, 0.540012, 1.71474", \
+            "0.0418831, 0.102989, 0.256422, 0.540083, 1.7149", \
+            "0.0420512, 0.10323, 0.256593, 0.54016, 1.71471" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.901084, 1.02164, 1.20945, 1.46174, 2.3626", \
-            "0.925221, 1.0458, 1.23376, 1.4861, 2.38706", \
-            "1.01796, 1.13854, 1.32652, 1.57897, 2.48134", \
-            "1.17866, 1.29922, 1.48721, 1.73967, 2.64195", \
-            "1.42431, 1.54462, 1.73257, 1.98508, 2.88749" \
+            "0.813065, 0.905344, 1.06389, 1.29935, 2.19469", \
+            "0.837481, 0.929804, 1.08851, 1.32396, 2.21961", \
+            "0.935862, 1.02818, 1.18691, 1.42256, 2.31948", \
+            "1.13867, 1.23094, 1.38967, 1.62534, 2.52229", \
+            "1.44527, 1.53732, 1.69596, 1.93174, 2.82899" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0757659, 0.144742, 0.304757, 0.586432, 1.76698", \
-            "0.0757674, 0.144742, 0.304804, 0.58659, 1.7671", \
-            "0.0757627, 0.144742, 0.304805, 0.586601, 1.76747", \
-            "0.0757633, 0.14477, 0.30482, 0.586555, 1.76731", \
-            "0.0757356, 0.144894, 0.304922, 0.586661, 1.76713" \
+            "0.052079, 0.111167, 0.26711, 0.55696, 1.7603", \
+            "0.0520791, 0.111168, 0.26714, 0.557114, 1.76038", \
+            "0.0520809, 0.111158, 0.267112, 0.557075, 1.76067", \
+            "0.0520869, 0.111198, 0.267143, 0.557112, 1.76064", \
+            "0.0521598, 0.111348, 0.267252, 0.557084, 1.76042" \
           );
         }
       }
@@ -409,22 +409,22 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.95228, 1.99178, 2.03447, 2.05642, 2.07116", \
-            "1.95023, 1.98977, 2.03207, 2.05573, 2.07386", \
-            "1.9593, 1.99871, 2.04092, 2.06341, 2.08076", \
-            "2.0082, 2.04724, 2.08936, 2.11339, 2.15305", \
-            "2.15229, 2.1903, 2.23197, 2.25332, 2.27214" \
+            "2.26744, 2.30951, 2.35346, 2.37523, 2.38915", \
+            "2.26557, 2.30774, 2.35156, 2.37364, 2.38705", \
+            "2.27385, 2.31602, 2.35987, 2.38261, 2.39365", \
+            "2.33921, 2.38048, 2.42389, 2.44683, 2.49624", \
+            "2.52596, 2.56578, 2.60807, 2.63249, 2.64143" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.93089, 2.01773, 2.1109, 2.16097, 2.19625", \
-            "1.92962, 2.01622, 2.10977, 2.15881, 2.19419", \
-            "1.93764, 2.02387, 2.11726, 2.1688, 2.22187", \
-            "1.98496, 2.07061, 2.16344, 2.21327, 2.26448", \
-            "2.12928, 2.21343, 2.30513, 2.35764, 2.38439" \
+            "2.35168, 2.44277, 2.53786, 2.58344, 2.61266", \
+            "2.35048, 2.44151, 2.53687, 2.58429, 2.6092", \
+            "2.3573, 2.44827, 2.54349, 2.59058, 2.63677", \
+            "2.42187, 2.51213, 2.60681, 2.65341, 2.68966", \
+            "2.61021, 2.69852, 2.79088, 2.8408, 2.88715" \
           );
         }
       }

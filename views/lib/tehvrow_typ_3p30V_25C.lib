@@ -314,17 +314,17 @@ library (tehvrow_typ_3p30V_25C) {
     }
   }
   cell (tehvrow_buf_dp) {
-    area : 258.854;
+    area : 297.562;
     cell_footprint : "buf";
-    cell_leakage_power : 0.0280681;
+    cell_leakage_power : 0.032342;
     leakage_power () {
       when : "!A";
-      value : 0.0283145;
+      value : 0.0301877;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.0278217;
+      value : 0.0344962;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -339,11 +339,11 @@ library (tehvrow_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00586986;
-      rise_capacitance : 0.00586867;
-      rise_capacitance_range (0.00577706, 0.00589936);
+      capacitance : 0.00586988;
+      rise_capacitance : 0.0058687;
+      rise_capacitance_range (0.00577833, 0.00589433);
       fall_capacitance : 0.00587106;
-      fall_capacitance_range (0.00576706, 0.00589155);
+      fall_capacitance_range (0.00576788, 0.0058907);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -361,44 +361,44 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.57803, 0.643922, 0.750366, 0.897303, 1.43381", \
-            "0.597234, 0.663129, 0.769635, 0.916856, 1.45501", \
-            "0.671244, 0.737161, 0.843672, 0.990947, 1.53092", \
-            "0.784988, 0.850842, 0.957377, 1.10461, 1.64378", \
-            "0.941639, 1.00749, 1.11411, 1.26146, 1.80164" \
+            "0.543473, 0.597901, 0.692863, 0.834012, 1.37066", \
+            "0.562339, 0.616794, 0.711829, 0.853286, 1.39107", \
+            "0.64554, 0.69999, 0.795036, 0.936519, 1.47425", \
+            "0.791988, 0.846371, 0.941468, 1.08298, 1.62233", \
+            "0.995793, 1.05014, 1.14534, 1.2869, 1.82631" \
           );
         }
         rise_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0338377, 0.0787886, 0.17928, 0.357503, 1.10256", \
-            "0.0338392, 0.0787938, 0.179308, 0.357702, 1.10288", \
-            "0.0338367, 0.0788048, 0.179304, 0.357694, 1.10285", \
-            "0.033858, 0.0788183, 0.179366, 0.35779, 1.10314", \
-            "0.0340356, 0.0790775, 0.179528, 0.357852, 1.10287" \
+            "0.0269215, 0.0673005, 0.166503, 0.348893, 1.10466", \
+            "0.0269146, 0.0673197, 0.166519, 0.349156, 1.10474", \
+            "0.0269094, 0.0673051, 0.166527, 0.348956, 1.10524", \
+            "0.0269416, 0.0673535, 0.166518, 0.349008, 1.105", \
+            "0.0271715, 0.0676639, 0.166792, 0.34913, 1.10529" \
           );
         }
         cell_fall (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.616035, 0.697719, 0.826371, 1.00078, 1.63109", \
-            "0.641502, 0.723208, 0.852007, 1.02656, 1.65761", \
-            "0.729648, 0.811378, 0.940202, 1.11486, 1.74663", \
-            "0.87891, 0.96056, 1.08935, 1.26397, 1.89569", \
-            "1.12485, 1.20633, 1.3351, 1.50982, 2.14242" \
+            "0.550866, 0.614372, 0.723513, 0.887444, 1.51601", \
+            "0.576329, 0.639866, 0.749163, 0.913302, 1.54235", \
+            "0.675596, 0.739135, 0.84845, 1.0127, 1.64275", \
+            "0.85978, 0.923194, 1.03248, 1.19671, 1.82624", \
+            "1.15617, 1.21937, 1.32857, 1.49288, 2.12267" \
           );
         }
         fall_transition (tehvrow_buf_dp_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0488016, 0.0957414, 0.204314, 0.397171, 1.2104", \
-            "0.0488013, 0.0957415, 0.204315, 0.397438, 1.21051", \
-            "0.0487915, 0.095743, 0.20433, 0.397344, 1.211", \
-            "0.0487692, 0.0957609, 0.204374, 0.397322, 1.21085", \
-            "0.0488498, 0.0959449, 0.204522, 0.397525, 1.21106" \
+            "0.0338033, 0.073807, 0.180021, 0.379781, 1.20933", \
+            "0.0338013, 0.0738289, 0.180026, 0.379967, 1.20962", \
+            "0.0337963, 0.0738073, 0.179985, 0.380015, 1.21006", \
+            "0.0337644, 0.0738362, 0.180028, 0.38, 1.20997", \
+            "0.0338351, 0.0739847, 0.180174, 0.380017, 1.21001" \
           );
         }
       }
@@ -409,22 +409,22 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.46243, 2.5109, 2.56852, 2.59981, 2.62218", \
-            "2.46155, 2.51034, 2.56575, 2.5972, 2.61987", \
-            "2.49177, 2.54044, 2.59604, 2.6264, 2.71986", \
-            "2.60899, 2.65686, 2.71174, 2.74266, 2.80236", \
-            "2.93248, 2.97785, 3.03187, 3.06266, 3.12444" \
+            "2.86525, 2.91769, 2.97571, 3.00689, 3.02841", \
+            "2.8641, 2.91674, 2.9761, 3.00336, 3.06306", \
+            "2.89935, 2.95182, 3.00917, 3.03854, 3.07692", \
+            "3.05835, 3.10939, 3.16734, 3.20229, 3.22707", \
+            "3.47572, 3.52285, 3.57746, 3.60782, 3.67686" \
           );
         }
         fall_power (tehvrow_buf_dp_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.45756, 2.56673, 2.68191, 2.74705, 2.79419", \
-            "2.45664, 2.56569, 2.68332, 2.7491, 2.79902", \
-            "2.48505, 2.59407, 2.71228, 2.77228, 2.8731", \
-            "2.60131, 2.70962, 2.82472, 2.89628, 2.98812", \
-            "2.93114, 3.03672, 3.15046, 3.2145, 3.28202" \
+            "2.98961, 3.10616, 3.22496, 3.28326, 3.32185", \
+            "2.98846, 3.10488, 3.224, 3.28271, 3.33082", \
+            "3.02239, 3.13865, 3.25755, 3.31855, 3.37775", \
+            "3.18163, 3.29656, 3.41504, 3.48325, 3.55981", \
+            "3.61172, 3.72266, 3.83605, 3.90519, 3.99079" \
           );
         }
       }

@@ -36,7 +36,7 @@ module tehvrow_buf_dp (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.844, 0.940);
+    (A => Y) = (0.795, 0.848);
   endspecify
 endmodule
 `endcelldefine
