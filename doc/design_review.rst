@@ -27,7 +27,7 @@ First review
      - high
      - INV3 and M4 sit on the turn-on path, so shrinking INV3 and enlarging M4 lengthens the dead time instead of closing it.
      - Plant that fault as worded and keep it as a listed miss with its dead times, and add a second fault (INV3 enlarged, M3 and M6 shrunk) that closes the gap in both directions.
-     - The faults ``inv3_shrunk_m4_enlarged_rise`` and ``_fall`` (``tests/faults/inv3_shrunk_m4_enlarged.patch``, INV3 from 5 fingers to 1 and M4 from 8 to 16 in the schematic and the layout) and ``turn_on_faster_rise`` and ``_fall`` (``tests/faults/turn_on_faster.patch``, INV3 from 5 to 10, M3 from 17 to 6 and M6 from 12 to 4) in ``signoff/tehvrow.toml``. In sign-off's faults check of ``bash .ci/run`` on a fresh clone of commit 050b970 under ``taskset -c 0,1``, the closing fault failed both rows at every corner, with dead times of -64 and -83 ps typical, -84 and -121 ps slow and -55 and -62 ps fast (rise and fall). The fault as worded lengthened them to 243 and 148 ps typical, 364 and 232 ps slow and 173 and 105 ps fast, so neither row failed, and both entries stand in ``signoff/pending`` as listed misses with these dead times.
+     - The faults ``inv3_shrunk_m4_enlarged_rise`` and ``_fall`` (``tests/faults/inv3_shrunk_m4_enlarged.patch``, INV3 from 8 fingers to 1 and M4 from 13 to 26 in the schematic and the layout) and ``turn_on_faster_rise`` and ``_fall`` (``tests/faults/turn_on_faster.patch``, INV3 from 8 to 16, M3 from 20 to 7 and M6 from 10 to 3) in ``signoff/tehvrow.toml``, both planted on the sizes that ``make dp-search`` chose. In sign-off's faults check of ``bash .ci/run`` on a fresh clone of commit e131496, the closing fault failed both rows at every corner, with dead times of -136 and -87 ps typical, -186 and -128 ps slow and -112 and -65 ps fast (rise and fall). The fault as worded lengthened them to 236 and 151 ps typical, 355 and 240 ps slow and 166 and 106 ps fast, so neither row failed, and both entries stand in ``signoff/pending`` as listed misses with these dead times.
    * - R3
      - high
      - Under a planted layout fault a bench finds no net N2 or N3, because only nets labelled in the layout's top cell keep their names.
@@ -108,7 +108,7 @@ hv models, and the results are below. Each case that held stays open in
    * - S1
      - The dead time is sized at the slow corner, but shrinks at ff, 3.6 V, -40 C, which no locked row checks.
      - holds
-     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``signoff/tehvrow.toml`` now adds the corner fast_3p60V_m40C (ff, 3.60 V, -40 C) beside the locked two, with the locked file unchanged, and sign-off holds every row at every corner of the configuration, so the locked rows dead_time_rise and dead_time_fall are judged there too. ``tehvrow_buf_dp`` is sized for its smallest dead time. ``bash .ci/run`` on a fresh clone of commit cfecef9 passed logic, liberty, arcs and rebuilt at the fast corner for ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``. ``tehvrow_buf_dp`` was sized with both dead times at least 40 ps at the fast corner on the schematic, and on the extracted netlist sign-off's rows gave 93.5 and 70.8 ps typical, 139 and 91.0 ps slow and 67.9 and 65.4 ps fast (rise and fall) in the run named in ``doc/dual_path_buffer.rst``. Both are smallest at the fast corner, as the case expects.
+     - The dead time is largest at the slow corner and smallest at the fast one (table below), so sizing for the least margin at the slow corner would leave the fast corner short first. ``signoff/tehvrow.toml`` now adds the corner fast_3p60V_m40C (ff, 3.60 V, -40 C) beside the locked two, with the locked file unchanged, and sign-off holds every row at every corner of the configuration, so the locked rows dead_time_rise and dead_time_fall are judged there too. ``tehvrow_buf_dp`` is sized for its smallest dead time. ``bash .ci/run`` on a fresh clone of commit cfecef9 passed logic, liberty, arcs and rebuilt at the fast corner for ``tehvrow_inv_x1`` and ``tehvrow_buf_tp``. ``tehvrow_buf_dp`` is sized by ``make dp-search`` for worst-pair dead times, with the gate poly in, of at least 15 ps at every corner (``doc/dual_path_buffer.rst``, Choice of sizes), and on the extracted netlist sign-off's rows gave 32.1 and 33.4 ps typical, 50.1 and 42.4 ps slow and 21.8 and 33.1 ps fast (rise and fall) in ``bash .ci/run`` on a fresh clone of commit e131496. Both are smallest at the fast corner, as the case expects.
    * - S2
      - Loads tied to the bank's own ground discharge on the die and bypass the ground pad's inductance.
      - holds in part

@@ -33,32 +33,32 @@ side, as in ``tehvrow_buf_tp``.
      - NMOS and PMOS
      - n0
      - N1 and the rails
-     - 3 and 3
+     - 5 and 5
    * - INV3
      - NMOS and PMOS
      - N1
      - N4 and the rails
-     - 5 and 5
+     - 8 and 8
    * - M3
      - PMOS
      - N1
      - N2 and VDD
-     - 17
+     - 20
    * - M4
      - NMOS
      - N1
      - N2 and N4
-     - 8
+     - 13
    * - M5
      - PMOS
      - N1
      - N3 and N4
-     - 2
+     - 4
    * - M6
      - NMOS
      - N1
      - N3 and VSS
-     - 12
+     - 10
    * - M1
      - PMOS
      - N2
@@ -98,12 +98,14 @@ same for the fall. The study ``tehvrow/studies/dual_path.py`` takes each left
 side as the predicted gap. The inequalities size the cell and are never a pass
 mark. Sign-off judges the simulated dead time.
 
-Apart from the schematic search under Choice of sizes, the figures on this page
-come from ``make dual-path-study`` on the netlist that sign-off extracts from the
-layout, ``build/extracted/tehvrow_buf_dp.spice``, with wire resistance
-(``parasitics = "rc"``), in ``bash .ci/run`` on a fresh clone of commit 050b970
-under ``taskset -c 0,1``. The cell is 51.36 um wide and carries its own ties, and its layout, ``layout.py``, draws
-the finger counts of the table above.
+Apart from the search under Choice of sizes, the figures on this page come from
+``make dual-path-study`` on the netlist that sign-off extracts from the layout,
+``build/extracted/tehvrow_buf_dp.spice``, with wire resistance
+(``parasitics = "rc"``), in ``bash .ci/run`` on a fresh clone of commit e131496. The cell is 59.04 um wide and carries its own
+ties, and its layout, ``layout.py``, draws the finger counts of the table above.
+The study runs at the three corners of ``signoff/tehvrow.toml`` and at the kit's
+skewed sections, ``sf`` and ``fs``, at the supply and temperature of the fast
+and of the slow corner.
 
 On-resistance model
 -------------------
@@ -143,13 +145,13 @@ or the study stops and names the point and its miss.
      - 97.3
      - -0.234
      - -0.79
-     - 2.48
+     - 2.47
    * - slow_3p00V_125C
      - PMOS
      - 59.8
      - -1.51
      - -0.75
-     - 2.48
+     - 2.47
    * - fast_3p60V_m40C
      - NMOS
      - 106
@@ -162,14 +164,63 @@ or the study stops and names the point and its miss.
      - -0.659
      - -0.43
      - 2.97
+   * - sf_3p60V_m40C
+     - NMOS
+     - 92.1
+     - -3.17
+     - -1.04
+     - 2.97
+   * - sf_3p60V_m40C
+     - PMOS
+     - 135
+     - -0.825
+     - -0.44
+     - 2.97
+   * - fs_3p60V_m40C
+     - NMOS
+     - 100
+     - -3.04
+     - -0.92
+     - 2.97
+   * - fs_3p60V_m40C
+     - PMOS
+     - 82.7
+     - -1.98
+     - -0.55
+     - 2.97
+   * - sf_3p00V_125C
+     - NMOS
+     - 98.6
+     - -0.294
+     - -0.76
+     - 2.47
+   * - sf_3p00V_125C
+     - PMOS
+     - 113
+     - -0.315
+     - -0.38
+     - 2.47
+   * - fs_3p00V_125C
+     - NMOS
+     - 103
+     - -0.394
+     - -0.69
+     - 2.47
+   * - fs_3p00V_125C
+     - PMOS
+     - 80.8
+     - -0.805
+     - -0.55
+     - 2.47
 
 Id/Vds of these thick-oxide devices bends over strongly in the upper part of the
 gate range, so the fitted line is shallow and its intercept Vt lies below zero at
 every corner. Vt is then a parameter of the on-resistance model and not the
 threshold of the device, which the constant-current definition puts at 0.49 V to
-0.62 V for M1 and M2 (table of gaps below). The fit is kept to the upper 30 % of
-the range because r is taken at full gate swing, where the model holds within
-0.9 % at every held-out point.
+0.62 V for M1 and M2 at the three corners and at 0.41 V to 0.72 V at the skewed
+points (table of gaps below). The fit is kept to the upper 30 % of the range
+because r is taken at full gate swing, where the model holds within 1.1 % at
+every held-out point.
 
 Resistance and capacitance
 --------------------------
@@ -241,48 +292,86 @@ without those capacitors, c2 differs by 190 fF and c3 by 80 fF, within 1 %.
      - c3 (fF)
      - of which drivers' own (fF)
    * - typ_3p30V_25C
-     - 413
-     - 460
-     - 153
-     - 290
-     - 1185
-     - 190
-     - 110
-     - 9.3
-     - 57.8
-     - 3.7
+     - 260
+     - 289
+     - 123
+     - 183
+     - 602
+     - 215
+     - 118
+     - 11.5
+     - 63.6
+     - 4.1
    * - slow_3p00V_125C
-     - 643
-     - 746
-     - 237
-     - 434
-     - 1900
-     - 285
-     - 107
-     - 10.0
-     - 55.7
-     - 3.9
+     - 404
+     - 468
+     - 195
+     - 271
+     - 960
+     - 330
+     - 115
+     - 12.5
+     - 61.5
+     - 4.3
    * - fast_3p60V_m40C
-     - 297
-     - 309
-     - 108
-     - 218
-     - 808
-     - 141
-     - 114
-     - 8.7
-     - 60.2
-     - 3.6
+     - 188
+     - 194
+     - 85
+     - 138
+     - 414
+     - 157
+     - 122
+     - 10.8
+     - 65.9
+     - 3.9
+   * - sf_3p60V_m40C
+     - 207
+     - 213
+     - 93
+     - 150
+     - 452
+     - 173
+     - 120
+     - 11.1
+     - 63
+     - 4.0
+   * - fs_3p60V_m40C
+     - 194
+     - 275
+     - 118
+     - 142
+     - 575
+     - 162
+     - 117
+     - 11.4
+     - 65
+     - 4.0
+   * - sf_3p00V_125C
+     - 391
+     - 338
+     - 143
+     - 264
+     - 701
+     - 320
+     - 121
+     - 11.8
+     - 62.3
+     - 4.2
+   * - fs_3p00V_125C
+     - 366
+     - 411
+     - 172
+     - 248
+     - 846
+     - 299
+     - 117
+     - 12.1
+     - 64.4
+     - 4.2
 
-The extracted wire on each path adds 7.5 ohm to r3n, 4.3 ohm to r3p, 18.6 ohm
-to r3, 36.9 ohm to r4, 46.6 ohm to r5 and 20.5 ohm to r6, and the wiring
-capacitors on N2 and N3 sum to 17.3 fF and 10.6 fF. The same study on the
-schematic netlist, run on commit 050b970 as ``python -m tehvrow.studies.dual_path
---netlist build/netlist/tehvrow_buf_dp.spice``, where every wire is zero and each
-device is one instance of many fingers, gave c2 of 135 fF to 147 fF (of which
-13.6 fF to 14.6 fF the drivers' own) and c3 of 48.2 fF to 52.9 fF (4.5 fF to
-4.8 fF). The reason that the extracted c2 is lower, although it carries 17 fF
-of wiring more, was not looked into.
+The extracted wire on each path adds 6.7 ohm to r3n, 4.2 ohm to r3p, 9.2 ohm
+to r3, 26.8 ohm to r4, 33.1 ohm to r5 and 12.3 ohm to r6, and the wiring
+capacitors on N2 and N3 sum to 23.8 fF and 16.8 fF.
 
 Predicted and simulated gaps
 ----------------------------
@@ -300,36 +389,72 @@ Predicted and simulated gaps
      - VTN (V)
      - VTP (V)
    * - typ_3p30V_25C
-     - 66.4
-     - 93.5
-     - 78.3
-     - 70.8
-     - 858
-     - 948
+     - 38.7
+     - 32.1
+     - 42.1
+     - 33.4
+     - 818
+     - 875
      - 0.531
      - 0.620
    * - slow_3p00V_125C
-     - 99.4
-     - 139
-     - 122
-     - 91.0
-     - 1266
-     - 1344
+     - 57.6
+     - 50.1
+     - 65.4
+     - 42.4
+     - 1193
+     - 1238
      - 0.524
      - 0.563
    * - fast_3p60V_m40C
-     - 50.3
-     - 67.9
-     - 54.9
-     - 65.4
-     - 637
-     - 735
+     - 29.5
+     - 21.8
+     - 29.7
+     - 33.1
+     - 616
+     - 681
      - 0.493
      - 0.616
+   * - sf_3p60V_m40C
+     - 32.1
+     - 24
+     - 30.7
+     - 42.1
+     - 681
+     - 757
+     - 0.604
+     - 0.649
+   * - fs_3p60V_m40C
+     - 28.8
+     - 32.5
+     - 41.5
+     - 32.7
+     - 691
+     - 755
+     - 0.530
+     - 0.716
+   * - sf_3p00V_125C
+     - 59
+     - 34.5
+     - 47.6
+     - 37.7
+     - 1067
+     - 1114
+     - 0.487
+     - 0.465
+   * - fs_3p00V_125C
+     - 52.4
+     - 41.7
+     - 60.9
+     - 30
+     - 1082
+     - 1115
+     - 0.411
+     - 0.530
 
-The simulated dead time of the output's rise is 1.35 to 1.41 times the left
-side of (3) at every corner. The fall follows (4) less closely, from 0.74 times
-at the slow corner to 1.19 times at the fast one. The left sides are differences of
+At the drawn sizes the simulated dead time of the output's rise is 0.58 to 1.13
+times the left side of (3), and that of its fall 0.49 to 1.37 times the left
+side of (4), over the three corners and the four skewed points. The left sides are differences of
 time constants. A dead time lies between two threshold crossings instead, where
 the fast node covers most of its swing before its output device turns off and
 the slow node only about a fifth of it before the other one turns on. The dead
@@ -339,18 +464,34 @@ inequality contains.
 Choice of sizes
 ---------------
 
-The drawn sizes came from a schematic search over INV2, INV3, M3, M6, M4 and M5
-at the typical and fast corners, with the output stage fixed at 27 fingers and
-INV1 at one unit, so that the cell's input matches the tapered buffer's. The
-search scored 160 random points and then stepped each size of the two best by
-one and two fingers, on the paper's bench. It took the least power-delay product
-among the sizes whose two dead times are at least 40 ps at the fast corner. Its
-best point, INV2 3, INV3 5, M3 15, M6 11, M4 7 and M5 2, gave a power-delay
-product of 1.54 pJ at the typical corner, against 0.95 pJ for the tapered
-buffer on the same bench. The falling dead time of that point was only 27 ps and
-26 ps at the typical and slow corners, which the search did not bound, so M3 was raised
-to 17 and M6 to 12, with M4 at 8, which gave 62 ps and 69 ps there and 95 ps and
-65 ps at the fast corner on the schematic, for a power-delay product of 1.6 pJ.
+The drawn sizes come from ``make dp-search``, which runs ``python -m
+tehvrow.studies.dp_search`` outside ``make check``. The search varies INV2 (odd,
+3 to 7 fingers), INV3 (1 to 10), M3 (4 to 30), M6 (3 to 24), M4 (2 to 20) and M5
+(1 to 12), with INV1 at one unit and the output stage at 27 fingers, so that the
+cell's input and drive match the tapered buffer's. It scores the drawn point,
+160 random points drawn from seed 1, and steps of one and two fingers in each
+size of the two best points. Each point is scored at every corner on the
+gate-poly bench's netlist of the drawn cell, with the finger count of each
+driver group changed by dropping fingers or copying the last one, so the output
+stage, its bars and feeds and the wiring stay as drawn. A point is feasible when
+the worst-pair dead time of both edges, with the gate poly in, is at least
+15 ps at every corner, which is the specification's 10 ps and a margin of 5 ps.
+Of the margin, 1 ps covers the search's shorter deck (one input period, steps of
+at most 4 ps), which at the drawn and the best point matched the full gate-poly
+bench within 0.16 ps. The other 4 ps cover the layout, because a redraw moves
+the bars and the wiring that the model keeps, and at the drawn point the bars
+alone moved the dead times by up to 3.75 ps. The search takes the feasible point
+with the least power-delay product at the typical corner.
+
+``doc/reports/dp_search.txt`` is the report of the run that chose the drawn
+sizes, on the layout of commit e6ae650 (INV2 3, INV3 5, M3 17, M6 12, M4 8 and
+M5 2). It scored 203 points, of which 98 were feasible, in 261 CPU-minutes of
+ngspice. Its best point, INV2 5, INV3 8, M3 20, M6 10, M4 13 and M5 4, is the
+one drawn. On the model it gave a power-delay product of 1.404 pJ at the typical
+corner against 1.507 pJ for the sizes before, and its least dead time was
+15.5 ps, on the output's rise at the fast corner. All ten best points lie close
+to it and all are bounded by the same edge. ``tests/test_dp_search.py`` holds
+the drawn sizes to the best point of the committed report.
 
 The study's sizing function, ``size()``, takes INV3, M4 and M5 and a target gap
 and returns the least M6 that meets (3) and the least M3 that meets (4), with c2
@@ -362,35 +503,55 @@ give the least counts for the 40 ps of the search.
    :header-rows: 1
 
    * - corner
-     - targets for M6 = 12 by (3) (ps)
-     - targets for M3 = 17 by (4) (ps)
+     - targets for M6 = 10 by (3) (ps)
+     - targets for M3 = 20 by (4) (ps)
      - least M6 for 40 ps
      - least M3 for 40 ps
    * - typ_3p30V_25C
-     - 65.5 to 66.4
-     - 77.4 to 78.3
-     - 4
-     - 5
+     - 37.3 to 38.7
+     - 41.4 to 42.1
+     - 12
+     - 18
    * - slow_3p00V_125C
-     - 98.0 to 99.4
-     - 120.7 to 122.2
-     - 3
-     - 4
+     - 55.4 to 57.6
+     - 64.3 to 65.4
+     - 6
+     - 10
    * - fast_3p60V_m40C
-     - 49.7 to 50.3
-     - 54.2 to 54.9
-     - 5
-     - 7
+     - 28.4 to 29.5
+     - 29.2 to 29.7
+     - none
+     - none
+   * - sf_3p60V_m40C
+     - 31.0 to 32.1
+     - 30.2 to 30.7
+     - none
+     - none
+   * - fs_3p60V_m40C
+     - 27.7 to 28.8
+     - 40.9 to 41.5
+     - none
+     - none
+   * - sf_3p00V_125C
+     - 56.9 to 59.0
+     - 46.7 to 47.6
+     - 6
+     - 14
+   * - fs_3p00V_125C
+     - 50.3 to 52.4
+     - 59.9 to 60.9
+     - 6
+     - 10
 
-No single target gives both drawn counts. At the fast corner, where the search
-set its bound, a target of 49.7 ps to 50.3 ps gives M6 = 12 and one of 54.2 ps
-to 54.9 ps gives M3 = 17, so the drawn sizes stand where both inequalities ask
-for about 50 ps to 55 ps. With 40 ps as the target, (3) asks for 5 fingers of
-M6 and (4) for 7 of M3. The search weighed power and delay, which the
+No single target gives both drawn counts. At the fast corner, where the least
+dead time lies, a target of 28.4 ps to 29.5 ps gives M6 = 10 and one of 29.2 ps
+to 29.7 ps gives M3 = 20, so the drawn sizes stand where both inequalities ask
+for about 29 ps. At the fast corner and at the fast skewed points, no count of
+up to 200 fingers meets 40 ps. The search weighed power and delay, which the
 inequalities leave out, and at the drawn sizes the simulated dead times at the
-fast corner are 67.9 ps and 65.4 ps, against 50.3 ps and 54.9 ps predicted.
+fast corner are 21.8 ps and 33.1 ps, against 29.5 ps and 29.7 ps predicted.
 Sign-off's dead-time rows, run on the same extracted netlist, give the same
-dead times at every corner (``signoff/tehvrow.toml``, bench ``dead_time``).
+dead times at the three corners (``signoff/tehvrow.toml``, bench ``dead_time``).
 
 Gate resistance
 ---------------
@@ -405,64 +566,14 @@ feeds were redrawn. The rows ``dead_time_rise_poly`` and ``dead_time_fall_poly``
 of ``signoff/tehvrow.toml`` hold the dead times with the poly in to 10 ps at
 every corner.
 
-The tables above come from the layout before the feeds were redrawn. On the
-redrawn layout the same study, in ``bash .ci/run`` on a fresh clone of commit e6ae650, gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - c2 (fF)
-     - c3 (fF)
-     - (3) (ps)
-     - dead time, rise (ps)
-     - (4) (ps)
-     - dead time, fall (ps)
-     - delay, rise (ps)
-     - delay, fall (ps)
-   * - typ_3p30V_25C
-     - 114.3
-     - 63.1
-     - 68.0
-     - 90.7
-     - 86.8
-     - 73.4
-     - 876
-     - 978
-   * - slow_3p00V_125C
-     - 111.2
-     - 61.0
-     - 102.1
-     - 134.4
-     - 135.6
-     - 92.1
-     - 1294
-     - 1390
-   * - fast_3p60V_m40C
-     - 118.4
-     - 65.5
-     - 51.4
-     - 66.0
-     - 60.8
-     - 68.9
-     - 649
-     - 757
-
-The extracted wire adds 7.5 ohm to r3n, 4.3 ohm to r3p, 9.7 ohm to r3, 28.7 ohm
-to r4, 38.5 ohm to r5 and 11.7 ohm to r6, and the wiring capacitors on N2 and N3
-sum to 22.2 fF and 16.5 fF, 4.9 fF and 5.9 fF more than before. The fits of
-beta and Vt are those of the table above, since they do not depend on the
-layout. Against the tables above, the falling dead time is 1.1 ps to 3.5 ps
-longer, the rising one 1.9 ps to 4.6 ps shorter, and the delays 12 ps to 46 ps
-longer, the fall most. The added wire is 9 % of c3 against 4 % of c2, and N3
-drives the output's fall.
-
 Running the study
 -----------------
 
 ``make dual-path-study`` runs ``python -m tehvrow.studies.dual_path`` on
 ``build/extracted/tehvrow_buf_dp.spice`` at every corner of
-``signoff/tehvrow.toml`` and writes ``report.txt`` and ``report.json`` to
+``signoff/tehvrow.toml`` and at the kit's skewed sections (``mos_sf`` and
+``mos_fs``, slow NMOS with fast PMOS and the converse) at the supply and
+temperature of the fast and of the slow corner. It writes ``report.txt`` and ``report.json`` to
 ``build/studies/dual_path/``, printing the report as well. ``--netlist`` names
 another netlist, and ``--out`` another folder. Each corner takes one fit run and
 one bench run, with one ngspice thread each, and the runs go in parallel. The

@@ -73,8 +73,9 @@ has 7.0 ohm a square times the integral of dx over the bar's height, and each
 feed joins the extracted gate node through 15 ohm a contact. Both values come
 from the kit's typical interconnect technology file (the GatPoly conductor and
 the Cont via). A finger's own poly from the bar to its channel, about one square
-on one finger's gate, is left out, and so is the poly over the channel, which
-the kit's device models hold. The metal that joins the feeds of one bar is taken
+on one finger's gate, is left out, and so is the poly over the channel. The
+kit's PSP models have a gate resistance parameter (rshg) of their own, whose
+effect was not checked here. The metal that joins the feeds of one bar is taken
 as one node, as the extraction leaves it. The fingers are matched to the
 devices of the extracted netlist by type and by the nets of their drain and
 source, and a poly net that matches no gate net, or more than one, stops the
@@ -268,3 +269,9 @@ the poly in, the delays of ``tehvrow_buf_tp`` moved by -1.7 ps to +8.3 ps and
 those of ``tehvrow_buf_dp`` by -0.3 ps to +38.3 ps, the fall at the slow corner
 most, and the dual-path buffer's dead times with the poly in grew by 5.3 ps to
 22.4 ps.
+
+The dual-path buffer was then resized (``doc/dual_path_buffer.rst``, Choice of
+sizes). On the resized layout, in ``bash .ci/run`` on a fresh clone of commit e131496, its worst-pair dead times with the poly
+in were 31.2 and 29.8 ps typical, 49.2 and 39.1 ps slow and 20.9 and 28.7 ps fast
+(rise and fall), 1.5 ps to 4.2 ps below those of the netlist as extracted, and
+the poly moved its delays by 2.0 ps to 3.0 ps.

@@ -132,9 +132,10 @@ layer. Tracks are counted from the cell's origin. Both offsets are symmetric
 within a cell of whole sites and whole rows, so the counts hold in every flip.
 
 The counts in the table below are those that ``bash .ci/run`` on commit d79ee4a
-wrote to ``build/pin_access/pin_access.tsv``, but for the Y pin of
-``tehvrow_buf_tp``, whose output bar was cut for a gate feed since (see
-``doc/gate_poly.rst``). Its row comes from ``bash .ci/run`` on a fresh clone of commit e6ae650. ``python -m tehvrow.pin_access
+wrote to ``build/pin_access/pin_access.tsv``, but for the Y pins of the two
+buffers, redrawn since: the output bar of ``tehvrow_buf_tp`` was cut for a gate
+feed (see ``doc/gate_poly.rst``), and ``tehvrow_buf_dp`` grew with its new
+sizes (see ``doc/dual_path_buffer.rst``). Their rows come from ``bash .ci/run`` on a fresh clone of commit e131496. ``python -m tehvrow.pin_access
 views/lef/*.lef``, run on the same commit, gave the same counts and printed
 ``smallest Metal1 access: 1 (tehvrow_buf_dp/A)`` and ``smallest Metal2 access:
 1 (tehvrow_buf_dp/A)``. The A pin of ``tehvrow_buf_tp`` also has one track of
@@ -165,7 +166,7 @@ track of the committed LEF of that commit.
      - 2.16
    * - ``tehvrow_buf_dp`` Y
      - 1.68, 2.10
-     - 28.56 to 49.68, 45 tracks
+     - 36.24 to 57.36, 45 tracks
 
 A Via1 fits the 0.29 um wide input pin of the inverter exactly on its Metal2
 track, with Via1_XX's Metal1 of 0.29 um. A planted fault that moves the Metal2
@@ -274,7 +275,7 @@ ties, placed so that none of its Activ lies more than 20 um from one.
 ``tehvrow_buf_tp`` is exactly 72 sites wide, so it is tapless and takes a whole
 gap. Its stages share two source columns, one between stages 1 and 2 and one
 between stages 3 and 4, so that its 40 fingers fit. ``tehvrow_buf_dp`` is
-51.36 um (107 sites) wide and carries substrate and NWell ties at both ends and
+59.04 um (123 sites) wide and carries substrate and NWell ties at both ends and
 one column inside. In a row it takes the place of the tap column that it covers.
 
 Cells on the template
