@@ -33,7 +33,8 @@ WORKERS ?=
 .PHONY: all views venv layout netlist lef extract characterise liberty verilog datasheets layout-files netlist-files \
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
-	pin-access drive drive-files dual-path-study dual-path-files dp-search dp-search-files
+	first-block first-block-files first-release pin-access drive drive-files dual-path-study dual-path-files dp-search \
+	dp-search-files
 
 all: views
 
@@ -92,6 +93,9 @@ platform: venv
 row-block: venv
 	$(STAGE) row_block $(MAKE) --no-print-directory row-block-files
 
+first-block: venv
+	$(STAGE) first_block $(MAKE) --no-print-directory first-block-files
+
 layout-files: $(GDS)
 netlist-files: $(NETLISTS)
 lef-files: $(LEFS)
@@ -104,7 +108,8 @@ liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
 platform-files: $(PLATFORM:%=build/views/platform/%)
-row-block-files: build/row_block/6_final.gds build/row_block/cells.txt
+row-block-files: build/row_block/6_final.odb build/row_block/6_final.gds build/row_block/cells.txt
+first-block-files: build/first_block/6_final.odb build/first_block/6_final.gds build/first_block/cells.txt
 
 build/gds/%.gds: cells/%/layout.py tehvrow/layout/__init__.py $(TEMPLATE) | env-check
 	$(PYTHON_EXE) $< $@
@@ -168,29 +173,28 @@ build/views/datasheets/done: build/views/lib/done build/studies/drive/done $(SOU
 $(PLATFORM:%=build/views/platform/%) &: tehvrow/platform.py $(TEMPLATE)
 	$(PY) -m tehvrow.platform --out build/views/platform
 
-# the committed platform, LEF and Liberty, as a user of the library has them
-BLOCK_INPUTS := flow/row_block/row_block.tcl flow/row_block/row_block.v flow/row_block/row_block.sdc \
-	flow/platform/platform.tcl $(PLATFORM:%=flow/platform/%) $(wildcard views/lef/*.lef) \
-	views/lib/tehvrow_typ_3p30V_25C.lib
+# the blocks, each with its script, netlist and constraints in flow/BLOCK/; they read the committed
+# platform, LEF and Liberty, as a user of the library has them
+BLOCK_INPUTS = flow/$*/$*.tcl flow/$*/$*.v flow/$*/$*.sdc flow/platform/platform.tcl $(PLATFORM:%=flow/platform/%) \
+	$(wildcard views/lef/*.lef) views/lib/tehvrow_typ_3p30V_25C.lib
 
-build/row_block/6_final.odb: $(BLOCK_INPUTS) | env-check
-	rm -rf build/row_block && mkdir -p build/row_block
-	openroad -exit -no_init -threads 2 flow/row_block/row_block.tcl > build/row_block/openroad.log 2>&1 \
-		|| { tail -20 build/row_block/openroad.log; exit 1; }
-	grep -E "^Total (wire length|number of vias) =" build/row_block/openroad.log | tail -2
+build/%/6_final.odb: $$(BLOCK_INPUTS) | env-check
+	rm -rf build/$* && mkdir -p build/$*
+	openroad -exit -no_init -threads 2 flow/$*/$*.tcl > build/$*/openroad.log 2>&1 \
+		|| { tail -20 build/$*/openroad.log; exit 1; }
+	grep -E "^Total (wire length|number of vias) =" build/$*/openroad.log | tail -2
 
-build/row_block/6_final.gds: build/row_block/6_final.odb $(GDS)
+build/%/6_final.gds: build/%/6_final.odb $(GDS)
 	python3 $(FLOW_HOME)/util/generate_klayout_tech.py --template $(KIT_FLOW)/sg13g2.lyt \
-		--output build/row_block/klayout.lyt --reference-dir build/row_block --map-files $(KIT_FLOW)/sg13g2.map \
+		--output build/$*/klayout.lyt --reference-dir build/$* --map-files $(KIT_FLOW)/sg13g2.map \
 		--lef-files $(TECH_LEF) views/lef/tehvrow_site.lef $(DRAWN:%=views/lef/%.lef) > /dev/null
-	klayout -zz -rd design_name=row_block -rd in_def=build/row_block/6_final.def -rd in_files="$(GDS)" \
-		-rd seal_file= -rd out_file=$@ -rd tech_file=build/row_block/klayout.lyt \
-		-rd layer_map=$(KIT_FLOW)/sg13g2.map -r $(FLOW_HOME)/util/def2stream.py > build/row_block/merge.log 2>&1 \
-		|| { cat build/row_block/merge.log; exit 1; }
+	klayout -zz -rd design_name=$* -rd in_def=build/$*/6_final.def -rd in_files="$(GDS)" \
+		-rd seal_file= -rd out_file=$@ -rd tech_file=build/$*/klayout.lyt \
+		-rd layer_map=$(KIT_FLOW)/sg13g2.map -r $(FLOW_HOME)/util/def2stream.py > build/$*/merge.log 2>&1 \
+		|| { cat build/$*/merge.log; exit 1; }
 
-build/row_block/cells.txt: build/row_block/6_final.odb flow/row_block/row_block.v tehvrow/block.py \
-		tehvrow/lef_reader.py tehvrow/cells.py
-	$(PY) -m tehvrow.block flow/row_block/row_block.v build/row_block/6_final.def | tee $@.new
+build/%/cells.txt: build/%/6_final.odb flow/$$*/$$*.v tehvrow/block.py tehvrow/lef_reader.py tehvrow/cells.py
+	$(PY) -m tehvrow.block flow/$*/$*.v build/$*/6_final.def | tee $@.new
 	mv $@.new $@
 
 pin-access: venv
@@ -210,6 +214,10 @@ signoff: views
 signoff-run: venv
 	$(STAGE) signoff signoff run -v signoff/tehvrow.toml
 
+# the first release's own configuration, with its own block; --release leaves nothing open
+first-release: venv
+	$(STAGE) first_release signoff run -v signoff/tehvrow_first.toml --release
+
 # schematic study of the unit's PMOS share, one ngspice process in its own folder
 unit-ratio: | env-check
 	mkdir -p build/benches/unit_ratio
@@ -227,9 +235,11 @@ check: venv
 	$(if $(KEEP_STAGES),,$(STAGE) --reset)
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory row-block
+	$(MAKE) --no-print-directory first-block
 	$(MAKE) --no-print-directory pin-access
 	$(MAKE) --no-print-directory dual-path-study
 	$(MAKE) --no-print-directory signoff-run
+	$(MAKE) --no-print-directory first-release
 	$(MAKE) --no-print-directory pending
 	$(STAGE) --table
 	$(MAKE) --no-print-directory pytest

@@ -1,0 +1,96 @@
+# openroad -exit -no_init -threads N flow/first_block/first_block.tcl, run from the repository;
+# writes build/first_block/6_final.odb and 6_final.def
+
+set out build/first_block
+file mkdir $out
+
+source flow/platform/platform.tcl
+tehvrow_read_platform
+read_verilog flow/first_block/first_block.v
+link_design first_block
+read_sdc flow/first_block/first_block.sdc
+
+# six rows of 303 sites, so that tap columns fall at 0, 36, 72, 108 and 144 um; the margin is a
+# whole number of sites and of Metal1 pitches, so that every track of the block lies on the cells'
+# grid
+initialize_floorplan -site tehvrow_site -die_area {0 0 155.04 40.32} -core_area {4.80 5.04 150.24 35.28}
+source flow/platform/tracks.tcl
+set block [ord::get_db_block]
+set rows [$block getRows]
+set tap [[[ord::get_db] findMaster tehvrow_tap] getWidth]
+
+# the dual-path buffers are wider than the gap and carry their own ties, so they go in before the
+# taps: in each of the two upper rows, one right of the first column and one left of the last
+foreach prefix {bd_n bd_s} row [lrange $rows 4 5] {
+  set box [$row getBBox]
+  set step [[$row getSite] getWidth]
+  set last [expr {[$box xMin] + (([$box xMax] - $tap - [$box xMin]) / $step) * $step}]
+  set first [$block findInst ${prefix}0]
+  set second [$block findInst ${prefix}1]
+  foreach inst [list $first $second] x [list [expr {[$box xMin] + $tap}] [expr {$last - [[$second getMaster] getWidth]}]] {
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x [$box yMin]
+    $inst setPlacementStatus FIRM
+  }
+}
+tehvrow_place_taps tehvrow_buf_dp
+
+# the neighbour showcase, left to right from the first tap column in the two lower rows
+foreach prefix {sc_n sc_s} row [lrange $rows 0 1] {
+  set box [$row getBBox]
+  set x [expr {[$box xMin] + $tap}]
+  set names {}
+  foreach inst [$block getInsts] {
+    if {[string match ${prefix}_* [$inst getName]]} {
+      lappend names [$inst getName]
+    }
+  }
+  foreach name [lsort -dictionary $names] {
+    set inst [$block findInst $name]
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x [$box yMin]
+    $inst setPlacementStatus FIRM
+    incr x [[$inst getMaster] getWidth]
+  }
+}
+
+# the tapered buffers, each as wide as the gap between two tap columns, in the second gap of
+# the same rows: right of the row's second tap column
+foreach name {bt_n bt_s} row [lrange $rows 0 1] index {0 1} {
+  set box [$row getBBox]
+  set columns {}
+  foreach inst [$block getInsts] {
+    if {[string match TAP_${index}_* [$inst getName]]} {
+      lappend columns [lindex [$inst getLocation] 0]
+    }
+  }
+  set inst [$block findInst $name]
+  $inst setOrient [$row getOrient]
+  $inst setLocation [expr {[lindex [lsort -integer $columns] 1] + $tap}] [$box yMin]
+  $inst setPlacementStatus FIRM
+}
+
+# supplies first: dont_touch instances are left out of global connections (ODB-0383)
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+source flow/platform/pdn.tcl
+pdngen
+set_dont_touch [get_cells *]
+
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal Metal2-Metal4
+global_placement -density 0.6
+detailed_placement
+filler_placement $tehvrow_fill
+check_placement -verbose
+
+global_route
+detailed_route -or_seed 1 \
+  -output_drc $out/route_drc.rpt
+if {[file size $out/route_drc.rpt] > 0} {
+  error "the router left violations, listed in $out/route_drc.rpt"
+}
+
+write_db $out/6_final.odb
+write_def $out/6_final.def
