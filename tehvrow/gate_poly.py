@@ -29,20 +29,19 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from tehvrow import corners as corner_table
-from tehvrow import dead_time, spice
+from tehvrow import command_bench, dead_time, spice
 from tehvrow import template as template_table
+from tehvrow.command_bench import PORT_NODES, BenchError, average_power, base
 from tehvrow.dead_time import MeasurementError, column, covers, crossing
 from tehvrow.layout import LAYERS, LayoutError, read
-from tehvrow.netlist import NetlistError, number, read_subckt
+from tehvrow.netlist import read_subckt
 from tehvrow.template import ROOT
 
 # the kit's typical interconnect technology file, below the kit's root
 ITF = Path("libs.tech") / "parasitics" / "itf" / "sg13g2_typ.itf"
 
-KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+KINDS = command_bench.THICK_OXIDE
 OUTPUT = "Y"
-PORT_NODES = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
 
 # contacts, fingers and feeds this close in x stand at one x
 SAME_X = 0.001
@@ -54,13 +53,8 @@ VARIANTS = ("poly", "extracted")
 REPORT = "gate_poly.txt"
 
 
-class GatePolyError(RuntimeError):
+class GatePolyError(BenchError):
     pass
-
-
-def base(node):
-    """The net of an extracted node, the part before __."""
-    return node.split("__")[0]
 
 
 # interconnect values
@@ -392,44 +386,6 @@ class Plan:
     rows: list
 
 
-def _copy(device):
-    """Instance text and squares of a copy of one output finger."""
-    sizes = {}
-    for key in ("w", "l", "ng", "m"):
-        text = device.parameter(key)
-        if text is None:
-            if key in ("w", "l"):
-                raise GatePolyError(f"line {device.line}: {device.name} has no {key}")
-            continue
-        try:
-            sizes[key] = (text, number(text))
-        except NetlistError:
-            raise GatePolyError(f"line {device.line}: {device.name} has {key}={text}, not a number") from None
-    words = " ".join(f"{key}={text}" for key, (text, _) in sizes.items())
-    squares = sizes["w"][1] * sizes.get("m", ("", 1.0))[1] / sizes["l"][1]
-    return f"{device.model} {words}", squares
-
-
-def _rewrite(text, cell, elements, gates, extra):
-    """The netlist text with the gates of some devices replaced and lines added before the cell's .ends."""
-    lines = text.splitlines()
-    for element in sorted((element for element in elements if element.name in gates),
-                          key=lambda element: element.line, reverse=True):
-        start = element.line - 1
-        stop = start + 1
-        while stop < len(lines) and lines[stop].startswith("+"):
-            stop += 1
-        nodes = list(element.nodes)
-        nodes[1] = gates[element.name]
-        words = [element.name, *nodes, element.model, *(f"{key}={value}" for key, value in element.parameters)]
-        lines[start:stop] = [" ".join(words)]
-    opening = next(index for index, line in enumerate(lines)
-                   if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\b", line, re.I))
-    closing = next(index for index in range(opening + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I))
-    lines[closing:closing] = extra
-    return "\n".join(lines) + "\n"
-
-
 def plan(text, cell, nets, sheet, contact):
     """Both netlists of the bench, the output gates to probe in each, and the report's rows."""
     ports, elements = read_subckt(text, cell)
@@ -474,12 +430,14 @@ def plan(text, cell, nets, sheet, contact):
         for variant, gate in (("poly", gates.get(element.name, element.nodes[1])), ("extracted", element.nodes[1])):
             if gate not in probes[variant][kind]:
                 probes[variant][kind].append(gate)
-        copies.setdefault(kind, _copy(element))
+        copies.setdefault(kind, command_bench.finger_copy(element))
     for kind in ("pmos", "nmos"):
         if kind not in copies:
             raise GatePolyError(f".subckt {cell} has no {kind.upper()} device on its output {OUTPUT}")
 
-    texts = {"poly": _rewrite(text, cell, elements, gates, extra), "extracted": text}
+    nodes = {element.name: (element.nodes[0], gates[element.name], *element.nodes[2:])
+             for element in elements if element.name in gates}
+    texts = {"poly": command_bench.rewrite(text, cell, elements, nodes, extra), "extracted": text}
     return Plan(cell, ports, texts, probes, copies, rows)
 
 
@@ -493,45 +451,11 @@ def deck(plan, variant, header, netlist):
     """The paper's bench, as benches/dead_time.sp, on one of the two netlists."""
     what = "with the gate poly ladders" if variant == "poly" else "on the netlist as extracted"
     probes = plan.probes[variant]
-    (nmos, squares_n), (pmos, squares_p) = plan.copies["nmos"], plan.copies["pmos"]
     # a finger column of the tapered buffer carries a PMOS and an NMOS gate on one node
-    columns = " ".join(dict.fromkeys(["v(a)", "v(y)", "i(vsupply)", *_columns(probes["pmos"] + probes["nmos"])]))
-    lines = [
-        f"gate-poly bench of {plan.cell} {what}, 100 MHz with 0.5 ns input edges into 1 pF",
-        "",
-        f".include {header}",
-        f".include {netlist}",
-        ".param period=10n edge=0.5n",
-        ".csparam supply={vdd}",
-        "",
-        "Vsupply vdd 0 {vdd}",
-        "Vinput a 0 PULSE(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})",
-        f"Xdut {' '.join(PORT_NODES[port] for port in plan.ports)} {plan.cell}",
-        "Cload y 0 1p",
-        "",
-        "* threshold probes, copies of one output finger of each type with the drain at the far rail",
-        "Vgate gate 0 0",
-        "Egate gate_p vdd 0 gate 1",
-        "Vdrain_n drain_n 0 {vdd}",
-        "Vdrain_p drain_p 0 0",
-        f"XPROBEn drain_n gate 0 0 {nmos}",
-        f"XPROBEp drain_p gate_p vdd vdd {pmos}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "dc Vgate 0 $&supply 1m",
-        f"let per_square_n = -i(Vdrain_n) / {squares_n:.10g}",
-        f"let per_square_p = i(Vdrain_p) / {squares_p:.10g}",
-        f"wrdata {variant}_thresholds.txt per_square_n per_square_p",
-        "tran 1p 32n 0 2p",
-        f"wrdata {variant}_wave.txt {columns}",
-        ".endc",
-        "",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    columns = ["v(a)", "v(y)", "i(vsupply)", *_columns(probes["pmos"] + probes["nmos"])]
+    return command_bench.deck(f"gate-poly bench of {plan.cell} {what}, 100 MHz with 0.5 ns input edges into 1 pF",
+                              header, netlist, command_bench.paper_circuit(plan.cell, plan.ports), plan.copies,
+                              variant, columns)
 
 
 def worst_pair(table, vdd, vtn, vtp, start, stop, pmos, nmos):
@@ -555,26 +479,6 @@ def worst_pair(table, vdd, vtn, vtp, start, stop, pmos, nmos):
     pmos_off = max(edges(pmos, vdd - vtp, "rise", falling, stop))
     nmos_on = min(edges(nmos, vtn, "rise", falling, stop))
     return pmos_on - nmos_off, nmos_on - pmos_off
-
-
-def average_power(table, vdd, start, stop):
-    """Power drawn from the supply, averaged over [start, stop] by the trapezoid rule, in W."""
-    time_scale = column(table, "time")
-    covers(time_scale, start, stop)
-    current = column(table, "i(vsupply)")
-    charge = 0.0
-    for index in range(1, len(time_scale)):
-        left, right = max(time_scale[index - 1], start), min(time_scale[index], stop)
-        if right <= left:
-            continue
-        span = time_scale[index] - time_scale[index - 1]
-
-        def at(moment):
-            return current[index - 1] + (current[index] - current[index - 1]) * (moment - time_scale[index - 1]) / span
-
-        charge += (at(left) + at(right)) / 2 * (right - left)
-    # the source's current flows into its positive node, so the cell's draw is negative
-    return -charge / (stop - start) * vdd
 
 
 def measure(folder, variant, vdd, probes):
@@ -615,12 +519,7 @@ def report(plan, sheet, contact):
 def run(cell, gds, netlist, header, folder, vdd, itf=None):
     """Every figure of one corner, with and without the ladders; the report and the decks go to folder."""
     sheet, contact = interconnect(itf)
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise GatePolyError(f"no netlist {netlist}")
-    header = Path(header).resolve()
-    if not header.is_file():
-        raise GatePolyError(f"no header {header}")
+    netlist, header = command_bench.inputs(netlist, header)
     bench = plan(netlist.read_text(), cell, drawn_nets(gds, cell), sheet, contact)
 
     folder = spice.prepare(folder)
@@ -644,77 +543,25 @@ def run(cell, gds, netlist, header, folder, vdd, itf=None):
     return figures
 
 
-def _settings(args, environment):
-    """Folder, netlist, header and supply of one run, from the options or else from signoff's variables."""
-    folder = args.folder or environment.get("SIGNOFF_DIR", "").strip()
-    if not folder:
-        raise GatePolyError("give --folder or set SIGNOFF_DIR")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = args.netlist or environment.get("SIGNOFF_NETLIST", "").strip() or \
-        ROOT / "build" / "extracted" / f"{args.cell}.spice"
-    header = args.header or environment.get("SIGNOFF_HEADER", "").strip()
-    if args.vdd is not None:
-        vdd = args.vdd
-    elif environment.get("SIGNOFF_VDD", "").strip():
-        vdd = dead_time.supply(environment)
-    else:
-        vdd = None
-    if vdd is not None and (not math.isfinite(vdd) or vdd <= 0):
-        raise GatePolyError(f"a supply of {vdd:g} V; it must be positive")
-
-    if header:
-        if args.corner:
-            raise GatePolyError("--corner makes a header, so it can't go with a given header")
-        if vdd is None:
-            raise GatePolyError("a given header needs its supply, from --vdd or SIGNOFF_VDD")
-        return folder, Path(netlist), Path(header), vdd
-
-    corners = corner_table.load()
-    if args.corner:
-        found = [corner for corner in corners if corner.name == args.corner]
-        if not found:
-            raise GatePolyError(f"no corner {args.corner}; known: {', '.join(corner.name for corner in corners)}")
-        corner = found[0]
-    else:
-        corner = corner_table.typical(corners)
-    vdd = corner.vdd if vdd is None else vdd
-    header = folder / "header.spice"
-    header.write_text(f"* {corner.name}\n" + spice.header(corner.process, vdd, corner.temperature))
-    return folder, Path(netlist), header, vdd
-
-
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(
         prog="tehvrow.gate_poly",
         description="dead times and delays of a cell with its gate poly as drawn and as extracted; a signoff "
                     "command bench, which reads SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_VDD")
-    parser.add_argument("--cell", required=True)
+    command_bench.add_options(parser)
     parser.add_argument("--gds", type=Path, help="the cell's layout, build/gds/CELL.gds by default")
-    parser.add_argument("--netlist", type=Path,
-                        help="its extracted netlist, build/extracted/CELL.spice outside signoff")
-    parser.add_argument("--header", type=Path, help="model and corner lines to include")
-    parser.add_argument("--corner", help="a corner of signoff/tehvrow.toml to make the header for; typical by default")
-    parser.add_argument("--folder", type=Path, help="run folder")
-    parser.add_argument("--vdd", type=float, help="supply in V; the corner's with a header made here")
     args = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
 
     corner = args.corner or environment.get("SIGNOFF_CORNER", "").strip()
-    label = args.cell + (f" at {corner}" if corner else "")
     gds = args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds"
 
-    # every figure is found before any is printed, so a failed run prints none
-    try:
-        folder, netlist, header, vdd = _settings(args, environment)
-        figures = run(args.cell, gds, netlist, header, folder, vdd)
-    except (GatePolyError, MeasurementError, NetlistError, LayoutError, spice.SpiceError,
-            corner_table.CornerError) as error:
-        print(f"gate poly of {label}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute():
+        run_settings = command_bench.settings(args, environment)
+        return run(args.cell, gds, run_settings.netlist, run_settings.header, run_settings.folder, run_settings.vdd)
+
+    return command_bench.print_figures(f"gate poly of {args.cell}" + (f" at {corner}" if corner else ""), compute,
+                                       (LayoutError,))
 
 
 if __name__ == "__main__":
