@@ -1,0 +1,229 @@
+Paper bench
+===========
+
+The paper bench compares ``tehvrow_buf_tp``, ``tehvrow_buf_dp`` and the kit's
+``sg13g2_buf_16`` on the bench of the paper "A New CMOS Buffer for Low Power
+with Self-Controlled Dual Driving Path". The stimulus is that of
+``benches/dead_time.sp``: a 100 MHz input with 0.5 ns edges, and 1 pF on the
+output. Both tehvrow buffers run on the netlists that sign-off extracts from
+their layouts, and the kit's buffer on its schematic netlist.
+``tehvrow/paper_bench.py`` is a sign-off command bench and prints its figures as
+``name = number``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - definition
+   * - ``power_mw``
+     - mW
+     - supply power averaged over the third input cycle, 20 ns to 30 ns
+   * - ``delay_rise_ns``, ``delay_fall_ns``
+     - ns
+     - 50 % delay from A to the output in that cycle, output rising and falling
+   * - ``pdp_pj``
+     - pJ
+     - power times the mean of the two delays
+   * - ``overlap_fc``
+     - fC
+     - charge through the output stage in that cycle while both output devices
+       are on
+
+The kit's cell rides on the run of ``tehvrow_buf_tp``, and its figures carry the
+prefix ``kit_`` (``kit_power_mw`` and so on).
+
+Overlap charge
+--------------
+
+The overlap charge is the integral of the smaller of the two output drain
+currents, taken only while the PMOS output gate is below VDD less VTP and the
+NMOS output gate is above VTN at once. VTN and VTP are the constant-current
+thresholds (100 nA times W/L) of copies of one output finger of each type, found
+by a DC sweep in the same deck, as the dead-time and gate-poly benches find them.
+Outside that window a small current can still flow through a device that is
+switching, as displacement current into its gate and junctions, and it is not
+counted.
+
+The bench writes a copy of the netlist with a 0 V source in series with the
+output terminal of every output finger. The currents of the sources are summed
+by type and taken in the direction from VDD to VSS. Where either sum runs
+against that direction, the smaller current counts as zero. The output devices
+of a tehvrow buffer are the device lines with a drain or source on Y (27 of each
+type, one line a finger), and those of ``sg13g2_buf_16`` are the two devices
+whose drain is X, each of 16 fingers.
+
+The gates are read at the node on which the output fingers have their gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - PMOS gate node
+     - NMOS gate node
+   * - ``tehvrow_buf_tp``
+     - ``net3``, the gate net of stage 4
+     - ``net3``
+   * - ``tehvrow_buf_dp``
+     - ``n2__label5xt13``, a piece of N2
+     - ``n3__label6xt7``, a piece of N3
+   * - ``sg13g2_buf_16``
+     - ``net1``
+     - ``net1``
+
+The extraction of ``tehvrow_buf_dp`` with wire resistance cuts N2 and N3 into
+pieces. All 27 fingers of M1 have their gates on one piece of the N2 bar, and
+all 27 of M2 on one piece of the N3 bar, since the kit's extraction gives gate
+poly no resistance. The bench reads those pieces because they carry the voltage
+on the fingers' gates. The pieces that carry the labels N2 and N3 lie behind the
+metal of the feeds. Output fingers of one type whose gates sit on more than one
+node stop the bench, and ``paper_bench.txt`` in the run folder names the nodes
+read, the thresholds and the ngspice time of each run.
+
+The kit's buffer
+----------------
+
+``sg13g2_buf_16`` is taken from
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``.
+That netlist is at the schematic level, and no extraction of the kit cell is at
+hand here, so its figures carry no wiring capacitance or resistance, while those
+of the tehvrow buffers do. Its thin-oxide devices can't take 3.3 V, so it runs
+on the kit's 1.2 V models at the supply of the kit's own Liberty corner of the
+same process and temperature. Its deck includes the corner's header with that
+supply in place of the tehvrow supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tehvrow buffers (V)
+     - ``sg13g2_buf_16`` (V)
+   * - typ_3p30V_25C
+     - 3.30
+     - 1.20
+   * - slow_3p00V_125C
+     - 3.00
+     - 1.08
+   * - fast_3p60V_m40C
+     - 3.60
+     - 1.32
+
+Sign-off
+--------
+
+``signoff/tehvrow.toml`` runs the bench at every corner as the command benches
+``paper_bench_tp``, which also runs ``sg13g2_buf_16``, and ``paper_bench_dp``.
+Every printed figure has a stretch row, ``paper_bench_FIGURE_tp``, ``_dp`` and
+``_kit``, which is reported and gates nothing. The bounds state only what a
+figure must be to make sense. Power, delays and power-delay product are at least
+zero, and so is every overlap charge. The overlap charge of ``tehvrow_buf_dp``
+is also at most zero, because its dead times keep M1 and M2 from conducting
+together.
+
+``signoff sim signoff/tehvrow.toml paper_bench_tp --corner typ_3p30V_25C`` runs
+one bench at one corner. By hand, ``python -m tehvrow.paper_bench --cell CELL
+--corner CORNER --folder DIR`` runs a cell on ``build/extracted/CELL.spice``,
+and ``--kit-cell sg13g2_buf_16`` adds the kit's buffer. ``--kit-vdd`` sets
+another supply for it. A netlist without the output, without an output device of
+either type, or without the kit cell stops the bench before any simulation, and
+a failed run prints no figure.
+
+Checks
+------
+
+``tests/test_paper_bench.py`` drives a written output stage, one finger of each
+type behind a resistor on the output (1 Mohm for the PMOS, 2 Mohm for the NMOS),
+with the output held at VDD/2 and the gates on written waves. Where the gates
+let both devices conduct for 4 ns, the smaller current is the NMOS's
+0.825 uA, so the overlap charge is 3.3 fC. The bench reads it within 1 %, and
+zero where the gate waves do not overlap, although each device then conducts in
+its turn.
+
+The power of ``tehvrow_buf_tp`` at the typical corner is checked against C V^2 f
+with the capacitance taken from the extracted netlist and the devices. The load
+is 1 pF. The extracted capacitors add 68.9 fF, each weighted by the square of
+the change of the voltage across it, so a capacitor between two nets that swing
+apart counts four times. The gates add 250.7 fF, the oxide capacitance of the
+kit's thick-oxide models (from their oxide thickness) times W times L of every
+device but those of the input stage, whose gates the input source charges. At
+3.3 V and 100 MHz that gives 1.437 mW against the bench's 1.468 mW, and a
+power-delay product of 0.869 pJ against 0.888 pJ. The junctions and the overlap
+charge are left out of the hand figure, which is why the bench reads 2.2 %
+above it. The test allows 10 %, which an error of a factor of 2 in either figure
+would break.
+
+The current probes leave the circuit as it was. On commit b2bf0ba at the typical
+corner, the gate-poly bench on the same netlist of ``tehvrow_buf_tp``, whose
+deck has no probes, gave the same power, 1.46835 mW, and delays within 1 fs.
+
+Figures
+-------
+
+The figures come from the bench run by hand on commit b2bf0ba, three runs at a
+time with one ngspice thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - power (mW)
+     - delay, rise (ns)
+     - delay, fall (ns)
+     - PDP (pJ)
+     - overlap charge (fC)
+     - ngspice (CPU s)
+   * - ``tehvrow_buf_tp``
+     - typ_3p30V_25C
+     - 1.468
+     - 0.588
+     - 0.621
+     - 0.888
+     - 114.8
+     - 27.0
+   * - ``tehvrow_buf_tp``
+     - slow_3p00V_125C
+     - 1.198
+     - 0.847
+     - 0.875
+     - 1.032
+     - 89.1
+     - 26.2
+   * - ``tehvrow_buf_dp``
+     - typ_3p30V_25C
+     - 1.622
+     - 0.876
+     - 0.978
+     - 1.503
+     - 0
+     - 50.1
+   * - ``tehvrow_buf_dp``
+     - slow_3p00V_125C
+     - 1.319
+     - 1.294
+     - 1.390
+     - 1.769
+     - 0
+     - 48.0
+   * - ``sg13g2_buf_16``
+     - typ_3p30V_25C, at 1.20 V
+     - 0.157
+     - 0.313
+     - 0.291
+     - 0.047
+     - 5.8
+     - 1.9
+   * - ``sg13g2_buf_16``
+     - slow_3p00V_125C, at 1.08 V
+     - 0.127
+     - 0.456
+     - 0.430
+     - 0.056
+     - 3.5
+     - 2.0
+
+The overlap charge of ``tehvrow_buf_tp`` is 2.6 % of the charge it draws from
+the supply in a cycle at the typical corner (114.8 fC of 4.45 pC). The dual-path
+buffer removes it, but draws 10 % more power and takes 1.53 times the mean
+delay. Its power-delay product is 1.69 times that of the tapered
+buffer at the typical corner and 1.71 times at the slow corner.

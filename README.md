@@ -2,7 +2,7 @@
 
 tehvrow is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos`). It gives 3.3 V logic a row template of its own, because the kit's `sg13g2_stdcell` runs at 1.2 V. The library is built to reproduce and measure the self-controlled dual-driving-path buffer of the paper "A New CMOS Buffer for Low Power with Self-Controlled Dual Driving Path", in a routed row block and on a padded shuttle die.
 
-Each cell has one xschem schematic, one KLayout Python layout script and a short `cell.toml` (function, drive, footprint) in `cells/CELL/`. Every other view is generated from them and from ngspice runs on the netlist that sign-off extracts from the layout. The row template is one table, `tech/template.toml`, and `doc/template.rst` gives the reasons for its numbers. `doc/characterisation.rst` describes how the Liberty, Verilog and datasheet views are made, `doc/dual_path_buffer.rst` how the dual-path buffer is sized, `doc/gate_poly.rst` how the buffers' wide gates are fed and what their gate poly does to the dead times and delays, and `doc/row_block.rst` the routed row block that shows the cells placing, abutting and routing in a real block.
+Each cell has one xschem schematic, one KLayout Python layout script and a short `cell.toml` (function, drive, footprint) in `cells/CELL/`. Every other view is generated from them and from ngspice runs on the netlist that sign-off extracts from the layout. The row template is one table, `tech/template.toml`, and `doc/template.rst` gives the reasons for its numbers. `doc/characterisation.rst` describes how the Liberty, Verilog and datasheet views are made, `doc/dual_path_buffer.rst` how the dual-path buffer is sized, `doc/gate_poly.rst` how the buffers' wide gates are fed and what their gate poly does to the dead times and delays, `doc/paper_bench.rst` the power, delays and overlap charge of both buffers and the kit's `sg13g2_buf_16` on the paper's bench, and `doc/row_block.rst` the routed row block that shows the cells placing, abutting and routing in a real block.
 
 ## Commands
 
@@ -43,11 +43,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tech/current_density.toml` | the allowed average currents of Metal1, Cont and Via1 |
 | `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell, and for a buffer `straps.toml`, the conductors that the drive bench judges |
 | `benches/` | ngspice decks: `dead_time.sp`, the dual-path buffer's bench that sign-off and the sizing study run, `unit_ratio.sp` for `make unit-ratio`, and in `review/` the design review's decks with their run scripts |
-| `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), the gate-poly bench that reruns that stimulus with the drawn gate bars as poly resistor ladders (`gate_poly.py`), and `studies/` (the drive bench and its rail model, and the dual-path buffer's sizing study) |
+| `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), the gate-poly bench that reruns that stimulus with the drawn gate bars as poly resistor ladders (`gate_poly.py`), the paper bench of power, delays and overlap charge on the same stimulus (`paper_bench.py`), the parts both share (`command_bench.py`), and `studies/` (the drive bench and its rail model, and the dual-path buffer's sizing study) |
 | `views/` | committed LEF abstracts, Liberty files and Verilog models |
 | `flow/platform/` | what the flow needs from the library: `platform.tcl` and the track, tap and power-grid scripts generated from `tech/template.toml` |
 | `flow/row_block/` | the row block's structural netlist, SDC and OpenROAD script |
 | `signoff/` | `tehvrow.toml`, the locked `tehvrow.limits.toml` and `pending` |
-| `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `gate_poly.rst`, `row_block.rst`, the project's design review and `datasheets/` |
+| `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `gate_poly.rst`, `paper_bench.rst`, `row_block.rst`, the project's design review and `datasheets/` |
 | `tests/` | pytest, with `tests/cases` (inputs written here) and `tests/faults` (planted faults). Files taken from elsewhere will go in `tests/fixtures`, which does not exist yet because there are none |
 | `.ci/run` | the CI job: installs make and patch where the machine lacks them, makes `build/venv`, runs `make check` and prints the stage times |
