@@ -21,9 +21,8 @@ the bench, and paper_bench.txt in the run folder names the nodes read.
 
 The kit's sg13g2_buf_16 runs from the kit's standard-cell SPICE netlist, which is a schematic netlist. No
 extraction of the kit cell is at hand here, so its figures carry no wiring. Its thin-oxide devices can't take
-3.3 V, so it runs on the kit's 1.2 V models at the kit's own supply: 1.2 V at the typical process, and 1.08 V and
-1.32 V at the slow and fast processes, the supplies of the kit's Liberty corners at the same temperatures. Its
-header is the run's header with that supply. The cell's output is X, and its output devices are those whose drain
+3.3 V, so it runs on the kit's 1.2 V models at its own 1.2 V at every process, while the tehvrow cells take the
+supply of the corner. Its header is the run's header with that supply. The cell's output is X, and its output devices are those whose drain
 is X.
 """
 import argparse
@@ -48,8 +47,8 @@ KIT_OUTPUT = "X"
 KIT_LIBRARY = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_PORT_NODES = PORT_NODES | {KIT_OUTPUT: "y"}
 
-# the supplies of the kit's own Liberty corners of its 1.2 V library, by process
-KIT_SUPPLY = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+# the kit's 1.2 V cells at their own nominal supply, by process
+KIT_SUPPLY = {"tt": 1.2, "ss": 1.2, "ff": 1.2}
 
 # both in the direction from VDD to VSS
 PMOS_CURRENT = "i_pmos"

@@ -24,12 +24,12 @@ def lef_width(root, master, dbu):
 
 
 # the routed row block
-@pytest.fixture(scope="module")
-def real(root):
-    netlist = root / "flow" / "row_block" / "row_block.v"
-    def_file = root / "build" / "row_block" / "6_final.def"
+@pytest.fixture(scope="module", params=["row_block", "first_block"])
+def real(root, request):
+    netlist = root / "flow" / request.param / f"{request.param}.v"
+    def_file = root / "build" / request.param / "6_final.def"
     if not def_file.is_file():
-        pytest.fail(f"{def_file.relative_to(root)} is missing; run `make row-block` first")
+        pytest.fail(f"{def_file.relative_to(root)} is missing; run `make check` first")
     return netlist, def_file
 
 
@@ -42,7 +42,7 @@ def real_block(real):
 def test_real_check(real):
     design, netlist, _, problems = check(*real)
     assert problems == []
-    assert design.name == "row_block"
+    assert design.name == real[0].stem
     assert len(netlist) > 0
 
 
@@ -559,7 +559,7 @@ def test_main_real(real, real_block, capsys):
     netlist, design = real_block
     assert block.main([str(path) for path in real]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert f"row_block: {len(design.components)} instances, {len(netlist)} in the netlist" in lines
+    assert f"{real[0].stem}: {len(design.components)} instances, {len(netlist)} in the netlist" in lines
     assert any(line.startswith("core ") and "utilisation" in line for line in lines)
     assert [line for line in lines if line.startswith("block: ")] == []
 
