@@ -151,7 +151,7 @@ def test_outer_stage(tmp_path, monkeypatch, environment, expected):
 # the stages of make check
 
 STAGES = ["layouts", "netlists", "lef", "extract", "characterise", "drive", "liberty", "verilog", "datasheets",
-          "platform", "row_block", "pin_access", "dual_path", "signoff", "pytest"]
+          "platform", "row_block", "first_block", "pin_access", "dual_path", "signoff", "first_release", "pytest"]
 
 
 def test_make_check_runs_each_stage_once(root, tmp_path):

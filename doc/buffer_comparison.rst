@@ -1,9 +1,11 @@
-Paper bench
-===========
+Buffer comparison
+=================
 
 The paper bench compares ``tehvrow_buf_tp``, ``tehvrow_buf_dp`` and the kit's
 ``sg13g2_buf_16`` on the bench of the paper "A New CMOS Buffer for Low Power
-with Self-Controlled Dual Driving Path". The stimulus is that of
+with Self-Controlled Dual Driving Path", as its table 1 compares its buffers.
+The feedback buffer of that comparison, ``tehvrow_buf_fb``, is not drawn yet,
+and its column is left empty. The stimulus is that of
 ``benches/dead_time.sp``: a 100 MHz input with 0.5 ns edges, and 1 pF on the
 output. Both tehvrow buffers run on the netlists that sign-off extracts from
 their layouts, and the kit's buffer on its schematic netlist.
@@ -53,23 +55,10 @@ of a tehvrow buffer are the device lines with a drain or source on Y (27 of each
 type, one line a finger), and those of ``sg13g2_buf_16`` are the two devices
 whose drain is X, each of 16 fingers.
 
-The gates are read at the node on which the output fingers have their gates.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - PMOS gate node
-     - NMOS gate node
-   * - ``tehvrow_buf_tp``
-     - ``net3``, the gate net of stage 4
-     - ``net3``
-   * - ``tehvrow_buf_dp``
-     - ``n2__label5xt13``, a piece of N2
-     - ``n3__label6xt7``, a piece of N3
-   * - ``sg13g2_buf_16``
-     - ``net1``
-     - ``net1``
+The gates are read at the node on which the output fingers have their gates:
+the stage-4 gate net of ``tehvrow_buf_tp``, the pieces of N2 and N3 under the
+output fingers of ``tehvrow_buf_dp``, and the one gate net of the output stage of
+``sg13g2_buf_16``.
 
 The extraction of ``tehvrow_buf_dp`` with wire resistance cuts N2 and N3 into
 pieces. All 27 fingers of M1 have their gates on one piece of the N2 bar, and
@@ -88,9 +77,9 @@ The kit's buffer
 That netlist is at the schematic level, and no extraction of the kit cell is at
 hand here, so its figures carry no wiring capacitance or resistance, while those
 of the tehvrow buffers do. Its thin-oxide devices can't take 3.3 V, so it runs
-on the kit's 1.2 V models at the supply of the kit's own Liberty corner of the
-same process and temperature. Its deck includes the corner's header with that
-supply in place of the tehvrow supply.
+on the kit's 1.2 V models at its own 1.2 V at every corner, while the tehvrow
+buffers take the corner's supply. Its deck includes the corner's header with
+1.2 V in place of the tehvrow supply.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +92,10 @@ supply in place of the tehvrow supply.
      - 1.20
    * - slow_3p00V_125C
      - 3.00
-     - 1.08
+     - 1.20
    * - fast_3p60V_m40C
      - 3.60
-     - 1.32
+     - 1.20
 
 Sign-off
 --------
@@ -159,71 +148,122 @@ deck has no probes, gave the same power, 1.46835 mW, and delays within 1 fs.
 Figures
 -------
 
-The figures come from the bench run by hand on commit b2bf0ba, three runs at a
-time with one ngspice thread each.
+The figures come from sign-off's paper benches of ``signoff/tehvrow_first.toml``
+in ``bash .ci/run`` on a fresh clone of commit 6199f4b. The feedback buffer's column stays empty until it is drawn.
+
+At typ_3p30V_25C:
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - corner
-     - power (mW)
-     - delay, rise (ns)
-     - delay, fall (ns)
-     - PDP (pJ)
-     - overlap charge (fC)
-     - ngspice (CPU s)
-   * - ``tehvrow_buf_tp``
-     - typ_3p30V_25C
+   * - figure
+     - ``tehvrow_buf_tp``
+     - ``tehvrow_buf_dp``
+     - ``tehvrow_buf_fb``
+     - ``sg13g2_buf_16`` at 1.2 V
+   * - power (mW)
      - 1.468
-     - 0.588
-     - 0.621
-     - 0.888
-     - 114.8
-     - 27.0
-   * - ``tehvrow_buf_tp``
-     - slow_3p00V_125C
-     - 1.198
-     - 0.847
-     - 0.875
-     - 1.032
-     - 89.1
-     - 26.2
-   * - ``tehvrow_buf_dp``
-     - typ_3p30V_25C
-     - 1.622
-     - 0.876
-     - 0.978
-     - 1.503
-     - 0
-     - 50.1
-   * - ``tehvrow_buf_dp``
-     - slow_3p00V_125C
-     - 1.319
-     - 1.294
-     - 1.390
-     - 1.769
-     - 0
-     - 48.0
-   * - ``sg13g2_buf_16``
-     - typ_3p30V_25C, at 1.20 V
+     - 1.717
+     - 
      - 0.157
-     - 0.313
-     - 0.291
+   * - delay, rise (ps)
+     - 588
+     - 818
+     - 
+     - 313
+   * - delay, fall (ps)
+     - 621
+     - 875
+     - 
+     - 291
+   * - power-delay product (pJ)
+     - 0.888
+     - 1.454
+     - 
      - 0.047
+   * - overlap charge (fC)
+     - 114.8
+     - 0.0
+     - 
      - 5.8
-     - 1.9
-   * - ``sg13g2_buf_16``
-     - slow_3p00V_125C, at 1.08 V
-     - 0.127
-     - 0.456
-     - 0.430
-     - 0.056
-     - 3.5
-     - 2.0
+
+At slow_3p00V_125C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``tehvrow_buf_tp``
+     - ``tehvrow_buf_dp``
+     - ``tehvrow_buf_fb``
+     - ``sg13g2_buf_16`` at 1.2 V
+   * - power (mW)
+     - 1.198
+     - 1.393
+     - 
+     - 0.157
+   * - delay, rise (ps)
+     - 847
+     - 1193
+     - 
+     - 376
+   * - delay, fall (ps)
+     - 875
+     - 1238
+     - 
+     - 358
+   * - power-delay product (pJ)
+     - 1.032
+     - 1.693
+     - 
+     - 0.058
+   * - overlap charge (fC)
+     - 89.1
+     - 0.0
+     - 
+     - 5.8
+
+At fast_3p60V_m40C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``tehvrow_buf_tp``
+     - ``tehvrow_buf_dp``
+     - ``tehvrow_buf_fb``
+     - ``sg13g2_buf_16`` at 1.2 V
+   * - power (mW)
+     - 1.784
+     - 2.104
+     - 
+     - 0.158
+   * - delay, rise (ps)
+     - 444
+     - 616
+     - 
+     - 256
+   * - delay, fall (ps)
+     - 482
+     - 681
+     - 
+     - 240
+   * - power-delay product (pJ)
+     - 0.826
+     - 1.364
+     - 
+     - 0.039
+   * - overlap charge (fC)
+     - 159.0
+     - 0.0
+     - 
+     - 7.0
 
 The overlap charge of ``tehvrow_buf_tp`` is 2.6 % of the charge it draws from
 the supply in a cycle at the typical corner (114.8 fC of 4.45 pC). The dual-path
-buffer removes it, but draws 10 % more power and takes 1.53 times the mean
-delay. Its power-delay product is 1.69 times that of the tapered
-buffer at the typical corner and 1.71 times at the slow corner.
+buffer removes it, but draws 17 % more power and takes 1.40 times the mean
+delay, so its power-delay product is 1.64 times that of the tapered buffer at
+the typical and at the slow corner, and 1.65 times at the fast corner. The kit's
+``sg13g2_buf_16`` at 1.2 V is not a 3.3 V buffer and is not compared with the
+others on these figures. The paper reports its own comparison for a 0.6 um
+process, which is context only and is not compared here.
