@@ -175,7 +175,7 @@ $(PLATFORM:%=build/views/platform/%) &: tehvrow/platform.py $(TEMPLATE)
 
 # the blocks, each with its script, netlist and constraints in flow/BLOCK/; they read the committed
 # platform, LEF and Liberty, as a user of the library has them
-BLOCK_INPUTS = flow/$*/$*.tcl flow/$*/$*.v flow/$*/$*.sdc flow/platform/platform.tcl $(PLATFORM:%=flow/platform/%) \
+BLOCK_INPUTS = flow/$*/$*.tcl flow/row_block/row_block.tcl flow/$*/$*.v flow/$*/$*.sdc flow/platform/platform.tcl $(PLATFORM:%=flow/platform/%) \
 	$(wildcard views/lef/*.lef) views/lib/tehvrow_typ_3p30V_25C.lib
 
 build/%/6_final.odb: $$(BLOCK_INPUTS) | env-check

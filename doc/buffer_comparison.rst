@@ -110,7 +110,7 @@ is also at most zero, because its dead times keep M1 and M2 from conducting
 together.
 
 ``signoff sim signoff/tehvrow.toml paper_bench_tp --corner typ_3p30V_25C`` runs
-one bench at one corner. By hand, ``python -m tehvrow.paper_bench --cell CELL
+one bench at one corner. Outside sign-off, ``python -m tehvrow.paper_bench --cell CELL
 --corner CORNER --folder DIR`` runs a cell on ``build/extracted/CELL.spice``,
 and ``--kit-cell sg13g2_buf_16`` adds the kit's buffer. ``--kit-vdd`` sets
 another supply for it. A netlist without the output, without an output device of

@@ -219,8 +219,9 @@ every corner. Vt is then a parameter of the on-resistance model and not the
 threshold of the device, which the constant-current definition puts at 0.49 V to
 0.62 V for M1 and M2 at the three corners and at 0.41 V to 0.72 V at the skewed
 points (table of gaps below). The fit is kept to the upper 30 % of the range
-because r is taken at full gate swing, where the model holds within 1.1 % at
-every held-out point.
+because r is taken at full gate swing. In the run named above, the largest
+miss of the model at a held-out point, over the seven corners and sections, was
+1.04 %.
 
 Resistance and capacitance
 --------------------------

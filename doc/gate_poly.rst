@@ -111,7 +111,7 @@ Figures
 -------
 
 Before the gate feeds were redrawn, every wide stage was fed by one contact at
-or near one end of a bar 0.30 um tall. Those figures come from the bench run by hand on
+or near one end of a bar 0.30 um tall. Those figures come from the bench run outside sign-off on
 the GDS and extracted netlists of commit eb7f94c, as ``python -m
 tehvrow.gate_poly --cell CELL --gds GDS --netlist NETLIST --corner CORNER``.
 The figures after come from sign-off's benches in ``bash .ci/run`` on a fresh clone of commit e6ae650.

@@ -47,6 +47,19 @@ def finger_copy(device):
     return f"{device.model} {words}", squares
 
 
+def fresh_names(cell, elements, purpose):
+    """A function that hands out node and element names the .subckt does not use yet, failing on a clash."""
+    taken = {"node": {node.lower() for element in elements for node in element.nodes},
+             "element": {element.name.lower() for element in elements}}
+
+    def fresh(name, kind):
+        if name.lower() in taken[kind]:
+            raise BenchError(f".subckt {cell} already has {name}, which the {purpose} would use")
+        taken[kind].add(name.lower())
+        return name
+    return fresh
+
+
 def rewrite(text, cell, elements, nodes, extra):
     """The netlist text with the nodes of some devices replaced, from {device name: nodes}, and lines added
     before the cell's .ends."""

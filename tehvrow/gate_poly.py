@@ -32,7 +32,7 @@ from pathlib import Path
 
 from tehvrow import command_bench, dead_time, spice
 from tehvrow import template as template_table
-from tehvrow.command_bench import PORT_NODES, BenchError, average_power, base
+from tehvrow.command_bench import PORT_NODES, BenchError, average_power, base, fresh_names
 from tehvrow.dead_time import MeasurementError, column, covers, crossing
 from tehvrow.layout import LAYERS, LayoutError, read
 from tehvrow.netlist import read_subckt
@@ -394,14 +394,7 @@ def plan(text, cell, nets, sheet, contact):
         raise GatePolyError(f".subckt {cell} has the ports {' '.join(ports)}; the bench drives "
                             f"{' '.join(PORT_NODES)}")
     matched = match(nets, elements)
-    taken_nodes = {node.lower() for element in elements for node in element.nodes}
-    taken_names = {element.name.lower() for element in elements}
-
-    def fresh(name, taken):
-        if name.lower() in taken:
-            raise GatePolyError(f".subckt {cell} already has {name}, which the ladders would use")
-        taken.add(name.lower())
-        return name
+    fresh = fresh_names(cell, elements, "ladders")
 
     gates, extra, rows = {}, ["* gate poly ladders"], []
     count = 0
@@ -410,13 +403,13 @@ def plan(text, cell, nets, sheet, contact):
         rows.append((net, node, rungs))
         if len(rungs.nodes) == 1:
             continue
-        names = [fresh(f"{base(node)}__gp{index}", taken_nodes) for index in range(1, len(rungs.nodes) + 1)]
+        names = [fresh(f"{base(node)}__gp{index}", "node") for index in range(1, len(rungs.nodes) + 1)]
         for index, ohms in enumerate(rungs.segments):
             count += 1
-            extra.append(f"{fresh(f'Rgp{count}', taken_names)} {names[index]} {names[index + 1]} {ohms:.6g}")
+            extra.append(f"{fresh(f'Rgp{count}', 'element')} {names[index]} {names[index + 1]} {ohms:.6g}")
         for index, contacts in sorted(rungs.feeds.items()):
             count += 1
-            extra.append(f"{fresh(f'Rgp{count}', taken_names)} {node} {names[index]} {contact / contacts:.6g}")
+            extra.append(f"{fresh(f'Rgp{count}', 'element')} {node} {names[index]} {contact / contacts:.6g}")
         for device, finger in assigned.items():
             gates[device] = names[rungs.fingers[finger]]
 

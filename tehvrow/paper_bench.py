@@ -34,7 +34,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tehvrow import command_bench, dead_time, spice
-from tehvrow.command_bench import CYCLE, PORT_NODES, THICK_OXIDE, BenchError, average_power, base
+from tehvrow.command_bench import CYCLE, PORT_NODES, THICK_OXIDE, BenchError, average_power, base, fresh_names
 from tehvrow.dead_time import MeasurementError, column, covers
 from tehvrow.netlist import read_subckt
 
@@ -112,22 +112,15 @@ def plan(text, cell, output=OUTPUT, port_nodes=PORT_NODES):
                              f"the overlap window needs one gate node of each type")
         gates[kind] = nodes[0]
 
-    taken_nodes = {node.lower() for element in elements for node in element.nodes}
-    taken_names = {element.name.lower() for element in elements}
-
-    def fresh(name, taken):
-        if name.lower() in taken:
-            raise BenchError(f".subckt {cell} already has {name}, which the current probes would use")
-        taken.add(name.lower())
-        return name
+    fresh = fresh_names(cell, elements, "current probes")
 
     nodes, extra, sources = {}, ["* current probes, one 0 V source in series with each output finger"], {}
     for kind, found in fingers.items():
         sources[kind] = []
         for index, (element, terminal) in enumerate(found, 1):
-            source = fresh(f"Vi{kind[0]}{index}", taken_names)
+            source = fresh(f"Vi{kind[0]}{index}", "element")
             net = element.nodes[terminal]
-            inner = fresh(f"{base(net)}__i{kind[0]}{index}", taken_nodes)
+            inner = fresh(f"{base(net)}__i{kind[0]}{index}", "node")
             changed = list(element.nodes)
             changed[terminal] = inner
             nodes[element.name] = tuple(changed)

@@ -89,7 +89,7 @@ def test_power_of_the_tapered_buffer_by_hand(root, tmp_path):
     header.write_text(spice.header(typical.process, typical.vdd, typical.temperature))
     figures = paper_bench.run(cell, netlist, header, tmp_path / "run", typical.vdd)
 
-    # the switched capacitance by hand: the load, the extracted capacitors by their swing and every gate but the
+    # the switched capacitance worked out here: the load, the extracted capacitors by their swing and every gate but the
     # input's; the input source, not the supply, charges what hangs on A
     vdd, frequency = typical.vdd, 100e6
     swing = {"net1": -1, "net2": 1, "net3": -1, "Y": 1, "VDD": 0, "VSS": 0}
@@ -131,3 +131,17 @@ def test_missing_device_or_net_prints_nothing(tmp_path, cases, capsys, cell, kit
     assert printed.out == ""
     assert message in printed.err
     assert not list((tmp_path / "run").glob("*.sp"))
+
+
+def test_fresh_names_refuse_a_name_the_netlist_has(cases):
+    from tehvrow.command_bench import BenchError, fresh_names
+    from tehvrow.netlist import read_subckt
+    text = (cases / "paper_bench" / "stage.spice").read_text()
+    cell = text.split(".subckt", 1)[1].split()[0]
+    _, elements = read_subckt(text, cell)
+    fresh = fresh_names(cell, elements, "probes")
+    taken_node, taken_element = elements[0].nodes[0], elements[0].name
+    assert fresh("brand_new", "node") == "brand_new"
+    for name, kind in ((taken_node.upper(), "node"), (taken_element, "element"), ("brand_new", "node")):
+        with pytest.raises(BenchError, match=f"already has {name}, which the probes would use"):
+            fresh(name, kind)

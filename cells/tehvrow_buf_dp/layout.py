@@ -354,23 +354,15 @@ def build(t):
 
     # N3 and N2 each in two pieces: from M5 or M4 onto the drains of M6 or M3, and from the tie
     # column's feed along the output stage
-    for xc in n3_columns:
-        column_via(xc, y_n3)
-    landing_via(*n3_drop)
-    horizontal(min(n3_columns + [n3_drop[0]]), max(n3_columns + [n3_drop[0]]), y_n3)
-    vertical(n3_drop[0], n3_drop[1], y_n3)
-    horizontal(n3_vias[0][0], max(v[0] for v in n3_vias), y_n3)
-    for xc, yc in n3_vias:
-        vertical(xc, yc, y_n3)
-
-    for xc in n2_columns:
-        column_via(xc, y_n2)
-    landing_via(*n2_rise)
-    horizontal(min(n2_columns + [n2_rise[0]]), max(n2_columns + [n2_rise[0]]), y_n2)
-    vertical(n2_rise[0], n2_rise[1], y_n2)
-    horizontal(n2_vias[0][0], max(v[0] for v in n2_vias), y_n2)
-    for xc, yc in n2_vias:
-        vertical(xc, yc, y_n2)
+    for columns, join, yc, feeds in ((n3_columns, n3_drop, y_n3, n3_vias), (n2_columns, n2_rise, y_n2, n2_vias)):
+        for xc in columns:
+            column_via(xc, yc)
+        landing_via(*join)
+        horizontal(min(columns + [join[0]]), max(columns + [join[0]]), yc)
+        vertical(join[0], join[1], yc)
+        horizontal(feeds[0][0], max(v[0] for v in feeds), yc)
+        for xc, yv in feeds:
+            vertical(xc, yv, yc)
     return cell
 
 

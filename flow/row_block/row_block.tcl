@@ -1,14 +1,18 @@
 # openroad -exit -no_init -threads N flow/row_block/row_block.tcl, run from the repository;
-# writes build/row_block/6_final.odb and 6_final.def
+# writes build/row_block/6_final.odb and 6_final.def. Another block of the same plan sets
+# block_name and sources this script, with its netlist and constraints in flow/BLOCK/.
 
-set out build/row_block
+if {![info exists block_name]} {
+  set block_name row_block
+}
+set out build/$block_name
 file mkdir $out
 
 source flow/platform/platform.tcl
 tehvrow_read_platform
-read_verilog flow/row_block/row_block.v
-link_design row_block
-read_sdc flow/row_block/row_block.sdc
+read_verilog flow/$block_name/$block_name.v
+link_design $block_name
+read_sdc flow/$block_name/$block_name.sdc
 
 # six rows of 303 sites, so that tap columns fall at 0, 36, 72, 108 and 144 um; the margin is a
 # whole number of sites and of Metal1 pitches, so that every track of the block lies on the cells'
