@@ -34,7 +34,7 @@ WORKERS ?=
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
 	first-block first-block-files first-release pin-access drive drive-files dual-path-study dual-path-files dp-search \
-	dp-search-files
+	dp-search-files row-block-netlist
 
 all: views
 
@@ -196,6 +196,11 @@ build/%/6_final.gds: build/%/6_final.odb $(GDS)
 build/%/cells.txt: build/%/6_final.odb flow/$$*/$$*.v tehvrow/block.py tehvrow/lef_reader.py tehvrow/cells.py
 	$(PY) -m tehvrow.block flow/$*/$*.v build/$*/6_final.def | tee $@.new
 	mv $@.new $@
+
+# the row block's netlist from the committed LEF, with its showcase of every pair of narrow cells; the
+# result is committed, and a test holds it to the generator
+row-block-netlist: venv
+	$(PY) -m tehvrow.showcase
 
 pin-access: venv
 	$(STAGE) pin_access $(PY) -m tehvrow.pin_access --out build/pin_access/pin_access.tsv views/lef/*.lef

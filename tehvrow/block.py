@@ -283,6 +283,11 @@ def neighbours(rows, width_of):
     return pairs
 
 
+def absent(design, masters):
+    """The masters of which the block holds no instance."""
+    return sorted(set(masters) - {component.master for component in design.components})
+
+
 def possible(left, right, width_of, tap, gap):
     """Whether two masters can stand side by side in a row with tap columns: a tap on either side,
     or both together no wider than the gap between two columns (widths and gap in DEF units)."""

@@ -1,12 +1,13 @@
 import re
+import tomllib
 from collections import Counter
 
 import pytest
 
 from tehvrow import block, layout, lef_reader
 from tehvrow import cells as library
-from tehvrow.block import (BlockError, by_row, check, compare, flips, neighbours, possible, read_def, read_netlist,
-                           widths)
+from tehvrow.block import (BlockError, absent, by_row, check, compare, flips, neighbours, possible, read_def,
+                           read_netlist, widths)
 
 TAP = "tehvrow_tap"
 INV = "tehvrow_inv_x1"
@@ -14,7 +15,7 @@ BUF = "tehvrow_buf_tp"
 DUAL = "tehvrow_buf_dp"
 FILL1, FILL2, FILL4 = "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"
 FILLS = {FILL1, FILL2, FILL4}
-DRAWN = [INV, BUF, DUAL, TAP, FILL1, FILL2, FILL4]
+NEW = ["tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_tiehi", "tehvrow_tielo"]
 FILLER_0_6 = "    - FILLER_0_6 tehvrow_fill_x1 + SOURCE DIST + PLACED ( 5280 5040 ) N ;\n"
 
 
@@ -23,7 +24,7 @@ def lef_width(root, master, dbu):
     return round(width * dbu)
 
 
-# the routed row block
+# the routed blocks: the row block holds every drawn cell, the first release's block its own cells
 @pytest.fixture(scope="module", params=["row_block", "first_block"])
 def real(root, request):
     netlist = root / "flow" / request.param / f"{request.param}.v"
@@ -31,6 +32,18 @@ def real(root, request):
     if not def_file.is_file():
         pytest.fail(f"{def_file.relative_to(root)} is missing; run `make check` first")
     return netlist, def_file
+
+
+def drawn(root, block_name):
+    if block_name == "row_block":
+        return sorted(path.parent.name for path in (root / "cells").glob("*/layout.py"))
+    config = tomllib.loads((root / "signoff" / "tehvrow_first.toml").read_text())
+    return sorted(config["library"]["cells"])
+
+
+@pytest.fixture(scope="module")
+def expected(root, real):
+    return drawn(root, real[0].stem)
 
 
 @pytest.fixture(scope="module")
@@ -54,6 +67,35 @@ def test_real_netlist_in_block(real_block):
         assert name in placed, f"{name} of the netlist is not in the block"
         assert placed[name].master == master, f"{name} is {placed[name].master}, not {master}"
         assert placed[name].status in ("PLACED", "FIRM", "FIXED")
+
+
+def test_real_every_cell(root, expected, real_block):
+    _, design = real_block
+    assert absent(design, expected) == []
+
+
+def test_row_block_takes_the_new_cells(root):
+    assert set(NEW) <= set(drawn(root, "row_block"))
+
+
+@pytest.mark.parametrize("missing", NEW)
+def test_every_cell_missing(root, tmp_path, missing):
+    text = (root / "build" / "row_block" / "6_final.def").read_text()
+    if not text:
+        pytest.fail("build/row_block/6_final.def is empty; run `make check` first")
+    lines = [line for line in text.splitlines(keepends=True) if f" {missing} " not in line or
+             not line.startswith("    - ")]
+    assert len(lines) < len(text.splitlines(keepends=True))
+    path = tmp_path / "missing.def"
+    path.write_text(recount("".join(lines)))
+    assert absent(read_def(path), drawn(root, "row_block")) == [missing]
+
+
+def test_absent_names_each_missing_master():
+    design = block.Design("tiny", 1000, [], [block.Component("u0", INV, "PLACED", 0, 0, "N")])
+    assert absent(design, [TAP, INV, BUF]) == sorted([TAP, BUF])
+    assert absent(design, [BUF, TAP]) == sorted([BUF, TAP])
+    assert absent(design, [INV]) == []
 
 
 def test_real_master_counts(real_block):
@@ -92,25 +134,25 @@ def test_real_rows_covered(root, real_block):
     assert {c.y for c in design.components} == {row.y for row in design.rows}
 
 
-def test_real_flips(real_block):
+def test_real_flips(expected, real_block):
     netlist, design = real_block
     assert {row.orient for row in design.rows} == {"N", "FS"}
     seen = flips(design)
-    assert sorted(set(netlist.values())) == sorted(DRAWN)
-    for master in DRAWN:
+    assert sorted(set(netlist.values())) == expected
+    for master in expected:
         assert seen[master] == {"N", "FS"}, master
     rows = {row.y: row.orient for row in design.rows}
     for component in design.components:
         assert component.orient == rows[component.y], component.name
 
 
-def test_real_neighbours(real_block):
+def test_real_neighbours(expected, real_block):
     _, design = real_block
     width_of = widths([c.master for c in design.components], dbu=design.dbu)
     rows, problems = by_row(design, width_of)
     assert problems == []
     pairs = neighbours(rows, width_of)
-    narrow = [master for master in DRAWN if master not in (BUF, DUAL)]
+    narrow = [master for master in expected if master not in (BUF, DUAL)]
     for orient in ("N", "FS"):
         for left in narrow:
             for right in narrow:

@@ -14,10 +14,10 @@ read_verilog flow/$block_name/$block_name.v
 link_design $block_name
 read_sdc flow/$block_name/$block_name.sdc
 
-# six rows of 303 sites, so that tap columns fall at 0, 36, 72, 108 and 144 um; the margin is a
+# eight rows of 303 sites, so that tap columns fall at 0, 36, 72, 108 and 144 um; the margin is a
 # whole number of sites and of Metal1 pitches, so that every track of the block lies on the cells'
 # grid
-initialize_floorplan -site tehvrow_site -die_area {0 0 155.04 40.32} -core_area {4.80 5.04 150.24 35.28}
+initialize_floorplan -site tehvrow_site -die_area {0 0 155.04 50.40} -core_area {4.80 5.04 150.24 45.36}
 source flow/platform/tracks.tcl
 set block [ord::get_db_block]
 set rows [$block getRows]
@@ -25,7 +25,7 @@ set tap [[[ord::get_db] findMaster tehvrow_tap] getWidth]
 
 # the dual-path buffers are wider than the gap and carry their own ties, so they go in before the
 # taps: in each of the two upper rows, one right of the first column and one left of the last
-foreach prefix {bd_n bd_s} row [lrange $rows 4 5] {
+foreach prefix {bd_n bd_s} row [lrange $rows end-1 end] {
   set box [$row getBBox]
   set step [[$row getSite] getWidth]
   set last [expr {[$box xMin] + (([$box xMax] - $tap - [$box xMin]) / $step) * $step}]
@@ -39,27 +39,8 @@ foreach prefix {bd_n bd_s} row [lrange $rows 4 5] {
 }
 tehvrow_place_taps tehvrow_buf_dp
 
-# the neighbour showcase, left to right from the first tap column in the two lower rows
-foreach prefix {sc_n sc_s} row [lrange $rows 0 1] {
-  set box [$row getBBox]
-  set x [expr {[$box xMin] + $tap}]
-  set names {}
-  foreach inst [$block getInsts] {
-    if {[string match ${prefix}_* [$inst getName]]} {
-      lappend names [$inst getName]
-    }
-  }
-  foreach name [lsort -dictionary $names] {
-    set inst [$block findInst $name]
-    $inst setOrient [$row getOrient]
-    $inst setLocation $x [$box yMin]
-    $inst setPlacementStatus FIRM
-    incr x [[$inst getMaster] getWidth]
-  }
-}
-
 # the tapered buffers, each as wide as the gap between two tap columns, in the second gap of
-# the same rows: right of the row's second tap column
+# the two lower rows: right of the row's second tap column
 foreach name {bt_n bt_s} row [lrange $rows 0 1] index {0 1} {
   set box [$row getBBox]
   set columns {}
@@ -73,6 +54,65 @@ foreach name {bt_n bt_s} row [lrange $rows 0 1] index {0 1} {
   $inst setLocation [expr {[lindex [lsort -integer $columns] 1] + $tap}] [$box yMin]
   $inst setPlacementStatus FIRM
 }
+
+# the neighbour showcase of each orientation, left to right in its rows among the four lowest,
+# stepping over the tap columns and the tapered buffer. A cell that would end past the next of
+# them is an error, because it would leave a gap that fill takes and part a pair of neighbours
+proc tehvrow_place_showcase {prefix rows} {
+  set block [ord::get_db_block]
+  set names {}
+  foreach inst [$block getInsts] {
+    if {[string match ${prefix}_* [$inst getName]]} {
+      lappend names [$inst getName]
+    }
+  }
+  set names [lsort -dictionary $names]
+  set queue $rows
+  set row [lindex $queue 0]
+  set queue [lrange $queue 1 end]
+  set box [$row getBBox]
+  set x [$box xMin]
+  foreach name $names {
+    set inst [$block findInst $name]
+    set width [[$inst getMaster] getWidth]
+    while 1 {
+      set blocked 0
+      foreach other [$block getInsts] {
+        if {![$other isPlaced] || [lindex [$other getLocation] 1] != [$box yMin]} {
+          continue
+        }
+        set bbox [$other getBBox]
+        if {[$bbox xMin] < $x + $width && [$bbox xMax] > $x} {
+          if {[$bbox xMin] != $x} {
+            error "$name ([[$inst getMaster] getName]) at $x would overlap [$other getName] in row [$row getName]"
+          }
+          set x [$bbox xMax]
+          set blocked 1
+          break
+        }
+      }
+      if {$blocked} {
+        continue
+      }
+      if {$x + $width <= [$box xMax]} {
+        break
+      }
+      if {![llength $queue]} {
+        error "the showcase $prefix runs past the end of its last row at $name"
+      }
+      set row [lindex $queue 0]
+      set queue [lrange $queue 1 end]
+      set box [$row getBBox]
+      set x [$box xMin]
+    }
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x [$box yMin]
+    $inst setPlacementStatus FIRM
+    incr x $width
+  }
+}
+tehvrow_place_showcase sc_n [list [lindex $rows 0] [lindex $rows 2]]
+tehvrow_place_showcase sc_s [list [lindex $rows 1] [lindex $rows 3]]
 
 # supplies first: dont_touch instances are left out of global connections (ODB-0383)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
