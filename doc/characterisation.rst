@@ -195,6 +195,15 @@ table of the committed Liberty files to that limit.
    * - load (pF)
      - 0.0027, 0.162, 0.675, 1.62, 5.4
 
+``tehvrow_inv_x8`` has a load axis of its own, the library's with a first point
+of 0.5 fF in place of 1 fF for one unit of drive. Scaled by its drive of 8, the
+axis starts at 4 fF, below one input of ``tehvrow_inv_x1``, where the library's
+axis would start at 8 fF. The first loads of ``tehvrow_inv_x2`` and
+``tehvrow_inv_x4``, 2 fF and 4 fF, already lie below it. At its first load the
+output edge of ``tehvrow_inv_x8`` is shorter than the library's slew floor of
+25 ps allows for, and the check on resolved steps stopped its characterisation,
+so its ``[timing]`` sets a floor of 12 ps.
+
 ``max_transition`` of an input is the last slew of its grid, and
 ``max_capacitance`` of an output the last load.
 
@@ -206,10 +215,12 @@ specify delay is the table's value at the middle index of both axes, which for a
 cell of one unit is 0.35 ns of input slew and 25 fF of load. The datasheets are
 written from the Liberty files and the cell's sources, and for a cell with a
 ``straps.toml`` also from the drive bench's results in ``build/studies/drive``.
-The fanout-of-four
-delay of a datasheet is interpolated in the Liberty tables, with four times the
-cell's own input capacitance as its load and the output slew of an equal stage
-as its input slew.
+The datasheet of every
+inverter (footprint ``inv``) gives its fanout-of-four delay at each corner,
+interpolated in the Liberty tables, with four times the cell's own input
+capacitance as its load and the output slew of an equal stage as its input
+slew. A cell with an ``[anchor]`` in its ``cell.toml`` (``tehvrow_inv_x1``) adds
+the quoted figures of its anchor to that table.
 
 Drive bench
 -----------

@@ -86,12 +86,12 @@ The rows of ``signoff/pending`` that hold the cut, as the file stands with this 
 
    * - rows
      - reason
-   * - ``tehvrow_inv_x2``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
-     - not drawn yet, the drive of 2 units comes after the first release
-   * - ``tehvrow_inv_x4``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
-     - not drawn yet, the drive of 4 units comes after the first release
-   * - ``tehvrow_inv_x8``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
-     - not drawn yet, the drive of 8 units comes after the first release
+   * - ``tehvrow_inv_x2``: routed
+     - drawn, but the row block does not place it yet
+   * - ``tehvrow_inv_x4``: routed
+     - drawn, but the row block does not place it yet
+   * - ``tehvrow_inv_x8``: routed
+     - drawn, but the row block does not place it yet
    * - ``tehvrow_buf_fb``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the feedback buffer comes after the first release
    * - ``tehvrow_clkbuf_dp``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed

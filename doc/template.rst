@@ -254,6 +254,72 @@ sweep below was made by ``make unit-ratio`` on commit 050b970, which runs
      - 158
      - 131
 
+Inverters of several units
+--------------------------
+
+``tehvrow_inv_x2``, ``tehvrow_inv_x4`` and ``tehvrow_inv_x8`` hold 2, 4 and 8
+unit pairs, as one ``sg13_hv_nmos`` and one ``sg13_hv_pmos`` of that many
+fingers. All three are drawn by one helper, ``Cell.inverter`` of
+``tehvrow.layout``. The sources go to the rails and the drains cross the gap in
+Metal1. The middle contact column is a source, so ``tehvrow_inv_x2`` has drains
+at both ends and the two larger cells have sources at both ends.
+
+The gate is fed as the kit's ``sg13g2_inv_4`` and ``sg13g2_inv_8`` feed theirs.
+A GatPoly bar across the gap joins every finger, and one Metal1 landing over the
+middle column contacts it. The kit's extraction gives gate poly no resistance, so
+the bar is only as tall as its contacts need (0.64 um) and the landing holds two
+rows of three contacts. The bands and the landing stack up the gap as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - y (um)
+     - edge
+     - set by
+   * - 1.17
+     - NMOS band ceiling
+     -
+   * - 1.35 to 1.51
+     - Y bar, joining every drain strap under the A landing
+     - M1.b, M1.a
+   * - 1.625 to 2.265
+     - GatPoly bar
+     - Cnt.d around the contacts
+   * - 1.69 to 2.205
+     - A landing, with a whole Via1 landing on the Metal1 track at 2.10 um
+     - M1.b above the Y bar, V1.c at the top
+   * - 2.41
+     - PMOS band floor, where the PMOS straps begin, 0.205 um above the landing
+     -
+
+The landing lies between the two drain straps beside the middle column, which
+leave 1.14 um for it, and is 0.94 um wide. Each drain strap widens over its whole
+height to hold a Via1 on the nearest Metal2 track that keeps M1.e (0.22 um) from
+the source straps and the A landing, as the Y strap of ``tehvrow_inv_x1`` does.
+The drains of ``tehvrow_inv_x4`` stand beside the landing, so they widen away
+from it, to the tracks at 0.72 and 3.12 um. Each cell is the fewest sites that
+keep Activ 0.105 um inside its sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fingers
+     - sites
+     - Activ to the sides (um)
+   * - ``tehvrow_inv_x2``
+     - 2
+     - 5
+     - 0.22
+   * - ``tehvrow_inv_x4``
+     - 4
+     - 8
+     - 0.11
+   * - ``tehvrow_inv_x8``
+     - 8
+     - 15
+     - 0.13
+
 Taps
 ----
 
@@ -290,12 +356,21 @@ Cells on the template
    * - ``tehvrow_inv_x1``
      - 3
      - 7.26
+   * - ``tehvrow_inv_x2``
+     - 5
+     - 12.1
+   * - ``tehvrow_inv_x4``
+     - 8
+     - 19.4
+   * - ``tehvrow_inv_x8``
+     - 15
+     - 36.3
    * - ``tehvrow_buf_tp``
      - 72
      - 174
    * - ``tehvrow_buf_dp``
-     - 107
-     - 259
+     - 123
+     - 298
    * - ``tehvrow_tap``
      - 3
      - 7.26

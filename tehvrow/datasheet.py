@@ -196,7 +196,7 @@ def page(cell, libraries, drive_folder=None):
               "into VDD through the gate capacitance than the cell drew from it.", ""]
     lines += list_table(["corner", "arc", "load (fF)", "rise (fJ)", "fall (fJ)"], rows)
 
-    if cell.anchor:
+    if cell.footprint == "inv":
         lines += fanout_section(cell, groups)
     if driven:
         lines += drive_section(cell, list(groups), drive_folder)
@@ -345,6 +345,8 @@ def rail_paragraph(conductor, rail, figures, corner_names, limits):
 
 
 def fanout_section(cell, groups):
+    """The fanout-of-four delay of an inverter at every corner, and the quoted figures of its anchor
+    where it has one."""
     anchor = cell.anchor
     lines = heading("Fanout of four", "-")
     output, source = cell.outputs[0], cell.inputs[0]
@@ -357,11 +359,14 @@ def fanout_section(cell, groups):
         rise, fall = fanout_delay(timing[0], FANOUT * capacitance)
         rows.append([f"{cell.name}, {corner}", sig((rise + fall) / 2 * 1000), sig(rise * 1000), sig(fall * 1000),
                      sig(capacitance * 1000)])
-    rows.append([f"{anchor['cell']}, {anchor['corner']}", sig(anchor["fo4_delay_ps"]), "", "",
-                 sig(anchor["input_capacitance_ff"])])
-    lines += [f"A stage drives four copies of its own input capacitance, and its input slew is the output "
-              f"slew of an equal stage. The delay is the mean of the rise and fall delays, interpolated in "
-              f"the Liberty tables. {anchor['note']}", ""]
+    text = ("A stage drives four copies of its own input capacitance, and its input slew is the output "
+            "slew of an equal stage. The delay is the mean of the rise and fall delays, interpolated in "
+            "the Liberty tables.")
+    if anchor:
+        rows.append([f"{anchor['cell']}, {anchor['corner']}", sig(anchor["fo4_delay_ps"]), "", "",
+                     sig(anchor["input_capacitance_ff"])])
+        text += f" {anchor['note']}"
+    lines += [text, ""]
     lines += list_table(["cell", "delay (ps)", "rise (ps)", "fall (ps)", "input capacitance (fF)"], rows)
     return lines
 

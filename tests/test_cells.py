@@ -69,6 +69,27 @@ def test_inverter(library):
     assert cell.settings["timing"] == library["timing"]
 
 
+@pytest.mark.parametrize("drive", [2, 4, 8])
+def test_inverter_drives(library, drive):
+    cell = load(f"tehvrow_inv_x{drive}")
+    assert (cell.footprint, cell.drive, cell.functions, cell.anchor) == ("inv", drive, {"Y": "!A"}, None)
+    assert cell.pins == load(INVERTER).pins
+
+    # w is the total of ng unit fingers, as the PCell and the kit's netlists write it
+    sizes = {device["model"]: device for device in devices(cell.name)}
+    for model, unit in (("sg13_hv_nmos", 0.73), ("sg13_hv_pmos", 2.19)):
+        assert sizes[model]["w"] == f"{unit * drive:.2f}u"
+        assert sizes[model]["l"] == "0.45u"
+        assert sizes[model]["ng"] == str(drive)
+
+
+def test_inverter_drives_first_load(library):
+    # the first load of every inverter stays below one input of the unit inverter, about 5.4 fF
+    for drive in (2, 4, 8):
+        assert load(f"tehvrow_inv_x{drive}").loads[0] <= 0.005
+    assert load("tehvrow_inv_x8").loads[1:] == pytest.approx([8 * value for value in library["grid"]["load"][1:]])
+
+
 def test_inverter_anchor():
     anchor = load(INVERTER).anchor
     assert set(anchor) == {"cell", "corner", "fo4_delay_ps", "input_capacitance_ff", "note"}

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 from string import Template
@@ -9,6 +10,7 @@ from tehvrow.datasheet import (DatasheetError, drive_section, fanout_delay, inte
                                write)
 
 INVERTER = "tehvrow_inv_x1"
+DRIVES = ["tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8"]
 DUAL = "tehvrow_buf_dp"
 DRIVE_CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
 
@@ -292,6 +294,52 @@ def test_page_fanout(libraries, inverter_page):
         row = (f"   * - {INVERTER}, {corner}\n     - {sig((rise + fall) / 2 * 1000)}\n     - {sig(rise * 1000)}\n"
                f"     - {sig(fall * 1000)}\n     - {sig(capacitance * 1000)}\n")
         assert row in fanout
+
+
+def fanout_rows(libraries, name):
+    rows = []
+    for corner, top in libraries.items():
+        group = top.one("cell", name)
+        capacitance = group.one("pin", "A").number("capacitance")
+        rise, fall = fanout_delay(group.one("pin", "Y").one("timing"), 4 * capacitance)
+        rows.append(f"   * - {name}, {corner}\n     - {sig((rise + fall) / 2 * 1000)}\n     - {sig(rise * 1000)}\n"
+                    f"     - {sig(fall * 1000)}\n     - {sig(capacitance * 1000)}\n")
+    return rows
+
+
+# fanout of every inverter, with an anchor row only where the cell has one
+@pytest.mark.parametrize("name", DRIVES)
+def test_fanout_of_each_drive(libraries, name):
+    text = page(cells.load(name), libraries)
+    headings = re.findall(r"^(\S[^\n]*)\n-+$", text, re.M)
+    assert headings == ["Pins", "Devices", "Timing", "Power", "Fanout of four"]
+    fanout = text.split("Fanout of four\n--------------\n")[1]
+    rows = fanout_rows(libraries, name)
+    assert len(rows) == 3
+    assert all(row in fanout for row in rows)
+    assert fanout.count("   * - ") == 1 + len(rows)
+    assert "sg13g2_stdcell_hv" not in fanout
+    assert fanout.strip().split("\n\n")[0].endswith("interpolated in the Liberty tables.")
+
+
+def test_fanout_without_anchor(libraries):
+    text = page(dataclasses.replace(cells.load(INVERTER), anchor=None), libraries)
+    fanout = text.split("Fanout of four\n--------------\n")[1]
+    assert all(row in fanout for row in fanout_rows(libraries, INVERTER))
+    assert "sg13g2_stdcell_hv" not in fanout
+    assert "quoted" not in fanout
+
+
+def test_no_fanout_outside_inverters(libraries):
+    # the section follows the footprint, not the function or the anchor
+    text = page(dataclasses.replace(cells.load(INVERTER), footprint="buf"), libraries)
+    assert "Fanout" not in text
+
+
+def test_fanout_missing_timing(cases, libraries):
+    lacking = liberty.read(cases / "datasheet" / "no_timing.lib")
+    with pytest.raises(DatasheetError, match="tehvrow_inv_x2 at slow_3p00V_125C: no single arc from A to Y"):
+        page(cells.load("tehvrow_inv_x2"), {"typ_3p30V_25C": libraries["typ_3p30V_25C"], "slow_3p00V_125C": lacking})
 
 
 def test_page_is_repeatable(libraries, inverter_page):

@@ -2,7 +2,9 @@ import pytest
 
 from tehvrow import cells, layout
 
-LOGIC = ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_buf_dp"]
+LOGIC = ["tehvrow_inv_x1", "tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_buf_tp", "tehvrow_buf_dp"]
+# fingers and sites of the inverters drawn by Cell.inverter
+DRIVES = {"tehvrow_inv_x2": (2, 5), "tehvrow_inv_x4": (4, 8), "tehvrow_inv_x8": (8, 15)}
 
 
 def boxes(top, index):
@@ -100,3 +102,40 @@ def test_gate_feed(template, side):
     assert landing[3] - landing[1] == pytest.approx(r["V1.a"] + 2 * r["V1.c"])
     assert (via[0], via[1]) == pytest.approx((cut.center().x / 1000, cut.center().y / 1000))
     assert boxes("Metal2") and boxes("GatPoly")
+
+
+@pytest.mark.parametrize("name", DRIVES)
+def test_inverter_gate_bar(draw, template, name):
+    import klayout.db as db
+    fingers, sites = DRIVES[name]
+    drawn, top = layout.read(draw(name), name)
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(drawn.find_layer(*layout.LAYERS[layer]))).merged()
+
+    width = region("prBoundary").bbox().width()
+    assert width == round(sites * template.site_width * 1000)
+    activ, poly, cuts = region("Activ"), region("GatPoly"), region("Cont")
+    assert min(activ.bbox().left, width - activ.bbox().right) >= round(template.activ_margin * 1000)
+
+    # one poly shape joins every gate, and the A landing holds two rows of contacts on it
+    assert poly.count() == 1
+    assert (poly & activ).count() == 2 * fingers
+    [landing] = [polygon for polygon in region("Metal1.pin").each()
+                 if polygon.bbox().bottom > round(template.nmos_band[1] * 1000)
+                 and polygon.bbox().top < round(template.pmos_band[0] * 1000)]
+    feed = (cuts & poly).not_interacting(activ) & db.Region(landing)
+    assert feed.count() == 6
+    assert len({box.bottom for box in (cut.bbox() for cut in feed.each())}) == 2
+
+
+@pytest.mark.parametrize("name", DRIVES)
+def test_inverter_fewest_sites(template, name):
+    fingers, sites = DRIVES[name]
+    with pytest.raises(ValueError, match=f"{fingers} fingers leave less than 0.105 um"):
+        layout.Cell(name, sites - 1, template).inverter(fingers)
+
+
+def test_inverter_needs_two_fingers(template):
+    with pytest.raises(ValueError, match="two fingers or more, not 1"):
+        layout.Cell("tehvrow_one", 3, template).inverter(1)

@@ -10,7 +10,7 @@ from tehvrow import corners as corner_table
 from tehvrow import liberty
 from tehvrow.liberty import Group, LibertyError, parse, table
 
-DRAWN = ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"]
+DRAWN = ["tehvrow_inv_x1", "tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_buf_tp", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"]
 CORNERS = [corner.name for corner in corner_table.load()]
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SLEWS = [0.1, 0.4]

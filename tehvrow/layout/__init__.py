@@ -304,6 +304,91 @@ class Cell:
             self.via1(via_x, yc)
         return (x1, y_low, x1 + width, y_low + height), (via_x, yc)
 
+    def inverter(self, fingers):
+        """Y = !A of fingers unit pairs: one nmosHV and one pmosHV of that many fingers, Activ centred.
+
+        Sources go to the rails and drains cross the gap, and the middle column is a source. A Y bar
+        low in the gap joins the drains, and a GatPoly bar joins every gate under the A landing, which
+        stands over the middle column with rows of contacts and room for a Via1 on a Metal1 track and
+        a Metal2 track. Each drain strap widens to hold a Via1 on its nearest Metal2 track that keeps
+        clear of the other Metal1.
+        """
+        t, r = self.t, self.t.rules
+        if fingers < 2:
+            raise ValueError(f"{self.name}: the inverter helper needs two fingers or more, not {fingers}")
+        n_low, n_high = t.nmos_band
+        p_low, p_high = t.pmos_band
+        strap = r["Cnt.a"] / 2
+        across, along = self.via_landing()
+        wide_space = r["M1.e"]
+
+        # devices
+        activ = self.fingers_width(fingers)
+        x = snap((self.width - activ) / 2)
+        if min(x, self.width - x - activ) < t.activ_margin - 1e-9:
+            raise ValueError(f"{self.name}: {fingers} fingers leave less than {t.activ_margin} um of the "
+                             f"{self.sites} sites beside their Activ")
+        self.nmos(x, t.wn, fingers)
+        self.pmos(x, t.wp, fingers)
+        centres = [sum(self.column(x, j)) / 2 for j in range(fingers + 1)]
+        middle = fingers // 2
+        sources = [centre for j, centre in enumerate(centres) if (j - middle) % 2 == 0]
+        drains = [centre for j, centre in enumerate(centres) if (j - middle) % 2 == 1]
+        xa = centres[middle]
+
+        # sources to the rails
+        for centre in sources:
+            self.box("Metal1", centre - strap, 0, centre + strap, n_high)
+            self.box("Metal1", centre - strap, p_low, centre + strap, self.height)
+
+        # A landing: contacts on the gate bar above the Y bar, up to the first Metal1 track that
+        # holds a whole Via1 landing, on the Metal2 track nearest the middle column
+        y_bar = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
+        low = y_bar[1] + r["M1.b"]
+        track = min(y for y in t.m1_tracks() if y - across >= low - 1e-9)
+        high = track + across
+        if high + r["M1.b"] > p_low + 1e-9:
+            raise ValueError(f"{self.name}: the A landing on the track at {track} um comes too near the PMOS band")
+        room = (centres[middle - 1] + strap + r["M1.b"], centres[middle + 1] - strap - r["M1.b"])
+        cut, pitch, endcap = r["Cnt.a"], r["Cnt.a"] + r["Cnt.b"], r["M1.c1"]
+        columns = min(3, int((room[1] - room[0] - 2 * endcap - cut) / pitch + 1e-9) + 1)
+        rows = int((high - low - cut) / pitch + 1e-9) + 1
+        x1, y1, x2, y2 = self.poly_feed(xa, (low + high) / 2, columns, rows)
+        column_a = min(t.m2_tracks(self.width), key=lambda m: abs(m - xa))
+        a = (min(x1 - endcap, column_a - along), low, max(x2 + endcap, column_a + along), high)
+        if a[0] < room[0] - 1e-9 or a[2] > room[1] + 1e-9 or y1 < low - 1e-9 or y2 > high + 1e-9:
+            raise ValueError(f"{self.name}: the A landing does not fit between the drains beside the middle column")
+        self.box("Metal1", *a)
+        self.pin("A", *a)
+
+        # gates: each finger across the gap, all joined by a bar as tall as the contacts need
+        gates = [self.gate(x, j) for j in range(fingers)]
+        for left, right in gates:
+            self.box("GatPoly", left, n_high, right, p_low)
+        self.box("GatPoly", gates[0][0], y1 - r["Cnt.d"], gates[-1][1], y2 + r["Cnt.d"])
+
+        # drains and the Y bar; each drain widens to its nearest Metal2 track that keeps M1.e from
+        # the sources, M1.e from the A landing and half of M1.b from the cell's sides
+        keep_out = [(centre - strap, centre + strap) for centre in sources] + [(a[0], a[2])]
+        y = self.rectangle(drains[0] - strap, y_bar[0], drains[-1] + strap, y_bar[1])
+        widened = 0
+        for centre in drains:
+            y += self.rectangle(centre - strap, n_low, centre + strap, p_high)
+            fits = []
+            for m in t.m2_tracks(self.width):
+                left, right = min(m - across, centre - strap), max(m + across, centre + strap)
+                clear = all(right + wide_space <= other[0] + 1e-9 or left - wide_space >= other[1] - 1e-9
+                            for other in keep_out)
+                if clear and left >= r["M1.b"] / 2 - 1e-9 and right <= self.width - r["M1.b"] / 2 + 1e-9:
+                    fits.append((abs(m - centre), left, right))
+            if fits:
+                _, left, right = min(fits)
+                y += self.rectangle(left, n_low, right, p_high)
+                widened += 1
+        if not widened:
+            raise ValueError(f"{self.name}: no drain strap of Y can reach a Metal2 track")
+        self.pin_region("Y", y, drains[0], (y_bar[0] + y_bar[1]) / 2)
+
     def via1(self, xc, yc, vertical=True):
         """A Via1 at (xc, yc) with its Metal2 pad, the endcap along y when vertical. The Metal1
         landing is drawn by the caller."""

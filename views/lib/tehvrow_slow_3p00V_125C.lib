@@ -43,6 +43,42 @@ library (tehvrow_slow_3p00V_125C) {
     index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
+  lu_table_template (tehvrow_inv_x2_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+  }
+  power_lut_template (tehvrow_inv_x2_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+  }
+  lu_table_template (tehvrow_inv_x4_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+  }
+  power_lut_template (tehvrow_inv_x4_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+  }
+  lu_table_template (tehvrow_inv_x8_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+  }
+  power_lut_template (tehvrow_inv_x8_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+  }
   lu_table_template (tehvrow_buf_tp_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -191,6 +227,393 @@ library (tehvrow_slow_3p00V_125C) {
             "0.0242854, 0.0204639, 0.0159183, 0.0107192, 0.00546264, 0.000832568, -0.00267979", \
             "0.0710438, 0.0657941, 0.0589066, 0.0498061, 0.0386558, 0.0264912, 0.0153091", \
             "0.165862, 0.159188, 0.149944, 0.136679, 0.118263, 0.0946229, 0.0686079" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_inv_x2) {
+    area : 12.096;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.136276;
+    leakage_power () {
+      when : "!A";
+      value : 0.0403692;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.232183;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0108384;
+      rise_capacitance : 0.0108379;
+      rise_capacitance_range (0.0108295, 0.0108459);
+      fall_capacitance : 0.0108388;
+      fall_capacitance_range (0.0108349, 0.0108483);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.4;
+      min_capacitance : 0.002;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0362557, 0.0616915, 0.103445, 0.17941, 0.3246, 0.614465, 1.19392", \
+            "0.0485762, 0.0732921, 0.115163, 0.191477, 0.336975, 0.627044, 1.20661", \
+            "0.06315, 0.0992, 0.144334, 0.220226, 0.365618, 0.655713, 1.23533", \
+            "0.0839589, 0.133726, 0.197406, 0.287229, 0.431811, 0.721, 1.30003", \
+            "0.112138, 0.182456, 0.270926, 0.395249, 0.579212, 0.872426, 1.4489", \
+            "0.142069, 0.236857, 0.355708, 0.520643, 0.762189, 1.13288, 1.71985", \
+            "0.176938, 0.304662, 0.465211, 0.687271, 1.00873, 1.49597, 2.24019" \
+          );
+        }
+        rise_transition (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0282188, 0.0614176, 0.119628, 0.227771, 0.43575, 0.851708, 1.68363", \
+            "0.0336782, 0.0617826, 0.119635, 0.227779, 0.435755, 0.851715, 1.68364", \
+            "0.052249, 0.0805362, 0.127236, 0.227901, 0.435784, 0.851729, 1.68364", \
+            "0.080077, 0.118283, 0.171116, 0.25533, 0.44118, 0.851809, 1.68368", \
+            "0.13082, 0.183706, 0.251069, 0.352283, 0.515868, 0.8755, 1.68381", \
+            "0.203454, 0.277402, 0.367027, 0.492257, 0.68772, 1.01665, 1.73393", \
+            "0.324214, 0.429231, 0.554798, 0.722627, 0.966065, 1.35866, 2.01828" \
+          );
+        }
+        cell_fall (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0409773, 0.0687825, 0.114375, 0.196816, 0.353934, 0.66733, 1.29366", \
+            "0.0514885, 0.0784079, 0.124199, 0.207208, 0.364857, 0.678623, 1.30516", \
+            "0.0683107, 0.104208, 0.150947, 0.233261, 0.39079, 0.704656, 1.33133", \
+            "0.090373, 0.140543, 0.205377, 0.297211, 0.452638, 0.765042, 1.39086", \
+            "0.121319, 0.191666, 0.28134, 0.408579, 0.597763, 0.908671, 1.53008", \
+            "0.156141, 0.250603, 0.37013, 0.537616, 0.785138, 1.16723, 1.78872", \
+            "0.200742, 0.327761, 0.488395, 0.712064, 1.03862, 1.53814, 2.30606" \
+          );
+        }
+        fall_transition (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0262035, 0.0600865, 0.119553, 0.230056, 0.442588, 0.867667, 1.71784", \
+            "0.0288867, 0.0600337, 0.119566, 0.230064, 0.442588, 0.867673, 1.71784", \
+            "0.0470381, 0.075106, 0.124576, 0.230076, 0.442622, 0.867687, 1.71785", \
+            "0.0755707, 0.115064, 0.166776, 0.253153, 0.445897, 0.867771, 1.71789", \
+            "0.125744, 0.181647, 0.251384, 0.352365, 0.516003, 0.886383, 1.71802", \
+            "0.197591, 0.27564, 0.369296, 0.498667, 0.694793, 1.02258, 1.75913", \
+            "0.317171, 0.427757, 0.558665, 0.733162, 0.984464, 1.37954, 2.03578" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x2_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0814425, 0.084861, 0.0866849, 0.0876689, 0.0881969, 0.0884758, 0.0886196", \
+            "0.0806781, 0.0826977, 0.0847739, 0.0863669, 0.0874229, 0.0880498, 0.0883796", \
+            "0.0871065, 0.085893, 0.0858329, 0.0864569, 0.0872069, 0.0878368, 0.0882296", \
+            "0.107149, 0.102003, 0.0976049, 0.0941609, 0.0918239, 0.0903718, 0.0895496", \
+            "0.157352, 0.147829, 0.137313, 0.126126, 0.115281, 0.105942, 0.0988795", \
+            "0.250172, 0.236838, 0.220224, 0.199665, 0.176217, 0.151962, 0.130439", \
+            "0.438969, 0.421695, 0.398646, 0.367008, 0.325731, 0.276522, 0.225389" \
+          );
+        }
+        fall_power (tehvrow_inv_x2_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "-0.0260482, -0.0222501, -0.0197899, -0.0183255, -0.017545, -0.0171227, -0.0169011", \
+            "-0.0283342, -0.0256081, -0.0227896, -0.0204233, -0.018801, -0.0177997, -0.0172441", \
+            "-0.0226004, -0.0230512, -0.0224, -0.0210376, -0.0195006, -0.0183158, -0.0175592", \
+            "-0.00246556, -0.00654151, -0.0102393, -0.0131074, -0.0148257, -0.0157652, -0.0162154", \
+            "0.0482281, 0.04066, 0.0316338, 0.0212982, 0.0108491, 0.00165364, -0.00531383", \
+            "0.14167, 0.131248, 0.117537, 0.0993998, 0.0771629, 0.052901, 0.0306042", \
+            "0.331232, 0.317966, 0.299542, 0.273074, 0.236307, 0.189093, 0.137132" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_inv_x4) {
+    area : 19.3536;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.270404;
+    leakage_power () {
+      when : "!A";
+      value : 0.0801315;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.460677;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0210229;
+      rise_capacitance : 0.021022;
+      rise_capacitance_range (0.0210054, 0.0210376);
+      fall_capacitance : 0.0210239;
+      fall_capacitance_range (0.0210163, 0.0210423);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.8;
+      min_capacitance : 0.004;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.032397, 0.0579676, 0.0997218, 0.175663, 0.320833, 0.610685, 1.19013", \
+            "0.0437987, 0.0696605, 0.11149, 0.187767, 0.333231, 0.623278, 1.20283", \
+            "0.0567369, 0.0945848, 0.140757, 0.216585, 0.361914, 0.651976, 1.23157", \
+            "0.0750788, 0.127546, 0.192624, 0.283469, 0.428179, 0.717315, 1.29629", \
+            "0.0995707, 0.1739, 0.264503, 0.390219, 0.575231, 0.86881, 1.44523", \
+            "0.12515, 0.225406, 0.34723, 0.514164, 0.757105, 1.12888, 1.71626", \
+            "0.154289, 0.289274, 0.453864, 0.678706, 1.00217, 1.49088, 2.23617" \
+          );
+        }
+        rise_transition (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.0234093, 0.0566813, 0.114918, 0.223072, 0.431056, 0.847018, 1.67894", \
+            "0.0303947, 0.0575613, 0.114924, 0.223081, 0.431061, 0.847023, 1.67895", \
+            "0.0469602, 0.077236, 0.12321, 0.22337, 0.431092, 0.847033, 1.67896", \
+            "0.0731983, 0.113353, 0.167127, 0.251436, 0.436761, 0.847105, 1.679", \
+            "0.12077, 0.177165, 0.246067, 0.348164, 0.512137, 0.871262, 1.67903", \
+            "0.189177, 0.268364, 0.360578, 0.487259, 0.683605, 1.01294, 1.72964", \
+            "0.30391, 0.416367, 0.54586, 0.716113, 0.961052, 1.35455, 2.01443" \
+          );
+        }
+        cell_fall (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.0361776, 0.0642755, 0.109952, 0.19239, 0.349498, 0.662883, 1.2892", \
+            "0.0466705, 0.0740058, 0.119809, 0.202817, 0.360447, 0.67419, 1.30072", \
+            "0.0612808, 0.0991238, 0.146707, 0.228958, 0.386428, 0.700259, 1.3269", \
+            "0.0807582, 0.133701, 0.200056, 0.293056, 0.448375, 0.760716, 1.38648", \
+            "0.107911, 0.182349, 0.274243, 0.402963, 0.593282, 0.904452, 1.52577", \
+            "0.138276, 0.238308, 0.360895, 0.530463, 0.779466, 1.16272, 1.78451", \
+            "0.176968, 0.311408, 0.476202, 0.702738, 1.03139, 1.53245, 2.30155" \
+          );
+        }
+        fall_transition (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.021313, 0.0552802, 0.114781, 0.225298, 0.437839, 0.862922, 1.7131", \
+            "0.0251976, 0.0553257, 0.114799, 0.225309, 0.437842, 0.862928, 1.7131", \
+            "0.0422619, 0.0718259, 0.120454, 0.225325, 0.437868, 0.862946, 1.71311", \
+            "0.0688053, 0.110497, 0.163227, 0.249312, 0.441427, 0.862964, 1.71315", \
+            "0.11586, 0.175372, 0.246707, 0.348626, 0.512384, 0.882139, 1.71333", \
+            "0.183595, 0.26697, 0.363166, 0.494002, 0.691035, 1.01904, 1.75491", \
+            "0.297377, 0.415457, 0.550171, 0.727004, 0.979742, 1.37583, 2.03212" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x4_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.148611, 0.156174, 0.159948, 0.161904, 0.162933, 0.16347, 0.163709", \
+            "0.148236, 0.15216, 0.156294, 0.159426, 0.161463, 0.16266, 0.163289", \
+            "0.16239, 0.159279, 0.158823, 0.159861, 0.161199, 0.16233, 0.163049", \
+            "0.203745, 0.192426, 0.183015, 0.175713, 0.17073, 0.16758, 0.165809", \
+            "0.305442, 0.28518, 0.263292, 0.240285, 0.218115, 0.199079, 0.184679", \
+            "0.492189, 0.464199, 0.430008, 0.388077, 0.340536, 0.291509, 0.248069", \
+            "0.870942, 0.834972, 0.787835, 0.723653, 0.640274, 0.541169, 0.438389" \
+          );
+        }
+        fall_power (tehvrow_inv_x4_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "-0.0625743, -0.0538252, -0.0485463, -0.0455724, -0.044015, -0.0431821, -0.0427475", \
+            "-0.0658258, -0.0602651, -0.0544554, -0.0496638, -0.0464478, -0.0444935, -0.043416", \
+            "-0.0527503, -0.0542387, -0.0532174, -0.0506389, -0.0476853, -0.0454181, -0.0439788", \
+            "-0.011175, -0.0201161, -0.0281064, -0.0342767, -0.0380192, -0.0401203, -0.041177", \
+            "0.091383, 0.075347, 0.0565893, 0.035295, 0.0138751, -0.00492078, -0.0191458", \
+            "0.27919, 0.257388, 0.229216, 0.192251, 0.147134, 0.0980477, 0.053016", \
+            "0.65922, 0.631677, 0.594045, 0.540387, 0.466148, 0.371047, 0.266544" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_inv_x8) {
+    area : 36.288;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.540809;
+    leakage_power () {
+      when : "!A";
+      value : 0.160263;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.921354;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0413728;
+      rise_capacitance : 0.0413693;
+      rise_capacitance_range (0.0413407, 0.0414133);
+      fall_capacitance : 0.0413763;
+      fall_capacitance_range (0.0413703, 0.041423);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 1.6;
+      min_capacitance : 0.004;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0272656, 0.0563928, 0.0981403, 0.174069, 0.319229, 0.609076, 1.18852", \
+            "0.0370735, 0.0681625, 0.109958, 0.186208, 0.331646, 0.621679, 1.20122", \
+            "0.0476619, 0.0927191, 0.139289, 0.215078, 0.360373, 0.650401, 1.22997", \
+            "0.0624346, 0.12515, 0.190738, 0.281931, 0.426696, 0.715776, 1.29472", \
+            "0.0817177, 0.170663, 0.262063, 0.388268, 0.573626, 0.867335, 1.44369", \
+            "0.101223, 0.221143, 0.344072, 0.511722, 0.755146, 1.12728, 1.71477", \
+            "0.12241, 0.283605, 0.449702, 0.675536, 0.999713, 1.48891, 2.23457" \
+          );
+        }
+        rise_transition (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0176459, 0.0550854, 0.113322, 0.221476, 0.42946, 0.845422, 1.67735", \
+            "0.0271821, 0.0561777, 0.113335, 0.221487, 0.429464, 0.845425, 1.67735", \
+            "0.0401094, 0.0761764, 0.121879, 0.22183, 0.429488, 0.845444, 1.67735", \
+            "0.0639361, 0.111668, 0.165749, 0.250153, 0.435279, 0.845486, 1.6774", \
+            "0.107027, 0.174952, 0.2444, 0.346762, 0.510854, 0.869723, 1.67758", \
+            "0.169735, 0.265302, 0.358423, 0.485596, 0.682181, 1.01168, 1.72813", \
+            "0.276685, 0.412015, 0.542876, 0.713955, 0.959375, 1.35318, 2.01321" \
+          );
+        }
+        cell_fall (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0306017, 0.0625526, 0.10823, 0.190657, 0.347755, 0.661133, 1.28745", \
+            "0.040323, 0.0723682, 0.118145, 0.201121, 0.358727, 0.672454, 1.29897", \
+            "0.0522291, 0.097253, 0.145125, 0.227326, 0.384755, 0.698549, 1.32517", \
+            "0.0682047, 0.13126, 0.198129, 0.291499, 0.446774, 0.759054, 1.38478", \
+            "0.0902065, 0.179084, 0.27175, 0.400956, 0.591619, 0.902859, 1.52412", \
+            "0.114568, 0.234033, 0.3577, 0.527965, 0.777447, 1.16106, 1.78292", \
+            "0.145297, 0.305751, 0.472019, 0.699534, 1.02887, 1.53042, 2.29986" \
+          );
+        }
+        fall_transition (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0154534, 0.0536524, 0.113149, 0.223667, 0.436208, 0.861291, 1.71147", \
+            "0.0210342, 0.0538091, 0.113158, 0.223675, 0.436211, 0.861297, 1.71147", \
+            "0.0353167, 0.0706778, 0.119028, 0.223682, 0.436246, 0.861308, 1.71148", \
+            "0.0588763, 0.108808, 0.161911, 0.247988, 0.439896, 0.861349, 1.7115", \
+            "0.101109, 0.173049, 0.244987, 0.347253, 0.511094, 0.880652, 1.71155", \
+            "0.16274, 0.263761, 0.360924, 0.492286, 0.689637, 1.01773, 1.75344", \
+            "0.268166, 0.410908, 0.547071, 0.724762, 0.978021, 1.37438, 2.03088" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x8_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.283779, 0.30303, 0.310539, 0.31437, 0.31638, 0.317399, 0.317878", \
+            "0.287313, 0.295581, 0.303591, 0.309651, 0.31356, 0.315869, 0.317068", \
+            "0.31947, 0.310536, 0.309156, 0.310872, 0.313319, 0.315359, 0.316648", \
+            "0.405741, 0.377595, 0.358212, 0.343131, 0.332789, 0.326159, 0.322378", \
+            "0.612537, 0.56397, 0.519492, 0.472905, 0.428099, 0.389579, 0.360418", \
+            "0.988895, 0.922763, 0.853622, 0.769103, 0.673469, 0.574949, 0.487528", \
+            "1.74937, 1.66505, 1.57001, 1.44096, 1.27353, 1.07478, 0.868618" \
+          );
+        }
+        fall_power (tehvrow_inv_x8_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "-0.136596, -0.11505, -0.104461, -0.0985969, -0.0955311, -0.0938984, -0.0930487", \
+            "-0.139722, -0.127424, -0.115732, -0.106537, -0.10025, -0.0964445, -0.0943435", \
+            "-0.109919, -0.114629, -0.112955, -0.107975, -0.102461, -0.0981277, -0.0953781", \
+            "-0.0237532, -0.0456304, -0.0620911, -0.0747993, -0.0827232, -0.0872452, -0.0895983", \
+            "0.184001, 0.146002, 0.107967, 0.0649274, 0.0216119, -0.016431, -0.0452395", \
+            "0.561756, 0.510648, 0.453774, 0.379364, 0.288636, 0.189992, 0.0994823", \
+            "1.32393, 1.25977, 1.18397, 1.07617, 0.927199, 0.736493, 0.527005" \
           );
         }
       }

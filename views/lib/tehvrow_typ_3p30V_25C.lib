@@ -43,6 +43,42 @@ library (tehvrow_typ_3p30V_25C) {
     index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
+  lu_table_template (tehvrow_inv_x2_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+  }
+  power_lut_template (tehvrow_inv_x2_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+  }
+  lu_table_template (tehvrow_inv_x4_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+  }
+  power_lut_template (tehvrow_inv_x4_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+  }
+  lu_table_template (tehvrow_inv_x8_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+  }
+  power_lut_template (tehvrow_inv_x8_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+    index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+  }
   lu_table_template (tehvrow_buf_tp_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -191,6 +227,393 @@ library (tehvrow_typ_3p30V_25C) {
             "0.070454, 0.0640979, 0.055938, 0.0455011, 0.0333036, 0.0207121, 0.00973403", \
             "0.171358, 0.163175, 0.15197, 0.136163, 0.114848, 0.0886195, 0.0611721", \
             "0.374725, 0.364706, 0.350447, 0.329167, 0.297762, 0.25363, 0.199313" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_inv_x2) {
+    area : 12.096;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.00106097;
+    leakage_power () {
+      when : "!A";
+      value : 0.000576642;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0015453;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0112912;
+      rise_capacitance : 0.0112908;
+      rise_capacitance_range (0.0112693, 0.0113038);
+      fall_capacitance : 0.0112917;
+      fall_capacitance_range (0.0112879, 0.0113058);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.4;
+      min_capacitance : 0.002;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0252647, 0.0416759, 0.0687588, 0.117787, 0.211218, 0.397545, 0.769893", \
+            "0.0358003, 0.0545074, 0.0811632, 0.130204, 0.223783, 0.410251, 0.782693", \
+            "0.0496653, 0.0764396, 0.110889, 0.160486, 0.253445, 0.439581, 0.811856", \
+            "0.0704349, 0.108336, 0.155827, 0.223171, 0.322863, 0.507346, 0.878274", \
+            "0.101876, 0.156331, 0.223873, 0.317166, 0.454371, 0.665576, 1.03297", \
+            "0.141961, 0.215785, 0.307565, 0.433557, 0.615196, 0.891586, 1.31548", \
+            "0.2029, 0.302504, 0.42715, 0.598526, 0.844274, 1.21116, 1.76604" \
+          );
+        }
+        rise_transition (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0176678, 0.0388982, 0.0760048, 0.144934, 0.277496, 0.542622, 1.07287", \
+            "0.0274147, 0.0426269, 0.0761323, 0.14495, 0.2775, 0.542625, 1.07288", \
+            "0.0410755, 0.0624884, 0.0911644, 0.149822, 0.277523, 0.542648, 1.07288", \
+            "0.0664643, 0.0948614, 0.132341, 0.188687, 0.296852, 0.543868, 1.0729", \
+            "0.111157, 0.153213, 0.20407, 0.276164, 0.390584, 0.601017, 1.08181", \
+            "0.175497, 0.235404, 0.306595, 0.401672, 0.541384, 0.771273, 1.19187", \
+            "0.284755, 0.369483, 0.47115, 0.604688, 0.790381, 1.07179, 1.53235" \
+          );
+        }
+        cell_fall (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0290398, 0.0486717, 0.0808863, 0.138873, 0.249077, 0.468649, 0.907311", \
+            "0.037657, 0.0579736, 0.089656, 0.147704, 0.258169, 0.477984, 0.91681", \
+            "0.04737, 0.0761558, 0.113842, 0.171219, 0.28079, 0.500147, 0.938756", \
+            "0.0591434, 0.0985231, 0.149536, 0.223521, 0.336706, 0.553322, 0.989957", \
+            "0.0712502, 0.12638, 0.19655, 0.296105, 0.446351, 0.683287, 1.11325", \
+            "0.077591, 0.151224, 0.244568, 0.375474, 0.569004, 0.871403, 1.34717", \
+            "0.0718948, 0.170033, 0.294819, 0.469213, 0.724291, 1.11474, 1.72152" \
+          );
+        }
+        fall_transition (tehvrow_inv_x2_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0174014, 0.0406196, 0.0813428, 0.15702, 0.302572, 0.593685, 1.17592", \
+            "0.0242973, 0.0428033, 0.0813501, 0.157034, 0.302576, 0.593689, 1.17592", \
+            "0.0391054, 0.0622279, 0.0942604, 0.160465, 0.302604, 0.593701, 1.17593", \
+            "0.06489, 0.0963049, 0.137133, 0.198477, 0.319277, 0.594143, 1.17597", \
+            "0.111101, 0.156752, 0.21206, 0.290734, 0.414595, 0.647802, 1.18206", \
+            "0.178509, 0.242943, 0.319136, 0.421766, 0.573843, 0.822934, 1.28834", \
+            "0.293811, 0.384995, 0.492701, 0.634628, 0.834285, 1.14015, 1.63947" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x2_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "0.0996207, 0.103883, 0.106861, 0.108725, 0.109811, 0.110418, 0.110748", \
+            "0.103179, 0.103616, 0.105263, 0.107151, 0.108702, 0.109751, 0.110352", \
+            "0.121339, 0.116836, 0.113635, 0.111784, 0.111009, 0.110837, 0.110847", \
+            "0.16819, 0.158482, 0.148401, 0.138366, 0.129367, 0.122242, 0.117414", \
+            "0.279225, 0.264313, 0.245866, 0.223489, 0.198482, 0.173049, 0.150876", \
+            "0.480516, 0.461215, 0.435442, 0.400237, 0.355096, 0.302214, 0.247896", \
+            "0.886588, 0.862742, 0.829491, 0.780928, 0.711371, 0.61843, 0.509718" \
+          );
+        }
+        fall_power (tehvrow_inv_x2_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.002, 0.01, 0.024, 0.05, 0.1, 0.2, 0.4");
+          values ( \
+            "-0.0369943, -0.0321847, -0.0284682, -0.0261234, -0.0247614, -0.023985, -0.0235887", \
+            "-0.0350381, -0.0335726, -0.0311362, -0.0284622, -0.0263462, -0.0249141, -0.0240665", \
+            "-0.0176334, -0.0210503, -0.0233366, -0.0243552, -0.0243411, -0.0239774, -0.0236257", \
+            "0.0291156, 0.0209605, 0.0119534, 0.00268398, -0.00555163, -0.0121098, -0.0166646", \
+            "0.140408, 0.127797, 0.111561, 0.0907698, 0.066458, 0.0413586, 0.0194812", \
+            "0.342121, 0.325861, 0.303534, 0.272002, 0.229455, 0.177084, 0.122276", \
+            "0.748763, 0.728831, 0.700399, 0.657921, 0.595191, 0.507015, 0.398468" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_inv_x4) {
+    area : 19.3536;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.00210865;
+    leakage_power () {
+      when : "!A";
+      value : 0.00113059;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.00308671;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0219287;
+      rise_capacitance : 0.0219277;
+      rise_capacitance_range (0.0218853, 0.0219534);
+      fall_capacitance : 0.0219297;
+      fall_capacitance_range (0.0219223, 0.0219573);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.8;
+      min_capacitance : 0.004;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.0230641, 0.0394648, 0.0665344, 0.11554, 0.208952, 0.395266, 0.767607", \
+            "0.0326309, 0.0524156, 0.079005, 0.127995, 0.221542, 0.407988, 0.780416", \
+            "0.0452626, 0.0733245, 0.108448, 0.158343, 0.251262, 0.437344, 0.809599", \
+            "0.0641278, 0.104059, 0.152585, 0.220582, 0.320725, 0.505168, 0.876052", \
+            "0.0928301, 0.15026, 0.21939, 0.313731, 0.451634, 0.663421, 1.0308", \
+            "0.129726, 0.207585, 0.301548, 0.429027, 0.611733, 0.888851, 1.31333", \
+            "0.186537, 0.291416, 0.419029, 0.592442, 0.839686, 1.20766, 1.7633" \
+          );
+        }
+        rise_transition (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.0148131, 0.0360961, 0.0732277, 0.142165, 0.274731, 0.539859, 1.07011", \
+            "0.0247654, 0.0403712, 0.0735502, 0.142177, 0.274733, 0.53986, 1.07012", \
+            "0.037613, 0.0598942, 0.0890118, 0.147363, 0.274787, 0.53988, 1.07013", \
+            "0.0615075, 0.0915877, 0.129717, 0.186634, 0.294517, 0.541155, 1.07017", \
+            "0.103637, 0.148484, 0.200678, 0.27349, 0.388437, 0.598617, 1.07916", \
+            "0.164807, 0.228663, 0.301926, 0.398247, 0.538638, 0.769055, 1.18961", \
+            "0.269892, 0.359833, 0.464478, 0.599939, 0.78695, 1.06908, 1.53012" \
+          );
+        }
+        cell_fall (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.0260824, 0.0457871, 0.0780365, 0.136018, 0.246208, 0.46577, 0.904425", \
+            "0.0340525, 0.055248, 0.0868697, 0.144888, 0.255329, 0.475122, 0.913933", \
+            "0.0423886, 0.0724817, 0.1109, 0.168487, 0.278004, 0.497318, 0.9359", \
+            "0.0523006, 0.0936821, 0.145736, 0.220421, 0.334019, 0.550568, 0.987138", \
+            "0.061688, 0.11976, 0.191523, 0.292136, 0.443112, 0.680621, 1.1105", \
+            "0.0649244, 0.142485, 0.238008, 0.3704, 0.564984, 0.868153, 1.34451", \
+            "0.0552013, 0.158466, 0.286163, 0.462589, 0.719167, 1.11069, 1.71824" \
+          );
+        }
+        fall_transition (tehvrow_inv_x4_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.0143051, 0.0375874, 0.0783343, 0.154022, 0.299579, 0.590695, 1.17293", \
+            "0.0215975, 0.0402553, 0.0783267, 0.154028, 0.299585, 0.590697, 1.17293", \
+            "0.0354948, 0.0596489, 0.0919769, 0.157758, 0.299631, 0.590723, 1.17294", \
+            "0.059809, 0.0929729, 0.134519, 0.196265, 0.316681, 0.591217, 1.17297", \
+            "0.103484, 0.152035, 0.20866, 0.288021, 0.4123, 0.645343, 1.17925", \
+            "0.167712, 0.236297, 0.314528, 0.418364, 0.571152, 0.820627, 1.28581", \
+            "0.278714, 0.375521, 0.486191, 0.629983, 0.830861, 1.1374, 1.63719" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x4_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "0.183021, 0.192004, 0.198073, 0.201759, 0.203871, 0.205029, 0.205656", \
+            "0.19191, 0.192215, 0.195274, 0.198871, 0.201821, 0.203808, 0.204963", \
+            "0.229705, 0.219697, 0.212711, 0.208609, 0.206748, 0.206184, 0.206052", \
+            "0.324809, 0.304144, 0.283133, 0.262452, 0.243966, 0.229317, 0.219384", \
+            "0.548255, 0.517077, 0.479167, 0.433564, 0.382889, 0.331485, 0.286704", \
+            "0.952017, 0.911965, 0.859356, 0.787987, 0.696844, 0.590403, 0.481173", \
+            "1.7654, 1.71615, 1.64852, 1.5504, 1.41032, 1.22354, 1.00544" \
+          );
+        }
+        fall_power (tehvrow_inv_x4_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.02, 0.048, 0.1, 0.2, 0.4, 0.8");
+          values ( \
+            "-0.0843153, -0.0738613, -0.0661, -0.0613737, -0.0586704, -0.0571418, -0.056367", \
+            "-0.0784621, -0.075905, -0.0711219, -0.0658264, -0.061682, -0.058907, -0.0572791", \
+            "-0.0419265, -0.0496125, -0.054752, -0.0571563, -0.0573857, -0.0568564, -0.0562868", \
+            "0.0529901, 0.035677, 0.0168855, -0.00230664, -0.0192892, -0.0327848, -0.0421615", \
+            "0.276861, 0.250557, 0.217226, 0.174858, 0.125521, 0.0747173, 0.030505", \
+            "0.681364, 0.647674, 0.602128, 0.538227, 0.452334, 0.34684, 0.236591", \
+            "1.4957, 1.45461, 1.3968, 1.31099, 1.18469, 1.00751, 0.789644" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_inv_x8) {
+    area : 36.288;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.00421726;
+    leakage_power () {
+      when : "!A";
+      value : 0.00226109;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.00617344;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0431841;
+      rise_capacitance : 0.0431803;
+      rise_capacitance_range (0.043137, 0.0432448);
+      fall_capacitance : 0.0431879;
+      fall_capacitance_range (0.0431821, 0.0432527);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 1.6;
+      min_capacitance : 0.004;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0199114, 0.0384711, 0.065531, 0.114524, 0.207926, 0.394234, 0.766572", \
+            "0.0277776, 0.0515006, 0.0780503, 0.127017, 0.220539, 0.406969, 0.779387", \
+            "0.0384736, 0.0720056, 0.107391, 0.157409, 0.250296, 0.436351, 0.808584", \
+            "0.0544119, 0.102301, 0.151243, 0.219488, 0.319798, 0.504208, 0.875062", \
+            "0.0789716, 0.147813, 0.217587, 0.312335, 0.4505, 0.66248, 1.02984", \
+            "0.111126, 0.204315, 0.299161, 0.427219, 0.610315, 0.887701, 1.31241", \
+            "0.161811, 0.28706, 0.415843, 0.590048, 0.837856, 1.20625, 1.76214" \
+          );
+        }
+        rise_transition (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0115477, 0.0350844, 0.0722085, 0.141147, 0.273712, 0.538841, 1.06909", \
+            "0.0208907, 0.039569, 0.0725953, 0.141157, 0.273721, 0.538846, 1.0691", \
+            "0.0326698, 0.0589163, 0.0882523, 0.146486, 0.273759, 0.53887, 1.06911", \
+            "0.0542332, 0.090385, 0.128752, 0.185862, 0.293583, 0.540147, 1.06916", \
+            "0.0925831, 0.146746, 0.199461, 0.272491, 0.387597, 0.597846, 1.07808", \
+            "0.149285, 0.22619, 0.300238, 0.397022, 0.537672, 0.768113, 1.18884", \
+            "0.249073, 0.35629, 0.462068, 0.598257, 0.7857, 1.06808, 1.52929" \
+          );
+        }
+        cell_fall (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0222668, 0.0445931, 0.076839, 0.134809, 0.24499, 0.464544, 0.903196", \
+            "0.0289723, 0.0541387, 0.0857286, 0.143719, 0.254134, 0.473911, 0.912711", \
+            "0.0353368, 0.0710299, 0.109712, 0.167376, 0.276852, 0.496131, 0.934693", \
+            "0.0425022, 0.0918188, 0.144266, 0.219195, 0.33292, 0.549428, 0.985958", \
+            "0.0479418, 0.117248, 0.189616, 0.290611, 0.441836, 0.679535, 1.10937", \
+            "0.0466762, 0.139195, 0.235554, 0.368492, 0.56346, 0.866867, 1.34342", \
+            "0.0311274, 0.154132, 0.282947, 0.46012, 0.717241, 1.10915, 1.71698" \
+          );
+        }
+        fall_transition (tehvrow_inv_x8_delay) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.0102412, 0.0364733, 0.0772195, 0.152906, 0.298462, 0.589578, 1.17181", \
+            "0.0176683, 0.0392924, 0.077209, 0.152921, 0.298469, 0.589583, 1.17182", \
+            "0.0298835, 0.0586312, 0.0910798, 0.156717, 0.298497, 0.589605, 1.17182", \
+            "0.0517239, 0.0916488, 0.133483, 0.195411, 0.315673, 0.590112, 1.17187", \
+            "0.0913291, 0.150162, 0.207327, 0.286963, 0.41139, 0.644337, 1.17806", \
+            "0.150566, 0.233665, 0.312716, 0.41703, 0.570082, 0.819798, 1.28494", \
+            "0.255142, 0.371773, 0.483647, 0.628179, 0.829524, 1.13636, 1.63647" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_inv_x8_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "0.351473, 0.372973, 0.384994, 0.392218, 0.39633, 0.398574, 0.399762", \
+            "0.375566, 0.374405, 0.380005, 0.386895, 0.392502, 0.396297, 0.398475", \
+            "0.455822, 0.430346, 0.415727, 0.406992, 0.402831, 0.401313, 0.400818", \
+            "0.650113, 0.600267, 0.557439, 0.51543, 0.477939, 0.44814, 0.427878", \
+            "1.10084, 1.02716, 0.950479, 0.858492, 0.756492, 0.653103, 0.563013", \
+            "1.91164, 1.81779, 1.71169, 1.56816, 1.38511, 1.17153, 0.952446", \
+            "3.54179, 3.42702, 3.29086, 3.09382, 2.81289, 2.43853, 2.00165" \
+          );
+        }
+        fall_power (tehvrow_inv_x8_energy) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2");
+          index_2 ("0.004, 0.04, 0.096, 0.2, 0.4, 0.8, 1.6");
+          values ( \
+            "-0.182012, -0.156461, -0.141019, -0.131695, -0.126372, -0.123374, -0.12186", \
+            "-0.164291, -0.159759, -0.150159, -0.140187, -0.132136, -0.126759, -0.123609", \
+            "-0.0867461, -0.106147, -0.116993, -0.1221, -0.123123, -0.122385, -0.121462", \
+            "0.106768, 0.0653803, 0.0271392, -0.0117639, -0.0463535, -0.073792, -0.0929182", \
+            "0.557835, 0.49603, 0.428686, 0.343339, 0.244027, 0.141805, 0.0528333", \
+            "1.36955, 1.29097, 1.19919, 1.07077, 0.898319, 0.686704, 0.465604", \
+            "3.00089, 2.90554, 2.78923, 2.61697, 2.36374, 2.0087, 1.57233" \
           );
         }
       }

@@ -16,6 +16,45 @@ endmodule
 `endcelldefine
 
 `celldefine
+module tehvrow_inv_x2 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.223, 0.224);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_inv_x4 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.221, 0.220);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_inv_x8 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.219, 0.219);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tehvrow_buf_tp (A, Y);
   input A;
   output Y;
