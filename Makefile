@@ -11,7 +11,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAGE := $(PY) -m tehvrow.stage
 
-LOGIC := tehvrow_inv_x1 tehvrow_buf_tp tehvrow_buf_dp
+LOGIC := tehvrow_inv_x1 tehvrow_buf_tp tehvrow_buf_dp tehvrow_tiehi tehvrow_tielo
 DRAWN := $(LOGIC) tehvrow_tap tehvrow_fill_x1 tehvrow_fill_x2 tehvrow_fill_x4
 GDS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(DRAWN:%=build/netlist/%.spice)

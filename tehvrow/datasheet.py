@@ -126,11 +126,13 @@ def page(cell, libraries, drive_folder=None):
         return "\n".join(lines)
 
     functions = ", ".join(f"{output} = {text}" for output, text in cell.functions.items())
-    lines += [f"The cell computes {functions}. Its area is {sig(area)} um2. The figures below were "
+    computes = f"computes {functions}" if cell.inputs else f"has no input and ties {functions}"
+    lines += [f"The cell {computes}. Its area is {sig(area)} um2. The figures below were "
               f"simulated on the netlist extracted from the layout, with ngspice and the kit's models.", ""]
 
     lines += heading("Pins", "-")
-    corner_names = list(groups)
+    # a capacitance column only where there is an input
+    corner_names = list(groups) if cell.inputs else []
     rows = []
     for name, direction in cell.pins:
         if name in cell_sources.POWER:
@@ -152,7 +154,10 @@ def page(cell, libraries, drive_folder=None):
                    for device in cell_sources.devices(cell.name)]
     lines += list_table(["device", "model", "W", "L", "fingers", "m"], device_rows)
 
-    lines += heading("Timing", "-")
+    if cell.inputs:
+        lines += heading("Timing", "-")
+    elif any(group.one("pin", output).find("timing") for group in groups.values() for output in cell.outputs):
+        raise DatasheetError(f"{cell.name} has no input, but its Liberty gives it an arc")
     for corner, group in groups.items():
         for output in cell.outputs:
             for timing in group.one("pin", output).find("timing"):
@@ -175,11 +180,18 @@ def page(cell, libraries, drive_folder=None):
     for corner, group in groups.items():
         states = group.find("leakage_power")
         for state in states:
-            rows.append([corner, state.attributes.get("when"), sig(state.number("value") * 1000)])
+            rows.append([corner, state.attributes.get("when", "no input"), sig(state.number("value") * 1000)])
+        if not cell.inputs:
+            continue
         worst = worst_leakage([(state.attributes.get("when"), state.number("value")) for state in states])
         rows.append([corner, f"worst ({worst[0]})", sig(worst[1] * 1000)])
-    lines += ["Leakage from VDD in each input state:", ""]
+    lines += [f"Leakage from VDD in {'each input state' if cell.inputs else 'its one state'}:", ""]
     lines += list_table(["corner", "state", "leakage (pW)"], rows)
+    if any(row[2] == "0" for row in rows):
+        lines += ["A leakage of 0 is a supply current below the floor of the characterisation, where ngspice "
+                  "resolves only round-off.", ""]
+    if not cell.inputs:
+        return "\n".join(lines)
 
     rows = []
     for corner, group in groups.items():

@@ -96,9 +96,16 @@ def _checked(cell, data):
         raise LibertyError(f"{cell.name}: the characterisation's grid differs from the cell's; characterise again")
     if not data["leakage"]:
         raise LibertyError(f"{where} has no leakage state")
+    states = sorted(function.when(levels) for levels in function.states(cell.inputs))
+    given = sorted((entry.get("when") for entry in data["leakage"]), key=str)
+    if given != states:
+        raise LibertyError(f"{where} holds the leakage states {given}, but the inputs give {states}")
     for pin in cell.inputs:
         if pin not in data["pins"]:
             raise LibertyError(f"{where} has no capacitance of input {pin}")
+    stray = sorted(set(data["pins"]) - set(cell.inputs))
+    if stray:
+        raise LibertyError(f"{where} has a capacitance of {stray[0]}, which is no input")
     wanted = sorted((output, arc.input, arc.sense) for output in cell.outputs
                     for arc in function.arcs(function.parse(cell.functions[output]), cell.inputs))
     found = sorted((arc.get("output"), arc.get("input"), arc.get("sense")) for arc in data["arcs"])
@@ -125,7 +132,8 @@ def _logic(out, cell, area, data):
     out.attribute("cell_leakage_power", number(sum(entry["power"] for entry in leakage) / len(leakage)))
     for entry in leakage:
         out.open("leakage_power")
-        out.attribute("when", quoted(entry["when"]))
+        if entry["when"]:
+            out.attribute("when", quoted(entry["when"]))
         out.attribute("value", number(entry["power"]))
         out.attribute("related_pg_pin", "VDD")
         out.close()
@@ -206,8 +214,9 @@ def library(corner, cells, areas, characterised, thresholds):
     out.close()
     out.attribute("default_operating_conditions", corner.name)
 
+    # a cell with no input, such as a tie cell, has no table
     for cell in cells:
-        if cell.kind != "logic":
+        if cell.kind != "logic" or not cell.inputs:
             continue
         for kind, variable in (("lu_table_template", "input_net_transition"),
                                ("power_lut_template", "input_transition_time")):

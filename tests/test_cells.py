@@ -109,6 +109,41 @@ def test_physical_cells(name, kind, footprint):
     assert cell.description
 
 
+@pytest.mark.parametrize("name, footprint, level", [
+    ("tehvrow_tiehi", "tiehi", "1"),
+    ("tehvrow_tielo", "tielo", "0"),
+], ids=["tiehi", "tielo"])
+def test_tie_cells(library, name, footprint, level):
+    cell = load(name)
+    assert cell.kind == "logic"
+    assert cell.footprint == footprint
+    assert cell.drive == 1.0
+    assert cell.inputs == []
+    assert cell.outputs == ["Y"]
+    assert cell.pins == (("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT"))
+    assert cell.functions == {"Y": level}
+    assert cell.loads == pytest.approx(library["grid"]["load"])
+    assert cell.description
+
+
+@pytest.mark.parametrize("name", ["tehvrow_tiehi", "tehvrow_tielo"])
+def test_tie_devices_are_units(name):
+    assert sorted((device["model"], device["w"], device["l"], device["ng"]) for device in devices(name)) == [
+        ("sg13_hv_nmos", "0.73u", "0.45u", "1"), ("sg13_hv_pmos", "2.19u", "0.45u", "1")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A", "Y: the function reads A, which is not an input"),
+    ("!B", "Y: the function reads B, which is not an input"),
+    ("1 0", "Y: function '1 0' has something left over"),
+    ("", "Y: empty function"),
+], ids=["reads a pin", "reads another pin", "two constants", "empty"])
+def test_tie_function_refused(root, tmp_path, text, message):
+    cells_dir = edited(root, tmp_path, "tehvrow_tiehi", put("Y", text, "function"))
+    with pytest.raises(CellError, match=f"tehvrow_tiehi: {message}"):
+        load("tehvrow_tiehi", cells_dir)
+
+
 def test_unchanged_copy(root, tmp_path):
     cells_dir = edited(root, tmp_path, INVERTER, lambda data: None)
     assert load(INVERTER, cells_dir) == load(INVERTER)

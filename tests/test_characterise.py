@@ -369,11 +369,24 @@ def test_leakage_limits(inverter, typical, netlists):
     assert entries[1]["power"] == pytest.approx(1e-12 * vdd * 1e9)
 
     with pytest.raises(CharacteriseError, match="leakage cannot be negative"):
-        characterise._leakage(deck, leakage_values([1e-18, -1e-12], [vdd, 0.0]))
+        characterise._leakage(deck, leakage_values([1.01e-16, -1e-12], [vdd, 0.0]))
     with pytest.raises(CharacteriseError, match="but its function !A gives"):
         characterise._leakage(deck, leakage_values([0.0, 0.0], [0.89 * vdd, 0.0]))
     with pytest.raises(CharacteriseError, match="but its function !A gives"):
         characterise._leakage(deck, leakage_values([0.0, 0.0], [vdd, 0.11 * vdd]))
+
+
+# a current within the floor either way is round-off and no leakage; past it, leakage or a refusal
+@pytest.mark.parametrize("idd, power", [
+    (-0.99e-16, 0.0),
+    (0.99e-16, 0.0),
+    (-1.01e-16, 1.01e-16),
+    (-1e-12, 1e-12),
+], ids=["from VDD inside", "into VDD inside", "from VDD past", "from VDD far past"])
+def test_leakage_floor(inverter, typical, netlists, idd, power):
+    deck = characterise.leakage_job(inverter, typical, netlists / f"{CELL}.spice")
+    entries = characterise._leakage(deck, leakage_values([idd, idd], [typical.vdd, 0.0]))
+    assert [entry["power"] for entry in entries] == [pytest.approx(power * typical.vdd * 1e9)] * 2
 
 
 # whole characterisations on made-up measurements, without ngspice
@@ -545,3 +558,71 @@ def test_run_of_no_arc_refused(inverter, typical, tmp_path):
 def test_own_folders_one_for_each_job(tmp_path):
     with pytest.raises(CharacteriseError, match="1 folders for 2 jobs"):
         characterise.run_jobs(["first", "second"], 1, tmp_path, [tmp_path / "first"])
+
+
+# tie cells: no input, so only the leakage run, which holds Y at its rail
+
+TIES = {"tehvrow_tiehi": 1, "tehvrow_tielo": 0}
+
+
+@pytest.mark.parametrize("name", list(TIES))
+def test_tie_has_only_the_leakage_run(name, typical, tmp_path):
+    cell = cells.load(name)
+    [deck] = characterise.plan_jobs([cell], [typical], tmp_path)
+    assert deck.kind == "leakage"
+    assert deck.details["vectors"] == [{}]
+    assert deck.expected == [(0, "idd"), (0, "out_y")]
+    assert "vin_" not in deck.deck and "alter" not in deck.deck
+
+
+@pytest.mark.parametrize("name", list(TIES))
+def test_tie_assembled(name, typical, tmp_path):
+    cell = cells.load(name)
+    jobs = characterise.plan_jobs([cell], [typical], tmp_path)
+    data = characterise.assemble(cell, typical, jobs, [(made_up(job, 2), 1.0) for job in jobs])
+    assert data["arcs"] == [] and data["pins"] == {}
+    assert data["leakage"] == [{"when": "", "levels": {}, "power": pytest.approx(2.0),
+                                "outputs": {"Y": TIES[name] * typical.vdd}}]
+
+
+@pytest.mark.parametrize("name, passes, fails", [
+    ("tehvrow_tiehi", 0.91, 0.89),
+    ("tehvrow_tielo", 0.09, 0.11),
+], ids=["tiehi", "tielo"])
+def test_tie_level_limits(name, passes, fails, typical, tmp_path):
+    deck = characterise.leakage_job(cells.load(name), typical, tmp_path / f"{name}.spice")
+    vdd = typical.vdd
+    [entry] = characterise._leakage(deck, leakage_values([-1e-12], [passes * vdd]))
+    assert entry["outputs"] == {"Y": pytest.approx(passes * vdd)}
+    message = f"Y is {fails * vdd:.3g} V with no input, but its function {TIES[name]} gives {TIES[name] * vdd:.3g} V"
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        characterise._leakage(deck, leakage_values([-1e-12], [fails * vdd]))
+    with pytest.raises(CharacteriseError, match="with no input; leakage cannot be negative"):
+        characterise._leakage(deck, leakage_values([1.01e-16], [TIES[name] * vdd]))
+
+
+def test_ties_on_their_netlists(typical, netlists, tmp_path):
+    ties = [cells.load(name) for name in TIES]
+    for cell in ties:
+        if not (netlists / f"{cell.name}.spice").is_file():
+            pytest.fail(f"no {netlists / cell.name}.spice; `make extract` writes it")
+    data, cpu = characterise.characterise(ties, [typical], netlists, tmp_path, 2)
+    for cell in ties:
+        [entry] = data[typical.name][cell.name]["leakage"]
+        assert entry["outputs"]["Y"] == pytest.approx(TIES[cell.name] * typical.vdd, abs=1e-3)
+        # no off device between the rails, so the supply current is round-off below the floor
+        assert entry["power"] == 0.0
+        assert cpu[typical.name][cell.name] > 0
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("absent", "no extracted netlist"),
+    ("wrong_level", "Y is 0 V with no input, but its function 1 gives 3.3 V"),
+], ids=["missing netlist", "wrong level"])
+def test_tie_failure_writes_nothing(case, tmp_path, capsys, folder, message):
+    out = tmp_path / "out"
+    status = main(["tehvrow_tiehi", "--config", str(case / "typical.toml"), "--netlists", str(case / folder),
+                   "--work", str(tmp_path / "work"), "--out", str(out), "--workers", "1"])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()

@@ -280,6 +280,7 @@ def test_page_pin_capacitance(libraries, inverter_page):
 def test_page_leakage(inverter_page):
     assert "   * - typ_3p30V_25C\n     - !A\n     - 0.288\n" in inverter_page
     assert "   * - typ_3p30V_25C\n     - worst (A)\n     - 0.773\n" in inverter_page
+    assert "A leakage of 0" not in inverter_page
 
 
 def test_page_fanout(libraries, inverter_page):
@@ -312,7 +313,52 @@ def test_page_physical(libraries, name, area):
     assert "   * - VDD\n     - inout\n     - supply\n" in text
 
 
+# tie cells: function, pins, devices, area and leakage, and no timing or energy
+@pytest.fixture(scope="module")
+def tie_page(cases):
+    return page(cells.load("tehvrow_tiehi"), {"typ_3p30V_25C": liberty.read(cases / "liberty" / "tie.lib")})
+
+
+def test_tie_page_sections(tie_page):
+    headings = re.findall(r"^(\S[^\n]*)\n(-+)$", tie_page, re.M)
+    assert [text for text, _ in headings] == ["Pins", "Devices", "Power"]
+    assert "The cell has no input and ties Y = 1. Its area is 7.26 um2." in tie_page
+    assert "Internal energy" not in tie_page and "worst" not in tie_page
+
+
+def test_tie_page_tables(tie_page):
+    assert ".. list-table::\n   :header-rows: 1\n\n   * - pin\n     - direction\n     - use\n   * - Y\n" in tie_page
+    assert "   * - Y\n     - output\n     - signal, Y = 1\n" in tie_page
+    assert "   * - MP\n     - sg13_hv_pmos\n     - 2.19u\n     - 0.45u\n" in tie_page
+    assert "   * - MN\n     - sg13_hv_nmos\n     - 0.73u\n     - 0.45u\n" in tie_page
+    assert "Leakage from VDD in its one state:" in tie_page
+    assert "   * - typ_3p30V_25C\n     - no input\n     - 0\n" in tie_page
+    assert "A leakage of 0 is a supply current below the floor of the characterisation" in tie_page
+
+
+def test_tie_page_refuses_arc(cases):
+    with pytest.raises(DatasheetError, match="tehvrow_tiehi has no input, but its Liberty gives it an arc"):
+        page(cells.load("tehvrow_tiehi"), {"typ_3p30V_25C": liberty.read(cases / "liberty" / "tie_arc.lib")})
+
+
+@pytest.mark.parametrize("name, level", [("tehvrow_tiehi", "1"), ("tehvrow_tielo", "0")], ids=["tiehi", "tielo"])
+def test_committed_tie_pages(libraries, name, level):
+    text = page(cells.load(name), libraries)
+    assert f"The cell has no input and ties Y = {level}. Its area is 7.26 um2." in text
+    assert "Timing" not in text and "Internal energy" not in text
+    for corner, top in libraries.items():
+        value = top.one("cell", name).one("leakage_power").number("value")
+        assert f"   * - {corner}\n     - no input\n     - {sig(value * 1000)}\n" in text
+
+
 # missing input
+@pytest.mark.parametrize("name", ["tehvrow_tiehi", "tehvrow_tielo"])
+def test_tie_without_cell(cases, name):
+    lacking = liberty.read(cases / "datasheet" / "no_cell.lib")
+    with pytest.raises(DatasheetError, match=f"the Liberty file of typ_3p30V_25C has no cell {name}"):
+        page(cells.load(name), {"typ_3p30V_25C": lacking})
+
+
 def test_library_without_cell(cases, libraries):
     lacking = liberty.read(cases / "datasheet" / "no_cell.lib")
     with pytest.raises(DatasheetError, match=f"the Liberty file of slow_3p00V_125C has no cell {INVERTER}"):

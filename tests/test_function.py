@@ -112,6 +112,32 @@ def test_constant_has_no_arc():
     assert arcs(parse("1"), ["A"]) == []
 
 
+# constants with no input, the functions of the tie cells
+@pytest.mark.parametrize("text, level", [("1", 1), ("0", 0), ("!0", 1), ("(1)&0", 0)],
+                         ids=["one", "zero", "not zero", "and"])
+def test_constant_without_input(text, level):
+    tree = parse(text)
+    assert pins(tree) == set()
+    assert [evaluate(tree, levels) for levels in states([])] == [level]
+    assert arcs(tree, []) == []
+
+
+def test_constant_verilog():
+    assert verilog(parse("1")) == "1'b1"
+    assert verilog(parse("0")) == "1'b0"
+
+
+def test_when_of_no_input():
+    assert when({}) == ""
+
+
+def test_no_input_to_read():
+    with pytest.raises(FunctionError, match="the function reads A, which is not an input"):
+        arcs(parse("A"), [])
+    with pytest.raises(FunctionError, match="no level for pin A"):
+        evaluate(parse("!A"), {})
+
+
 def test_arc_reads_other_pin():
     with pytest.raises(FunctionError, match="the function reads C, which is not an input"):
         arcs(parse("A&C"), ["A", "B"])
@@ -129,8 +155,11 @@ def test_arc_reads_other_pin():
     ("!", "ends early or has an operator out of place"),
     ("A&|B", "ends early or has an operator out of place"),
     ("()", "ends early or has an operator out of place"),
+    ("2", r"unexpected '2'"),
+    ("10", "has something left over"),
+    ("1 0", "has something left over"),
 ], ids=["empty", "blank", "dangling and", "open", "close", "dollar", "two names", "bare not", "two operators",
-        "empty parentheses"])
+        "empty parentheses", "constant two", "constant ten", "two constants"])
 def test_garbled(text, message):
     with pytest.raises(FunctionError, match=message):
         parse(text)

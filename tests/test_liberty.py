@@ -7,10 +7,12 @@ import pytest
 
 from tehvrow import cells as cell_sources
 from tehvrow import corners as corner_table
-from tehvrow import liberty
+from tehvrow import function, liberty
 from tehvrow.liberty import Group, LibertyError, parse, table
 
-DRAWN = ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"]
+DRAWN = ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_tiehi", "tehvrow_tielo", "tehvrow_tap", "tehvrow_fill_x1",
+         "tehvrow_fill_x2", "tehvrow_fill_x4"]
+TIES = {"tehvrow_tiehi": "1", "tehvrow_tielo": "0"}
 CORNERS = [corner.name for corner in corner_table.load()]
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SLEWS = [0.1, 0.4]
@@ -163,6 +165,10 @@ def no_pin(data):
     data["pins"] = {}
 
 
+def state_dropped(data):
+    data["leakage"].pop()
+
+
 @pytest.mark.parametrize("change, message", [
     (arc_changed("sense", "positive_unate"), "holds the arcs .*positive_unate.* but the functions give"),
     (arc_changed("input", "B"), "holds the arcs .*'B'.* but the functions give"),
@@ -172,8 +178,9 @@ def no_pin(data):
     (without("pins"), "has no pins"),
     (no_pin, "has no capacitance of input A"),
     (without("arcs"), "has no arcs"),
+    (state_dropped, r"holds the leakage states \['!A'\], but the inputs give \['!A', 'A'\]"),
 ], ids=["sense against function", "arc from another pin", "no arc", "short table", "no leakage state",
-        "no pins", "pin missing", "no arcs"])
+        "no pins", "pin missing", "no arcs", "state missing"])
 def test_data_refused(change, message):
     data = synthetic()
     change(data)
@@ -258,6 +265,109 @@ def test_corner_and_thresholds():
         assert top.number(f"output_threshold_pct_{edge}") == 40
         assert top.number(f"slew_lower_threshold_pct_{edge}") == 10
         assert top.number(f"slew_upper_threshold_pct_{edge}") == 90
+
+
+# tie cells: a function and no arc
+
+def arcs_of_constants(top):
+    """(cell, pin, group) of each timing or internal_power group in a cell whose functions read no input."""
+    found = []
+    for cell in top.find("cell"):
+        functions = [pin.attributes["function"] for pin in cell.find("pin") if "function" in pin.attributes]
+        if not functions or any(function.pins(function.parse(text)) for text in functions):
+            continue
+        found += [(cell.name, pin.name, group.kind) for pin in cell.find("pin") for group in pin.groups
+                  if group.kind in ("timing", "internal_power")]
+    return found
+
+
+def test_constants_check_passes_clean_case(cases):
+    top = liberty.read(cases / "liberty" / "tie.lib")
+    assert arcs_of_constants(top) == []
+    assert top.one("cell", "one_x1").one("pin", "Y").one("timing")
+
+
+def test_constants_check_finds_arc(cases):
+    top = liberty.read(cases / "liberty" / "tie_arc.lib")
+    assert arcs_of_constants(top) == [("tehvrow_tiehi", "Y", "timing")]
+
+
+def test_constants_check_finds_energy(cases):
+    text = (cases / "liberty" / "tie.lib").read_text()
+    old = '      function : "0";\n'
+    assert text.count(old) == 1
+    energy = ('      internal_power () {\n        rise_power (energy) {\n          index_1 ("0.1");\n'
+              '          index_2 ("0.01");\n          values ("1");\n        }\n      }\n')
+    assert arcs_of_constants(parse(text.replace(old, old + energy))) == [("tehvrow_tielo", "Y", "internal_power")]
+
+
+def test_written_ties(characterised, lef, tmp_path):
+    for path in liberty.write(DRAWN, characterised, lef, tmp_path / "lib"):
+        top = liberty.read(path)
+        assert arcs_of_constants(top) == []
+        assert top.one("cell", "tehvrow_inv_x1").one("pin", "Y").one("timing")
+        for name, level in TIES.items():
+            cell, loads = top.one("cell", name), cell_sources.load(name).loads
+            assert [pin.name for pin in cell.find("pin")] == ["Y"]
+            pin = cell.one("pin", "Y")
+            assert pin.attributes["direction"] == "output"
+            assert pin.attributes["function"] == level
+            assert pin.number("max_capacitance") == loads[-1]
+            assert pin.number("min_capacitance") == loads[0]
+            assert pin.groups == []
+            [state] = cell.find("leakage_power")
+            assert "when" not in state.attributes
+            assert state.number("value") == cell.number("cell_leakage_power") >= 0
+            assert cell.attributes["cell_footprint"] == name.split("_")[1]
+            assert top.find("lu_table_template", f"{name}_delay") == []
+            assert top.find("power_lut_template", f"{name}_energy") == []
+
+
+def tie_data(cell, power=0.25):
+    return {"slews": cell.slews, "loads": cell.loads, "pins": {},
+            "leakage": [{"levels": {}, "when": "", "power": power}], "arcs": []}
+
+
+def test_tie_written_from_data():
+    cell = cell_sources.load("tehvrow_tielo")
+    top = parse(liberty.library(typical(), [cell], {cell.name: 7.2576}, {cell.name: tie_data(cell)}, THRESHOLDS))
+    group = top.one("cell", "tehvrow_tielo")
+    assert group.number("cell_leakage_power") == 0.25
+    assert group.one("leakage_power").number("value") == 0.25
+    assert group.one("pin", "Y").attributes["function"] == "0"
+    assert arcs_of_constants(top) == []
+
+
+def arc_added(data):
+    data["arcs"] = synthetic()["arcs"]
+
+
+def pin_added(data):
+    data["pins"] = synthetic()["pins"]
+
+
+def states_added(data):
+    data["leakage"] = synthetic()["leakage"]
+
+
+def state_added(data):
+    data["leakage"].append({"levels": {}, "when": "", "power": 0.5})
+
+
+@pytest.mark.parametrize("change, message", [
+    (arc_added, r"holds the arcs \[\('Y', 'A', 'negative_unate'\)\], but the functions give \[\]"),
+    (pin_added, "has a capacitance of A, which is no input"),
+    (states_added, r"holds the leakage states \['!A', 'A'\], but the inputs give \[''\]"),
+    (state_added, r"holds the leakage states \['', ''\], but the inputs give \[''\]"),
+    (emptied("leakage"), "has no leakage state"),
+    (without("arcs"), "has no arcs"),
+], ids=["arc", "input capacitance", "inverter's states", "two states", "no leakage", "no arcs"])
+def test_tie_data_refused(change, message):
+    cell = cell_sources.load("tehvrow_tiehi")
+    data = tie_data(cell)
+    change(data)
+    with pytest.raises(LibertyError, match=message):
+        liberty.library(typical(), [cell], {cell.name: 7.2576}, {cell.name: data}, THRESHOLDS)
 
 
 # physical cells

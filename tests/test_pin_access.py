@@ -537,6 +537,8 @@ def test_real_cells(root, tmp_path, capsys):
     assert "tehvrow_inv_x1: A metal1 2 metal2 1, Y metal1 9 metal2 1" in lines
     assert "tehvrow_buf_dp: A metal1 1 metal2 1, Y metal1 2 metal2 45" in lines
     assert "tehvrow_buf_tp: A metal1 1 metal2 1, Y metal1 2 metal2 42" in lines
+    assert "tehvrow_tiehi: Y metal1 4 metal2 1" in lines
+    assert "tehvrow_tielo: Y metal1 2 metal2 1" in lines
     assert "tehvrow_tap: no signal pins" in lines
     assert "tehvrow_fill_x1: no signal pins" in lines
     assert lines[-2:] == ["smallest Metal1 access: 1 (tehvrow_buf_dp/A)",

@@ -16,7 +16,7 @@ def test_tap_has_one_tie_of_each_kind(draw, template):
 
 
 def test_tapless_cells_have_none(draw, template):
-    for cell in ("tehvrow_inv_x1", "tehvrow_buf_tp"):
+    for cell in ("tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_tiehi", "tehvrow_tielo"):
         assert layout.ties(draw(cell), cell, template) == {"substrate": [], "well": []}
 
 

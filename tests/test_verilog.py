@@ -93,7 +93,8 @@ def test_all_cells_compile(root, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout + result.stderr == ""
     text = model.read_text()
-    for name in ("tehvrow_inv_x1", "tehvrow_tap", "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"):
+    for name in ("tehvrow_inv_x1", "tehvrow_tiehi", "tehvrow_tielo", "tehvrow_tap", "tehvrow_fill_x1",
+                 "tehvrow_fill_x2", "tehvrow_fill_x4"):
         assert f"module {name} (" in text
 
 
@@ -172,6 +173,58 @@ def test_module_without_timing(tmp_path):
     result = models(case(tmp_path, text))
     assert "  assign Y = ~A;\n" in result
     assert "specify" not in result
+
+
+# tie cells: a constant and no specify block
+def run_ties(model, bench, tmp_path):
+    program = tmp_path / "tie_tb.vvp"
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(program), str(bench), str(model)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def test_tie_modules(cases, tmp_path):
+    text = models(cases / "liberty" / "tie.lib")
+    for name, level in (("tehvrow_tiehi", 1), ("tehvrow_tielo", 0)):
+        assert (f"`celldefine\nmodule {name} (Y);\n  output Y;\n\n  assign Y = 1'b{level};\n"
+                f"endmodule\n`endcelldefine\n") in text
+    model = tmp_path / "ties.v"
+    model.write_text(text)
+    output = run_ties(model, cases / "verilog" / "tie_tb.v", tmp_path)
+    assert "PASS" in output and "FAIL" not in output, output
+
+
+def test_tie_bench_catches_swapped_levels(cases, tmp_path):
+    model = tmp_path / "ties.v"
+    model.write_text(models(cases / "liberty" / "tie.lib").replace("1'b1", "1'b0", 1))
+    output = run_ties(model, cases / "verilog" / "tie_tb.v", tmp_path)
+    assert "FAIL: tehvrow_tiehi gives 0" in output and "PASS" not in output, output
+
+
+def test_committed_ties(root, cases, tmp_path):
+    model = tmp_path / "tehvrow.v"
+    model.write_text(models(root / "views" / "lib" / TYPICAL))
+    output = run_ties(model, cases / "verilog" / "tie_tb.v", tmp_path)
+    assert "PASS" in output and "FAIL" not in output, output
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "1"', 'function : "2"', r"tehvrow_tiehi: Y: unexpected '2'"),
+    ('function : "1"', 'function : "1 0"', "tehvrow_tiehi: Y: function '1 0' has something left over"),
+    ('      function : "1";\n', "", "tehvrow_tiehi: output Y has no function"),
+], ids=["constant two", "two constants", "no function"])
+def test_garbled_tie(cases, tmp_path, old, new, message):
+    text = (cases / "liberty" / "tie.lib").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(VerilogError, match=message):
+        models(case(tmp_path, text.replace(old, new)))
+
+
+def test_tie_with_arc(cases):
+    with pytest.raises(VerilogError, match="tehvrow_tiehi: an arc of Y comes from 'A', which is not an input"):
+        models(cases / "liberty" / "tie_arc.lib")
 
 
 # failures

@@ -12,6 +12,11 @@ from tehvrow.netlist import NetlistError, subckt_ports
 VALUE = re.compile(r"^value (\d+) (\w+) (\S+)\s*$")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
+# ngspice resolves the supply current at DC only to a round-off of about 2e-17 A either way. A current
+# below this floor, in A, is written as no leakage, which is where a tie cell lands, with no off device
+# between the rails.
+LEAKAGE_FLOOR = 1e-16
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -263,17 +268,21 @@ def _leakage(job, values):
     cell, corner = job.cell, job.corner
     entries = []
     for index, levels in enumerate(job.details["vectors"]):
-        power = -values[(index, "idd")] * corner.vdd * 1e9
-        if power < 0:
-            raise CharacteriseError(f"{job.name}: the supply takes in {-power:.3g} nW with "
-                                    f"{function.when(levels) or 'no input'}; leakage cannot be negative")
+        state = function.when(levels) or "no input"
+        current = -values[(index, "idd")]
+        if current < -LEAKAGE_FLOOR:
+            raise CharacteriseError(f"{job.name}: the supply takes in {-current * corner.vdd * 1e9:.3g} nW with "
+                                    f"{state}; leakage cannot be negative")
+        power = current * corner.vdd * 1e9 if current > LEAKAGE_FLOOR else 0.0
+        outputs = {}
         for output in cell.outputs:
             level = values[(index, f"out_{_node(output)}")]
             expected = function.evaluate(function.parse(cell.functions[output]), levels) * corner.vdd
             if abs(level - expected) > 0.1 * corner.vdd:
-                raise CharacteriseError(f"{job.name}: {output} is {level:.3g} V with {function.when(levels)}, "
+                raise CharacteriseError(f"{job.name}: {output} is {level:.3g} V with {state}, "
                                         f"but its function {cell.functions[output]} gives {expected:.3g} V")
-        entries.append({"when": function.when(levels), "levels": levels, "power": power})
+            outputs[output] = level
+        entries.append({"when": function.when(levels), "levels": levels, "power": power, "outputs": outputs})
     return entries
 
 

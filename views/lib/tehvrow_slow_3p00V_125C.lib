@@ -430,6 +430,56 @@ library (tehvrow_slow_3p00V_125C) {
       }
     }
   }
+  cell (tehvrow_tiehi) {
+    area : 7.2576;
+    cell_footprint : "tiehi";
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+      max_capacitance : 0.2;
+      min_capacitance : 0.001;
+    }
+  }
+  cell (tehvrow_tielo) {
+    area : 7.2576;
+    cell_footprint : "tielo";
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
+      max_capacitance : 0.2;
+      min_capacitance : 0.001;
+    }
+  }
   cell (tehvrow_tap) {
     area : 7.2576;
     cell_footprint : "tap";

@@ -42,6 +42,22 @@ endmodule
 `endcelldefine
 
 `celldefine
+module tehvrow_tiehi (Y);
+  output Y;
+
+  assign Y = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module tehvrow_tielo (Y);
+  output Y;
+
+  assign Y = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
 module tehvrow_tap ();
 endmodule
 `endcelldefine
