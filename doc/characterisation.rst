@@ -523,6 +523,33 @@ core-minutes on the characterisation on commit d79ee4a and 13.22 on commit
 the three logic cells take 19.05 core-minutes of the 35 that the plan gives the
 whole library over two corners, although the three corners here are one more
 than the plan counts. The grids of the other buffers are sized when those cells
-are added. Sign-off's time is mostly its arcs check and the dead-time bench,
+are added.
+
+The inverters of several units were added after that run. In ``make WORKERS=3
+views`` on commit 571a24e, the characterisation of all six logic cells took
+29.11 core-minutes of ngspice over the three corners (633 s of wall time on 3
+workers), of which the three new inverters took 7.14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ_3p30V_25C (core-minutes)
+     - slow_3p00V_125C (core-minutes)
+     - fast_3p60V_m40C (core-minutes)
+   * - ``tehvrow_inv_x2``
+     - 0.39
+     - 0.36
+     - 0.28
+   * - ``tehvrow_inv_x4``
+     - 0.68
+     - 0.64
+     - 0.58
+   * - ``tehvrow_inv_x8``
+     - 1.48
+     - 1.31
+     - 1.42
+
+Sign-off's time is mostly its arcs check and the dead-time bench,
 which runs once for the rows and once more under each of the four planted faults
 of ``tehvrow_buf_dp``.

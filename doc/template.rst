@@ -141,7 +141,10 @@ views/lef/*.lef``, run on the same commit, gave the same counts and printed
 1 (tehvrow_buf_dp/A)``. The A pin of ``tehvrow_buf_tp`` also has one track of
 each layer, and the count names the first pin in sorted order on a tie. The
 count gives no positions, so these were found by applying its Via1 fit to each
-track of the committed LEF of that commit.
+track of the committed LEF of that commit. The rows of ``tehvrow_inv_x2``,
+``tehvrow_inv_x4`` and ``tehvrow_inv_x8`` come from ``make pin-access`` on
+commit 571a24e, which printed the same smallest counts, and their positions were
+found in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +158,24 @@ track of the committed LEF of that commit.
    * - ``tehvrow_inv_x1`` Y
      - 0.84 to 4.20, 9 tracks
      - 1.20
+   * - ``tehvrow_inv_x2`` A
+     - 2.10
+     - 1.20
+   * - ``tehvrow_inv_x2`` Y
+     - 0.84 to 4.20, 9 tracks
+     - 0.24, 2.16
+   * - ``tehvrow_inv_x4`` A
+     - 2.10
+     - 1.68, 2.16
+   * - ``tehvrow_inv_x4`` Y
+     - 0.84 to 4.20, 9 tracks
+     - 0.72, 3.12
+   * - ``tehvrow_inv_x8`` A
+     - 2.10
+     - 3.60
+   * - ``tehvrow_inv_x8`` Y
+     - 0.84 to 4.20, 9 tracks
+     - 1.20, 2.64, 4.56, 6.00
    * - ``tehvrow_buf_tp`` A
      - 2.10
      - 1.20
