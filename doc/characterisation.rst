@@ -85,7 +85,7 @@ The conventions are those of the kit's ``sg13g2_stdcell`` Liberty files.
    * - pin capacitance
      - the charge that the input source delivers from the start of its edge until the cell has settled, divided by VDD. ``rise_capacitance`` comes from the rising edge. The value is taken at the middle input slew and the middle load, and the range covers the whole grid
    * - leakage
-     - VDD times the current from VDD at DC, in each input state. ``cell_leakage_power`` is the mean of the states
+     - VDD times the current from VDD at DC, in each input state. ``cell_leakage_power`` is the mean of the states. A current within the leakage floor below, either way, is written as 0
    * - internal energy
      - the energy drawn from VDD from the start of the input edge until the cell has settled, less the leakage of the final state over that time, and less the load capacitance times VDD squared on the edge where the output rises
 
@@ -98,6 +98,34 @@ Arcs follow the function in the cell's ``cell.toml``. For a gate with more than
 one input, every side state that lets the input switch the output is run, and
 each table takes the largest value at each point, so that an arc without a
 ``when`` condition gives the slowest side state.
+
+The leakage floor is 0.1 fA. ngspice resolves the supply current at DC only to
+its round-off, and that is all the tie cells below draw. In ``make views
+WORKERS=3`` on commit 6a327e0, their current from VDD lay between -18 aA and
+2.2 aA at the three corners, where a negative current flows into VDD. The
+smallest leakage of any other cell in the same run, 7.75 fA of
+``tehvrow_inv_x1`` with A low at fast_3p60V_m40C, lies far above the floor.
+
+Cells with no input
+-------------------
+
+The tie cells ``tehvrow_tiehi`` and ``tehvrow_tielo`` have an output and no
+input, and their functions are the constants 1 and 0. Each drives Y through a
+device whose gate is held by a diode-connected device of the other kind, so
+that no gate connects to a rail. The characterisation runs only their leakage
+deck, one operating point at each corner, whose check of each output's level
+holds Y at its rail. Their supply current stays below the floor, because no off
+device stands between the rails, so their leakage is written as 0. The leakage
+record of every cell also keeps the level of each output in each state.
+
+Their Liberty cells hold the function on the output pin, its
+``max_capacitance`` and ``min_capacitance`` as for every other output, and one
+``leakage_power`` group without a ``when`` condition, but no ``timing`` or
+``internal_power`` group and no table templates. The writer refuses a
+characterisation of such a cell that holds an arc, an input capacitance or a
+leakage state other than its one. The Verilog model assigns the constant and
+has no ``specify`` block, and the datasheet gives the function, pins, devices,
+area and leakage.
 
 Runs
 ----
@@ -155,7 +183,7 @@ characterisation before any file is written:
 - an output that is not within 2 % of its rail at the end of a run,
 - an output slew resolved in fewer than a third of the planned steps,
 - an input charge that is not positive,
-- negative leakage, or an output further than 10 % of VDD from its function's level in any input state,
+- a current into VDD at DC beyond the leakage floor (negative leakage), or an output further than 10 % of VDD from its function's level in any input state,
 - a netlist that is missing or whose ports are not the symbol's pins in the same order,
 - an ngspice error.
 
@@ -417,6 +445,9 @@ figures with a second calculation.
    * - rise and fall delay of ``tehvrow_inv_x1`` at fast_3p60V_m40C
      - a deck of the same extracted netlist whose corner lines are literal rather than taken from ``tehvrow.spice`` (``mos_ff`` of ``cornerMOShv.lib``, 3.6 V, -40 C), at 150 ps and 25 fF, within 1 %. The same deck at tt, at 3.3 V or at 25 C moves a delay by more than 2 %
      - ``test_delay_against_literal_corner``, ``test_slip_moves_delay``
+   * - output level and leakage of both tie cells at typ_3p30V_25C
+     - their leakage decks run again on the extracted netlists, with Y within 1 mV of its rail and the leakage written as 0
+     - ``test_ties_on_their_netlists``
    * - drive bench, output current
      - the hand calculation 2 C V f, within 5 %, at every corner
      - ``test_output_current``
@@ -429,6 +460,9 @@ figures with a second calculation.
 
 The rise and fall capacitance of ``tehvrow_inv_x1`` differ by less than 0.1 %,
 so the capacitance test can't tell the edges apart. The delay test does.
+Sign-off's arcs check has no arc of a tie cell to simulate, so it compares
+neither their leakage nor anything else of them, and their level is judged by
+its logic check and by the test above.
 
 Budget
 ------
@@ -504,6 +538,11 @@ remaining cores of the machine during its characterisation, took 1481.8 s and
 sign-off. The CPU time of one stage thus moves by up to a third between runs of
 the same inputs on this machine, and the budget is read with that spread. Both
 runs are far inside the 60 minutes that CI may take on 2 cores.
+
+The tie cells run one operating point for each corner. In ``make views
+WORKERS=3`` on commit 6a327e0, the characterise stage printed 0.01 core-minutes
+or less for each tie cell at each corner, out of 1296.6 s of CPU for the whole
+stage.
 
 The buffers' first load of 2.7 fF, in place of 54 fF, shortens the largest time
 step of the runs at that load. On 8 CPUs, ``bash .ci/run`` spent 10.46

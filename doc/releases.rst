@@ -98,10 +98,10 @@ The rows of ``signoff/pending`` that hold the cut, as the file stands with this 
      - not drawn yet, the dual-path clock buffer comes after the first release
    * - ``tehvrow_dff_x1``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the flip-flop of the die's dividers comes after the first release
-   * - ``tehvrow_tiehi``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
-     - not drawn yet, the tie cells come after the first release
-   * - ``tehvrow_tielo``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
-     - not drawn yet, the tie cells come after the first release
+   * - ``tehvrow_tiehi``: routed
+     - not drawn yet, the tie cells come after the first release, and the row block takes it once drawn
+   * - ``tehvrow_tielo``: routed
+     - not drawn yet, the tie cells come after the first release, and the row block takes it once drawn
    * - ``tehvrow_nand2_x1``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the ring enable gate comes with the die
    * - ``tehvrow:logic:corners/hbt``

@@ -134,14 +134,16 @@ within a cell of whole sites and whole rows, so the counts hold in every flip.
 The counts in the table below are those that ``bash .ci/run`` on commit d79ee4a
 wrote to ``build/pin_access/pin_access.tsv``, but for the Y pins of the two
 buffers, redrawn since: the output bar of ``tehvrow_buf_tp`` was cut for a gate
-feed (see ``doc/gate_poly.rst``), and ``tehvrow_buf_dp`` grew with its new
-sizes (see ``doc/dual_path_buffer.rst``). Their rows come from ``bash .ci/run`` on a fresh clone of commit e131496. ``python -m tehvrow.pin_access
+feed (see "Gate feeds and gate poly"), and ``tehvrow_buf_dp`` grew with its new
+sizes (see "Dual-path buffer sizing", section "Choice of sizes"). Their rows come from ``bash .ci/run`` on a fresh clone of commit e131496. ``python -m tehvrow.pin_access
 views/lef/*.lef``, run on the same commit, gave the same counts and printed
 ``smallest Metal1 access: 1 (tehvrow_buf_dp/A)`` and ``smallest Metal2 access:
 1 (tehvrow_buf_dp/A)``. The A pin of ``tehvrow_buf_tp`` also has one track of
 each layer, and the count names the first pin in sorted order on a tie. The
 count gives no positions, so these were found by applying its Via1 fit to each
-track of the committed LEF of that commit.
+track of the committed LEF of that commit. The rows of the tie cells come the
+same way from ``python -m tehvrow.pin_access views/lef/*.lef`` on commit 6a327e0,
+which printed the same two smallest counts.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +169,12 @@ track of the committed LEF of that commit.
    * - ``tehvrow_buf_dp`` Y
      - 1.68, 2.10
      - 36.24 to 57.36, 45 tracks
+   * - ``tehvrow_tiehi`` Y
+     - 2.94 to 4.20, 4 tracks
+     - 1.20
+   * - ``tehvrow_tielo`` Y
+     - 0.84, 1.26
+     - 1.20
 
 A Via1 fits the 0.29 um wide input pin of the inverter exactly on its Metal2
 track, with Via1_XX's Metal1 of 0.29 um. A planted fault that moves the Metal2
@@ -254,6 +262,38 @@ sweep below was made by ``make unit-ratio`` on commit 050b970, which runs
      - 158
      - 131
 
+Tie cells
+---------
+
+``tehvrow_tiehi`` and ``tehvrow_tielo`` are the inverter's column with the same
+unit pair, so that no gate of a block connects to a rail. In each, the shared
+gate poly is contacted on the middle site's Metal2 column and strapped to the
+drain of the device that acts as a diode, and the drain of the other device is
+the Y pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - diode
+     - Y driven by
+     - gate contact, y (um)
+     - Y pin (um)
+   * - ``tehvrow_tiehi``
+     - NMOS, holds the gate at VSS
+     - PMOS, to VDD
+     - 1.68
+     - PMOS drain, y from 2.41 to 4.60
+   * - ``tehvrow_tielo``
+     - PMOS, holds the gate at VDD
+     - NMOS, to VSS
+     - 2.10
+     - NMOS drain, y from 0.44 to 1.405
+
+The gate contact of ``tehvrow_tielo`` sits one track higher than that of
+``tehvrow_tiehi``, which leaves room for its Y pin to reach up to Metal1 track 3
+and take a second Metal1 track.
+
 Taps
 ----
 
@@ -294,8 +334,14 @@ Cells on the template
      - 72
      - 174
    * - ``tehvrow_buf_dp``
-     - 107
-     - 259
+     - 123
+     - 298
+   * - ``tehvrow_tiehi``
+     - 3
+     - 7.26
+   * - ``tehvrow_tielo``
+     - 3
+     - 7.26
    * - ``tehvrow_tap``
      - 3
      - 7.26
