@@ -157,9 +157,10 @@ build/studies/dp_search/done: build/extracted/tehvrow_buf_dp.spice build/gds/teh
 	$(PY) -m tehvrow.studies.dp_search $(if $(WORKERS),--workers $(WORKERS))
 	touch $@
 
-build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py
+build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py signoff/tehvrow_first.toml
 	rm -rf build/views/lib
 	$(PY) -m tehvrow.liberty $(DRAWN)
+	$(PY) -m tehvrow.liberty --release signoff/tehvrow_first.toml --name tehvrow_first --out build/views/lib/first
 	touch $@
 
 build/views/verilog/tehvrow.v: build/views/lib/done tehvrow/verilog.py
@@ -210,6 +211,8 @@ pin-access: venv
 commit-views: views
 	cp build/views/lef/*.lef views/lef/
 	cp build/views/lib/*.lib views/lib/
+	mkdir -p views/lib/first
+	cp build/views/lib/first/*.lib views/lib/first/
 	cp build/views/verilog/tehvrow.v views/verilog/
 	cp build/views/datasheets/*.rst doc/datasheets/
 	cp $(PLATFORM:%=build/views/platform/%) flow/platform/

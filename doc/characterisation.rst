@@ -20,6 +20,10 @@ sign-off read.
      - ``build/views/lib/tehvrow_CORNER.lib``
      - ``views/lib/``
      - ``tehvrow.liberty``
+   * - Liberty of the first release's cells, one file a corner
+     - ``build/views/lib/first/tehvrow_first_CORNER.lib``
+     - ``views/lib/first/``
+     - ``tehvrow.liberty --release signoff/tehvrow_first.toml``
    * - Verilog models
      - ``build/views/verilog/tehvrow.v``
      - ``views/verilog/``

@@ -66,7 +66,12 @@ sign-off's figures.
 ``signoff/tehvrow_first.toml`` names only these cells, includes the locked
 limits of ``signoff/tehvrow.limits.toml`` and routes a block of its own,
 ``flow/first_block``, which holds every one of the cells in both flips with
-dont_touch on every instance, as the row block does. ``make check`` runs
+dont_touch on every instance, as the row block does. The release reads Liberty
+files of its own, ``views/lib/first/tehvrow_first_CORNER.lib``, which
+``python -m tehvrow.liberty --release signoff/tehvrow_first.toml`` writes with
+only the release's cells. Sign-off's liberty check refuses a Liberty file that
+holds a cell its configuration does not name, so the library's files, which
+now also hold the inverter drives and the tie cells, can't serve the release. ``make check`` runs
 ``signoff run -v signoff/tehvrow_first.toml --release`` after the library's own
 sign-off, and ``bash .ci/run`` fails when it fails. The faults of the first
 release are those of the library but the fault that the specification words as
@@ -86,22 +91,12 @@ The rows of ``signoff/pending`` that hold the cut, as the file stands with this 
 
    * - rows
      - reason
-   * - ``tehvrow_inv_x2``: routed
-     - drawn, but the row block does not place it yet
-   * - ``tehvrow_inv_x4``: routed
-     - drawn, but the row block does not place it yet
-   * - ``tehvrow_inv_x8``: routed
-     - drawn, but the row block does not place it yet
    * - ``tehvrow_buf_fb``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the feedback buffer comes after the first release
    * - ``tehvrow_clkbuf_dp``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the dual-path clock buffer comes after the first release
    * - ``tehvrow_dff_x1``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the flip-flop of the die's dividers comes after the first release
-   * - ``tehvrow_tiehi``: routed
-     - not drawn yet, the tie cells come after the first release, and the row block takes it once drawn
-   * - ``tehvrow_tielo``: routed
-     - not drawn yet, the tie cells come after the first release, and the row block takes it once drawn
    * - ``tehvrow_nand2_x1``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the ring enable gate comes with the die
    * - ``tehvrow:logic:corners/hbt``

@@ -460,3 +460,56 @@ cells with density = true, which no cell of ``signoff/tehvrow.toml`` sets, so no
 cell is checked for density. The abutment check runs the deck on every pair of
 cells side by side in every flip, in rows that share rails. Above and below, a
 cell meets itself and only a sample of the others.
+
+Area against the kit's cells
+----------------------------
+
+The kit's 1.2 V cells of the same function show what the thick-oxide devices and
+the taller row cost. Their sizes were read from the kit's cell LEF of
+``sg13g2_stdcell`` (its standard-cell LEF under
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef``) with
+``tehvrow.lef_reader.read_macros`` on commit 67a6157, and tehvrow's from the
+committed LEF of ``views/lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tehvrow cell
+     - area (um2)
+     - kit cell
+     - kit area (um2)
+     - ratio
+   * - ``tehvrow_inv_x1``
+     - 7.26 (1.44 x 5.04)
+     - ``sg13g2_inv_1``
+     - 5.44 (1.44 x 3.78)
+     - 1.33
+   * - ``tehvrow_inv_x2``
+     - 12.10 (2.40 x 5.04)
+     - ``sg13g2_inv_2``
+     - 7.26 (1.92 x 3.78)
+     - 1.67
+   * - ``tehvrow_inv_x4``
+     - 19.35 (3.84 x 5.04)
+     - ``sg13g2_inv_4``
+     - 10.89 (2.88 x 3.78)
+     - 1.78
+   * - ``tehvrow_inv_x8``
+     - 36.29 (7.20 x 5.04)
+     - ``sg13g2_inv_8``
+     - 18.14 (4.80 x 3.78)
+     - 2.00
+   * - ``tehvrow_tiehi``, ``tehvrow_tielo``
+     - 7.26 (1.44 x 5.04)
+     - ``sg13g2_tiehi``, ``sg13g2_tielo``
+     - 7.26 (1.92 x 3.78)
+     - 1.00
+
+The unit inverter costs only the row height, because both libraries fit one
+finger pair in three sites. A wider inverter also pays the contacted gate pitch
+of 0.83 um, set by the 0.45 um gate, against about 0.5 um for the kit's 0.13 um
+gates, so the ratio grows with the number of fingers and reaches 2 at eight.
+The kit's drives also differ: its inv_8 has Wn 5.92 um and Wp 8.96 um in eight
+fingers, against 5.84 um and 17.52 um here, so equal names are not equal
+currents. The tie cells are as large as the kit's, whose four devices take four
+sites of the shorter row.

@@ -89,6 +89,18 @@ def load(path=CONFIGURATION, root=ROOT):
     return [corners[name] for name in order]
 
 
+def library_cells(path=CONFIGURATION):
+    """The cells that a signoff configuration's [library] names, in its order."""
+    data = _read(path)
+    library = data.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) and name for name in cells):
+        raise CornerError(f"{path}: [library] cells must be a list of cell names")
+    if len(set(cells)) != len(cells):
+        raise CornerError(f"{path}: [library] cells names a cell twice")
+    return cells
+
+
 def typical(corners):
     found = [corner for corner in corners if corner.process == "tt"]
     if len(found) != 1:

@@ -179,10 +179,10 @@ def _logic(out, cell, area, data):
     out.close()
 
 
-def library(corner, cells, areas, characterised, thresholds):
+def library(corner, cells, areas, characterised, thresholds, name="tehvrow"):
     """The Liberty text of one corner."""
     out = Writer()
-    out.open("library", f"tehvrow_{corner.name}")
+    out.open("library", f"{name}_{corner.name}")
     out.attribute("comment", quoted("tehvrow 3.3 V cells on sg13_hv_nmos and sg13_hv_pmos, written by "
                                     "tehvrow.liberty from the characterisation of their extracted netlists"))
     out.attribute("delay_model", "table_lookup")
@@ -256,7 +256,7 @@ def read_characterisation(path, corner):
     return document["cells"]
 
 
-def write(names, characterised, lef, out, config=corner_table.CONFIGURATION):
+def write(names, characterised, lef, out, config=corner_table.CONFIGURATION, name="tehvrow"):
     corners = corner_table.load(config)
     cells = [cell_sources.load(name) for name in names]
     areas = {}
@@ -267,12 +267,12 @@ def write(names, characterised, lef, out, config=corner_table.CONFIGURATION):
     texts = {}
     for corner in corners:
         data = read_characterisation(Path(characterised) / f"tehvrow_{corner.name}.json", corner)
-        texts[corner.name] = library(corner, cells, areas, data, thresholds)
+        texts[corner.name] = library(corner, cells, areas, data, thresholds, name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in texts.items():
-        (out / f"tehvrow_{name}.lib").write_text(text)
-    return [out / f"tehvrow_{name}.lib" for name in texts]
+    for corner_name, text in texts.items():
+        (out / f"{name}_{corner_name}.lib").write_text(text)
+    return [out / f"{name}_{corner_name}.lib" for corner_name in texts]
 
 
 # reading
@@ -432,14 +432,20 @@ def table(group):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tehvrow.liberty", description="Liberty files from the characterisation")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--characterised", default="build/characterise")
     parser.add_argument("--lef", default="build/views/lef")
     parser.add_argument("--config", default=str(corner_table.CONFIGURATION))
+    parser.add_argument("--release", metavar="CONFIG",
+                        help="a release's signoff configuration, whose [library] cells are written instead")
+    parser.add_argument("--name", default="tehvrow", help="the library's name, ahead of each corner's")
     parser.add_argument("--out", default="build/views/lib")
     args = parser.parse_args(argv)
     try:
-        for path in write(args.cells, args.characterised, args.lef, args.out, args.config):
+        cells = corner_table.library_cells(args.release) if args.release else args.cells
+        if not cells or (args.release and args.cells):
+            raise LibertyError("name the cells, or a release's configuration with --release, not both")
+        for path in write(cells, args.characterised, args.lef, args.out, args.config, args.name):
             print(f"liberty: {path}")
     except (LibertyError, cell_sources.CellError, corner_table.CornerError) as error:
         print(f"liberty: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from tehvrow import corners
-from tehvrow.corners import Corner, CornerError, load, typical
+from tehvrow.corners import Corner, CornerError, library_cells, load, typical
 
 TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
 SLOW = Corner("slow_3p00V_125C", "ss", 3.0, 125.0)
@@ -205,3 +205,31 @@ def test_typical_of_signoff(root):
 def test_typical_not_one(found, message):
     with pytest.raises(CornerError, match=message):
         typical(found)
+
+
+# the cells of a configuration
+def test_library_cells_of_the_first_release(root):
+    cells = library_cells(root / "signoff" / "tehvrow_first.toml")
+    assert cells == ["tehvrow_inv_x1", "tehvrow_buf_tp", "tehvrow_buf_dp", "tehvrow_tap", "tehvrow_fill_x1",
+                     "tehvrow_fill_x2", "tehvrow_fill_x4"]
+    assert set(cells) < set(library_cells(root / "signoff" / "tehvrow.toml"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "cells must be a list of cell names"),
+    ("[library]\n", "cells must be a list of cell names"),
+    ("[library]\ncells = []\n", "cells must be a list of cell names"),
+    ("[library]\ncells = ['a', 3]\n", "cells must be a list of cell names"),
+    ("[library]\ncells = ['a', 'b', 'a']\n", "names a cell twice"),
+    ("[library\ncells = ['a']\n", "is not valid TOML"),
+], ids=["no library", "no cells", "empty", "not a name", "twice", "garbled"])
+def test_library_cells_refused(tmp_path, text, message):
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=message):
+        library_cells(path)
+
+
+def test_library_cells_missing_file(tmp_path):
+    with pytest.raises(CornerError, match="cannot read"):
+        library_cells(tmp_path / "none.toml")

@@ -486,6 +486,31 @@ def test_command_line(characterised, lef, tmp_path, capsys):
     assert f"liberty: {out / 'tehvrow_typ_3p30V_25C.lib'}" in capsys.readouterr().out
 
 
+def test_command_line_release(root, characterised, lef, tmp_path):
+    out = tmp_path / "first"
+    release = root / "signoff" / "tehvrow_first.toml"
+    arguments = ["--release", str(release), "--name", "tehvrow_first", "--characterised", str(characterised),
+                 "--lef", str(lef), "--out", str(out)]
+    assert liberty.main(arguments) == 0
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"tehvrow_first_{corner}.lib" for corner in CORNERS)
+    text = (out / "tehvrow_first_typ_3p30V_25C.lib").read_text()
+    document = parse(text)
+    assert document.name == "tehvrow_first_typ_3p30V_25C"
+    cells = sorted(group.name for group in document.find("cell"))
+    assert cells == sorted(corner_table.library_cells(release))
+    assert "tehvrow_tiehi" not in cells and "tehvrow_inv_x8" not in cells
+
+
+@pytest.mark.parametrize("cells", [[], ["tehvrow_inv_x1"]], ids=["neither", "both"])
+def test_command_line_cells_or_release(root, characterised, lef, tmp_path, capsys, cells):
+    release = [] if not cells else ["--release", str(root / "signoff" / "tehvrow_first.toml")]
+    arguments = [*cells, *release, "--characterised", str(characterised), "--lef", str(lef),
+                 "--out", str(tmp_path / "out")]
+    assert liberty.main(arguments) == 1
+    assert "name the cells, or a release's configuration with --release, not both" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_command_line_missing_data(tmp_path, lef, capsys):
     arguments = ["tehvrow_inv_x1", "--characterised", str(tmp_path), "--lef", str(lef), "--out", str(tmp_path / "out")]
     assert liberty.main(arguments) == 1

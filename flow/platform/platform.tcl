@@ -3,7 +3,12 @@
 
 set tehvrow_tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 # the site first, because each cell's LEF names it
-set tehvrow_lefs [concat views/lef/tehvrow_site.lef [lsort [glob views/lef/tehvrow_*_*.lef views/lef/tehvrow_tap.lef]]]
+set tehvrow_lefs [list views/lef/tehvrow_site.lef]
+foreach lef [lsort [glob views/lef/tehvrow_*.lef]] {
+  if {$lef ne "views/lef/tehvrow_site.lef"} {
+    lappend tehvrow_lefs $lef
+  }
+}
 set tehvrow_liberty views/lib/tehvrow_typ_3p30V_25C.lib
 set tehvrow_fill {tehvrow_fill_x4 tehvrow_fill_x2 tehvrow_fill_x1}
 

@@ -43,10 +43,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tech/current_density.toml` | the allowed average currents of Metal1, Cont and Via1 |
 | `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell, and for a buffer `straps.toml`, the conductors that the drive bench judges |
 | `benches/` | ngspice decks: `dead_time.sp`, the dual-path buffer's bench that sign-off and the sizing study run, `unit_ratio.sp` for `make unit-ratio`, and in `review/` the design review's decks with their run scripts |
-| `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), the gate-poly bench that reruns that stimulus with the drawn gate bars as poly resistor ladders (`gate_poly.py`), the paper bench of power, delays and overlap charge on the same stimulus (`paper_bench.py`), the parts both share (`command_bench.py`), and `studies/` (the drive bench and its rail model, the dual-path buffer's sizing study and its search) |
-| `views/` | committed LEF abstracts, Liberty files and Verilog models |
+| `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, the generator of the row block's netlist and its showcase of neighbours (`showcase.py`, `make row-block-netlist`), stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), the gate-poly bench that reruns that stimulus with the drawn gate bars as poly resistor ladders (`gate_poly.py`), the paper bench of power, delays and overlap charge on the same stimulus (`paper_bench.py`), the parts both share (`command_bench.py`), and `studies/` (the drive bench and its rail model, the dual-path buffer's sizing study and its search) |
+| `views/` | committed LEF abstracts, Liberty files and Verilog models; `views/lib/first` holds the first release's own Liberty files, with its cells alone |
 | `flow/platform/` | what the flow needs from the library: `platform.tcl` and the track, tap and power-grid scripts generated from `tech/template.toml` |
-| `flow/row_block/`, `flow/first_block/` | the structural netlist, SDC and OpenROAD script of the row block and of the first release's block |
+| `flow/row_block/`, `flow/first_block/` | the structural netlist, SDC and OpenROAD script of the row block and of the first release's block; the row block's netlist is written by `python -m tehvrow.showcase` |
 | `signoff/` | `tehvrow.toml`, `tehvrow_first.toml` (the first release), the locked `tehvrow.limits.toml` and `pending` |
 | `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `gate_poly.rst`, `buffer_comparison.rst`, `releases.rst`, `row_block.rst`, the project's design review, `datasheets/` and `reports/` (the committed report of the sizing search) |
 | `tests/` | pytest, with `tests/cases` (inputs written here) and `tests/faults` (planted faults). Files taken from elsewhere will go in `tests/fixtures`, which does not exist yet because there are none |
