@@ -35,7 +35,7 @@ WORKERS ?=
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
 	first-block first-block-files first-release pin-access drive drive-files dual-path-study dual-path-files dp-search \
-	dp-search-files row-block-netlist
+	dp-search-files fb-search fb-search-files row-block-netlist
 
 all: views
 
@@ -79,6 +79,10 @@ dual-path-study: venv
 dp-search: venv
 	$(STAGE) dp_search $(MAKE) --no-print-directory dp-search-files
 
+# the search of the feedback buffer's sizes, outside check
+fb-search: venv
+	$(STAGE) fb_search $(MAKE) --no-print-directory fb-search-files
+
 liberty: characterise lef
 	$(STAGE) liberty $(MAKE) --no-print-directory liberty-files
 
@@ -105,6 +109,7 @@ characterise-files: build/characterise/done
 drive-files: build/studies/drive/done
 dual-path-files: build/studies/dual_path/done
 dp-search-files: build/studies/dp_search/done
+fb-search-files: build/studies/fb_search/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
@@ -155,6 +160,14 @@ build/studies/dp_search/done: build/extracted/tehvrow_buf_dp.spice build/gds/teh
 		tehvrow/gate_poly.py tehvrow/studies/dual_path.py tehvrow/studies/dp_search.py
 	rm -rf build/studies/dp_search
 	$(PY) -m tehvrow.studies.dp_search $(if $(WORKERS),--workers $(WORKERS))
+	touch $@
+
+build/studies/fb_search/done: build/extracted/tehvrow_buf_dp.spice build/extracted/tehvrow_buf_tp.spice \
+		build/netlist/tehvrow_buf_dp.spice $(SOURCES) $(CORNERS) tehvrow/spice.py tehvrow/netlist.py tehvrow/dead_time.py \
+		tehvrow/command_bench.py tehvrow/paper_bench.py tehvrow/studies/dual_path.py tehvrow/studies/dp_search.py \
+		tehvrow/studies/fb_search.py
+	rm -rf build/studies/fb_search
+	$(PY) -m tehvrow.studies.fb_search $(if $(WORKERS),--workers $(WORKERS))
 	touch $@
 
 build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py signoff/tehvrow_first.toml

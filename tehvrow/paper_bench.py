@@ -193,12 +193,12 @@ def overlap_charge(table, vdd, vtn, vtp, start, stop, pmos_gate, nmos_gate):
     return charge
 
 
-def measure(folder, prefix, vdd, bench):
-    """Every figure of one cell's run, in the units of its name."""
+def measure(folder, prefix, vdd, bench, window=CYCLE):
+    """Every figure of one cell's run, in the units of its name, over the input cycle of window."""
     folder = Path(folder)
     vtn, vtp = dead_time.thresholds(dead_time.read_table(folder / f"{prefix}_thresholds.txt"), vdd)
     wave = dead_time.read_table(folder / f"{prefix}_wave.txt")
-    start, stop = CYCLE
+    start, stop = window
     delay_rise, delay_fall = dead_time.delays(wave, vdd, start, stop, {"a": "v(a)", "y": "v(y)"})
     power = average_power(wave, vdd, start, stop)
     charge = overlap_charge(wave, vdd, vtn, vtp, start, stop, bench.gate_column("pmos"), bench.gate_column("nmos"))

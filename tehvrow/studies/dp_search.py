@@ -104,44 +104,44 @@ class Point(NamedTuple):
         return ", ".join(f"{NAMES[size]} {getattr(self, size)}" for size in SIZES)
 
 
-def inside(point):
-    return all(getattr(point, size) in BOUNDS[size] for size in SIZES)
+def inside(point, bounds=BOUNDS):
+    return all(getattr(point, size) in bounds[size] for size in point._fields)
 
 
 # points
 
-def space():
-    return math.prod(len(BOUNDS[size]) for size in SIZES)
+def space(bounds=BOUNDS):
+    return math.prod(len(values) for values in bounds.values())
 
 
-def draw(seed, count, drawn):
-    """The drawn point, then count distinct random points, each size uniform over its bounds."""
-    if not inside(drawn):
+def draw(seed, count, drawn, bounds=BOUNDS):
+    """The drawn point, then count distinct random points of its type, each size uniform over its bounds."""
+    if not inside(drawn, bounds):
         raise SearchError(f"the drawn point ({drawn.describe()}) lies outside the bounds of the search")
-    if count < 1 or count >= space():
-        raise SearchError(f"a count of {count}; it must be from 1 to {space() - 1}")
+    if count < 1 or count >= space(bounds):
+        raise SearchError(f"a count of {count}; it must be from 1 to {space(bounds) - 1}")
     generator = random.Random(seed)
     points, seen = [drawn], {drawn}
     while len(points) < count + 1:
-        point = Point(*(generator.choice(BOUNDS[size]) for size in SIZES))
+        point = type(drawn)(*(generator.choice(bounds[size]) for size in drawn._fields))
         if point not in seen:
             seen.add(point)
             points.append(point)
     return points
 
 
-def steps(centres, scored):
+def steps(centres, scored, bounds=BOUNDS):
     """Each size of each centre moved by STEPS, inside the bounds and not scored yet, in a fixed order.
 
-    INV2 takes odd counts only, so of its steps only those of two fingers are kept.
+    INV2 of the dual-path buffer takes odd counts only, so of its steps only those of two fingers are kept.
     """
     found = []
     taken = set(scored)
     for centre in centres:
-        for size in SIZES:
+        for size in centre._fields:
             for step in STEPS:
                 point = centre._replace(**{size: getattr(centre, size) + step})
-                if inside(point) and point not in taken:
+                if inside(point, bounds) and point not in taken:
                     taken.add(point)
                     found.append(point)
     return found
@@ -149,8 +149,8 @@ def steps(centres, scored):
 
 # feasibility and ranking
 
-def limits(config):
-    """The specification's least dead time of each output edge with the gate poly in, in ps."""
+def limits(config, spec_rows=SPEC_ROWS):
+    """The specification's least dead time of each output edge, in ps; by default with the gate poly in."""
     config = Path(config)
     try:
         data = tomllib.loads(config.read_text(encoding="utf-8"))
@@ -160,7 +160,7 @@ def limits(config):
         raise SearchError(f"{config} is not valid TOML: {error}") from None
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     found = {}
-    for edge, name in SPEC_ROWS.items():
+    for edge, name in spec_rows.items():
         row = rows.get(name)
         if row is None:
             raise SearchError(f"{config} has no spec row {name}")
@@ -373,15 +373,17 @@ def execute(run, model, environment):
 class Runner:
     """A pool of ngspice runs, one folder each; the first failure cancels every run not yet started."""
 
-    def __init__(self, workers, model):
+    def __init__(self, workers, model, job=None):
         if workers < 1:
             raise SearchError("--workers must be at least 1")
         self.model = model
+        self.job = job
         self.environment = spice.environment()
         self.pool = ThreadPoolExecutor(max_workers=workers)
 
     def submit(self, batch):
-        return [(run, self.pool.submit(execute, run, self.model, self.environment)) for run in batch]
+        job = self.job or execute
+        return [(run, self.pool.submit(job, run, self.model, self.environment)) for run in batch]
 
     def results(self, submitted):
         """Figures by point and corner name."""
