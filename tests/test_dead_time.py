@@ -321,3 +321,58 @@ def test_post_fails_without_a_figure(tmp_path, wave, thresholds, folder, vdd, me
     assert result.returncode != 0
     assert message in result.stderr
     assert not FIGURE.search(result.stdout + result.stderr)
+
+
+# the feedback buffer's bench, which writes its feedback nets as well
+
+def feedback_rows():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "tehvrow.toml").read_text())["spec"]}
+    return rows["dead_time_rise_fb"], rows["dead_time_fall_fb"]
+
+
+def feedback_table(rise, fall):
+    """The ramps of gate_ramps with F3 and F2 flipping between the turn-off of one output device and the
+    turn-on of the other, in the columns that benches/dead_time_fb.sp writes."""
+    table = gate_ramps(rise, fall)
+    table["v(xdut.f3)"] = [VDD - value for value in table["v(xdut.n3)"]]
+    table["v(xdut.f2)"] = [VDD - value for value in table["v(xdut.n2)"]]
+    deck = (ROOT / "benches" / "dead_time_fb.sp").read_text()
+    written = re.search(r"^wrdata wave\.txt (.*)$", deck, re.M).group(1).split()
+    assert set(written) == set(table) - {"time"}
+    return {name: table[name] for name in ["time", *written]}
+
+
+@pytest.mark.parametrize("short", ["rise", "fall"])
+def test_feedback_buffer_nets_just_past_its_rows(tmp_path, short):
+    rise_row, fall_row = feedback_rows()
+    assert rise_row["unit"] == fall_row["unit"] == "ns"
+    step = 0.1e-3
+    rise = rise_row["min"] - step if short == "rise" else rise_row["min"] + step
+    fall = fall_row["min"] + step if short == "rise" else fall_row["min"] - step
+
+    write_table(tmp_path / dead_time.WAVE_TABLE, feedback_table(rise * 1e-9, fall * 1e-9))
+    shutil.copy(CASES / "thresholds.txt", tmp_path / dead_time.THRESHOLD_TABLE)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    values = {}
+    for row in (rise_row, fall_row):
+        bench, name = row["figure"].split(".")
+        assert bench == "dead_time_fb"
+        values[row["name"]] = figures[name]
+    assert [values["dead_time_rise_fb"], values["dead_time_fall_fb"]] == pytest.approx([rise, fall], abs=1e-9)
+    if short == "rise":
+        assert values["dead_time_rise_fb"] < rise_row["min"] < values["dead_time_fall_fb"]
+    else:
+        assert values["dead_time_fall_fb"] < fall_row["min"] < values["dead_time_rise_fb"]
+
+
+def test_feedback_buffer_table_without_n3_fails(tmp_path):
+    table = feedback_table(20e-12, 20e-12)
+    del table["v(xdut.n3)"]
+    write_table(tmp_path / dead_time.WAVE_TABLE, table)
+    shutil.copy(CASES / "thresholds.txt", tmp_path / dead_time.THRESHOLD_TABLE)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "no column v(xdut.n3)" in result.stderr
+    assert not FIGURE.search(result.stdout + result.stderr)
