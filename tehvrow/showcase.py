@@ -25,7 +25,6 @@ TRIALS = 2000
 SLOTS = 7
 
 TAPERED = "tehvrow_buf_tp"
-DUAL = "tehvrow_buf_dp"
 INVERTER = "tehvrow_inv_x1"
 
 
@@ -174,6 +173,13 @@ FIXED = """
   tehvrow_buf_dp bd_s0 (.A(in5), .Y(bd_s_mid));
   tehvrow_buf_dp bd_s1 (.A(bd_s_mid), .Y(out7));
 
+  // the feedback buffers, two in each of the two rows below, each driving the next
+  wire bf_n_mid, bf_s_mid;
+  tehvrow_buf_fb bf_n0 (.A(in6), .Y(bf_n_mid));
+  tehvrow_buf_fb bf_n1 (.A(bf_n_mid), .Y(out8));
+  tehvrow_buf_fb bf_s0 (.A(in7), .Y(bf_s_mid));
+  tehvrow_buf_fb bf_s1 (.A(bf_s_mid), .Y(out9));
+
   // inverter chain
 {chain}
 
@@ -222,9 +228,10 @@ def netlist(module="row_block", lef=LEF, seed=SEED, trials=TRIALS):
     lines = [
         f"// written by python -m tehvrow.showcase (seed {seed}, {trials} trials) from the LEF of views/lef;",
         "// change the generator, not this file",
-        f"module {module} (in0, in1, in2, in3, in4, in5, out0, out1, out2, out3, out4, out5, out6, out7);",
-        "  input in0, in1, in2, in3, in4, in5;",
-        "  output out0, out1, out2, out3, out4, out5, out6, out7;",
+        f"module {module} (in0, in1, in2, in3, in4, in5, in6, in7, out0, out1, out2, out3, out4, out5, out6, out7,",
+        "    out8, out9);",
+        "  input in0, in1, in2, in3, in4, in5, in6, in7;",
+        "  output out0, out1, out2, out3, out4, out5, out6, out7, out8, out9;",
     ]
     for prefix, source, sink, buffer, output in (("sc_n", "in0", "sc_n_end", "bt_n", "out0"),
                                                  ("sc_s", "in1", "sc_s_end", "bt_s", "out1")):

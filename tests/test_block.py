@@ -13,9 +13,10 @@ TAP = "tehvrow_tap"
 INV = "tehvrow_inv_x1"
 BUF = "tehvrow_buf_tp"
 DUAL = "tehvrow_buf_dp"
+FEEDBACK = "tehvrow_buf_fb"
 FILL1, FILL2, FILL4 = "tehvrow_fill_x1", "tehvrow_fill_x2", "tehvrow_fill_x4"
 FILLS = {FILL1, FILL2, FILL4}
-NEW = ["tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_tiehi", "tehvrow_tielo"]
+NEW = ["tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_tiehi", "tehvrow_tielo", "tehvrow_buf_fb"]
 FILLER_0_6 = "    - FILLER_0_6 tehvrow_fill_x1 + SOURCE DIST + PLACED ( 5280 5040 ) N ;\n"
 
 
@@ -152,7 +153,7 @@ def test_real_neighbours(expected, real_block):
     rows, problems = by_row(design, width_of)
     assert problems == []
     pairs = neighbours(rows, width_of)
-    narrow = [master for master in expected if master not in (BUF, DUAL)]
+    narrow = [master for master in expected if master not in (BUF, DUAL, FEEDBACK)]
     for orient in ("N", "FS"):
         for left in narrow:
             for right in narrow:
@@ -162,8 +163,10 @@ def test_real_neighbours(expected, real_block):
         assert (TAP, BUF, orient) in pairs and (BUF, TAP, orient) in pairs
         assert not [pair for pair in pairs if BUF in pair[:2] and TAP not in pair[:2]]
 
-        # the dual-path buffer is wider than a gap: it stands beside a tap column on either side
-        assert (TAP, DUAL, orient) in pairs and (DUAL, TAP, orient) in pairs
+        # the buffers with ties of their own are wider than a gap: each stands beside a tap column on
+        # either side
+        for wide in {DUAL, FEEDBACK} & set(expected):
+            assert (TAP, wide, orient) in pairs and (wide, TAP, orient) in pairs, wide
 
 
 def own_ties(root, master, template):

@@ -23,21 +23,28 @@ set block [ord::get_db_block]
 set rows [$block getRows]
 set tap [[[ord::get_db] findMaster tehvrow_tap] getWidth]
 
-# the dual-path buffers are wider than the gap and carry their own ties, so they go in before the
-# taps: in each of the two upper rows, one right of the first column and one left of the last
-foreach prefix {bd_n bd_s} row [lrange $rows end-1 end] {
-  set box [$row getBBox]
-  set step [[$row getSite] getWidth]
-  set last [expr {[$box xMin] + (([$box xMax] - $tap - [$box xMin]) / $step) * $step}]
-  set first [$block findInst ${prefix}0]
-  set second [$block findInst ${prefix}1]
-  foreach inst [list $first $second] x [list [expr {[$box xMin] + $tap}] [expr {$last - [[$second getMaster] getWidth]}]] {
-    $inst setOrient [$row getOrient]
-    $inst setLocation $x [$box yMin]
-    $inst setPlacementStatus FIRM
+# the buffers wider than the gap carry their own ties, so they go in before the taps: in each of
+# their two rows, one right of the first column and one left of the last. The dual-path buffers
+# take the two upper rows and the feedback buffers the two below them; a block whose netlist
+# has no feedback buffer, as the first release's, leaves its rows to placement
+foreach {prefix first} {bd 6 bf 4} {
+  if {[$block findInst ${prefix}_n0] eq "NULL"} {
+    continue
+  }
+  foreach flip {n s} row [lrange $rows $first [expr {$first + 1}]] {
+    set box [$row getBBox]
+    set step [[$row getSite] getWidth]
+    set last [expr {[$box xMin] + (([$box xMax] - $tap - [$box xMin]) / $step) * $step}]
+    set left [$block findInst ${prefix}_${flip}0]
+    set right [$block findInst ${prefix}_${flip}1]
+    foreach inst [list $left $right] x [list [expr {[$box xMin] + $tap}] [expr {$last - [[$right getMaster] getWidth]}]] {
+      $inst setOrient [$row getOrient]
+      $inst setLocation $x [$box yMin]
+      $inst setPlacementStatus FIRM
+    }
   }
 }
-tehvrow_place_taps tehvrow_buf_dp
+tehvrow_place_taps {tehvrow_buf_dp tehvrow_buf_fb}
 
 # the tapered buffers, each as wide as the gap between two tap columns, in the second gap of
 # the two lower rows: right of the row's second tap column
