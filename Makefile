@@ -35,7 +35,7 @@ WORKERS ?=
 	lef-files extract-files characterise-files liberty-files verilog-files datasheet-files signoff signoff-run \
 	pending check pytest commit-views env-check clean unit-ratio platform platform-files row-block row-block-files \
 	first-block first-block-files first-release pin-access drive drive-files dual-path-study dual-path-files dp-search \
-	dp-search-files row-block-netlist
+	dp-search-files row-block-netlist buffer-sweep buffer-sweep-files
 
 all: views
 
@@ -79,6 +79,10 @@ dual-path-study: venv
 dp-search: venv
 	$(STAGE) dp_search $(MAKE) --no-print-directory dp-search-files
 
+# the paper bench over load and input edge, outside check
+buffer-sweep: venv
+	$(STAGE) buffer_sweep $(MAKE) --no-print-directory buffer-sweep-files
+
 liberty: characterise lef
 	$(STAGE) liberty $(MAKE) --no-print-directory liberty-files
 
@@ -105,6 +109,7 @@ characterise-files: build/characterise/done
 drive-files: build/studies/drive/done
 dual-path-files: build/studies/dual_path/done
 dp-search-files: build/studies/dp_search/done
+buffer-sweep-files: build/studies/buffer_sweep/done
 liberty-files: build/views/lib/done
 verilog-files: build/views/verilog/tehvrow.v
 datasheet-files: build/views/datasheets/done
@@ -155,6 +160,13 @@ build/studies/dp_search/done: build/extracted/tehvrow_buf_dp.spice build/gds/teh
 		tehvrow/gate_poly.py tehvrow/studies/dual_path.py tehvrow/studies/dp_search.py
 	rm -rf build/studies/dp_search
 	$(PY) -m tehvrow.studies.dp_search $(if $(WORKERS),--workers $(WORKERS))
+	touch $@
+
+# three ngspice runs at a time unless WORKERS says otherwise
+build/studies/buffer_sweep/done: $(EXTRACTED) $(CORNERS) tehvrow/spice.py tehvrow/netlist.py tehvrow/dead_time.py \
+		tehvrow/command_bench.py tehvrow/paper_bench.py tehvrow/studies/buffer_sweep.py
+	rm -rf build/studies/buffer_sweep
+	$(PY) -m tehvrow.studies.buffer_sweep $(if $(WORKERS),--workers $(WORKERS))
 	touch $@
 
 build/views/lib/done: build/characterise/done $(LEFS) $(SOURCES) $(CORNERS) tehvrow/liberty.py signoff/tehvrow_first.toml

@@ -17,6 +17,12 @@ PORT_NODES = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
 # one cycle of the run, in which every figure is taken
 CYCLE = (dead_time.CYCLE_START, dead_time.CYCLE_STOP)
 
+# the paper's stimulus, and the input's delay before its first edge
+PERIOD = 10e-9
+EDGE = 0.5e-9
+LOAD = 1e-12
+DELAY = 2e-9
+
 ERRORS = (MeasurementError, NetlistError, spice.SpiceError, corner_table.CornerError)
 
 
@@ -80,16 +86,64 @@ def rewrite(text, cell, elements, nodes, extra):
     return "\n".join(lines) + "\n"
 
 
-def paper_circuit(cell, ports, port_nodes=PORT_NODES):
-    """Input, cell and load of the paper's bench: 100 MHz with 0.5 ns input edges into 1 pF."""
+@dataclass(frozen=True)
+class Stimulus:
+    """Input period and edges and the output load of a paper bench, in s and F."""
+    period: float = PERIOD
+    edge: float = EDGE
+    load: float = LOAD
+
+    @property
+    def cycle(self):
+        """The third input cycle, in which every figure is taken."""
+        scale = self.period / PERIOD
+        return CYCLE[0] * scale, CYCLE[1] * scale
+
+    @property
+    def rising(self):
+        """Start of the input's rising edge in the cycle."""
+        return self.cycle[0] + DELAY
+
+    @property
+    def falling(self):
+        """Start of the input's falling edge in the cycle."""
+        return self.rising + self.period / 2
+
+    @property
+    def stop(self):
+        """End of the run, where the input's next rising edge starts."""
+        return self.cycle[1] + DELAY
+
+    def words(self):
+        return (f"{1e-6 / self.period:g} MHz with {self.edge * 1e9:g} ns input edges into "
+                f"{self.load * 1e12:g} pF")
+
+    def check(self):
+        for name, value in (("period", self.period), ("edge", self.edge), ("load", self.load)):
+            if not math.isfinite(value) or value <= 0:
+                raise BenchError(f"a {name} of {value:g}; it must be positive")
+        if self.edge > self.period / 2:
+            raise BenchError(f"edges of {self.edge * 1e9:g} ns don't fit in half of a {self.period * 1e9:g} ns period")
+
+
+PAPER = Stimulus()
+
+
+def paper_circuit(cell, ports, port_nodes=PORT_NODES, stimulus=PAPER):
+    """Input, cell and load of the paper's bench."""
     missing = [port for port in ports if port not in port_nodes]
     if missing:
         raise BenchError(f".subckt {cell} has the port {missing[0]}, which the bench does not drive")
+    stimulus.check()
+
+    # ngspice takes a pulse width of 0 as none given and then holds the input high to the end of the run, so an
+    # input made of its edges alone gets a plateau of 1 fs
+    width = "{period/2-edge}" if stimulus.edge < stimulus.period / 2 else "1f"
     return [
-        ".param period=10n edge=0.5n",
-        "Vinput a 0 PULSE(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})",
+        f".param period={stimulus.period * 1e9:g}n edge={stimulus.edge * 1e9:g}n",
+        f"Vinput a 0 PULSE(0 {{vdd}} {DELAY * 1e9:g}n {{edge}} {{edge}} {width} {{period}})",
         f"Xdut {' '.join(port_nodes[port] for port in ports)} {cell}",
-        "Cload y 0 1p",
+        f"Cload y 0 {stimulus.load * 1e12:g}p",
     ]
 
 

@@ -1,8 +1,10 @@
 """Supply power, delays, power-delay product and overlap charge of a buffer on the paper's bench, the stimulus of
-benches/dead_time.sp (100 MHz, 0.5 ns input edges, 1 pF), and of the kit's sg13g2_buf_16 on the same bench.
+benches/dead_time.sp (100 MHz, 0.5 ns input edges, 1 pF), and of the kit's sg13g2_buf_16 on the same bench. The
+buffer sweep runs the same bench at other loads, edges and periods.
 
-Power is the supply's average over the third input cycle, 20 ns to 30 ns, and the delays are the 50 % delays of
-that cycle. The power-delay product takes the mean of the two delays.
+Power is the supply's average over the third input cycle, 20 ns to 30 ns at 100 MHz, and the delays are the 50 %
+delays of the two input edges of that cycle. Each output crossing is sought in the half period that starts with
+its input edge. The power-delay product takes the mean of the two delays.
 
 The overlap charge is the charge that flows through the output stage in one cycle while both output devices are
 on. It is the integral of the smaller of the two output drain currents over the time in which the PMOS output gate
@@ -34,8 +36,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tehvrow import command_bench, dead_time, spice
-from tehvrow.command_bench import CYCLE, PORT_NODES, THICK_OXIDE, BenchError, average_power, base, fresh_names
-from tehvrow.dead_time import MeasurementError, column, covers
+from tehvrow.command_bench import PAPER, PORT_NODES, THICK_OXIDE, BenchError, average_power, base, fresh_names
+from tehvrow.dead_time import MeasurementError, column, covers, crossing
 from tehvrow.netlist import read_subckt
 
 KINDS = THICK_OXIDE | {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -193,13 +195,38 @@ def overlap_charge(table, vdd, vtn, vtp, start, stop, pmos_gate, nmos_gate):
     return charge
 
 
-def measure(folder, prefix, vdd, bench):
+def delays(table, vdd, stimulus=PAPER):
+    """50 % delay from A to Y in the cycle, rising and falling, in s. Each crossing is sought from the start of its
+    input edge to the start of the next, so a slow edge may give a negative delay."""
+    time_scale = column(table, "time")
+    covers(time_scale, stimulus.cycle[0], stimulus.stop)
+    a, y = column(table, "v(a)"), column(table, "v(y)")
+    found = []
+    for direction, start, stop in (("rise", stimulus.rising, stimulus.falling),
+                                   ("fall", stimulus.falling, stimulus.stop)):
+        edge = crossing(time_scale, a, vdd / 2, direction, start, stop, "A")
+        found.append(crossing(time_scale, y, vdd / 2, direction, start, stop, "Y") - edge)
+    return tuple(found)
+
+
+def swing(table, stimulus=PAPER):
+    """The highest Y in the half period from the start of the input's rising edge, and the lowest Y in the half
+    period from the start of its falling edge, in V."""
+    time_scale = column(table, "time")
+    covers(time_scale, stimulus.cycle[0], stimulus.stop)
+    y = column(table, "v(y)")
+    high = [value for moment, value in zip(time_scale, y) if stimulus.rising <= moment <= stimulus.falling]
+    low = [value for moment, value in zip(time_scale, y) if stimulus.falling <= moment <= stimulus.stop]
+    return max(high), min(low)
+
+
+def measure(folder, prefix, vdd, bench, stimulus=PAPER):
     """Every figure of one cell's run, in the units of its name."""
     folder = Path(folder)
     vtn, vtp = dead_time.thresholds(dead_time.read_table(folder / f"{prefix}_thresholds.txt"), vdd)
     wave = dead_time.read_table(folder / f"{prefix}_wave.txt")
-    start, stop = CYCLE
-    delay_rise, delay_fall = dead_time.delays(wave, vdd, start, stop, {"a": "v(a)", "y": "v(y)"})
+    start, stop = stimulus.cycle
+    delay_rise, delay_fall = delays(wave, vdd, stimulus)
     power = average_power(wave, vdd, start, stop)
     charge = overlap_charge(wave, vdd, vtn, vtp, start, stop, bench.gate_column("pmos"), bench.gate_column("nmos"))
     return {
@@ -255,40 +282,56 @@ class Job:
     header: Path
     vdd: float
 
+    @property
+    def name(self):
+        return self.prefix or "cell"
+
+
+def cell_job(cell, netlist, header, vdd):
+    """A tehvrow cell on its netlist, planned before any run so that a missing device or net costs none."""
+    netlist, header = command_bench.inputs(netlist, header)
+    return Job("", plan(netlist.read_text(), cell), header, vdd)
+
+
+def kit_job(kit_cell, header, vdd, folder, library=None):
+    """The kit's cell from its standard-cell netlist, with the run's header at its own supply in folder."""
+    text = kit_subckt(library or spice.kit_root() / KIT_LIBRARY, kit_cell)
+    path = Path(folder) / "kit_header.spice"
+    path.write_text(kit_header(header, vdd))
+    return Job("kit", plan(text, kit_cell, KIT_OUTPUT, KIT_PORT_NODES), path.resolve(), vdd)
+
+
+def simulate(job, folder, environment, stimulus=PAPER):
+    """Run the deck of one job in folder, which holds the kit's .spiceinit; its CPU and wall seconds."""
+    folder = Path(folder)
+    cells = folder / f"{job.name}_cells.spice"
+    cells.write_text(job.bench.text)
+    circuit = command_bench.paper_circuit(job.bench.cell, job.bench.ports, job.bench.port_nodes, stimulus)
+    title = f"paper bench of {job.bench.cell} at {job.vdd:g} V, {stimulus.words()}"
+    path = folder / f"{job.name}.sp"
+    path.write_text(deck(job.bench, title, job.header, cells.name, circuit, job.name,
+                         stop=f"{stimulus.stop * 1e9:.6g}n"))
+    started = time.monotonic()
+    _, cpu = spice.run(path, folder, environment)
+    return cpu, time.monotonic() - started
+
 
 def run(cell, netlist, header, folder, vdd, kit_cell=None, kit_vdd=None, kit_library=None):
     """Every figure of one corner for the cell and, with kit_cell, for the kit's cell; the report and the decks
     go to folder."""
-    netlist, header = command_bench.inputs(netlist, header)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-
-    # every netlist is planned before the first run, so a missing device or net costs no simulation
-    jobs = [Job("", plan(netlist.read_text(), cell), header, vdd)]
+    jobs = [cell_job(cell, netlist, header, vdd)]
     if kit_cell:
-        text = kit_subckt(kit_library or spice.kit_root() / KIT_LIBRARY, kit_cell)
-        path = folder / "kit_header.spice"
-        path.write_text(kit_header(header, kit_vdd))
-        jobs.append(Job("kit", plan(text, kit_cell, KIT_OUTPUT, KIT_PORT_NODES), path.resolve(), kit_vdd))
+        jobs.append(kit_job(kit_cell, jobs[0].header, kit_vdd, folder, kit_library))
 
     folder = spice.prepare(folder)
     environment = spice.environment()
-    seconds = []
-    for each in jobs:
-        name = each.prefix or "cell"
-        cells = folder / f"{name}_cells.spice"
-        cells.write_text(each.bench.text)
-        circuit = command_bench.paper_circuit(each.bench.cell, each.bench.ports, each.bench.port_nodes)
-        title = f"paper bench of {each.bench.cell} at {each.vdd:g} V, 100 MHz with 0.5 ns input edges into 1 pF"
-        path = folder / f"{name}.sp"
-        path.write_text(deck(each.bench, title, each.header, cells.name, circuit, name))
-        started = time.monotonic()
-        _, cpu = spice.run(path, folder, environment)
-        seconds.append((cpu, time.monotonic() - started))
+    seconds = [simulate(each, folder, environment) for each in jobs]
 
     figures, lines = {}, []
     for each, (cpu, wall) in zip(jobs, seconds):
-        found, (vtn, vtp) = measure(folder, each.prefix or "cell", each.vdd, each.bench)
+        found, (vtn, vtp) = measure(folder, each.name, each.vdd, each.bench)
         figures |= {(f"{each.prefix}_{key}" if each.prefix else key): value for key, value in found.items()}
         bench = each.bench
         lines.append(f"{bench.cell} at {each.vdd:g} V: gates {bench.gates['pmos']} (PMOS) and {bench.gates['nmos']} "
