@@ -267,3 +267,231 @@ the typical and at the slow corner, and 1.65 times at the fast corner. The kit's
 ``sg13g2_buf_16`` at 1.2 V is not a 3.3 V buffer and is not compared with the
 others on these figures. The paper reports its own comparison for a 0.6 um
 process, which is context only and is not compared here.
+
+Sweep over load and input edge
+------------------------------
+
+The buffer sweep runs the paper bench at every combination of five loads
+(0.25, 0.5, 1, 2 and 4 pF) and five input edges (0.1, 0.5, 1, 2 and 5 ns) at
+typ_3p30V_25C. ``tehvrow_buf_tp`` and ``tehvrow_buf_dp`` run on their extracted
+netlists, and ``sg13g2_buf_16`` runs at 1.2 V on the kit's netlist, as above.
+The cells are listed in one tuple, ``CELLS`` in
+``tehvrow/studies/buffer_sweep.py``. A cell listed there without an extracted
+netlist stops the sweep before any simulation. ``make buffer-sweep`` runs the
+sweep outside ``make check``, three ngspice runs at a time, and writes the table
+``buffer_sweep.txt`` and the two figures below to ``build/studies/buffer_sweep``.
+
+Every figure is taken as on the paper bench. Each output crossing is sought from
+the start of its input edge to the start of the next, so a delay must fit in a
+half period. The period is 10 ns. At 5 ns edges the input is a triangle that
+touches each rail for an instant only. ngspice takes a pulse width of zero as
+none given, so such an input is given a plateau of 1 fs.
+
+A point has settled when, in the half period that starts with each input edge,
+the output comes within 10 % of VDD of the far rail. Where any cell misses at a
+point, every cell runs that point again at 20 ns, and then at 40 ns, so the
+buffers are always compared at one period. A point that misses at 40 ns stops the
+sweep. A longer period draws less power for the same energy per cycle, so the
+figures of a lengthened point can be compared between the buffers but not with
+its neighbours. The plots mark such points with an open circle.
+
+The sweep's table is read by ``read_results`` in the same module and by nothing
+else. The reader fails on a missing or repeated point, on a garbled line and on
+a point whose output did not settle. ``tests/test_buffer_sweep.py`` also runs the
+sweep's point of ``tehvrow_buf_tp`` at 1 pF and 0.5 ns and compares each figure
+with that of sign-off's ``paper_bench_tp`` at typ_3p30V_25C, or with one direct
+run of the paper bench where sign-off has not run, within 1 %. An error of a
+factor of 2 would break that, and so would rise and fall swapped, because the
+two delays differ by 5.7 %.
+
+The figures below come from ``make buffer-sweep`` on commit b6af7a7, whose
+report is ``doc/reports/buffer_sweep.txt``. It made 78 runs on three workers in
+1287 s of wall time and 2914 s of CPU time. Its figures of ``tehvrow_buf_tp`` at
+1 pF and 0.5 ns (1.46835 mW, 0.587692 and 0.621257 ns, 0.887581 pJ and
+114.799 fC) are those that the paper bench printed for the same netlist on
+commit 7e89b25, before the sweep was added, to all six digits.
+
+Only the point at 4 pF and 5 ns needed a longer period. At 10 ns the output of
+``tehvrow_buf_dp`` fell only to 0.457 V before the next input edge began, against
+the 0.33 V that settling needs, so all three cells ran that point at 20 ns. Every
+other point settled at 10 ns.
+
+.. figure:: figures/pdp_load.svg
+
+   Power-delay product against load at 0.5 ns input edges.
+
+.. figure:: figures/pdp_edge.svg
+
+   Power-delay product against input edge at 1 pF.
+
+The power-delay product in pJ at every point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (pF)
+     - edge (ns)
+     - period (ns)
+     - ``tehvrow_buf_tp``
+     - ``tehvrow_buf_dp``
+     - ``sg13g2_buf_16`` at 1.2 V
+   * - 0.25
+     - 0.1
+     - 10
+     - 0.269
+     - 0.561
+     - 0.0054
+   * - 0.25
+     - 0.5
+     - 10
+     - 0.317
+     - 0.628
+     - 0.00899
+   * - 0.25
+     - 1
+     - 10
+     - 0.363
+     - 0.707
+     - 0.0118
+   * - 0.25
+     - 2
+     - 10
+     - 0.435
+     - 0.831
+     - 0.0162
+   * - 0.25
+     - 5
+     - 10
+     - 0.601
+     - 1.13
+     - 0.0269
+   * - 0.5
+     - 0.1
+     - 10
+     - 0.42
+     - 0.798
+     - 0.0128
+   * - 0.5
+     - 0.5
+     - 10
+     - 0.487
+     - 0.887
+     - 0.019
+   * - 0.5
+     - 1
+     - 10
+     - 0.55
+     - 0.988
+     - 0.0239
+   * - 0.5
+     - 2
+     - 10
+     - 0.647
+     - 1.15
+     - 0.0311
+   * - 0.5
+     - 5
+     - 10
+     - 0.862
+     - 1.51
+     - 0.0476
+   * - 1
+     - 0.1
+     - 10
+     - 0.782
+     - 1.32
+     - 0.0358
+   * - 1
+     - 0.5
+     - 10
+     - 0.888
+     - 1.45
+     - 0.0475
+   * - 1
+     - 1
+     - 10
+     - 0.986
+     - 1.6
+     - 0.0562
+   * - 1
+     - 2
+     - 10
+     - 1.13
+     - 1.82
+     - 0.0688
+   * - 1
+     - 5
+     - 10
+     - 1.45
+     - 2.32
+     - 0.0965
+   * - 2
+     - 0.1
+     - 10
+     - 1.75
+     - 2.61
+     - 0.115
+   * - 2
+     - 0.5
+     - 10
+     - 1.93
+     - 2.82
+     - 0.138
+   * - 2
+     - 1
+     - 10
+     - 2.1
+     - 3.06
+     - 0.154
+   * - 2
+     - 2
+     - 10
+     - 2.35
+     - 3.41
+     - 0.177
+   * - 2
+     - 5
+     - 10
+     - 2.86
+     - 4.17
+     - 0.227
+   * - 4
+     - 0.1
+     - 10
+     - 4.67
+     - 6.18
+     - 0.407
+   * - 4
+     - 0.5
+     - 10
+     - 5
+     - 6.55
+     - 0.451
+   * - 4
+     - 1
+     - 10
+     - 5.31
+     - 6.97
+     - 0.483
+   * - 4
+     - 2
+     - 10
+     - 5.76
+     - 7.58
+     - 0.528
+   * - 4
+     - 5
+     - 20
+     - 3.33
+     - 4.43
+     - 0.311
+
+The dual-path buffer's product does not fall below the tapered buffer's
+anywhere in the range, along load at any edge or along edge at any load. Its
+ratio to the tapered buffer's falls with load, from 2.08 at 0.25 pF and 0.1 ns
+to 1.31 at 4 pF and 0.5 ns, the least in the range. At 1 pF it falls with the
+edge from 1.69 at 0.1 ns to 1.61 at 5 ns. The overlap charge of
+``tehvrow_buf_dp`` is zero at every point.
+
+The feedback buffer's curves will be added with its layout, as a line in
+``CELLS``, once its extracted netlist exists.

@@ -108,6 +108,11 @@ def test_feedback_buffer_without_netlist_fails_before_any_run(root, tmp_path):
     assert not list((tmp_path / "work").rglob("*.sp"))
 
 
+def test_committed_report_is_complete(root):
+    rows = buffer_sweep.read_results(root / "doc" / "reports" / "buffer_sweep.txt")
+    assert len(rows) == len(buffer_sweep.CELLS) * len(buffer_sweep.LOADS) * len(buffer_sweep.EDGES)
+
+
 def signoff_figures(root):
     """The typical-corner figures of sign-off's paper_bench_tp, or None where sign-off has not run it."""
     log = root.joinpath(*SIGNOFF_LOG)

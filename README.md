@@ -11,7 +11,7 @@ Each cell has one xschem schematic, one KLayout Python layout script and a short
 | `make` | builds the library views: layouts (`build/gds`), LVS netlists (`build/netlist`), LEF (`build/views/lef`), extracted netlists (`build/extracted`), the characterisation, the drive bench of the buffers (`build/studies/drive`), Liberty (`build/views/lib`), Verilog (`build/views/verilog`), datasheets (`build/views/datasheets`) and the flow's platform scripts (`build/views/platform`) |
 | `make check` | the tests: builds every view, places and routes the row block (`build/row_block`) and the first release's block (`build/first_block`), counts the pin access of every cell, runs the dual-path buffer's sizing study (`build/studies/dual_path`), runs `signoff run -v signoff/tehvrow.toml` and `signoff run -v signoff/tehvrow_first.toml --release`, prints `signoff/pending` and the stage times, then runs pytest |
 
-Both commands do their own set-up. The Makefile makes a Python environment in `build/venv` from `$PYTHON_EXE` and installs `klayout==0.30.12` and `pytest==9.2.0` into it, pinned in its own `venv` rule. These are the versions that `pyproject.toml` names as its dependency and its `test` extra, but the rule does not read them from there. The package itself is not installed, and the Makefile puts the repository on `PYTHONPATH`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation and the dual-path buffer's sizing study run one ngspice process for each CPU they may use, and `make WORKERS=2` sets the number. `make dp-search`, outside `make check`, runs the search that chose the dual-path buffer's sizes (about 50 minutes on 6 workers) and writes its report to `build/studies/dp_search`; `doc/reports/dp_search.txt` is the report of the run that chose the drawn sizes.
+Both commands do their own set-up. The Makefile makes a Python environment in `build/venv` from `$PYTHON_EXE` and installs `klayout==0.30.12` and `pytest==9.2.0` into it, pinned in its own `venv` rule. These are the versions that `pyproject.toml` names as its dependency and its `test` extra, but the rule does not read them from there. The package itself is not installed, and the Makefile puts the repository on `PYTHONPATH`. `make commit-views` copies the built views over the committed copies in `views/`, `doc/datasheets/` and `flow/platform/`, which are what the flow and sign-off read. A committed view that differs from the built one fails sign-off's rebuilt check. The characterisation and the dual-path buffer's sizing study run one ngspice process for each CPU they may use, and `make WORKERS=2` sets the number. `make dp-search`, outside `make check`, runs the search that chose the dual-path buffer's sizes (about 50 minutes on 6 workers) and writes its report to `build/studies/dp_search`; `doc/reports/dp_search.txt` is the report of the run that chose the drawn sizes. `make buffer-sweep`, also outside `make check`, runs the paper bench of the buffers over load and input edge on three workers (`make WORKERS=N` sets another number) and writes its table and figures to `build/studies/buffer_sweep`. `doc/reports/buffer_sweep.txt` and `doc/figures/` hold the run that `doc/buffer_comparison.rst` reports.
 
 ## Tools
 
@@ -43,11 +43,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tech/current_density.toml` | the allowed average currents of Metal1, Cont and Via1 |
 | `cells/CELL/` | `CELL.sch`, `CELL.sym`, `layout.py` and `cell.toml` of one cell, and for a buffer `straps.toml`, the conductors that the drive bench judges |
 | `benches/` | ngspice decks: `dead_time.sp`, the dual-path buffer's bench that sign-off and the sizing study run, `unit_ratio.sp` for `make unit-ratio`, and in `review/` the design review's decks with their run scripts |
-| `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, the generator of the row block's netlist and its showcase of neighbours (`showcase.py`, `make row-block-netlist`), stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), the gate-poly bench that reruns that stimulus with the drawn gate bars as poly resistor ladders (`gate_poly.py`), the paper bench of power, delays and overlap charge on the same stimulus (`paper_bench.py`), the parts both share (`command_bench.py`), and `studies/` (the drive bench and its rail model, the dual-path buffer's sizing study and its search) |
+| `tehvrow/` | the Python package: template reader, layout helpers, xschem reader, netlisting, LEF writer and reader, characteriser, Liberty, Verilog and datasheet writers, platform scripts, pin-access count, block reader, the generator of the row block's netlist and its showcase of neighbours (`showcase.py`, `make row-block-netlist`), stage timer, the dead-time measurement that reads the dual-path buffer's bench (`benches/dead_time.sp`), the gate-poly bench that reruns that stimulus with the drawn gate bars as poly resistor ladders (`gate_poly.py`), the paper bench of power, delays and overlap charge on the same stimulus (`paper_bench.py`), the parts both share (`command_bench.py`), and `studies/` (the drive bench and its rail model, the dual-path buffer's sizing study and its search, the buffer sweep) |
 | `views/` | committed LEF abstracts, Liberty files and Verilog models; `views/lib/first` holds the first release's own Liberty files, with its cells alone |
 | `flow/platform/` | what the flow needs from the library: `platform.tcl` and the track, tap and power-grid scripts generated from `tech/template.toml` |
 | `flow/row_block/`, `flow/first_block/` | the structural netlist, SDC and OpenROAD script of the row block and of the first release's block; the row block's netlist is written by `python -m tehvrow.showcase` |
 | `signoff/` | `tehvrow.toml`, `tehvrow_first.toml` (the first release), the locked `tehvrow.limits.toml` and `pending` |
-| `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `gate_poly.rst`, `buffer_comparison.rst`, `releases.rst`, `row_block.rst`, the project's design review, `datasheets/` and `reports/` (the committed report of the sizing search) |
+| `doc/` | `template.rst`, `characterisation.rst`, `dual_path_buffer.rst`, `gate_poly.rst`, `buffer_comparison.rst`, `releases.rst`, `row_block.rst`, the project's design review, `datasheets/`, `reports/` (the committed reports of the sizing search and the buffer sweep) and `figures/` (the buffer sweep's plots) |
 | `tests/` | pytest, with `tests/cases` (inputs written here) and `tests/faults` (planted faults). Files taken from elsewhere will go in `tests/fixtures`, which does not exist yet because there are none |
 | `.ci/run` | the CI job: installs make and patch where the machine lacks them, makes `build/venv`, runs `make check` and prints the stage times |
