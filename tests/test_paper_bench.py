@@ -145,3 +145,41 @@ def test_fresh_names_refuse_a_name_the_netlist_has(cases):
     for name, kind in ((taken_node.upper(), "node"), (taken_element, "element"), ("brand_new", "node")):
         with pytest.raises(BenchError, match=f"already has {name}, which the probes would use"):
             fresh(name, kind)
+
+
+def written_wave(y_points):
+    """A table of the paper's input at 100 MHz with 0.5 ns edges and a Y through the given (ns, V) points."""
+    a_points = [(0, 0), (22, 0), (22.5, VDD), (27, VDD), (27.5, 0), (32, 0)]
+    moments = sorted({moment for moment, _ in a_points + y_points} | {step / 5 for step in range(161)})
+
+    def at(points, moment):
+        for (time_0, value_0), (time_1, value_1) in zip(points, points[1:]):
+            if time_0 <= moment <= time_1:
+                return value_0 + (value_1 - value_0) * (moment - time_0) / (time_1 - time_0)
+        raise AssertionError(f"{moment} ns is outside the written wave")
+
+    return {"time": [moment * NS for moment in moments], "v(a)": [at(a_points, moment) for moment in moments],
+            "v(y)": [at(y_points, moment) for moment in moments]}
+
+
+def test_delays_sought_to_the_next_input_edge():
+    # Y rises through VDD/2 at 23 ns and falls through it at 31 ns, after the cycle's end but before the next edge
+    wave = written_wave([(0, 0), (22.5, 0), (23.5, VDD), (30.5, VDD), (31.5, 0), (32, 0)])
+    rise, fall = paper_bench.delays(wave, VDD)
+    assert rise / NS == pytest.approx(0.75) and fall / NS == pytest.approx(3.75)
+
+    # a Y that rises through VDD/2 before A does gives a negative delay
+    wave = written_wave([(0, 0), (22.05, 0), (22.15, VDD), (27.5, VDD), (28.5, 0), (32, 0)])
+    rise, fall = paper_bench.delays(wave, VDD)
+    assert rise / NS == pytest.approx(-0.15) and fall / NS == pytest.approx(0.75)
+
+    wave = written_wave([(0, 0), (22.5, 0), (23.5, VDD), (32, VDD)])
+    with pytest.raises(dead_time.MeasurementError, match="Y never falls through 1.65 V between 27 ns and 32 ns"):
+        paper_bench.delays(wave, VDD)
+
+
+def test_swing_of_each_half_period():
+    # the 3.2 V overshoot after the falling edge starts and the 0 V before the rising edge lie outside the halves
+    wave = written_wave([(0, 0), (22, 0), (24, 3.0), (27, 3.0), (27.4, 3.2), (29, 0.2), (32, 0.2)])
+    high, low = paper_bench.swing(wave)
+    assert high == pytest.approx(3.0) and low == pytest.approx(0.2)
