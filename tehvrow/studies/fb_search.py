@@ -269,7 +269,7 @@ def search(evaluate, drawn, seed, count, least, corners):
 def measure(folder, vdd, bench, window=command_bench.CYCLE):
     """Dead times, delays, power and overlap charge of one run of the paper bench's deck."""
     folder = Path(folder)
-    found, (vtn, vtp) = paper_bench.measure(folder, "cell", vdd, bench, window)
+    found, (vtn, vtp) = paper_bench.measure(folder, "cell", vdd, bench, window=window)
     wave = dead_time.read_table(folder / "cell_wave.txt")
     nets = {"a": "v(a)", "y": "v(y)", "n2": bench.gate_column("pmos"), "n3": bench.gate_column("nmos")}
     rise, fall = dead_time.dead_times(wave, vdd, vtn, vtp, *window, nets)
