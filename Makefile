@@ -11,8 +11,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAGE := $(PY) -m tehvrow.stage
 
-LOGIC := tehvrow_inv_x1 tehvrow_inv_x2 tehvrow_inv_x4 tehvrow_inv_x8 tehvrow_buf_tp tehvrow_buf_dp tehvrow_tiehi \
-	tehvrow_tielo
+LOGIC := tehvrow_inv_x1 tehvrow_inv_x2 tehvrow_inv_x4 tehvrow_inv_x8 tehvrow_buf_tp tehvrow_buf_dp tehvrow_buf_fb \
+	tehvrow_tiehi tehvrow_tielo
 DRAWN := $(LOGIC) tehvrow_tap tehvrow_fill_x1 tehvrow_fill_x2 tehvrow_fill_x4
 GDS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(DRAWN:%=build/netlist/%.spice)
