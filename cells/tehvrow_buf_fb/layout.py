@@ -22,19 +22,21 @@ FINGERS = {
     "M2": 27,
 }
 
-# the core's devices left to right in each band: name, gate, and the two nets of its columns;
-# x and y are the inner nodes of the NAND's NMOS pair and the NOR's PMOS pair
+# the core's devices left to right in each band: entry of FINGERS, gate, and the two nets of its
+# columns; x and y are the inner nodes of the NAND's NMOS pair and the NOR's PMOS pair
 TOP = [
     ("MNORP2", "F2", "N3", "y"),
     ("MNORP1", "N1", "y", "VDD"),
     ("MNANDP1", "N1", "VDD", "N2"),
     ("MNANDP3", "F3", "N2", "VDD"),
+    ("FB2", "N2", "VDD", "F2"),
 ]
 BOTTOM = [
     ("MNORN2", "F2", "N3", "VSS"),
     ("MNORN1", "N1", "VSS", "N3"),
     ("MNANDN1", "N1", "VSS", "x"),
     ("MNANDN3", "F3", "x", "N2"),
+    ("FB2", "N2", "VSS", "F2"),
 ]
 
 GRID = 0.005
@@ -129,8 +131,7 @@ def build(t):
     x_core = x_input + span(inv1 + inv2) + space
     _, _, _, top_end = plan_band(probe, TOP, x_core)
     _, _, _, bottom_end = plan_band(probe, BOTTOM, x_core)
-    x_fb2 = max(top_end, bottom_end) + space
-    x_fb3 = x_fb2 + span(1) + space
+    x_fb3 = max(top_end, bottom_end) + space
     ties = [0.0, x_fb3 + span(1) + space]
     x_output = ties[1] + tie + space
     ties.append(x_output + span(FINGERS["M1"]) + space)
@@ -412,22 +413,31 @@ def build(t):
         raise ValueError(f"{NAME}: the F3 feed misses the F3 bar")
     label("F3", f3_feed[0] + land, (f3_feed[1] + f3_feed[3]) / 2)
 
-    # feedback inverters: FB2 with F2 on its left, FB3 with F3 on its left, each drain across the gap;
-    # N2 reaches FB2's gate from below and N3 reaches FB3's from above, so no Metal2 crosses
-    gates = {}
-    drains = {}
-    for name, origin, drain in (("FB2", margin + x_fb2, "F2"), ("FB3", margin + x_fb3, "F3")):
-        cell.nmos(origin, t.wn, 1)
-        cell.pmos(origin, t.wp, 1)
-        left, right = cell.gate(origin, 0)
-        cell.box("GatPoly", left, n_high, right, p_low)
-        drains[drain] = col(origin, 0)
-        full(col(origin, 0))
-        to_rail(col(origin, 1), "top")
-        to_rail(col(origin, 1), "bottom")
-        gates[name] = (left + right) / 2
-    _, fb2_via = gate_contact(gates["FB2"], lower[0], "right")
-    _, fb3_via = gate_contact(gates["FB3"], high_feed, "right")
+    # FB2 ends the core with F2 on its right, across the gap at the upper level, and takes N2 from
+    # below on a contact left of it
+    f2_top, f2_bottom = columns("top", "F2"), columns("bottom", "F2")
+    stub(f2_top[0], "top")
+    cell.box("Metal1", f2_bottom[0] - strap, n_high, f2_bottom[0] + strap, upper[1])
+    cell.box("Metal1", min(f2_top + f2_bottom) - strap, upper[0], max(f2_top + f2_bottom) + strap, upper[1])
+    drains = {"F2": f2_top[0]}
+    fb2_low, fb2_high = bottom_hulls["N2"]
+    fb2_x = snap(min((fb2_low + fb2_high) / 2, min(f2_bottom) - strap - r["M1.b"] - endcap - half_cut))
+    if fb2_x - poly_half < fb2_low - 1e-9:
+        raise ValueError(f"{NAME}: FB2's gate contact does not fit beside its F2 column")
+    _, fb2_via = gate_contact(fb2_x, lower[0], "left")
+
+    # FB3 with F3 on its left, across the gap, and N3 from above on a contact right of it
+    origin = margin + x_fb3
+    cell.nmos(origin, t.wn, 1)
+    cell.pmos(origin, t.wp, 1)
+    left, right = cell.gate(origin, 0)
+    cell.box("GatPoly", left, n_high, right, p_low)
+    drains["F3"] = col(origin, 0)
+    full(col(origin, 0))
+    to_rail(col(origin, 1), "top")
+    to_rail(col(origin, 1), "bottom")
+    fb3_gate = (left + right) / 2
+    _, fb3_via = gate_contact(fb3_gate, high_feed, "right")
 
     # F2 and F3 on Metal2
     column_via(drains["F2"], M2_F2)
@@ -448,7 +458,7 @@ def build(t):
     n3_poly = (bar[0], snap(split - r["Gat.b"] / 2))
     n2_poly = (snap(split + r["Gat.b"] / 2), bar[1])
     poly_left = min(n2_tie[0], n3_tie[0]) + endcap - r["Cnt.d"]
-    if poly_left - gates["FB3"] - t.gate_length / 2 < r["Gat.b"] - 1e-9:
+    if poly_left - fb3_gate - t.gate_length / 2 < r["Gat.b"] - 1e-9:
         raise ValueError(f"{NAME}: FB3's gate comes too near the output bars")
     cell.box("GatPoly", poly_left, n2_poly[0], output_gates[-1][1], n2_poly[1])
     cell.box("GatPoly", poly_left, n3_poly[0], output_gates[-1][1], n3_poly[1])
