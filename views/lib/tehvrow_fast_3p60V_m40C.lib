@@ -103,6 +103,18 @@ library (tehvrow_fast_3p60V_m40C) {
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
     index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
+  lu_table_template (tehvrow_buf_fb_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_fb_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -848,6 +860,123 @@ library (tehvrow_fast_3p60V_m40C) {
             "3.94301, 4.08762, 4.24062, 4.31701, 4.39207", \
             "4.3052, 4.44762, 4.59544, 4.66992, 4.77338", \
             "5.20707, 5.34449, 5.48305, 5.57028, 5.63306" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_fb) {
+    area : 229.824;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.0994122;
+    leakage_power () {
+      when : "!A";
+      value : 0.137727;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.061097;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00613821;
+      rise_capacitance : 0.00613914;
+      rise_capacitance_range (0.00604808, 0.00619433);
+      fall_capacitance : 0.00613728;
+      fall_capacitance_range (0.00594414, 0.00627003);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.0027;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.435534, 0.49307, 0.579802, 0.690136, 1.06524", \
+            "0.453618, 0.511157, 0.597918, 0.709332, 1.0886", \
+            "0.516527, 0.574062, 0.660816, 0.7722, 1.15195", \
+            "0.60517, 0.6627, 0.749416, 0.860631, 1.24298", \
+            "0.707965, 0.765439, 0.852114, 0.963212, 1.34267" \
+          );
+        }
+        rise_transition (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0290639, 0.0658418, 0.139054, 0.259841, 0.761599", \
+            "0.0290629, 0.0658379, 0.139111, 0.2603, 0.761988", \
+            "0.0290663, 0.0658552, 0.138977, 0.260262, 0.762579", \
+            "0.0290732, 0.0658793, 0.139154, 0.260041, 0.762606", \
+            "0.029094, 0.0659549, 0.139188, 0.260371, 0.762592" \
+          );
+        }
+        cell_fall (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.417352, 0.476517, 0.574072, 0.708061, 1.19494", \
+            "0.443572, 0.502762, 0.600466, 0.735433, 1.22657", \
+            "0.525651, 0.584855, 0.682541, 0.817379, 1.30961", \
+            "0.660491, 0.719641, 0.817299, 0.952076, 1.44837", \
+            "0.869942, 0.929013, 1.0266, 1.16136, 1.6528" \
+          );
+        }
+        fall_transition (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0303851, 0.0672274, 0.151426, 0.298995, 0.919747", \
+            "0.0303879, 0.0672232, 0.151405, 0.299332, 0.92007", \
+            "0.0303866, 0.0672296, 0.151414, 0.299312, 0.920506", \
+            "0.0304001, 0.0672845, 0.151513, 0.299257, 0.920258", \
+            "0.0304489, 0.0674087, 0.15159, 0.299424, 0.920576" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_fb_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "2.58291, 2.63329, 2.696, 2.74187, 2.77992", \
+            "2.5884, 2.63905, 2.69852, 2.74993, 2.8206", \
+            "2.67649, 2.727, 2.78554, 2.83097, 2.97216", \
+            "2.94247, 2.99214, 3.05071, 3.09722, 3.24576", \
+            "3.60569, 3.65328, 3.70951, 3.76405, 3.91248" \
+          );
+        }
+        fall_power (tehvrow_buf_fb_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "2.44384, 2.56935, 2.71295, 2.79873, 2.86512", \
+            "2.44949, 2.57486, 2.71914, 2.80972, 2.8507", \
+            "2.53847, 2.66341, 2.8067, 2.89763, 2.97291", \
+            "2.81227, 2.9354, 3.07708, 3.16678, 3.32899", \
+            "3.48934, 3.60813, 3.74375, 3.82982, 3.91097" \
           );
         }
       }

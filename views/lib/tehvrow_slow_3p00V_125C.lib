@@ -103,6 +103,18 @@ library (tehvrow_slow_3p00V_125C) {
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
     index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
+  lu_table_template (tehvrow_buf_fb_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_fb_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -848,6 +860,123 @@ library (tehvrow_slow_3p00V_125C) {
             "2.3573, 2.44827, 2.54349, 2.59058, 2.63677", \
             "2.42187, 2.51213, 2.60681, 2.65341, 2.68966", \
             "2.61021, 2.69852, 2.79088, 2.8408, 2.88715" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_fb) {
+    area : 229.824;
+    cell_footprint : "buf";
+    cell_leakage_power : 2.99884;
+    leakage_power () {
+      when : "!A";
+      value : 3.87024;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 2.12745;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00564322;
+      rise_capacitance : 0.00564267;
+      rise_capacitance_range (0.00556973, 0.00566807);
+      fall_capacitance : 0.00564377;
+      fall_capacitance_range (0.0055782, 0.00566213);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.0027;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.880064, 0.998248, 1.18166, 1.42181, 2.25754", \
+            "0.901042, 1.01926, 1.20276, 1.44332, 2.28097", \
+            "0.992378, 1.11059, 1.2941, 1.53476, 2.37547", \
+            "1.15296, 1.2712, 1.4547, 1.69536, 2.53561", \
+            "1.38903, 1.5072, 1.6907, 1.93132, 2.77098" \
+          );
+        }
+        rise_transition (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0618917, 0.138448, 0.300376, 0.575415, 1.72034", \
+            "0.0618939, 0.138446, 0.300365, 0.575637, 1.72052", \
+            "0.0618947, 0.138449, 0.300377, 0.575582, 1.72064", \
+            "0.0619113, 0.138478, 0.300396, 0.575499, 1.72082", \
+            "0.0619528, 0.138582, 0.300475, 0.575656, 1.72067" \
+          );
+        }
+        cell_fall (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.875403, 0.993449, 1.18388, 1.43885, 2.33971", \
+            "0.899554, 1.01762, 1.20822, 1.46352, 2.36588", \
+            "0.993138, 1.1112, 1.30183, 1.55728, 2.4626", \
+            "1.15232, 1.27037, 1.46099, 1.71643, 2.62212", \
+            "1.38681, 1.50475, 1.6953, 1.95074, 2.85591" \
+          );
+        }
+        fall_transition (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0685525, 0.141171, 0.305603, 0.587298, 1.76155", \
+            "0.068553, 0.14117, 0.305649, 0.587469, 1.76177", \
+            "0.0685536, 0.141173, 0.305642, 0.587453, 1.76176", \
+            "0.0685609, 0.141204, 0.305678, 0.587461, 1.76187", \
+            "0.0685955, 0.14132, 0.305796, 0.587517, 1.76204" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_fb_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "1.65982, 1.69445, 1.73552, 1.75862, 1.77507", \
+            "1.65808, 1.6925, 1.73297, 1.75565, 1.77657", \
+            "1.66948, 1.70327, 1.74344, 1.76681, 1.78107", \
+            "1.7225, 1.75556, 1.79516, 1.81859, 1.84767", \
+            "1.86676, 1.89898, 1.93789, 1.96222, 1.98836" \
+          );
+        }
+        fall_power (tehvrow_buf_fb_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "1.5762, 1.65534, 1.74812, 1.79951, 1.83676", \
+            "1.57491, 1.65382, 1.74709, 1.79813, 1.83576", \
+            "1.58513, 1.66367, 1.75675, 1.80871, 1.84072", \
+            "1.63693, 1.7147, 1.80706, 1.85812, 1.89776", \
+            "1.78279, 1.85912, 1.94963, 2.00304, 2.05421" \
           );
         }
       }

@@ -103,6 +103,18 @@ library (tehvrow_typ_3p30V_25C) {
     index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
     index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
   }
+  lu_table_template (tehvrow_buf_fb_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+  }
+  power_lut_template (tehvrow_buf_fb_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+    index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+  }
   cell (tehvrow_inv_x1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -848,6 +860,123 @@ library (tehvrow_typ_3p30V_25C) {
             "3.02239, 3.13865, 3.25755, 3.31855, 3.37775", \
             "3.18163, 3.29656, 3.41504, 3.48325, 3.55981", \
             "3.61172, 3.72266, 3.83605, 3.90519, 3.99079" \
+          );
+        }
+      }
+    }
+  }
+  cell (tehvrow_buf_fb) {
+    area : 229.824;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.0231676;
+    leakage_power () {
+      when : "!A";
+      value : 0.0271563;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0191789;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00586952;
+      rise_capacitance : 0.00586879;
+      rise_capacitance_range (0.00577691, 0.00589515);
+      fall_capacitance : 0.00587024;
+      fall_capacitance_range (0.00574536, 0.00590403);
+      max_transition : 3.2;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 5.4;
+      min_capacitance : 0.0027;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.59084, 0.669016, 0.789528, 0.945979, 1.4867", \
+            "0.610075, 0.688258, 0.808835, 0.965991, 1.51028", \
+            "0.684425, 0.762632, 0.88321, 1.04039, 1.58776", \
+            "0.795307, 0.873488, 0.99402, 1.15115, 1.69857", \
+            "0.937848, 1.01598, 1.13649, 1.29357, 1.84019" \
+          );
+        }
+        rise_transition (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0398625, 0.0908941, 0.196001, 0.372349, 1.10549", \
+            "0.0398644, 0.0908793, 0.195999, 0.372607, 1.10576", \
+            "0.0398704, 0.0909028, 0.196018, 0.372651, 1.10604", \
+            "0.0398723, 0.0909086, 0.196059, 0.372606, 1.10595", \
+            "0.0399141, 0.0910109, 0.196135, 0.372702, 1.10621" \
+          );
+        }
+        cell_fall (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.577393, 0.657279, 0.787366, 0.963301, 1.59293", \
+            "0.602924, 0.682838, 0.813081, 0.98959, 1.62198", \
+            "0.692167, 0.772103, 0.902361, 1.07905, 1.71498", \
+            "0.839926, 0.919793, 1.05001, 1.22663, 1.86272", \
+            "1.07095, 1.15072, 1.28088, 1.45745, 2.09256" \
+          );
+        }
+        fall_transition (tehvrow_buf_fb_delay) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "0.0435369, 0.0927887, 0.204341, 0.397163, 1.20566", \
+            "0.0435377, 0.0927877, 0.204368, 0.397456, 1.20584", \
+            "0.0435338, 0.0927983, 0.204348, 0.397312, 1.20622", \
+            "0.0435431, 0.0928344, 0.204378, 0.397361, 1.20629", \
+            "0.0435944, 0.0929642, 0.204521, 0.397512, 1.20608" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (tehvrow_buf_fb_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "2.07406, 2.11355, 2.16454, 2.19757, 2.22321", \
+            "2.07327, 2.11302, 2.16397, 2.19691, 2.22783", \
+            "2.108, 2.14771, 2.19803, 2.2307, 2.29581", \
+            "2.23021, 2.26934, 2.31871, 2.35141, 2.38194", \
+            "2.54665, 2.5843, 2.63191, 2.66772, 2.74296" \
+          );
+        }
+        fall_power (tehvrow_buf_fb_energy) {
+          index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
+          index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
+          values ( \
+            "1.96673, 2.06729, 2.18219, 2.24841, 2.2976", \
+            "1.96596, 2.06638, 2.18233, 2.24756, 2.298", \
+            "2.00018, 2.10046, 2.21655, 2.27965, 2.32009", \
+            "2.12375, 2.22301, 2.33701, 2.40511, 2.45169", \
+            "2.44749, 2.54393, 2.6559, 2.72083, 2.81522" \
           );
         }
       }

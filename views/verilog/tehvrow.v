@@ -81,6 +81,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module tehvrow_buf_fb (A, Y);
+  input A;
+  output Y;
+
+  assign Y = A;
+
+  specify
+    (A => Y) = (0.883, 0.902);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tehvrow_tiehi (Y);
   output Y;
 
