@@ -2,7 +2,8 @@ import pytest
 
 from tehvrow import cells, layout
 
-LOGIC = ["tehvrow_inv_x1", "tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_buf_tp", "tehvrow_buf_dp"]
+LOGIC = ["tehvrow_inv_x1", "tehvrow_inv_x2", "tehvrow_inv_x4", "tehvrow_inv_x8", "tehvrow_buf_tp", "tehvrow_buf_dp",
+         "tehvrow_buf_fb"]
 # fingers and sites of the inverters drawn by Cell.inverter
 DRIVES = {"tehvrow_inv_x2": (2, 5), "tehvrow_inv_x4": (4, 8), "tehvrow_inv_x8": (8, 15)}
 

@@ -536,6 +536,7 @@ def test_real_cells(root, tmp_path, capsys):
     lines = printed.out.splitlines()
     assert "tehvrow_inv_x1: A metal1 2 metal2 1, Y metal1 9 metal2 1" in lines
     assert "tehvrow_buf_dp: A metal1 1 metal2 1, Y metal1 2 metal2 45" in lines
+    assert "tehvrow_buf_fb: A metal1 1 metal2 2, Y metal1 2 metal2 45" in lines
     assert "tehvrow_buf_tp: A metal1 1 metal2 1, Y metal1 2 metal2 42" in lines
     assert "tehvrow_inv_x2: A metal1 1 metal2 1, Y metal1 9 metal2 2" in lines
     assert "tehvrow_inv_x4: A metal1 1 metal2 2, Y metal1 9 metal2 2" in lines
@@ -547,7 +548,8 @@ def test_real_cells(root, tmp_path, capsys):
     assert lines[-2:] == ["smallest Metal1 access: 1 (tehvrow_buf_dp/A)",
                           "smallest Metal2 access: 1 (tehvrow_buf_dp/A)"]
     assert out.read_text().startswith("cell\tpin\tmetal1\tmetal2\ntehvrow_buf_dp\tA\t1\t1\n"
-                                      "tehvrow_buf_dp\tY\t2\t45\ntehvrow_buf_tp\tA\t1\t1\n"
+                                      "tehvrow_buf_dp\tY\t2\t45\ntehvrow_buf_fb\tA\t1\t2\n"
+                                      "tehvrow_buf_fb\tY\t2\t45\ntehvrow_buf_tp\tA\t1\t1\n"
                                       "tehvrow_buf_tp\tY\t2\t42\n")
     assert "tehvrow_inv_x1\tA\t2\t1\ntehvrow_inv_x1\tY\t9\t1\n" in out.read_text()
 
