@@ -68,12 +68,16 @@ def strips(devices):
     return found
 
 
-def plan_band(cell, devices, origin):
-    """Activ origins, fingers (left, right, gate) and columns (centre, net) of one band of the core."""
+def plan_band(cell, devices, origin, floors=None):
+    """Activ origins, fingers (left, right, gate) and columns (centre, net) of one band of the core. A
+    strip that starts with a device named in floors starts no further left than its floor."""
     pitch, space = cell.finger_pitch(), cell.t.rules["Act.b"]
     placed, fingers, columns = [], [], {}
     x = origin
     for strip in strips(devices):
+        x = max(x, (floors or {}).get(strip[0][0], x))
+        if any(name in (floors or {}) for name, _, _, _ in strip[1:]):
+            raise ValueError(f"{NAME}: a device with a floor shares its diffusion with the one before")
         k = 0
         for name, gate, count, nets in strip:
             start = x + k * pitch
@@ -87,6 +91,15 @@ def plan_band(cell, devices, origin):
             k += count
         x += cell.fingers_width(k) + space
     return placed, fingers, sorted(columns.items()), x - space
+
+
+def plan_core(cell, origin):
+    """Both bands of the core. FB2's NMOS keeps the poly space from the NAND's PMOS on F3, so that the
+    F3 bar under its NMOS can reach under that PMOS."""
+    top = plan_band(cell, TOP, origin)
+    gate_offset = cell.gate(0, 0)[0]
+    floors = {"FB2": hulls(top[1])["F3"][1] + cell.t.rules["Gat.b"] - gate_offset}
+    return top, plan_band(cell, BOTTOM, origin, floors)
 
 
 def hulls(fingers):
@@ -129,8 +142,7 @@ def build(t):
     # x plan from the first tie's left edge
     x_input = tie + space
     x_core = x_input + span(inv1 + inv2) + space
-    _, _, _, top_end = plan_band(probe, TOP, x_core)
-    _, _, _, bottom_end = plan_band(probe, BOTTOM, x_core)
+    (_, _, _, top_end), (_, _, _, bottom_end) = plan_core(probe, x_core)
     x_fb3 = max(top_end, bottom_end) + space
     ties = [0.0, x_fb3 + span(1) + space]
     x_output = ties[1] + tie + space
@@ -280,8 +292,9 @@ def build(t):
     cell.via1(*n1_start)
 
     # core devices
-    top_devices, top_fingers, top_columns, _ = plan_band(cell, TOP, margin + x_core)
-    bottom_devices, bottom_fingers, bottom_columns, _ = plan_band(cell, BOTTOM, margin + x_core)
+    top_plan, bottom_plan = plan_core(cell, margin + x_core)
+    top_devices, top_fingers, top_columns, _ = top_plan
+    bottom_devices, bottom_fingers, bottom_columns, _ = bottom_plan
     for name, origin, count in top_devices:
         cell.pmos(origin, t.wp, count)
     for name, origin, count in bottom_devices:
@@ -333,8 +346,8 @@ def build(t):
     # and the top ones rise to Metal2 over the PMOS band
     n3_top, n3_bottom = columns("top", "N3"), columns("bottom", "N3")
     crossing = [xc for xc in n3_top if bottom_net.get(xc) == "N3"]
-    if not crossing:
-        raise ValueError(f"{NAME}: no N3 column of the NOR's PMOS stands over one of its NMOS")
+    if len(crossing) < 2:
+        raise ValueError(f"{NAME}: the F2 feed needs two N3 columns of the NOR's PMOS over N3 columns of its NMOS")
     for xc in crossing:
         full(xc)
     for xc in n3_bottom:
@@ -358,6 +371,8 @@ def build(t):
 
     # N2: the top drains reach the upper bar, the bottom ones rise to it and drop to Metal2
     n2_top, n2_bottom = columns("top", "N2"), columns("bottom", "N2")
+    if len(n2_bottom) < 2:
+        raise ValueError(f"{NAME}: the F3 feed needs two N2 columns of the NAND's NMOS")
     for xc in n2_top:
         stub(xc, "top")
     for xc in n2_bottom:
