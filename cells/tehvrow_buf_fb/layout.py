@@ -16,8 +16,10 @@ FINGERS = {
     "MNORN2": 1,
     "MNORP1": 3,
     "MNORP2": 3,
-    "FB2": 1,
-    "FB3": 1,
+    "MFB2P": 1,
+    "MFB2N": 1,
+    "MFB3P": 1,
+    "MFB3N": 1,
     "M1": 27,
     "M2": 27,
 }
@@ -29,14 +31,14 @@ TOP = [
     ("MNORP1", "N1", "y", "VDD"),
     ("MNANDP1", "N1", "VDD", "N2"),
     ("MNANDP3", "F3", "N2", "VDD"),
-    ("FB2", "N2", "VDD", "F2"),
+    ("MFB2P", "N2", "VDD", "F2"),
 ]
 BOTTOM = [
     ("MNORN2", "F2", "N3", "VSS"),
     ("MNORN1", "N1", "VSS", "N3"),
     ("MNANDN1", "N1", "VSS", "x"),
     ("MNANDN3", "F3", "x", "N2"),
-    ("FB2", "N2", "VSS", "F2"),
+    ("MFB2N", "N2", "VSS", "F2"),
 ]
 
 GRID = 0.005
@@ -98,7 +100,7 @@ def plan_core(cell, origin):
     F3 bar under its NMOS can reach under that PMOS."""
     top = plan_band(cell, TOP, origin)
     gate_offset = cell.gate(0, 0)[0]
-    floors = {"FB2": hulls(top[1])["F3"][1] + cell.t.rules["Gat.b"] - gate_offset}
+    floors = {"MFB2N": hulls(top[1])["F3"][1] + cell.t.rules["Gat.b"] - gate_offset}
     return top, plan_band(cell, BOTTOM, origin, floors)
 
 
@@ -130,21 +132,26 @@ def build(t):
     inv1, inv2 = FINGERS["INV1"], FINGERS["INV2"]
     if FINGERS["M1"] != FINGERS["M2"]:
         raise ValueError(f"{NAME}: the output's drain columns cross the gap, so M1 and M2 need equal fingers")
-    if inv1 != 1 or inv2 < 3 or inv2 % 2 == 0:
-        raise ValueError(f"{NAME}: the input strip is drawn for one INV1 finger and an odd count of INV2")
-    if FINGERS["FB2"] != 1 or FINGERS["FB3"] != 1:
-        raise ValueError(f"{NAME}: the feedback inverters are drawn with one finger each")
+    if inv1 != 1 or inv2 < 3:
+        raise ValueError(f"{NAME}: the input strip is drawn for one INV1 finger and three INV2 fingers or more")
+    fb3 = {"top": FINGERS["MFB3P"], "bottom": FINGERS["MFB3N"]}
 
     probe = Cell(NAME, 1, t)
     pitch, span = probe.finger_pitch(), probe.fingers_width
     tie, space = t.tie_width, r["Act.b"]
+    feed_width = 2 * r["M1.c1"] + 2 * r["Cnt.a"] + r["Cnt.b"] + VIA_GAP + r["V1.a"]
 
     # x plan from the first tie's left edge
     x_input = tie + space
     x_core = x_input + span(inv1 + inv2) + space
     (_, _, _, top_end), (_, _, _, bottom_end) = plan_core(probe, x_core)
     x_fb3 = max(top_end, bottom_end) + space
-    ties = [0.0, x_fb3 + span(1) + space]
+
+    # a drain column of FB3 at its right end stands too near the output bars' feeds in the next tie
+    # column for the least space, so the tie moves right
+    feed_reach = (feed_width - tie) / 2 + r["M1.b"] - space - r["Cnt.c"]
+    beside = feed_reach if any(count % 2 == 0 for count in fb3.values()) else 0.0
+    ties = [0.0, snap(x_fb3 + span(max(fb3.values())) + space + max(0.0, beside))]
     x_output = ties[1] + tie + space
     ties.append(x_output + span(FINGERS["M1"]) + space)
     content = ties[-1] + tie
@@ -154,7 +161,6 @@ def build(t):
 
     # margins as the dual-path buffer has them: pSD beside the end ties' holes, room for the far feeds
     hole = r["pSD.d1"]
-    feed_width = 2 * r["M1.c1"] + 2 * r["Cnt.a"] + r["Cnt.b"] + VIA_GAP + r["V1.a"]
     overhang = r["M1.e"] + feed_width - r["Act.b"] - r["Cnt.c"] - tie
     least = max(t.activ_margin, r["pSD.a"] + hole, overhang + r["M1.b"] / 2)
     cell = Cell(NAME, math.ceil((content + 2 * least) / t.site_width - 1e-9), t)
@@ -250,8 +256,8 @@ def build(t):
     cell.nmos(xa, t.wn, inv1 + inv2)
     cell.pmos(xa, t.wp, inv1 + inv2)
     d1 = col(xa, 0)
-    d2 = [col(xa, j) for j in range(2, inv2 + 2, 2)]
-    for j in range(1, inv2 + 1, 2):
+    d2 = [col(xa, j) for j in range(2, inv1 + inv2 + 1, 2)]
+    for j in range(1, inv1 + inv2 + 1, 2):
         to_rail(col(xa, j), "top")
         to_rail(col(xa, j), "bottom")
     for j in range(inv1 + inv2):
@@ -431,8 +437,10 @@ def build(t):
     # FB2 ends the core with F2 on its right, across the gap at the upper level, and takes N2 from
     # below on a contact left of it
     f2_top, f2_bottom = columns("top", "F2"), columns("bottom", "F2")
-    stub(f2_top[0], "top")
-    cell.box("Metal1", f2_bottom[0] - strap, n_high, f2_bottom[0] + strap, upper[1])
+    for xc in f2_top:
+        stub(xc, "top")
+    for xc in f2_bottom:
+        cell.box("Metal1", xc - strap, n_high, xc + strap, upper[1])
     cell.box("Metal1", min(f2_top + f2_bottom) - strap, upper[0], max(f2_top + f2_bottom) + strap, upper[1])
     drains = {"F2": f2_top[0]}
     fb2_low, fb2_high = bottom_hulls["N2"]
@@ -441,18 +449,36 @@ def build(t):
         raise ValueError(f"{NAME}: FB2's gate contact does not fit beside its F2 column")
     _, fb2_via = gate_contact(fb2_x, lower[0], "left")
 
-    # FB3 with F3 on its left, across the gap, and N3 from above on a contact right of it
+    # FB3 with F3 on its left, across the gap, and N3 from above on a contact right of its first gate;
+    # F3 columns of one band only join the others on the lower level
     origin = margin + x_fb3
-    cell.nmos(origin, t.wn, 1)
-    cell.pmos(origin, t.wp, 1)
-    left, right = cell.gate(origin, 0)
-    cell.box("GatPoly", left, n_high, right, p_low)
-    drains["F3"] = col(origin, 0)
-    full(col(origin, 0))
-    to_rail(col(origin, 1), "top")
-    to_rail(col(origin, 1), "bottom")
-    fb3_gate = (left + right) / 2
+    cell.nmos(origin, t.wn, fb3["bottom"])
+    cell.pmos(origin, t.wp, fb3["top"])
+    fb3_gates = [cell.gate(origin, j) for j in range(max(fb3.values()))]
+    for j, (left, right) in enumerate(fb3_gates):
+        cell.box("GatPoly", left, n_high if j < fb3["bottom"] else bar[0], right, p_low if j < fb3["top"] else bar[1])
+    cell.box("GatPoly", fb3_gates[0][0], bar[0], fb3_gates[-1][1], bar[1])
+    f3_columns = []
+    for j in range(max(fb3.values()) + 1):
+        xc = col(origin, j)
+        inside = [band for band, count in fb3.items() if j <= count]
+        if j % 2:
+            for band in inside:
+                to_rail(xc, band)
+        elif len(inside) == 2:
+            full(xc)
+            f3_columns.append(xc)
+        else:
+            cell.box("Metal1", xc - strap, lower[0], xc + strap, p_low if inside == ["top"] else lower[1])
+            if inside == ["bottom"]:
+                cell.box("Metal1", xc - strap, n_high, xc + strap, lower[1])
+            f3_columns.append(xc)
+    if len(f3_columns) > 1 and fb3["top"] != fb3["bottom"]:
+        cell.box("Metal1", f3_columns[0] - strap, lower[0], f3_columns[-1] + strap, lower[1])
+    drains["F3"] = f3_columns[0]
+    fb3_gate = sum(fb3_gates[0]) / 2
     _, fb3_via = gate_contact(fb3_gate, high_feed, "right")
+    fb3_right = fb3_gates[-1][1]
 
     # F2 and F3 on Metal2
     column_via(drains["F2"], M2_F2)
@@ -473,7 +499,7 @@ def build(t):
     n3_poly = (bar[0], snap(split - r["Gat.b"] / 2))
     n2_poly = (snap(split + r["Gat.b"] / 2), bar[1])
     poly_left = min(n2_tie[0], n3_tie[0]) + endcap - r["Cnt.d"]
-    if poly_left - fb3_gate - t.gate_length / 2 < r["Gat.b"] - 1e-9:
+    if poly_left - fb3_right < r["Gat.b"] - 1e-9:
         raise ValueError(f"{NAME}: FB3's gate comes too near the output bars")
     cell.box("GatPoly", poly_left, n2_poly[0], output_gates[-1][1], n2_poly[1])
     cell.box("GatPoly", poly_left, n3_poly[0], output_gates[-1][1], n3_poly[1])
