@@ -450,7 +450,7 @@ def build(t):
     _, fb2_via = gate_contact(fb2_x, lower[0], "left")
 
     # FB3 with F3 on its left, across the gap, and N3 from above on a contact right of its first gate;
-    # F3 columns of one band only join the others on the lower level
+    # its F3 columns join on the lower level
     origin = margin + x_fb3
     cell.nmos(origin, t.wn, fb3["bottom"])
     cell.pmos(origin, t.wp, fb3["top"])
@@ -473,7 +473,7 @@ def build(t):
             if inside == ["bottom"]:
                 cell.box("Metal1", xc - strap, n_high, xc + strap, lower[1])
             f3_columns.append(xc)
-    if len(f3_columns) > 1 and fb3["top"] != fb3["bottom"]:
+    if len(f3_columns) > 1:
         cell.box("Metal1", f3_columns[0] - strap, lower[0], f3_columns[-1] + strap, lower[1])
     drains["F3"] = f3_columns[0]
     fb3_gate = sum(fb3_gates[0]) / 2
