@@ -24,8 +24,8 @@ FINGERS = {
     "M2": 27,
 }
 
-# the core's devices left to right in each band: entry of FINGERS, gate, and the two nets of its
-# columns; x and y are the inner nodes of the NAND's NMOS pair and the NOR's PMOS pair
+# the core's devices left to right in each band, each with its entry of FINGERS, its gate and the two
+# nets of its columns. x and y are the inner nodes of the NAND's NMOS pair and the NOR's PMOS pair.
 TOP = [
     ("MNORP2", "F2", "N3", "y"),
     ("MNORP1", "N1", "y", "VDD"),
@@ -449,8 +449,8 @@ def build(t):
         raise ValueError(f"{NAME}: FB2's gate contact does not fit beside its F2 column")
     _, fb2_via = gate_contact(fb2_x, lower[0], "left")
 
-    # FB3 with F3 on its left, across the gap, and N3 from above on a contact right of its first gate;
-    # its F3 columns join on the lower level
+    # FB3 with F3 on its left, across the gap, and N3 from above on a contact right of its first gate.
+    # Its F3 columns join on the lower level.
     origin = margin + x_fb3
     cell.nmos(origin, t.wn, fb3["bottom"])
     cell.pmos(origin, t.wp, fb3["top"])
