@@ -52,56 +52,53 @@ M2_Y = 3.1
 M2_N3 = 4.455
 
 
-def strips(devices):
-    """Pieces of diffusion of one band: each a list of (name, gate, fingers, column nets). A device
-    shares its first column with the last one of the device before when their nets allow."""
-    found, last = [], None
-    for name, gate, one, other in devices:
-        count = FINGERS[name]
-        shared = last in (one, other)
-        first = last if shared else one
-        second = other if first == one else one
-        nets = [first if j % 2 == 0 else second for j in range(count + 1)]
-        if shared:
-            found[-1].append((name, gate, count, nets))
-        else:
-            found.append([(name, gate, count, nets)])
-        last = nets[-1]
-    return found
-
-
-def plan_band(cell, devices, origin, floors=None):
-    """Activ origins, fingers (left, right, gate) and columns (centre, net) of one band of the core. A
-    strip that starts with a device named in floors starts no further left than its floor."""
+def plan_band(cell, devices, origin, floors):
+    """Activ origins, fingers (left, right, gate) and columns (centre, net) of one band of the core, and
+    its right end. A device shares its first column with the last one of the device before when their
+    nets allow and its floor, the least x of its Activ, does not move it right."""
     pitch, space = cell.finger_pitch(), cell.t.rules["Act.b"]
     placed, fingers, columns = [], [], {}
-    x = origin
-    for strip in strips(devices):
-        x = max(x, (floors or {}).get(strip[0][0], x))
-        if any(name in (floors or {}) for name, _, _, _ in strip[1:]):
-            raise ValueError(f"{NAME}: a device with a floor shares its diffusion with the one before")
-        k = 0
-        for name, gate, count, nets in strip:
-            start = x + k * pitch
-            placed.append((name, start, count))
-            for j in range(count):
-                left, right = cell.gate(start, j)
-                fingers.append((left, right, gate))
-            for j, net in enumerate(nets):
-                centre = round(sum(cell.column(start, j)) / 2, 6)
-                columns[centre] = net
-            k += count
-        x += cell.fingers_width(k) + space
-    return placed, fingers, sorted(columns.items()), x - space
+    x, k, last = origin, 0, None
+    for name, gate, one, other in devices:
+        count = FINGERS[name]
+        floor = floors.get(name, -math.inf)
+        if k and last in (one, other) and x + k * pitch >= floor - 1e-9:
+            first = last
+        else:
+            if k:
+                x += cell.fingers_width(k) + space
+            x, k, first = max(x, floor), 0, one
+        second = other if first == one else one
+        start = x + k * pitch
+        placed.append((name, start, count))
+        for j in range(count):
+            left, right = cell.gate(start, j)
+            fingers.append((left, right, gate))
+        for j in range(count + 1):
+            columns[round(sum(cell.column(start, j)) / 2, 6)] = first if j % 2 == 0 else second
+        last = first if count % 2 == 0 else second
+        k += count
+    return placed, fingers, sorted(columns.items()), x + cell.fingers_width(k)
 
 
 def plan_core(cell, origin):
-    """Both bands of the core. FB2's NMOS keeps the poly space from the NAND's PMOS on F3, so that the
-    F3 bar under its NMOS can reach under that PMOS."""
-    top = plan_band(cell, TOP, origin)
+    """Both bands of the core. FB2 stands right of every N2 column, so that its F2 columns can join on
+    the upper level, and its NMOS keeps the poly space from the NAND's PMOS on F3, so that the F3 bar
+    under the NAND's NMOS can reach under that PMOS."""
+    r = cell.t.rules
     gate_offset = cell.gate(0, 0)[0]
-    floors = {"MFB2N": hulls(top[1])["F3"][1] + cell.t.rules["Gat.b"] - gate_offset}
-    return top, plan_band(cell, BOTTOM, origin, floors)
+    drain_offset = sum(cell.column(0, 1)) / 2
+    floors = {}
+    for _ in range(3):
+        top = plan_band(cell, TOP, origin, floors)
+        bottom = plan_band(cell, BOTTOM, origin, floors)
+        n2 = max(xc for plan in (top, bottom) for xc, net in plan[2] if net == "N2")
+        f2 = n2 + r["Cnt.a"] + r["M1.b"] - drain_offset
+        wanted = {"MFB2P": f2, "MFB2N": max(f2, hulls(top[1])["F3"][1] + r["Gat.b"] - gate_offset)}
+        if wanted == floors:
+            return top, bottom
+        floors = wanted
+    raise ValueError(f"{NAME}: the place of FB2 does not settle")
 
 
 def hulls(fingers):
