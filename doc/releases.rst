@@ -91,8 +91,6 @@ The rows of ``signoff/pending`` that hold the cut, as the file stands with this 
 
    * - rows
      - reason
-   * - ``tehvrow_buf_fb``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
-     - not drawn yet, the feedback buffer comes after the first release
    * - ``tehvrow_clkbuf_dp``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed
      - not drawn yet, the dual-path clock buffer comes after the first release
    * - ``tehvrow_dff_x1``: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed

@@ -1,8 +1,9 @@
 // written by python -m tehvrow.showcase (seed 1, 2000 trials) from the LEF of views/lef;
 // change the generator, not this file
-module row_block (in0, in1, in2, in3, in4, in5, out0, out1, out2, out3, out4, out5, out6, out7);
-  input in0, in1, in2, in3, in4, in5;
-  output out0, out1, out2, out3, out4, out5, out6, out7;
+module row_block (in0, in1, in2, in3, in4, in5, in6, in7, out0, out1, out2, out3, out4, out5, out6, out7,
+    out8, out9);
+  input in0, in1, in2, in3, in4, in5, in6, in7;
+  output out0, out1, out2, out3, out4, out5, out6, out7, out8, out9;
 
   // every pair of neighbours, 7 gaps between tap columns filled exactly, placed in the rows of one orientation by the script
   wire sc_n_end;
@@ -238,6 +239,13 @@ module row_block (in0, in1, in2, in3, in4, in5, out0, out1, out2, out3, out4, ou
   tehvrow_buf_dp bd_n1 (.A(bd_n_mid), .Y(out6));
   tehvrow_buf_dp bd_s0 (.A(in5), .Y(bd_s_mid));
   tehvrow_buf_dp bd_s1 (.A(bd_s_mid), .Y(out7));
+
+  // the feedback buffers, two in each of the two rows below, each driving the next
+  wire bf_n_mid, bf_s_mid;
+  tehvrow_buf_fb bf_n0 (.A(in6), .Y(bf_n_mid));
+  tehvrow_buf_fb bf_n1 (.A(bf_n_mid), .Y(out8));
+  tehvrow_buf_fb bf_s0 (.A(in7), .Y(bf_s_mid));
+  tehvrow_buf_fb bf_s1 (.A(bf_s_mid), .Y(out9));
 
   // inverter chain
   wire ch_n00, ch_n01, ch_n02, ch_n03, ch_n04, ch_n05, ch_n06, ch_n07, ch_n08, ch_n09,

@@ -18,6 +18,7 @@ from tehvrow.template import ROOT
 CELLS = (
     "tehvrow_buf_tp",
     "tehvrow_buf_dp",
+    "tehvrow_buf_fb",
     paper_bench.KIT_CELL,
 )
 TAPERED, DUAL = "tehvrow_buf_tp", "tehvrow_buf_dp"

@@ -68,7 +68,7 @@ MACRO tehvrow_buf_fb
         RECT 13.310 2.410 13.470 4.820 ;
         RECT 14.970 2.410 15.130 4.820 ;
         RECT 16.630 2.410 16.790 4.820 ;
-        RECT 18.290 2.410 18.450 4.820 ;
+        RECT 17.140 2.410 17.300 4.820 ;
         RECT 20.650 2.410 20.810 4.820 ;
         RECT 21.160 2.430 21.500 4.820 ;
         RECT 21.850 2.410 22.010 4.820 ;
@@ -159,7 +159,7 @@ MACRO tehvrow_buf_fb
       RECT 9.160 3.245 9.320 4.600 ;
       RECT 9.990 0.440 10.150 1.510 ;
       RECT 10.330 1.350 10.620 1.690 ;
-      RECT 10.820 2.030 17.460 2.190 ;
+      RECT 10.820 2.030 17.140 2.190 ;
       RECT 10.820 2.190 10.980 4.600 ;
       RECT 11.625 0.405 11.835 0.695 ;
       RECT 11.650 0.695 11.810 1.170 ;
@@ -178,16 +178,15 @@ MACRO tehvrow_buf_fb
       RECT 16.310 0.695 16.470 1.170 ;
       RECT 17.115 0.820 17.325 1.110 ;
       RECT 17.140 0.440 17.300 0.820 ;
-      RECT 17.140 1.110 17.300 2.030 ;
-      RECT 17.460 2.030 17.620 4.600 ;
+      RECT 17.140 1.110 17.300 2.190 ;
       RECT 17.945 0.405 18.155 0.695 ;
+      RECT 17.945 2.455 18.155 2.745 ;
       RECT 17.970 0.695 18.130 1.170 ;
-      RECT 18.540 1.350 19.010 1.560 ;
-      RECT 19.095 2.455 19.305 2.745 ;
-      RECT 19.120 2.030 19.470 2.190 ;
-      RECT 19.120 2.190 19.280 2.455 ;
-      RECT 19.120 2.745 19.280 4.600 ;
-      RECT 19.310 0.440 19.470 2.030 ;
+      RECT 17.970 2.030 18.130 2.455 ;
+      RECT 17.970 2.745 18.130 4.600 ;
+      RECT 18.130 2.030 19.310 2.190 ;
+      RECT 18.280 1.350 18.750 1.560 ;
+      RECT 19.310 0.440 19.470 2.190 ;
       RECT 19.795 1.965 20.005 2.255 ;
       RECT 19.820 0.440 19.980 1.965 ;
       RECT 19.820 2.255 19.980 4.600 ;
@@ -206,7 +205,7 @@ MACRO tehvrow_buf_fb
       RECT 5.820 3.000 9.140 3.200 ;
       RECT 5.820 3.200 6.020 3.245 ;
       RECT 6.080 1.980 6.280 2.500 ;
-      RECT 6.080 2.500 19.100 2.700 ;
+      RECT 6.080 2.500 17.950 2.700 ;
       RECT 6.650 4.310 6.850 4.355 ;
       RECT 6.650 4.555 6.850 4.600 ;
       RECT 7.480 2.955 7.680 3.000 ;
@@ -216,8 +215,8 @@ MACRO tehvrow_buf_fb
       RECT 15.415 0.865 45.205 1.065 ;
       RECT 16.550 1.310 16.750 2.210 ;
       RECT 16.750 2.010 20.045 2.210 ;
-      RECT 18.585 1.065 18.785 1.600 ;
-      RECT 19.100 2.455 19.300 2.745 ;
+      RECT 17.950 2.455 18.150 2.745 ;
+      RECT 18.325 1.065 18.525 1.600 ;
       RECT 20.410 1.980 20.610 4.355 ;
       RECT 20.970 1.310 21.170 4.355 ;
       RECT 21.490 1.065 21.690 2.270 ;

@@ -868,15 +868,15 @@ library (tehvrow_fast_3p60V_m40C) {
   cell (tehvrow_buf_fb) {
     area : 229.824;
     cell_footprint : "buf";
-    cell_leakage_power : 0.0994122;
+    cell_leakage_power : 0.0950778;
     leakage_power () {
       when : "!A";
-      value : 0.137727;
+      value : 0.137734;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.061097;
+      value : 0.0524214;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -891,11 +891,11 @@ library (tehvrow_fast_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00613821;
-      rise_capacitance : 0.00613914;
-      rise_capacitance_range (0.00604808, 0.00619433);
-      fall_capacitance : 0.00613728;
-      fall_capacitance_range (0.00594414, 0.00627003);
+      capacitance : 0.00613964;
+      rise_capacitance : 0.00613989;
+      rise_capacitance_range (0.00604347, 0.00619983);
+      fall_capacitance : 0.00613939;
+      fall_capacitance_range (0.00598092, 0.00623867);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -913,44 +913,44 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.435534, 0.49307, 0.579802, 0.690136, 1.06524", \
-            "0.453618, 0.511157, 0.597918, 0.709332, 1.0886", \
-            "0.516527, 0.574062, 0.660816, 0.7722, 1.15195", \
-            "0.60517, 0.6627, 0.749416, 0.860631, 1.24298", \
-            "0.707965, 0.765439, 0.852114, 0.963212, 1.34267" \
+            "0.424204, 0.481514, 0.568054, 0.678255, 1.05323", \
+            "0.442314, 0.499627, 0.586214, 0.697476, 1.07642", \
+            "0.505261, 0.562568, 0.649155, 0.760421, 1.1405", \
+            "0.593419, 0.650721, 0.737238, 0.848242, 1.22907", \
+            "0.695012, 0.752255, 0.838707, 0.949697, 1.32847" \
           );
         }
         rise_transition (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0290639, 0.0658418, 0.139054, 0.259841, 0.761599", \
-            "0.0290629, 0.0658379, 0.139111, 0.2603, 0.761988", \
-            "0.0290663, 0.0658552, 0.138977, 0.260262, 0.762579", \
-            "0.0290732, 0.0658793, 0.139154, 0.260041, 0.762606", \
-            "0.029094, 0.0659549, 0.139188, 0.260371, 0.762592" \
+            "0.0289386, 0.0656272, 0.13883, 0.25971, 0.761542", \
+            "0.0289384, 0.0656319, 0.138782, 0.260104, 0.761743", \
+            "0.0289402, 0.0656318, 0.138886, 0.259996, 0.762365", \
+            "0.0289462, 0.0656574, 0.138864, 0.260111, 0.762347", \
+            "0.0289746, 0.0657469, 0.13898, 0.260166, 0.762241" \
           );
         }
         cell_fall (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.417352, 0.476517, 0.574072, 0.708061, 1.19494", \
-            "0.443572, 0.502762, 0.600466, 0.735433, 1.22657", \
-            "0.525651, 0.584855, 0.682541, 0.817379, 1.30961", \
-            "0.660491, 0.719641, 0.817299, 0.952076, 1.44837", \
-            "0.869942, 0.929013, 1.0266, 1.16136, 1.6528" \
+            "0.423192, 0.482174, 0.579923, 0.714111, 1.20116", \
+            "0.449444, 0.508448, 0.606349, 0.741545, 1.23211", \
+            "0.531668, 0.590692, 0.688576, 0.82354, 1.31671", \
+            "0.666426, 0.725413, 0.82326, 0.958262, 1.45529", \
+            "0.875535, 0.934464, 1.03223, 1.16721, 1.65998" \
           );
         }
         fall_transition (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0303851, 0.0672274, 0.151426, 0.298995, 0.919747", \
-            "0.0303879, 0.0672232, 0.151405, 0.299332, 0.92007", \
-            "0.0303866, 0.0672296, 0.151414, 0.299312, 0.920506", \
-            "0.0304001, 0.0672845, 0.151513, 0.299257, 0.920258", \
-            "0.0304489, 0.0674087, 0.15159, 0.299424, 0.920576" \
+            "0.030489, 0.0674947, 0.151546, 0.299087, 0.919753", \
+            "0.0304847, 0.0674808, 0.151618, 0.299384, 0.919954", \
+            "0.0304873, 0.0674861, 0.151646, 0.299303, 0.920068", \
+            "0.0304969, 0.0675312, 0.151663, 0.299469, 0.920009", \
+            "0.0305224, 0.0676127, 0.151767, 0.299463, 0.920634" \
           );
         }
       }
@@ -961,22 +961,22 @@ library (tehvrow_fast_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.58291, 2.63329, 2.696, 2.74187, 2.77992", \
-            "2.5884, 2.63905, 2.69852, 2.74993, 2.8206", \
-            "2.67649, 2.727, 2.78554, 2.83097, 2.97216", \
-            "2.94247, 2.99214, 3.05071, 3.09722, 3.24576", \
-            "3.60569, 3.65328, 3.70951, 3.76405, 3.91248" \
+            "2.55855, 2.60953, 2.67149, 2.71692, 2.75436", \
+            "2.56423, 2.61551, 2.67638, 2.72347, 2.80188", \
+            "2.65427, 2.7054, 2.76692, 2.81074, 2.94696", \
+            "2.92297, 2.9732, 3.03156, 3.08066, 3.20364", \
+            "3.5906, 3.63859, 3.6936, 3.74206, 3.89088" \
           );
         }
         fall_power (tehvrow_buf_fb_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.44384, 2.56935, 2.71295, 2.79873, 2.86512", \
-            "2.44949, 2.57486, 2.71914, 2.80972, 2.8507", \
-            "2.53847, 2.66341, 2.8067, 2.89763, 2.97291", \
-            "2.81227, 2.9354, 3.07708, 3.16678, 3.32899", \
-            "3.48934, 3.60813, 3.74375, 3.82982, 3.91097" \
+            "2.33587, 2.45017, 2.59295, 2.68659, 2.76018", \
+            "2.3417, 2.45577, 2.60048, 2.70001, 2.7663", \
+            "2.43139, 2.54525, 2.68854, 2.78548, 2.85181", \
+            "2.7046, 2.81737, 2.95838, 3.04831, 3.20274", \
+            "3.37847, 3.48852, 3.62423, 3.72024, 3.82694" \
           );
         }
       }

@@ -868,7 +868,7 @@ library (tehvrow_slow_3p00V_125C) {
   cell (tehvrow_buf_fb) {
     area : 229.824;
     cell_footprint : "buf";
-    cell_leakage_power : 2.99884;
+    cell_leakage_power : 2.88369;
     leakage_power () {
       when : "!A";
       value : 3.87024;
@@ -876,7 +876,7 @@ library (tehvrow_slow_3p00V_125C) {
     }
     leakage_power () {
       when : "A";
-      value : 2.12745;
+      value : 1.89714;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -892,10 +892,10 @@ library (tehvrow_slow_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00564322;
-      rise_capacitance : 0.00564267;
-      rise_capacitance_range (0.00556973, 0.00566807);
-      fall_capacitance : 0.00564377;
-      fall_capacitance_range (0.0055782, 0.00566213);
+      rise_capacitance : 0.00564263;
+      rise_capacitance_range (0.0055697, 0.00566977);
+      fall_capacitance : 0.0056438;
+      fall_capacitance_range (0.00558017, 0.00566217);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -913,44 +913,44 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.880064, 0.998248, 1.18166, 1.42181, 2.25754", \
-            "0.901042, 1.01926, 1.20276, 1.44332, 2.28097", \
-            "0.992378, 1.11059, 1.2941, 1.53476, 2.37547", \
-            "1.15296, 1.2712, 1.4547, 1.69536, 2.53561", \
-            "1.38903, 1.5072, 1.6907, 1.93132, 2.77098" \
+            "0.854594, 0.972241, 1.1552, 1.39505, 2.23049", \
+            "0.875575, 0.99326, 1.17631, 1.41658, 2.25401", \
+            "0.967026, 1.0847, 1.26777, 1.50816, 2.34876", \
+            "1.12719, 1.2449, 1.42795, 1.6683, 2.50941", \
+            "1.36169, 1.47927, 1.66232, 1.90263, 2.74292" \
           );
         }
         rise_transition (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0618917, 0.138448, 0.300376, 0.575415, 1.72034", \
-            "0.0618939, 0.138446, 0.300365, 0.575637, 1.72052", \
-            "0.0618947, 0.138449, 0.300377, 0.575582, 1.72064", \
-            "0.0619113, 0.138478, 0.300396, 0.575499, 1.72082", \
-            "0.0619528, 0.138582, 0.300475, 0.575656, 1.72067" \
+            "0.0615638, 0.13792, 0.299945, 0.575025, 1.72021", \
+            "0.0615678, 0.137921, 0.299905, 0.575104, 1.72031", \
+            "0.0615707, 0.137924, 0.299928, 0.575145, 1.72067", \
+            "0.0615957, 0.137958, 0.299936, 0.575248, 1.72044", \
+            "0.0616361, 0.138059, 0.300046, 0.575209, 1.7206" \
           );
         }
         cell_fall (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.875403, 0.993449, 1.18388, 1.43885, 2.33971", \
-            "0.899554, 1.01762, 1.20822, 1.46352, 2.36588", \
-            "0.993138, 1.1112, 1.30183, 1.55728, 2.4626", \
-            "1.15232, 1.27037, 1.46099, 1.71643, 2.62212", \
-            "1.38681, 1.50475, 1.6953, 1.95074, 2.85591" \
+            "0.891209, 1.0089, 1.19983, 1.45525, 2.35643", \
+            "0.915365, 1.03308, 1.22417, 1.47993, 2.38275", \
+            "1.00908, 1.12679, 1.31791, 1.57382, 2.47923", \
+            "1.16827, 1.28596, 1.47706, 1.73294, 2.63933", \
+            "1.40222, 1.51984, 1.71085, 1.96672, 2.87281" \
           );
         }
         fall_transition (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0685525, 0.141171, 0.305603, 0.587298, 1.76155", \
-            "0.068553, 0.14117, 0.305649, 0.587469, 1.76177", \
-            "0.0685536, 0.141173, 0.305642, 0.587453, 1.76176", \
-            "0.0685609, 0.141204, 0.305678, 0.587461, 1.76187", \
-            "0.0685955, 0.14132, 0.305796, 0.587517, 1.76204" \
+            "0.0688603, 0.141825, 0.306036, 0.587514, 1.76157", \
+            "0.0688597, 0.141824, 0.306079, 0.58766, 1.76168", \
+            "0.0688604, 0.141828, 0.306084, 0.587621, 1.76203", \
+            "0.0688703, 0.141852, 0.306112, 0.587686, 1.76177", \
+            "0.0688825, 0.141921, 0.306185, 0.587734, 1.76199" \
           );
         }
       }
@@ -961,22 +961,22 @@ library (tehvrow_slow_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.65982, 1.69445, 1.73552, 1.75862, 1.77507", \
-            "1.65808, 1.6925, 1.73297, 1.75565, 1.77657", \
-            "1.66948, 1.70327, 1.74344, 1.76681, 1.78107", \
-            "1.7225, 1.75556, 1.79516, 1.81859, 1.84767", \
-            "1.86676, 1.89898, 1.93789, 1.96222, 1.98836" \
+            "1.64315, 1.67823, 1.71962, 1.74239, 1.75858", \
+            "1.64136, 1.67628, 1.71725, 1.74077, 1.75738", \
+            "1.65301, 1.68737, 1.72805, 1.75049, 1.76488", \
+            "1.70684, 1.7405, 1.78058, 1.80416, 1.83357", \
+            "1.85251, 1.88525, 1.9246, 1.94743, 1.97397" \
           );
         }
         fall_power (tehvrow_buf_fb_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.5762, 1.65534, 1.74812, 1.79951, 1.83676", \
-            "1.57491, 1.65382, 1.74709, 1.79813, 1.83576", \
-            "1.58513, 1.66367, 1.75675, 1.80871, 1.84072", \
-            "1.63693, 1.7147, 1.80706, 1.85812, 1.89776", \
-            "1.78279, 1.85912, 1.94963, 2.00304, 2.05421" \
+            "1.51078, 1.58232, 1.67489, 1.73001, 1.77136", \
+            "1.50951, 1.58082, 1.67387, 1.73036, 1.77601", \
+            "1.52004, 1.59097, 1.68382, 1.73922, 1.7849", \
+            "1.57216, 1.64249, 1.73465, 1.79059, 1.84127", \
+            "1.71792, 1.78732, 1.87777, 1.93315, 1.98241" \
           );
         }
       }

@@ -868,15 +868,15 @@ library (tehvrow_typ_3p30V_25C) {
   cell (tehvrow_buf_fb) {
     area : 229.824;
     cell_footprint : "buf";
-    cell_leakage_power : 0.0231676;
+    cell_leakage_power : 0.0223792;
     leakage_power () {
       when : "!A";
-      value : 0.0271563;
+      value : 0.0271254;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.0191789;
+      value : 0.0176331;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -891,11 +891,11 @@ library (tehvrow_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00586952;
-      rise_capacitance : 0.00586879;
-      rise_capacitance_range (0.00577691, 0.00589515);
-      fall_capacitance : 0.00587024;
-      fall_capacitance_range (0.00574536, 0.00590403);
+      capacitance : 0.00587009;
+      rise_capacitance : 0.0058693;
+      rise_capacitance_range (0.00577755, 0.00589521);
+      fall_capacitance : 0.00587088;
+      fall_capacitance_range (0.00576082, 0.00590048);
       max_transition : 3.2;
     }
     pin (Y) {
@@ -913,44 +913,44 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.59084, 0.669016, 0.789528, 0.945979, 1.4867", \
-            "0.610075, 0.688258, 0.808835, 0.965991, 1.51028", \
-            "0.684425, 0.762632, 0.88321, 1.04039, 1.58776", \
-            "0.795307, 0.873488, 0.99402, 1.15115, 1.69857", \
-            "0.937848, 1.01598, 1.13649, 1.29357, 1.84019" \
+            "0.574511, 0.652368, 0.772617, 0.928879, 1.46942", \
+            "0.593761, 0.671621, 0.791933, 0.949015, 1.49388", \
+            "0.66817, 0.746055, 0.866363, 1.02343, 1.5716", \
+            "0.778629, 0.856481, 0.97674, 1.13372, 1.68122", \
+            "0.919749, 0.997506, 1.11776, 1.2747, 1.82172" \
           );
         }
         rise_transition (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0398625, 0.0908941, 0.196001, 0.372349, 1.10549", \
-            "0.0398644, 0.0908793, 0.195999, 0.372607, 1.10576", \
-            "0.0398704, 0.0909028, 0.196018, 0.372651, 1.10604", \
-            "0.0398723, 0.0909086, 0.196059, 0.372606, 1.10595", \
-            "0.0399141, 0.0910109, 0.196135, 0.372702, 1.10621" \
+            "0.0396794, 0.0905645, 0.195711, 0.372096, 1.1054", \
+            "0.0396776, 0.090571, 0.195699, 0.372285, 1.10575", \
+            "0.039681, 0.0905619, 0.195723, 0.372363, 1.10565", \
+            "0.0396926, 0.0906125, 0.195782, 0.372313, 1.10591", \
+            "0.0397292, 0.0906884, 0.195845, 0.372452, 1.10555" \
           );
         }
         cell_fall (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.577393, 0.657279, 0.787366, 0.963301, 1.59293", \
-            "0.602924, 0.682838, 0.813081, 0.98959, 1.62198", \
-            "0.692167, 0.772103, 0.902361, 1.07905, 1.71498", \
-            "0.839926, 0.919793, 1.05001, 1.22663, 1.86272", \
-            "1.07095, 1.15072, 1.28088, 1.45745, 2.09256" \
+            "0.586665, 0.666299, 0.796701, 0.972944, 1.6028", \
+            "0.612213, 0.691874, 0.822437, 0.999268, 1.63208", \
+            "0.701578, 0.781261, 0.911834, 1.08882, 1.72437", \
+            "0.849286, 0.928917, 1.05945, 1.23635, 1.87331", \
+            "1.07974, 1.15931, 1.28977, 1.46662, 2.10253" \
           );
         }
         fall_transition (tehvrow_buf_fb_delay) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "0.0435369, 0.0927887, 0.204341, 0.397163, 1.20566", \
-            "0.0435377, 0.0927877, 0.204368, 0.397456, 1.20584", \
-            "0.0435338, 0.0927983, 0.204348, 0.397312, 1.20622", \
-            "0.0435431, 0.0928344, 0.204378, 0.397361, 1.20629", \
-            "0.0435944, 0.0929642, 0.204521, 0.397512, 1.20608" \
+            "0.0436965, 0.0931962, 0.204633, 0.397308, 1.20567", \
+            "0.0436987, 0.0932006, 0.204648, 0.397503, 1.20599", \
+            "0.0436999, 0.0932014, 0.204635, 0.397576, 1.20606", \
+            "0.0437062, 0.0932282, 0.204635, 0.397586, 1.20641", \
+            "0.0437346, 0.0933107, 0.204763, 0.397512, 1.20593" \
           );
         }
       }
@@ -961,22 +961,22 @@ library (tehvrow_typ_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "2.07406, 2.11355, 2.16454, 2.19757, 2.22321", \
-            "2.07327, 2.11302, 2.16397, 2.19691, 2.22783", \
-            "2.108, 2.14771, 2.19803, 2.2307, 2.29581", \
-            "2.23021, 2.26934, 2.31871, 2.35141, 2.38194", \
-            "2.54665, 2.5843, 2.63191, 2.66772, 2.74296" \
+            "2.05364, 2.09385, 2.14662, 2.17935, 2.2044", \
+            "2.0529, 2.09332, 2.14408, 2.1784, 2.21529", \
+            "2.08862, 2.12896, 2.18054, 2.21324, 2.25423", \
+            "2.21253, 2.25225, 2.30281, 2.33548, 2.39349", \
+            "2.53123, 2.56938, 2.61779, 2.65313, 2.69049" \
           );
         }
         fall_power (tehvrow_buf_fb_energy) {
           index_1 ("0.02, 0.1, 0.4, 1.2, 3.2");
           index_2 ("0.0027, 0.162, 0.675, 1.62, 5.4");
           values ( \
-            "1.96673, 2.06729, 2.18219, 2.24841, 2.2976", \
-            "1.96596, 2.06638, 2.18233, 2.24756, 2.298", \
-            "2.00018, 2.10046, 2.21655, 2.27965, 2.32009", \
-            "2.12375, 2.22301, 2.33701, 2.40511, 2.45169", \
-            "2.44749, 2.54393, 2.6559, 2.72083, 2.81522" \
+            "1.88337, 1.97435, 2.08936, 2.16066, 2.21491", \
+            "1.88264, 1.97349, 2.08977, 2.16117, 2.21091", \
+            "1.91735, 2.00811, 2.12404, 2.1981, 2.24716", \
+            "2.04113, 2.13122, 2.24556, 2.31516, 2.38334", \
+            "2.36373, 2.45211, 2.56317, 2.63575, 2.71767" \
           );
         }
       }

@@ -88,7 +88,7 @@ module tehvrow_buf_fb (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.883, 0.902);
+    (A => Y) = (0.866, 0.912);
   endspecify
 endmodule
 `endcelldefine
