@@ -4,10 +4,10 @@ Buffer comparison
 The paper bench compares ``tehvrow_buf_tp``, ``tehvrow_buf_dp`` and the kit's
 ``sg13g2_buf_16`` on the bench of the paper "A New CMOS Buffer for Low Power
 with Self-Controlled Dual Driving Path", as its table 1 compares its buffers.
-The feedback buffer of that comparison, ``tehvrow_buf_fb``, is not drawn yet,
-and its column is left empty. The stimulus is that of
+The feedback buffer of that comparison, ``tehvrow_buf_fb``, runs on the same
+bench (see "Feedback buffer"). The stimulus is that of
 ``benches/dead_time.sp``: a 100 MHz input with 0.5 ns edges, and 1 pF on the
-output. Both tehvrow buffers run on the netlists that sign-off extracts from
+output. The tehvrow buffers run on the netlists that sign-off extracts from
 their layouts, and the kit's buffer on its schematic netlist.
 ``tehvrow/paper_bench.py`` is a sign-off command bench and prints its figures as
 ``name = number``.
@@ -148,8 +148,12 @@ deck has no probes, gave the same power, 1.46835 mW, and delays within 1 fs.
 Figures
 -------
 
-The figures come from sign-off's paper benches of ``signoff/tehvrow_first.toml``
-in ``bash .ci/run`` on a fresh clone of commit 6199f4b. The feedback buffer's column stays empty until it is drawn.
+The figures of ``tehvrow_buf_tp``, ``tehvrow_buf_dp`` and ``sg13g2_buf_16`` come
+from sign-off's paper benches of ``signoff/tehvrow_first.toml`` in ``bash .ci/run``
+on a fresh clone of commit 6199f4b. Those of ``tehvrow_buf_fb`` come from its
+bench ``paper_bench_fb`` in ``signoff run -v signoff/tehvrow.toml`` on commit
+29cf00b, in which the other two tehvrow buffers gave the same figures to four
+digits.
 
 At typ_3p30V_25C:
 
@@ -164,27 +168,27 @@ At typ_3p30V_25C:
    * - power (mW)
      - 1.468
      - 1.717
-     - 
+     - 1.523
      - 0.157
    * - delay, rise (ps)
      - 588
      - 818
-     - 
+     - 904
      - 313
    * - delay, fall (ps)
      - 621
      - 875
-     - 
+     - 950
      - 291
    * - power-delay product (pJ)
      - 0.888
      - 1.454
-     - 
+     - 1.412
      - 0.047
    * - overlap charge (fC)
      - 114.8
      - 0.0
-     - 
+     - 0.0
      - 5.8
 
 At slow_3p00V_125C:
@@ -200,27 +204,27 @@ At slow_3p00V_125C:
    * - power (mW)
      - 1.198
      - 1.393
-     - 
+     - 1.245
      - 0.157
    * - delay, rise (ps)
      - 847
      - 1193
-     - 
+     - 1328
      - 376
    * - delay, fall (ps)
      - 875
      - 1238
-     - 
+     - 1383
      - 358
    * - power-delay product (pJ)
      - 1.032
      - 1.693
-     - 
+     - 1.688
      - 0.058
    * - overlap charge (fC)
      - 89.1
      - 0.0
-     - 
+     - 0.0
      - 5.8
 
 At fast_3p60V_m40C:
@@ -236,27 +240,27 @@ At fast_3p60V_m40C:
    * - power (mW)
      - 1.784
      - 2.104
-     - 
+     - 1.842
      - 0.158
    * - delay, rise (ps)
      - 444
      - 616
-     - 
+     - 673
      - 256
    * - delay, fall (ps)
      - 482
      - 681
-     - 
+     - 714
      - 240
    * - power-delay product (pJ)
      - 0.826
      - 1.364
-     - 
+     - 1.277
      - 0.039
    * - overlap charge (fC)
      - 159.0
      - 0.0
-     - 
+     - 0.0
      - 7.0
 
 The overlap charge of ``tehvrow_buf_tp`` is 2.6 % of the charge it draws from
@@ -265,7 +269,14 @@ buffer removes it, but draws 17 % more power and takes 1.40 times the mean
 delay, so its power-delay product is 1.64 times that of the tapered buffer at
 the typical and at the slow corner, and 1.65 times at the fast corner. The kit's
 ``sg13g2_buf_16`` at 1.2 V is not a 3.3 V buffer and is not compared with the
-others on these figures. The paper reports its own comparison for a 0.6 um
+others on these figures.
+
+The feedback buffer also removes the overlap charge. It draws 3.7 % more power
+than the tapered buffer at the typical corner and takes 1.54 times its mean
+delay, so its power-delay product is 1.59 times the tapered buffer's at the
+typical corner, 1.64 times at the slow corner and 1.55 times at the fast corner.
+That is 3 % below the dual-path buffer's at the typical corner, and 0.3 % and
+6 % below it at the slow and fast corners. The paper reports its own comparison for a 0.6 um
 process, which is context only and is not compared here.
 
 Sweep over load and input edge
@@ -273,8 +284,8 @@ Sweep over load and input edge
 
 The buffer sweep runs the paper bench at every combination of five loads
 (0.25, 0.5, 1, 2 and 4 pF) and five input edges (0.1, 0.5, 1, 2 and 5 ns) at
-typ_3p30V_25C. ``tehvrow_buf_tp`` and ``tehvrow_buf_dp`` run on their extracted
-netlists, and ``sg13g2_buf_16`` runs at 1.2 V on the kit's netlist, as above.
+typ_3p30V_25C. ``tehvrow_buf_tp``, ``tehvrow_buf_dp`` and ``tehvrow_buf_fb`` run
+on their extracted netlists, and ``sg13g2_buf_16`` runs at 1.2 V on the kit's netlist, as above.
 The cells are listed in one tuple, ``CELLS`` in
 ``tehvrow/studies/buffer_sweep.py``. A cell listed there without an extracted
 netlist stops the sweep before any simulation. ``make buffer-sweep`` runs the
@@ -304,17 +315,18 @@ run of the paper bench where sign-off has not run, within 1 %. An error of a
 factor of 2 would break that, and so would rise and fall swapped, because the
 two delays differ by 5.7 %.
 
-The figures below come from ``make buffer-sweep`` on commit b6af7a7, whose
-report is ``doc/reports/buffer_sweep.txt``. It made 78 runs on three workers in
-1287 s of wall time and 2914 s of CPU time. Its figures of ``tehvrow_buf_tp`` at
-1 pF and 0.5 ns (1.46835 mW, 0.587692 and 0.621257 ns, 0.887581 pJ and
-114.799 fC) are those that the paper bench printed for the same netlist on
-commit 7e89b25, before the sweep was added, to all six digits.
+The figures below come from ``make buffer-sweep WORKERS=4`` on commit 29cf00b,
+whose report is ``doc/reports/buffer_sweep.txt``. It made 104 runs on four
+workers in 1462 s of wall time and 4796 s of CPU time, beside a sign-off run. Its
+figures of ``tehvrow_buf_tp`` at 1 pF and 0.5 ns (1.46835 mW, 0.587692 and
+0.621257 ns, 0.887581 pJ and 114.799 fC) are those that the paper bench printed
+for the same netlist on commit 7e89b25, before the sweep was added, to all six
+digits.
 
-Only the point at 4 pF and 5 ns needed a longer period. At 10 ns the output of
-``tehvrow_buf_dp`` fell only to 0.457 V before the next input edge began, against
-the 0.33 V that settling needs, so all three cells ran that point at 20 ns. Every
-other point settled at 10 ns.
+Only the point at 4 pF and 5 ns needed a longer period. At 10 ns the outputs of
+``tehvrow_buf_dp`` and ``tehvrow_buf_fb`` fell only to 0.457 V and 0.432 V
+before the next input edge began, against the 0.33 V that settling needs, so all
+four cells ran that point at 20 ns. Every other point settled at 10 ns.
 
 .. figure:: figures/pdp_load.svg
 
@@ -334,164 +346,197 @@ The power-delay product in pJ at every point:
      - period (ns)
      - ``tehvrow_buf_tp``
      - ``tehvrow_buf_dp``
+     - ``tehvrow_buf_fb``
      - ``sg13g2_buf_16`` at 1.2 V
    * - 0.25
      - 0.1
      - 10
      - 0.269
      - 0.561
+     - 0.477
      - 0.0054
    * - 0.25
      - 0.5
      - 10
      - 0.317
      - 0.628
+     - 0.529
      - 0.00899
    * - 0.25
      - 1
      - 10
      - 0.363
      - 0.707
+     - 0.579
      - 0.0118
    * - 0.25
      - 2
      - 10
      - 0.435
      - 0.831
+     - 0.659
      - 0.0162
    * - 0.25
      - 5
      - 10
      - 0.601
      - 1.13
+     - 0.844
      - 0.0269
    * - 0.5
      - 0.1
      - 10
      - 0.42
      - 0.798
+     - 0.733
      - 0.0128
    * - 0.5
      - 0.5
      - 10
      - 0.487
      - 0.887
+     - 0.804
      - 0.019
    * - 0.5
      - 1
      - 10
      - 0.55
      - 0.988
+     - 0.873
      - 0.0239
    * - 0.5
      - 2
      - 10
      - 0.647
      - 1.15
+     - 0.979
      - 0.0311
    * - 0.5
      - 5
      - 10
      - 0.862
      - 1.51
+     - 1.22
      - 0.0476
    * - 1
      - 0.1
      - 10
      - 0.782
      - 1.32
+     - 1.3
      - 0.0358
    * - 1
      - 0.5
      - 10
      - 0.888
      - 1.45
+     - 1.41
      - 0.0475
    * - 1
      - 1
      - 10
      - 0.986
      - 1.6
+     - 1.52
      - 0.0562
    * - 1
      - 2
      - 10
      - 1.13
      - 1.82
+     - 1.67
      - 0.0688
    * - 1
      - 5
      - 10
      - 1.45
      - 2.32
+     - 2.01
      - 0.0965
    * - 2
      - 0.1
      - 10
      - 1.75
      - 2.61
+     - 2.68
      - 0.115
    * - 2
      - 0.5
      - 10
      - 1.93
      - 2.82
+     - 2.86
      - 0.138
    * - 2
      - 1
      - 10
      - 2.1
      - 3.06
+     - 3.04
      - 0.154
    * - 2
      - 2
      - 10
      - 2.35
      - 3.41
+     - 3.3
      - 0.177
    * - 2
      - 5
      - 10
      - 2.86
      - 4.17
+     - 3.83
      - 0.227
    * - 4
      - 0.1
      - 10
      - 4.67
      - 6.18
+     - 6.4
      - 0.407
    * - 4
      - 0.5
      - 10
      - 5
      - 6.55
+     - 6.74
      - 0.451
    * - 4
      - 1
      - 10
      - 5.31
      - 6.97
+     - 7.06
      - 0.483
    * - 4
      - 2
      - 10
      - 5.76
      - 7.58
+     - 7.52
      - 0.528
    * - 4
      - 5
      - 20
      - 3.33
      - 4.43
+     - 4.22
      - 0.311
 
-The dual-path buffer's product does not fall below the tapered buffer's
-anywhere in the range, along load at any edge or along edge at any load. Its
-ratio to the tapered buffer's falls with load, from 2.08 at 0.25 pF and 0.1 ns
-to 1.31 at 4 pF and 0.5 ns, the least in the range. At 1 pF it falls with the
-edge from 1.69 at 0.1 ns to 1.61 at 5 ns. The overlap charge of
-``tehvrow_buf_dp`` is zero at every point.
+Neither the dual-path buffer's product nor the feedback buffer's falls below
+the tapered buffer's anywhere in the range, along load at any edge or along
+edge at any load. The dual-path buffer's ratio to the tapered buffer's falls
+with load, from 2.08 at 0.25 pF and 0.1 ns to 1.31 at 4 pF and 0.5 ns. At 1 pF
+it falls with the edge from 1.69 at 0.1 ns to 1.61 at 5 ns. The feedback
+buffer's ratio runs from 1.77 at 0.25 pF and 0.1 ns to 1.27 at 4 pF and 5 ns
+(the point run at 20 ns). Its product lies below the dual-path buffer's at
+every point up to 1 pF, by 15 to 25 % at 0.25 pF, and above it by up to 3.5 %
+at 2 and 4 pF with the shorter edges. The overlap charge of both is zero at
+every point.
 
-The feedback buffer's curves will be added with its layout, as a line in
-``CELLS``, once its extracted netlist exists.
+The crossing notes at the end of the report cover the dual-path buffer only,
+because the run on commit 29cf00b came before the study set the feedback buffer
+against the tapered one as well. The feedback buffer's crossings above were
+found by ``crossing_notes`` of ``tehvrow/studies/buffer_sweep.py`` on the
+committed table, which the study now writes into its report.

@@ -1,5 +1,5 @@
-Feedback buffer sizing
-======================
+Feedback buffer
+===============
 
 ``tehvrow_buf_fb`` is a non-inverting buffer whose output PMOS M1 and output
 NMOS M2 are never on together. It is the buffer with a feedback loop that
@@ -108,9 +108,63 @@ The dead times are measured as for the dual-path buffer (see "Dual-path buffer
 sizing"), by ``tehvrow/dead_time.py`` on N2 and N3. ``benches/dead_time_fb.sp``
 is ``benches/dead_time.sp`` with ``tehvrow_buf_fb`` in place and writes F2 and
 F3 as well. The sign-off rows ``dead_time_rise_fb`` and ``dead_time_fall_fb``
-require both dead times to be at least 10 ps at every corner. Until the layout
-is drawn they stand in ``signoff/pending``, and sign-off holds the schematic to
-them.
+require both dead times to be at least 10 ps at every corner, on the netlist
+that sign-off extracts from the layout with wire resistance.
+
+Layout
+------
+
+``cells/tehvrow_buf_fb/layout.py`` draws the cell from a table of finger counts,
+``FINGERS``, at the top of the script, so that other sizes redraw it. The
+searched sizes give 95 sites, 45.60 by 5.04 um (229.8 um2), against 174.2 um2
+for ``tehvrow_buf_tp`` and 297.6 um2 for ``tehvrow_buf_dp``. Left to right, a tie
+column is followed by INV1 and INV2, a core that holds the NOR2, the NAND2 and
+FB2, then FB3, a second tie column with the near feeds of the output gate bars,
+M1 over M2, and a last tie column with their far feeds. FB2's PMOS shares the
+NAND's last VDD column. The input strip and the output stage follow
+``tehvrow_buf_dp``.
+
+The cell is wider than the gap between tap columns (34.56 um), so it carries
+substrate and NWell ties at 0.42 to 0.90 um, 21.09 to 21.57 um and 44.70 to
+45.18 um from its left edge, and no Activ lies more than about 12 um from a tie.
+In a row it stands in for the tap columns it covers. It is extracted with wire
+resistance (``parasitics = "rc"`` in ``signoff/tehvrow.toml``).
+
+Every wide gate is fed at several points with short poly and two contacts at
+each point, because the kit's extraction gives gate poly no resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate bar
+     - fingers
+     - feed points
+   * - N1 (INV2's output, to the NAND and the NOR)
+     - 22
+     - 4, spread over the bar
+   * - N2 (M1)
+     - 27
+     - 2, one at each end of the bar
+   * - N3 (M2)
+     - 27
+     - 2, one at each end of the bar
+   * - F2, F3
+     - 4 and 5
+     - 1 each
+
+N2 and N3 are labelled on Metal1 in the top cell, so that the benches probe
+``v(xdut.n2)`` and ``v(xdut.n3)``, and N1, F2 and F3 are labelled as well. In
+the NAND, MNANDN3 (on F3) sits at N2 and MNANDN1 at VSS, and in the NOR MNORP2
+(on F2) sits at N3 and MNORP1 at VDD, as in the schematic, because netgen does
+not swap series devices. ``straps.toml`` is that of ``tehvrow_buf_dp``, whose
+output stage is the same, and the drive bench's rows for the cell are in its
+datasheet. ``tests/test_buf_fb.py`` checks the labels, the feeds of each wide
+bar and the reach of the ties from the drawn GDS.
+
+The gate-poly bench (see "Gate feeds and gate poly") does not run on this cell.
+The gate of FB2 is a poly piece of its own that joins N2 in metal, and the bench
+needs the gate of each node to be one poly net, so it refuses the cell. The
+sizing margin's 4 ps for the gate poly is therefore not checked on this layout.
 
 Sizing search
 -------------
@@ -344,3 +398,66 @@ wiring, and prints both figures at each corner:
      - 54.1
      - 701.2
      - 720.5
+
+Extracted cell
+--------------
+
+``signoff run -v signoff/tehvrow.toml`` on commit 29cf00b ran the dead-time bench
+``dead_time_fb`` and the paper bench ``paper_bench_fb`` on the netlist extracted
+from the layout with wire resistance. Both rows hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dead time rise (ps)
+     - dead time fall (ps)
+     - delay rise (ps)
+     - delay fall (ps)
+     - power (mW)
+     - PDP (pJ)
+   * - typ_3p30V_25C
+     - 99.9
+     - 99.6
+     - 904
+     - 950
+     - 1.523
+     - 1.412
+   * - slow_3p00V_125C
+     - 161.7
+     - 158.7
+     - 1328
+     - 1383
+     - 1.245
+     - 1.688
+   * - fast_3p60V_m40C
+     - 62.2
+     - 64.8
+     - 673
+     - 714
+     - 1.842
+     - 1.277
+
+The extracted dead times are longer than the search's model gave (91.6 and
+82.5 ps at the typical corner), and the delays 51 and 58 ps longer, so the
+wiring estimate of the search was low for this cell, in the safe direction for
+the dead times. The least dead time, 62.2 ps at the fast corner, is six times
+the bound. The overlap charge is zero at every corner.
+
+Planted fault
+-------------
+
+``tests/faults/fb_turn_on_early.patch`` shrinks the two turn-off devices,
+MNANDP1 from 7 fingers to 2 and MNORN1 from 6 to 2, and skews both feedback
+inverters to flip early, MFB3P and MFB2N from 1 finger to 4, in the schematic
+and the layout alike. N2 and N3 then leave their rails slowly while the
+feedback already lets the other gate move, so each output device turns on
+before the other is off. The sign-off faults ``fb_turn_on_early_rise`` and
+``fb_turn_on_early_fall`` plant it and rerun one row each. In the run on commit
+29cf00b the rising dead time fell to between -60.3 and -39.5 ps and the falling
+one to between -141.3 and -108.7 ps over the three corners, so both rows
+failed and both faults were caught. Shrinking the turn-off devices alone to one
+finger each was tried first on the schematic with ``signoff sim --schematic``:
+it drove the falling dead time negative at every corner, but the rising one
+stayed at +25.7 ps at the slow corner, and the layout script refuses an N1 bar
+of so few fingers, so the feedback inverters were skewed as well.

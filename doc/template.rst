@@ -403,7 +403,9 @@ ties, placed so that none of its Activ lies more than 20 um from one.
 gap. Its stages share two source columns, one between stages 1 and 2 and one
 between stages 3 and 4, so that its 40 fingers fit. ``tehvrow_buf_dp`` is
 59.04 um (123 sites) wide and carries substrate and NWell ties at both ends and
-one column inside. In a row it takes the place of the tap column that it covers.
+one column inside. ``tehvrow_buf_fb`` is 45.60 um (95 sites) wide and carries
+ties at both ends and one column inside as well. In a row each takes the place
+of the tap columns that it covers.
 
 Cells on the template
 ---------------------
@@ -432,6 +434,9 @@ Cells on the template
    * - ``tehvrow_buf_dp``
      - 123
      - 298
+   * - ``tehvrow_buf_fb``
+     - 95
+     - 230
    * - ``tehvrow_tiehi``
      - 3
      - 7.26

@@ -143,3 +143,32 @@ def test_sweep_point_matches_the_paper_bench(root, tmp_path):
     for name in buffer_sweep.FIGURES:
         assert rows[0][name] == pytest.approx(expected[name], rel=0.01), name
     assert abs(expected["delay_fall_ns"] / expected["delay_rise_ns"] - 1) > 0.02
+
+
+def crossing_rows(by_cell, loads, edges):
+    """Table rows of PDP by cell, one value for each edge, the same at every load."""
+    return [{"cell": cell, "load_pf": load * 1e12, "edge_ns": edge * 1e9, "pdp_pj": pdp}
+            for cell, values in by_cell.items() for load in loads for edge, pdp in zip(edges, values)]
+
+
+def test_crossing_notes_each_rival():
+    loads, edges = [1e-12, 2e-12], [0.1e-9, 0.5e-9, 1e-9]
+    rows = crossing_rows({"tehvrow_buf_tp": [1.0, 1.0, 1.0], "tehvrow_buf_dp": [2.0, 1.5, 1.2],
+                          "tehvrow_buf_fb": [1.5, 0.5, 0.5]}, loads, edges)
+    cells = ["tehvrow_buf_tp", "tehvrow_buf_dp", "tehvrow_buf_fb"]
+    notes = buffer_sweep.crossing_notes(rows, cells, loads, edges)
+    assert "dual-path PDP against tapered over edge at 1 pF: no crossing, above over the whole range" in notes
+    assert "feedback PDP against tapered over edge at 1 pF: below at 0.3 ns" in notes
+    assert "feedback PDP against tapered over load at 0.5 ns: no crossing, below over the whole range" in notes
+    assert len(notes) == 2 * (len(loads) + len(edges))
+    assert not any(note.startswith("feedback") for note in buffer_sweep.crossing_notes(rows, cells[:2], loads, edges))
+    assert buffer_sweep.crossing_notes(rows, cells[1:], loads, edges) == []
+
+
+def test_crossing_notes_missing_point():
+    loads, edges = [1e-12, 2e-12], [0.1e-9, 0.5e-9]
+    rows = crossing_rows({"tehvrow_buf_tp": [1.0, 1.0], "tehvrow_buf_fb": [1.0, 2.0]}, loads, edges)
+    rows = [row for row in rows if not (row["cell"] == "tehvrow_buf_fb" and row["edge_ns"] == 0.5
+                                        and row["load_pf"] == 2.0)]
+    with pytest.raises(buffer_sweep.SweepError, match="no point"):
+        buffer_sweep.crossing_notes(rows, ["tehvrow_buf_tp", "tehvrow_buf_fb"], loads, edges)

@@ -21,7 +21,10 @@ CELLS = (
     "tehvrow_buf_fb",
     paper_bench.KIT_CELL,
 )
-TAPERED, DUAL = "tehvrow_buf_tp", "tehvrow_buf_dp"
+TAPERED, DUAL, FEEDBACK = "tehvrow_buf_tp", "tehvrow_buf_dp", "tehvrow_buf_fb"
+
+# the buffers whose products are set against the tapered buffer's
+RIVALS = (("dual-path", DUAL), ("feedback", FEEDBACK))
 
 LOADS = (0.25e-12, 0.5e-12, 1e-12, 2e-12, 4e-12)
 EDGES = (0.1e-9, 0.5e-9, 1e-9, 2e-9, 5e-9)
@@ -260,21 +263,30 @@ def crossing_words(xs, dual, tapered, unit):
     return f"no crossing, {side} over the whole range"
 
 
-def crossing_notes(rows, loads=LOADS, edges=EDGES):
+def crossing_notes(rows, cells, loads=LOADS, edges=EDGES):
+    """Where each rival's product passes the tapered buffer's, over load at each edge and over edge at each load."""
     table = {(row["cell"], key_number(row["load_pf"]), key_number(row["edge_ns"])): row["pdp_pj"] for row in rows}
 
     def series(cell, pairs):
-        return [table[(cell, key_number(load * 1e12), key_number(edge * 1e9))] for load, edge in pairs]
+        try:
+            return [table[(cell, key_number(load * 1e12), key_number(edge * 1e9))] for load, edge in pairs]
+        except KeyError as error:
+            raise SweepError(f"the table has no point {error.args[0]} for the crossings") from None
 
     notes = []
-    for edge in edges:
-        pairs = [(load, edge) for load in loads]
-        words = crossing_words([load * 1e12 for load in loads], series(DUAL, pairs), series(TAPERED, pairs), "pF")
-        notes.append(f"dual-path PDP against tapered over load at {edge * 1e9:g} ns: {words}")
-    for load in loads:
-        pairs = [(load, edge) for edge in edges]
-        words = crossing_words([edge * 1e9 for edge in edges], series(DUAL, pairs), series(TAPERED, pairs), "ns")
-        notes.append(f"dual-path PDP against tapered over edge at {load * 1e12:g} pF: {words}")
+    if TAPERED not in cells:
+        return notes
+    for label, rival in RIVALS:
+        if rival not in cells:
+            continue
+        for edge in edges:
+            pairs = [(load, edge) for load in loads]
+            words = crossing_words([load * 1e12 for load in loads], series(rival, pairs), series(TAPERED, pairs), "pF")
+            notes.append(f"{label} PDP against tapered over load at {edge * 1e9:g} ns: {words}")
+        for load in loads:
+            pairs = [(load, edge) for edge in edges]
+            words = crossing_words([edge * 1e9 for edge in edges], series(rival, pairs), series(TAPERED, pairs), "ns")
+            notes.append(f"{label} PDP against tapered over edge at {load * 1e12:g} pF: {words}")
     return notes
 
 
@@ -395,7 +407,7 @@ def main(argv=None):
             raise SweepError("--workers must be at least 1")
         source = commit()
         rows, history = sweep(args.cells, args.out / "work", args.workers)
-        crossing = crossing_notes(rows) if DUAL in args.cells and TAPERED in args.cells else []
+        crossing = crossing_notes(rows, args.cells)
     except (SweepError, *ERRORS, BenchError) as error:
         print(f"buffer sweep: {error}", file=sys.stderr)
         return 1
