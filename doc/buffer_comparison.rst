@@ -315,9 +315,10 @@ run of the paper bench where sign-off has not run, within 1 %. An error of a
 factor of 2 would break that, and so would rise and fall swapped, because the
 two delays differ by 5.7 %.
 
-The figures below come from ``make buffer-sweep WORKERS=4`` on commit 29cf00b,
-whose report is ``doc/reports/buffer_sweep.txt``. It made 104 runs on four
-workers in 1462 s of wall time and 4796 s of CPU time, beside a sign-off run. Its
+The figures below come from ``make buffer-sweep WORKERS=8`` on commit 0396294,
+whose report is ``doc/reports/buffer_sweep.txt``. It made 104 runs on eight
+workers in 732 s of wall time and 5078 s of CPU time. An earlier run on commit
+29cf00b, on four workers beside a sign-off run, gave the same table. Its
 figures of ``tehvrow_buf_tp`` at 1 pF and 0.5 ns (1.46835 mW, 0.587692 and
 0.621257 ns, 0.887581 pJ and 114.799 fC) are those that the paper bench printed
 for the same netlist on commit 7e89b25, before the sweep was added, to all six
@@ -535,8 +536,5 @@ every point up to 1 pF, by 15 to 25 % at 0.25 pF, and above it by up to 3.5 %
 at 2 and 4 pF with the shorter edges. The overlap charge of both is zero at
 every point.
 
-The crossing notes at the end of the report cover the dual-path buffer only,
-because the run on commit 29cf00b came before the study set the feedback buffer
-against the tapered one as well. The feedback buffer's crossings above were
-found by ``crossing_notes`` of ``tehvrow/studies/buffer_sweep.py`` on the
-committed table, which the study now writes into its report.
+The report ends with the crossing notes of both buffers against the tapered
+one, which say the same.
