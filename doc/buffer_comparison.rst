@@ -29,8 +29,10 @@ their layouts, and the kit's buffer on its schematic netlist.
      - power times the mean of the two delays
    * - ``overlap_fc``
      - fC
-     - charge through the output stage in that cycle while both output devices
-       are on
+     - integral over that cycle of the smaller of the output fingers' summed
+       terminal currents while both output gates are past their thresholds; an
+       upper bound on the charge through both output channels at once, not that
+       charge
 
 The kit's cell rides on the run of ``tehvrow_buf_tp``, and its figures carry the
 prefix ``kit_`` (``kit_power_mw`` and so on).
@@ -38,14 +40,21 @@ prefix ``kit_`` (``kit_power_mw`` and so on).
 Overlap charge
 --------------
 
-The overlap charge is the integral of the smaller of the two output drain
-currents, taken only while the PMOS output gate is below VDD less VTP and the
-NMOS output gate is above VTN at once. VTN and VTP are the constant-current
-thresholds (100 nA times W/L) of copies of one output finger of each type, found
-by a DC sweep in the same deck, as the dead-time and gate-poly benches find them.
-Outside that window a small current can still flow through a device that is
-switching, as displacement current into its gate and junctions, and it is not
-counted.
+The overlap charge is the integral of the smaller of the two summed terminal
+currents of the output fingers, taken only while the PMOS output gate is below
+VDD less VTP and the NMOS output gate is above VTN at once. VTN and VTP are the
+constant-current thresholds (100 nA times W/L) of copies of one output finger of
+each type, found by a DC sweep in the same deck, as the dead-time and gate-poly
+benches find them. Outside that window no current is counted.
+
+A finger's terminal current is its channel current plus the displacement current
+into its drain junction and its gate-drain overlap. That displacement current
+charges the output's own capacitance as the output swings, and it flows whether
+or not the other device conducts. Inside the window the figure counts it, so the
+overlap charge is an upper bound on the charge through both output channels at
+once, not that charge. The bench does not read the channel currents. Where the
+window is empty, as the dead times of ``tehvrow_buf_dp`` and ``tehvrow_buf_fb``
+keep it, the bound and the charge are both zero.
 
 The bench writes a copy of the netlist with a 0 V source in series with the
 output terminal of every output finger. The currents of the sources are summed
@@ -126,7 +135,9 @@ with the output held at VDD/2 and the gates on written waves. Where the gates
 let both devices conduct for 4 ns, the smaller current is the NMOS's
 0.825 uA, so the overlap charge is 3.3 fC. The bench reads it within 1 %, and
 zero where the gate waves do not overlap, although each device then conducts in
-its turn.
+its turn. The output of that stage does not move, so its terminal currents carry
+no displacement current, and the test does not show how much of a switching
+output's terminal current is displacement current.
 
 The power of ``tehvrow_buf_tp`` at the typical corner is checked against C V^2 f
 with the capacitance taken from the extracted netlist and the devices. The load
@@ -263,21 +274,23 @@ At fast_3p60V_m40C:
      - 0.0
      - 7.0
 
-The overlap charge of ``tehvrow_buf_tp`` is 2.6 % of the charge it draws from
-the supply in a cycle at the typical corner (114.8 fC of 4.45 pC). The dual-path
-buffer removes it, but draws 17 % more power and takes 1.40 times the mean
-delay, so its power-delay product is 1.64 times that of the tapered buffer at
-the typical and at the slow corner, and 1.65 times at the fast corner. The kit's
-``sg13g2_buf_16`` at 1.2 V is not a 3.3 V buffer and is not compared with the
-others on these figures.
+The overlap charge of ``tehvrow_buf_tp`` at the typical corner, 114.8 fC, is
+2.6 % of the charge it draws from the supply in a cycle (4.45 pC). It is an
+upper bound on the charge through both of its output channels at once, which is
+not measured here. The dead times of the dual-path buffer leave no time in which
+both of its output devices conduct, but it draws 17 % more power and takes 1.40
+times the mean delay, so its power-delay product is 1.64 times that of the
+tapered buffer at the typical and at the slow corner, and 1.65 times at the fast
+corner. The kit's ``sg13g2_buf_16`` at 1.2 V is not a 3.3 V buffer and is not
+compared with the others on these figures.
 
-The feedback buffer also removes the overlap charge. It draws 3.7 % more power
-than the tapered buffer at the typical corner and takes 1.54 times its mean
-delay, so its power-delay product is 1.59 times the tapered buffer's at the
+The feedback buffer's dead times also leave no such time. It draws 3.7 % more
+power than the tapered buffer at the typical corner and takes 1.54 times its
+mean delay, so its power-delay product is 1.59 times the tapered buffer's at the
 typical corner, 1.64 times at the slow corner and 1.55 times at the fast corner.
 That is 3 % below the dual-path buffer's at the typical corner, and 0.3 % and
-6 % below it at the slow and fast corners. The paper reports its own comparison for a 0.6 um
-process, which is context only and is not compared here.
+6 % below it at the slow and fast corners. The paper reports its own comparison
+for a 0.6 um process, which is context only and is not compared here.
 
 Sweep over load and input edge
 ------------------------------

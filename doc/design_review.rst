@@ -72,7 +72,7 @@ First review
      - medium
      - The integral of the smaller drain current over a transition counts displacement current into the off device, about 94 fC a cycle with a clean dead time.
      - Integrate only while both gates are past their constant-current thresholds, with ideal non-overlapping drive as a second opinion that must read zero.
-     - Not built yet: ``project:paper_bench``.
+     - ``tehvrow.paper_bench`` integrates only inside that window, and ``tests/test_paper_bench.py`` reads zero for written gate waves that do not overlap. Inside it, the output fingers' terminal currents still carry displacement current, so ``overlap_fc`` is an upper bound ("Buffer comparison", Overlap charge).
    * - R12
      - medium
      - With tap columns 40 um apart, the middle of a 53 um dual-path buffer lies about 26 um from a tie.

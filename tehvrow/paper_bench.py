@@ -6,13 +6,15 @@ Power is the supply's average over the third input cycle, 20 ns to 30 ns at 100 
 delays of the two input edges of that cycle. Each output crossing is sought in the half period that starts with
 its input edge. The power-delay product takes the mean of the two delays.
 
-The overlap charge is the charge that flows through the output stage in one cycle while both output devices are
-on. It is the integral of the smaller of the two output drain currents over the time in which the PMOS output gate
-is below VDD less VTP and the NMOS output gate above VTN at once. VTN and VTP are the constant-current thresholds
-(100 nA times W/L) of copies of one output finger of each type, found by a DC sweep in the same deck. A copy of the
-netlist puts a 0 V source in series with the output terminal of each output finger, and the sources are summed by
-type. Both sums are taken in the direction from VDD to VSS, and a current against that direction counts as zero,
-so displacement current into the gate and junctions of a device that is switching adds no charge.
+The overlap charge is the integral, over one cycle, of the smaller of the two summed terminal currents of the
+output fingers over the time in which the PMOS output gate is below VDD less VTP and the NMOS output gate above VTN
+at once. VTN and VTP are the constant-current thresholds (100 nA times W/L) of copies of one output finger of each
+type, found by a DC sweep in the same deck. A copy of the netlist puts a 0 V source in series with the output
+terminal of each output finger, and the sources are summed by type. Both sums are taken in the direction from VDD
+to VSS, and a current against that direction counts as zero. A terminal current is the finger's channel current
+plus the displacement current into its drain junction and gate-drain overlap, which flows as the output swings
+whether or not the other device conducts. The figure counts that current inside the window, so it is an upper
+bound on the charge through both output channels at once, not that charge.
 
 The gates are read at the node on which the output fingers have their gates. In tehvrow_buf_tp that is the one
 gate net of stage 4. The extraction with wire resistance cuts N2 and N3 of tehvrow_buf_dp into pieces, and the
@@ -156,8 +158,8 @@ def _crossing(time_0, time_1, value_0, value_1, level):
 
 
 def overlap_charge(table, vdd, vtn, vtp, start, stop, pmos_gate, nmos_gate):
-    """Charge in C through the output stage over [start, stop] while the PMOS gate column is below vdd - vtp and
-    the NMOS gate column above vtn: the integral of the smaller of the two currents, and of none below zero."""
+    """Integral in C over [start, stop] of the smaller of the two summed output terminal currents, and of none below
+    zero, while the PMOS gate column is below vdd - vtp and the NMOS gate column above vtn."""
     time_scale = column(table, "time")
     covers(time_scale, start, stop)
     gate_p, gate_n = column(table, pmos_gate), column(table, nmos_gate)
