@@ -122,7 +122,8 @@ column is followed by INV1 and INV2, a core that holds the NOR2, the NAND2 and
 FB2, then FB3, a second tie column with the near feeds of the output gate bars,
 M1 over M2, and a last tie column with their far feeds. FB2's PMOS shares the
 NAND's last VDD column. The input strip and the output stage follow
-``tehvrow_buf_dp``.
+``tehvrow_buf_dp``, and both cells draw the input strip and the three Metal1
+levels of the gap with one helper, ``Gap`` of ``tehvrow.layout``.
 
 The cell is wider than the gap between tap columns (34.56 um), so it carries
 substrate and NWell ties at 0.42 to 0.90 um, 21.09 to 21.57 um and 44.70 to

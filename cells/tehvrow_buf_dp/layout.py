@@ -6,7 +6,7 @@ lower Metal1 bar, and further right N2 and N3 run on the same two levels to the 
 M5's N3 columns and M4's N2 columns stand between N4 columns, so Metal2 joins them."""
 import math
 
-from tehvrow.layout import M2_SPACE, M2_WIDTH, VIA_GAP, Cell, main, snap, um
+from tehvrow.layout import M2_SPACE, M2_WIDTH, VIA_GAP, Cell, Gap, main, snap, via_end_x, via_height, via_side_x
 
 NAME = "tehvrow_buf_dp"
 
@@ -87,37 +87,8 @@ def build(t):
     strap = r["Cnt.a"] / 2
     half_cut = r["Cnt.a"] / 2
     endcap = r["M1.c1"]
-    land = half_cut + endcap
-    poly_half = half_cut + r["Cnt.d"]
-    lower = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
-    channel = (lower[1] + r["M1.b"], lower[1] + r["M1.b"] + r["M1.a"])
-    upper = (channel[1] + r["M1.b"], channel[1] + r["M1.b"] + r["M1.a"])
-    if upper[1] + r["M1.b"] > p_low + 1e-9:
-        raise ValueError(f"{NAME}: three Metal1 levels do not fit between the bands")
-    middle = (channel[0] + channel[1]) / 2
-    high_mid = (upper[0] + upper[1]) / 2
-
-    def col(origin, j):
-        left, right = cell.column(origin, j)
-        return (left + right) / 2
-
-    def to_rail(xc, band):
-        if band == "top":
-            cell.box("Metal1", xc - strap, p_high, xc + strap, t.height)
-        else:
-            cell.box("Metal1", xc - strap, 0, xc + strap, n_low)
-
-    def full(xc):
-        cell.box("Metal1", xc - strap, n_high, xc + strap, p_low)
-
-    def stub(xc, band):
-        if band == "top":
-            cell.box("Metal1", xc - strap, upper[0], xc + strap, p_low)
-        else:
-            cell.box("Metal1", xc - strap, n_high, xc + strap, lower[1])
-
-    def label(name, xc, yc):
-        cell.top.shapes(cell.layers["Metal1.text"]).insert(cell.db.Text(name, cell.db.Trans(um(xc), um(yc))))
+    gap = Gap(cell)
+    lower, channel, upper, middle = gap.lower, gap.channel, gap.upper, gap.middle
 
     # ties
     inset = r["Cnt.c"]
@@ -157,51 +128,16 @@ def build(t):
     cell.pmos(x["M3"], t.wp, M3)
     cell.nmos(x["M6"], t.wn, M6)
 
-    # input strip: D1 S D2 S D2
-    d1 = col(xa, 0)
-    d2 = [col(xa, j) for j in range(2, INV2 + 2, 2)]
-    for j in range(1, INV2 + 1, 2):
-        to_rail(col(xa, j), "top")
-        to_rail(col(xa, j), "bottom")
-    for j in range(INV1 + INV2):
-        left, right = cell.gate(xa, j)
-        cell.box("GatPoly", left, n_high, right, p_low)
-    first, last = cell.gate(xa, 1), cell.gate(xa, INV2)
-    n0_contact = col(xa, 3)
-    cell.box("GatPoly", first[0], middle - poly_half, last[1], middle + poly_half)
-    cell.poly_contact(n0_contact, middle)
-    full(d1)
-    stub(d2[0], "top")
-    stub(d2[0], "bottom")
-    for xc in d2[1:]:
-        full(xc)
-    cell.box("Metal1", d2[0] - strap, lower[0], d2[-1] + strap, lower[1])
-    cell.box("Metal1", d2[0] - strap, upper[0], d2[-1] + strap, upper[1])
-
-    # input landing, INV1's drain dropped under it
-    across, along = cell.via_landing()
-    track = min(t.m1_tracks(), key=lambda y: abs(y - high_mid))
-    a_low, a_high = track - across, track + across
-    if a_high + r["M1.b"] > p_low + 1e-9:
-        raise ValueError(f"{NAME}: the input landing on the track at {track} um comes too near the PMOS band")
-    g_left, g_right = cell.gate(xa, 0)
-    cell.poly_contact((g_left + g_right) / 2, track)
-    drop = (a_low - r["M1.b"] - r["M1.a"], a_low - r["M1.b"])
-    drop_end = d2[0] - strap - r["M1.b"]
-    rise_start = drop_end - r["M1.a"]
-    a = (d1 + strap + r["M1.b"], a_low, rise_start - r["M1.b"], a_high)
-    cell.box("Metal1", d1 - strap, drop[0], drop_end, drop[1])
-    cell.box("Metal1", rise_start, channel[0], n0_contact + land, channel[1])
-    cell.box("Metal1", *a)
-    cell.pin("A", *a)
+    # input strip: D1 S D2 S D2, and the A pin
+    d2 = gap.input_strip(xa, INV2)
 
     # INV3, ending on the shared N4 column
-    inv3 = [col(x3, j) for j in range(INV3 + 1)]
+    inv3 = [gap.col(x3, j) for j in range(INV3 + 1)]
     inv3_sources = inv3[(INV3 + 1) % 2::2]
     inv3_drains = inv3[INV3 % 2::2]
     for xc in inv3_sources:
-        to_rail(xc, "top")
-        to_rail(xc, "bottom")
+        gap.to_rail(xc, "top")
+        gap.to_rail(xc, "bottom")
 
     # N1: fed at INV3's first source column by two contacts under the channel from INV2's last drain,
     # and through Metal2 in the gap past M4. Drains of INV3 left of the feed are split. INV2's last
@@ -209,42 +145,42 @@ def build(t):
     n1_contact = inv3_sources[0]
     for xc in inv3_drains:
         if xc < n1_contact:
-            stub(xc, "top")
-            stub(xc, "bottom")
+            gap.stub(xc, "top")
+            gap.stub(xc, "bottom")
         else:
-            full(xc)
+            gap.full(xc)
     via_side = via_side_x(r)
     cell.box("Metal1", d2[-1] - via_side, n_high, d2[-1] + via_side, p_low)
     n1_via = (d2[-1], middle)
     cell.via1(*n1_via)
     n1_start = cell.poly_feed(n1_contact, middle, columns=2)
     cell.box("Metal1", d2[-1] - strap, channel[0], n1_start[2] + endcap, channel[1])
-    label("N1", (d2[-1] + n1_start[0]) / 2, middle)
+    gap.label("N1", (d2[-1] + n1_start[0]) / 2, middle)
 
     # M5 over M4
-    top_n4 = [col(xs, j) for j in range(0, M5 + 1, 2)]
-    bottom_n4 = [col(xs, j) for j in range(0, M4 + 1, 2)]
-    n3_columns = [col(xs, j) for j in range(1, M5 + 1, 2)]
-    n2_columns = [col(xs, j) for j in range(1, M4 + 1, 2)]
+    top_n4 = [gap.col(xs, j) for j in range(0, M5 + 1, 2)]
+    bottom_n4 = [gap.col(xs, j) for j in range(0, M4 + 1, 2)]
+    n3_columns = [gap.col(xs, j) for j in range(1, M5 + 1, 2)]
+    n2_columns = [gap.col(xs, j) for j in range(1, M4 + 1, 2)]
     for xc in top_n4[1:]:
-        stub(xc, "top")
+        gap.stub(xc, "top")
     for xc in bottom_n4[1:]:
-        stub(xc, "bottom")
+        gap.stub(xc, "bottom")
     cell.box("Metal1", inv3_drains[0] - strap, upper[0], top_n4[-1] + strap, upper[1])
     cell.box("Metal1", inv3_drains[0] - strap, lower[0], bottom_n4[-1] + strap, lower[1])
-    label("N4", top_n4[0], middle)
+    gap.label("N4", top_n4[0], middle)
 
     # M3 over M6
-    m3 = [col(x["M3"], j) for j in range(M3 + 1)]
-    m6 = [col(x["M6"], j) for j in range(M6 + 1)]
+    m3 = [gap.col(x["M3"], j) for j in range(M3 + 1)]
+    m6 = [gap.col(x["M6"], j) for j in range(M6 + 1)]
     for xc in m3[0::2]:
-        to_rail(xc, "top")
+        gap.to_rail(xc, "top")
     for xc in m6[0::2]:
-        to_rail(xc, "bottom")
+        gap.to_rail(xc, "bottom")
     for xc in m3[1::2]:
-        stub(xc, "top")
+        gap.stub(xc, "top")
     for xc in m6[1::2]:
-        stub(xc, "bottom")
+        gap.stub(xc, "bottom")
 
     # output gate feeds in the tie column between M3 and M6 and the output stage: N2 above with its
     # Via1 on the right, N3 below with its Via1 on the left, so that their Metal2 never meet
@@ -255,13 +191,13 @@ def build(t):
     n3_bar = (m6[1] - strap, lower[0], n3_tie[0], lower[1])
     cell.box("Metal1", *n2_bar)
     cell.box("Metal1", *n3_bar)
-    label("N2", (n2_bar[0] + n2_bar[2]) / 2, (upper[0] + upper[1]) / 2)
-    label("N3", (n3_bar[0] + n3_bar[2]) / 2, (lower[0] + lower[1]) / 2)
+    gap.label("N2", (n2_bar[0] + n2_bar[2]) / 2, (upper[0] + upper[1]) / 2)
+    gap.label("N3", (n3_bar[0] + n3_bar[2]) / 2, (lower[0] + lower[1]) / 2)
 
     # N1's second feed, just past M4's last column: two contacts in a column under a Via1 that
     # overlaps both, on Metal1 narrow enough to keep the least space to N2's bar above it
     n3_drop = (m6[1], lower[1] - via_height(r) / 2)
-    n1_feed = cell.poly_feed(col(xs, M4) + strap + r["M1.b"] + endcap + half_cut, (lower[0] + channel[1]) / 2,
+    n1_feed = cell.poly_feed(gap.col(xs, M4) + strap + r["M1.b"] + endcap + half_cut, (lower[0] + channel[1]) / 2,
                              columns=1, rows=2)
     n1_gap = (n1_feed[0] - endcap, n1_feed[2] + endcap)
     if n1_gap[1] + r["M1.b"] > n3_drop[0] - via_end_x(r) + 1e-9:
@@ -303,12 +239,12 @@ def build(t):
         cell.box("GatPoly", left, n_high, right, n3_poly[1])
 
     # output stage: sources to the rails, drains across the gap joined by the Y bar
-    out = [col(xo, j) for j in range(M1 + 1)]
+    out = [gap.col(xo, j) for j in range(M1 + 1)]
     for xc in out[0::2]:
-        to_rail(xc, "top")
-        to_rail(xc, "bottom")
+        gap.to_rail(xc, "top")
+        gap.to_rail(xc, "bottom")
     for xc in out[1::2]:
-        full(xc)
+        gap.full(xc)
     y_bar = (out[1] - strap, n_high + r["M1.b"], out[-1 if M1 % 2 else -2] + strap, p_low - r["M1.b"])
     cell.box("Metal1", *y_bar)
     cell.pin("Y", *y_bar)
@@ -327,55 +263,32 @@ def build(t):
     cell.box("GatPoly", output_gates[-1][1], n3_poly[0], poly_right, n3_poly[1])
 
     # metal2: N1 over the PMOS band at its middle, N3 above it, N2 over the NMOS band
-    m2_half = M2_WIDTH / 2
     y_n1 = snap((p_low + p_high) / 2)
     y_n3 = snap(p_high - via_end_x(r))
     y_n2 = snap((n_low + n_high) / 2)
     if y_n3 - y_n1 < M2_WIDTH + M2_SPACE - 1e-9:
         raise ValueError(f"{NAME}: the Metal2 of N1 and N3 come too close over the PMOS band")
 
-    def vertical(xc, y1, y2):
-        cell.box("Metal2", xc - m2_half, min(y1, y2) - m2_half, xc + m2_half, max(y1, y2) + m2_half)
-
-    def horizontal(x1, x2, yc):
-        cell.box("Metal2", min(x1, x2) - m2_half, yc - m2_half, max(x1, x2) + m2_half, yc + m2_half)
-
-    def column_via(xc, yc):
-        cell.box("Metal1", xc - via_side_x(r), yc - via_end_x(r), xc + via_side_x(r), yc + via_end_x(r))
-        cell.via1(xc, yc)
-
     def landing_via(xc, yc):
         cell.box("Metal1", xc - via_end_x(r), yc - via_side_x(r), xc + via_end_x(r), yc + via_side_x(r))
         cell.via1(xc, yc)
 
-    vertical(n1_via[0], n1_via[1], y_n1)
-    horizontal(n1_via[0], n1_middle_via[0], y_n1)
-    vertical(n1_middle_via[0], n1_middle_via[1], y_n1)
+    gap.vertical(n1_via[0], n1_via[1], y_n1)
+    gap.horizontal(n1_via[0], n1_middle_via[0], y_n1)
+    gap.vertical(n1_middle_via[0], n1_middle_via[1], y_n1)
 
     # N3 and N2 each in two pieces: from M5 or M4 onto the drains of M6 or M3, and from the tie
     # column's feed along the output stage
     for columns, join, yc, feeds in ((n3_columns, n3_drop, y_n3, n3_vias), (n2_columns, n2_rise, y_n2, n2_vias)):
         for xc in columns:
-            column_via(xc, yc)
+            gap.column_via(xc, yc)
         landing_via(*join)
-        horizontal(min(columns + [join[0]]), max(columns + [join[0]]), yc)
-        vertical(join[0], join[1], yc)
-        horizontal(feeds[0][0], max(v[0] for v in feeds), yc)
+        gap.horizontal(min(columns + [join[0]]), max(columns + [join[0]]), yc)
+        gap.vertical(join[0], join[1], yc)
+        gap.horizontal(feeds[0][0], max(v[0] for v in feeds), yc)
         for xc, yv in feeds:
-            vertical(xc, yv, yc)
+            gap.vertical(xc, yv, yc)
     return cell
-
-
-def via_height(r):
-    return r["V1.a"] + 2 * r["V1.c"]
-
-
-def via_side_x(r):
-    return r["V1.a"] / 2 + r["V1.c"]
-
-
-def via_end_x(r):
-    return r["V1.a"] / 2 + r["V1.c1"]
 
 
 if __name__ == "__main__":

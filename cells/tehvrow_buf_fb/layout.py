@@ -1,6 +1,6 @@
 import math
 
-from tehvrow.layout import M2_SPACE, M2_WIDTH, VIA_GAP, Cell, main, snap, um
+from tehvrow.layout import M2_SPACE, M2_WIDTH, VIA_GAP, Cell, Gap, main, snap, via_end_x, via_height, via_side_x
 
 NAME = "tehvrow_buf_fb"
 
@@ -169,13 +169,8 @@ def build(t):
     endcap = r["M1.c1"]
     land = half_cut + endcap
     poly_half = half_cut + r["Cnt.d"]
-    lower = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
-    channel = (lower[1] + r["M1.b"], lower[1] + r["M1.b"] + r["M1.a"])
-    upper = (channel[1] + r["M1.b"], channel[1] + r["M1.b"] + r["M1.a"])
-    if upper[1] + r["M1.b"] > p_low + 1e-9:
-        raise ValueError(f"{NAME}: three Metal1 levels do not fit between the bands")
-    middle = (channel[0] + channel[1]) / 2
-    high_mid = (upper[0] + upper[1]) / 2
+    gap = Gap(cell)
+    lower, channel, upper, middle = gap.lower, gap.channel, gap.upper, gap.middle
     low_mid = (lower[0] + lower[1]) / 2
     high_feed = p_low - r["M1.b"] - via_height(r)
     low_via = lower[0] + via_height(r) / 2
@@ -183,39 +178,6 @@ def build(t):
     split = (bar[0] + bar[1]) / 2
     lower_poly = (bar[0], snap(split - r["Gat.b"] / 2))
     upper_poly = (snap(split + r["Gat.b"] / 2), bar[1])
-    m2_half = M2_WIDTH / 2
-
-    def col(origin, j):
-        left, right = cell.column(origin, j)
-        return (left + right) / 2
-
-    def to_rail(xc, band):
-        if band == "top":
-            cell.box("Metal1", xc - strap, p_high, xc + strap, t.height)
-        else:
-            cell.box("Metal1", xc - strap, 0, xc + strap, n_low)
-
-    def full(xc):
-        cell.box("Metal1", xc - strap, n_high, xc + strap, p_low)
-
-    def stub(xc, band):
-        if band == "top":
-            cell.box("Metal1", xc - strap, upper[0], xc + strap, p_low)
-        else:
-            cell.box("Metal1", xc - strap, n_high, xc + strap, lower[1])
-
-    def label(name, xc, yc):
-        cell.top.shapes(cell.layers["Metal1.text"]).insert(cell.db.Text(name, cell.db.Trans(um(xc), um(yc))))
-
-    def vertical(xc, y1, y2):
-        cell.box("Metal2", xc - m2_half, min(y1, y2) - m2_half, xc + m2_half, max(y1, y2) + m2_half)
-
-    def horizontal(x1, x2, yc):
-        cell.box("Metal2", min(x1, x2) - m2_half, yc - m2_half, max(x1, x2) + m2_half, yc + m2_half)
-
-    def column_via(xc, yc, lying=False):
-        cell.box("Metal1", xc - via_side_x(r), yc - via_end_x(r), xc + via_side_x(r), yc + via_end_x(r))
-        cell.via1(xc, yc, vertical=not lying)
 
     def gate_contact(xc, y_low, via):
         """One contact on a single finger's gate at xc and a Via1 beside it."""
@@ -248,46 +210,11 @@ def build(t):
         start = x2
     cell.box("pSD", start, t.psd_edge, cell.width + t.psd_side, t.psd_top)
 
-    # input strip: D1 S D2 S D2
+    # input strip: D1 S D2 S D2, and the A pin
     xa = margin + x_input
     cell.nmos(xa, t.wn, inv1 + inv2)
     cell.pmos(xa, t.wp, inv1 + inv2)
-    d1 = col(xa, 0)
-    d2 = [col(xa, j) for j in range(2, inv1 + inv2 + 1, 2)]
-    for j in range(1, inv1 + inv2 + 1, 2):
-        to_rail(col(xa, j), "top")
-        to_rail(col(xa, j), "bottom")
-    for j in range(inv1 + inv2):
-        left, right = cell.gate(xa, j)
-        cell.box("GatPoly", left, n_high, right, p_low)
-    first, last = cell.gate(xa, 1), cell.gate(xa, inv2)
-    n0_contact = col(xa, 3)
-    cell.box("GatPoly", first[0], middle - poly_half, last[1], middle + poly_half)
-    cell.poly_contact(n0_contact, middle)
-    full(d1)
-    stub(d2[0], "top")
-    stub(d2[0], "bottom")
-    for xc in d2[1:]:
-        full(xc)
-    cell.box("Metal1", d2[0] - strap, lower[0], d2[-1] + strap, lower[1])
-    cell.box("Metal1", d2[0] - strap, upper[0], d2[-1] + strap, upper[1])
-
-    # input landing, INV1's drain dropped under it
-    across, along = cell.via_landing()
-    track = min(t.m1_tracks(), key=lambda y: abs(y - high_mid))
-    a_low, a_high = track - across, track + across
-    if a_high + r["M1.b"] > p_low + 1e-9:
-        raise ValueError(f"{NAME}: the input landing on the track at {track} um comes too near the PMOS band")
-    g_left, g_right = cell.gate(xa, 0)
-    cell.poly_contact((g_left + g_right) / 2, track)
-    drop = (a_low - r["M1.b"] - r["M1.a"], a_low - r["M1.b"])
-    drop_end = d2[0] - strap - r["M1.b"]
-    rise_start = drop_end - r["M1.a"]
-    a = (d1 + strap + r["M1.b"], a_low, rise_start - r["M1.b"], a_high)
-    cell.box("Metal1", d1 - strap, drop[0], drop_end, drop[1])
-    cell.box("Metal1", rise_start, channel[0], n0_contact + land, channel[1])
-    cell.box("Metal1", *a)
-    cell.pin("A", *a)
+    d2 = gap.input_strip(xa, inv2)
 
     # N1 leaves INV2's last drain, widened across the gap, on Metal2
     cell.box("Metal1", d2[-1] - via_side_x(r), n_high, d2[-1] + via_side_x(r), p_low)
@@ -341,9 +268,9 @@ def build(t):
 
     # core sources to the rails
     for xc in columns("top", "VDD"):
-        to_rail(xc, "top")
+        gap.to_rail(xc, "top")
     for xc in columns("bottom", "VSS"):
-        to_rail(xc, "bottom")
+        gap.to_rail(xc, "bottom")
 
     # N3: drain columns that stand over each other cross the gap, the others reach the lower bar,
     # and the top ones rise to Metal2 over the PMOS band
@@ -352,15 +279,15 @@ def build(t):
     if len(crossing) < 2:
         raise ValueError(f"{NAME}: the F2 feed needs two N3 columns of the NOR's PMOS over N3 columns of its NMOS")
     for xc in crossing:
-        full(xc)
+        gap.full(xc)
     for xc in n3_bottom:
         if xc not in crossing:
-            stub(xc, "bottom")
+            gap.stub(xc, "bottom")
     n3_bar = (min(n3_bottom) - strap, lower[0], max(n3_bottom) + strap, lower[1])
     cell.box("Metal1", *n3_bar)
-    label("N3", (n3_bar[0] + n3_bar[2]) / 2, low_mid)
+    gap.label("N3", (n3_bar[0] + n3_bar[2]) / 2, low_mid)
     for xc in n3_top:
-        column_via(xc, M2_N3)
+        gap.column_via(xc, M2_N3)
     for xc in n3_top:
         if xc not in crossing:
             raise ValueError(f"{NAME}: an N3 column of the NOR's PMOS has no NMOS column under it")
@@ -369,21 +296,21 @@ def build(t):
     for band, net, yc in (("top", "y", M2_Y), ("bottom", "x", M2_X)):
         found = columns(band, net)
         for xc in found:
-            column_via(xc, yc, lying=band == "bottom")
-        horizontal(min(found), max(found), yc)
+            gap.column_via(xc, yc, lying=band == "bottom")
+        gap.horizontal(min(found), max(found), yc)
 
     # N2: the top drains reach the upper bar, the bottom ones rise to it and drop to Metal2
     n2_top, n2_bottom = columns("top", "N2"), columns("bottom", "N2")
     if len(n2_bottom) < 2:
         raise ValueError(f"{NAME}: the F3 feed needs two N2 columns of the NAND's NMOS")
     for xc in n2_top:
-        stub(xc, "top")
+        gap.stub(xc, "top")
     for xc in n2_bottom:
         cell.box("Metal1", xc - strap, n_high, xc + strap, upper[1])
-        column_via(xc, M2_N2, lying=True)
+        gap.column_via(xc, M2_N2, lying=True)
     n2_bar = (min(n2_top + n2_bottom) - strap, upper[0], max(n2_top + n2_bottom) + strap, upper[1])
     cell.box("Metal1", *n2_bar)
-    label("N2", (n2_bar[0] + n2_bar[2]) / 2, high_mid)
+    gap.label("N2", (n2_bar[0] + n2_bar[2]) / 2, gap.high_mid)
     if min(n2_bottom) - strap - r["M1.b"] < n3_bar[2] + 1e-9:
         raise ValueError(f"{NAME}: the NAND's NMOS drains come before the end of the N3 bar")
 
@@ -395,7 +322,7 @@ def build(t):
         raise ValueError(f"{NAME}: the F2 feed does not fit between the N3 columns")
     if not top_hulls["F2"][0] + poly_half <= f2_x <= top_hulls["F2"][1] - poly_half:
         raise ValueError(f"{NAME}: the F2 feed misses the F2 bar")
-    label("F2", f2_feed[0] + land, (f2_feed[1] + f2_feed[3]) / 2)
+    gap.label("F2", f2_feed[0] + land, (f2_feed[1] + f2_feed[3]) / 2)
 
     # N1: two contacts at every other column over the joined bar, on a channel that drops at its
     # left end to a Via1 on the lower level, clear of the N3 bar
@@ -418,8 +345,8 @@ def build(t):
     cell.box("Metal1", min(ends + [n1_left]), channel[0], max(ends + [n1_left + 2 * via_end_x(r)]), channel[1])
     if min(ends) < crossing[-1] + strap + r["M1.b"] - 1e-9 or max(ends) > n1_right + 1e-9:
         raise ValueError(f"{NAME}: the N1 channel runs into the N3 or N2 columns")
-    horizontal(n1_start[0], n1_via[0], low_via)
-    label("N1", (ends[0] + ends[-1]) / 2, middle)
+    gap.horizontal(n1_start[0], n1_via[0], low_via)
+    gap.label("N1", (ends[0] + ends[-1]) / 2, middle)
 
     # F3 between the NAND's NMOS drains, on the lower half of its gates
     f3_room = (n2_bottom[0] + strap + r["M1.b"], n2_bottom[1] - strap - r["M1.b"])
@@ -429,13 +356,13 @@ def build(t):
         raise ValueError(f"{NAME}: the F3 feed does not fit between the NAND's NMOS drains")
     if not bottom_hulls["F3"][0] + poly_half <= f3_x <= bottom_hulls["F3"][1] - poly_half:
         raise ValueError(f"{NAME}: the F3 feed misses the F3 bar")
-    label("F3", f3_feed[0] + land, (f3_feed[1] + f3_feed[3]) / 2)
+    gap.label("F3", f3_feed[0] + land, (f3_feed[1] + f3_feed[3]) / 2)
 
     # FB2 ends the core with F2 on its right, across the gap at the upper level, and takes N2 from
     # below on a contact left of it
     f2_top, f2_bottom = columns("top", "F2"), columns("bottom", "F2")
     for xc in f2_top:
-        stub(xc, "top")
+        gap.stub(xc, "top")
     for xc in f2_bottom:
         cell.box("Metal1", xc - strap, n_high, xc + strap, upper[1])
     cell.box("Metal1", min(f2_top + f2_bottom) - strap, upper[0], max(f2_top + f2_bottom) + strap, upper[1])
@@ -457,13 +384,13 @@ def build(t):
     cell.box("GatPoly", fb3_gates[0][0], bar[0], fb3_gates[-1][1], bar[1])
     f3_columns = []
     for j in range(max(fb3.values()) + 1):
-        xc = col(origin, j)
+        xc = gap.col(origin, j)
         inside = [band for band, count in fb3.items() if j <= count]
         if j % 2:
             for band in inside:
-                to_rail(xc, band)
+                gap.to_rail(xc, band)
         elif len(inside) == 2:
-            full(xc)
+            gap.full(xc)
             f3_columns.append(xc)
         else:
             cell.box("Metal1", xc - strap, lower[0], xc + strap, p_low if inside == ["top"] else lower[1])
@@ -478,12 +405,12 @@ def build(t):
     fb3_right = fb3_gates[-1][1]
 
     # F2 and F3 on Metal2
-    column_via(drains["F2"], M2_F2)
-    vertical(f2_via[0], f2_via[1], M2_F2)
-    horizontal(f2_via[0], drains["F2"], M2_F2)
-    column_via(drains["F3"], M2_F3, lying=True)
-    vertical(f3_via[0], f3_via[1], M2_F3)
-    horizontal(f3_via[0], drains["F3"], M2_F3)
+    gap.column_via(drains["F2"], M2_F2)
+    gap.vertical(f2_via[0], f2_via[1], M2_F2)
+    gap.horizontal(f2_via[0], drains["F2"], M2_F2)
+    gap.column_via(drains["F3"], M2_F3, lying=True)
+    gap.vertical(f3_via[0], f3_via[1], M2_F3)
+    gap.horizontal(f3_via[0], drains["F3"], M2_F3)
 
     # output stage
     xo = margin + x_output
@@ -504,12 +431,12 @@ def build(t):
         cell.box("GatPoly", left, n2_poly[0], right, p_low)
         cell.box("GatPoly", left, n_high, right, n3_poly[1])
 
-    out = [col(xo, j) for j in range(FINGERS["M1"] + 1)]
+    out = [gap.col(xo, j) for j in range(FINGERS["M1"] + 1)]
     for xc in out[0::2]:
-        to_rail(xc, "top")
-        to_rail(xc, "bottom")
+        gap.to_rail(xc, "top")
+        gap.to_rail(xc, "bottom")
     for xc in out[1::2]:
-        full(xc)
+        gap.full(xc)
     y_bar = (out[1] - strap, n_high + r["M1.b"], out[-1 if FINGERS["M1"] % 2 else -2] + strap, p_low - r["M1.b"])
     cell.box("Metal1", *y_bar)
     cell.pin("Y", *y_bar)
@@ -530,26 +457,14 @@ def build(t):
     if M2_N3 - M2_Y < M2_WIDTH + M2_SPACE - 1e-9 or M2_Y - M2_F2 < M2_WIDTH + M2_SPACE - 1e-9:
         raise ValueError(f"{NAME}: the Metal2 tracks over the PMOS band come too close")
     n2_drops = [fb2_via, n2_tie_via, n2_end_via]
-    horizontal(min(n2_bottom), max(v[0] for v in n2_drops), M2_N2)
+    gap.horizontal(min(n2_bottom), max(v[0] for v in n2_drops), M2_N2)
     for xc, yc in n2_drops:
-        vertical(xc, yc, M2_N2)
+        gap.vertical(xc, yc, M2_N2)
     n3_drops = [fb3_via, n3_tie_via, n3_end_via]
-    horizontal(min(n3_top), max(v[0] for v in n3_drops), M2_N3)
+    gap.horizontal(min(n3_top), max(v[0] for v in n3_drops), M2_N3)
     for xc, yc in n3_drops:
-        vertical(xc, yc, M2_N3)
+        gap.vertical(xc, yc, M2_N3)
     return cell
-
-
-def via_height(r):
-    return r["V1.a"] + 2 * r["V1.c"]
-
-
-def via_side_x(r):
-    return r["V1.a"] / 2 + r["V1.c"]
-
-
-def via_end_x(r):
-    return r["V1.a"] / 2 + r["V1.c1"]
 
 
 if __name__ == "__main__":

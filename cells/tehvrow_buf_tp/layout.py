@@ -4,7 +4,7 @@ middle of the gap, over stage 3's poly bar, with two contacts at each of its sou
 drain columns that it crosses are split into a lower and an upper bar. Stage 3's output drops to a
 Metal2 strap over the NMOS band, which rises into notches of the Y bar to feed stage 4's bar at
 several source columns. Stages 3 and 4 have bars as tall as the gap allows."""
-from tehvrow.layout import M2_ENCLOSURE, M2_ENDCAP, M2_WIDTH, Cell, main
+from tehvrow.layout import M2_ENCLOSURE, M2_ENDCAP, M2_WIDTH, Cell, Gap, main
 
 STAGES = (1, 3, 9, 27)
 
@@ -67,12 +67,8 @@ def build(t):
     split_columns = set(drains[3][:-1]) | set(split.values())
 
     strap = r["Cnt.a"] / 2        # half width of a drain or source strap, as the PCell's columns
-    lower = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
-    channel = (lower[1] + r["M1.b"], lower[1] + r["M1.b"] + r["M1.a"])
-    upper = (channel[1] + r["M1.b"], channel[1] + r["M1.b"] + r["M1.a"])
-    if upper[1] + r["M1.b"] > p_low + 1e-9:
-        raise ValueError(f"{cell.name}: three Metal1 levels do not fit between the bands")
-    middle = (channel[0] + channel[1]) / 2
+    gap = Gap(cell)
+    lower, channel, upper, middle = gap.lower, gap.channel, gap.upper, gap.middle
     poly_half = half_cut + r["Cnt.d"]
     bar = (n_high + r["Gat.d"], p_low - r["Gat.d"])
 

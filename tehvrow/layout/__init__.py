@@ -116,6 +116,18 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 6)
 
 
+def via_height(r):
+    return r["V1.a"] + 2 * r["V1.c"]
+
+
+def via_side_x(r):
+    return r["V1.a"] / 2 + r["V1.c"]
+
+
+def via_end_x(r):
+    return r["V1.a"] / 2 + r["V1.c1"]
+
+
 class Cell:
     """One row cell on the template, drawn in um from its lower left corner."""
 
@@ -434,6 +446,125 @@ class Cell:
         options.write_context_info = False
         self.layout.write(str(path), options)
         return path
+
+
+class Gap:
+    """Three Metal1 levels across the gap between a cell's bands, lower, channel and upper, each M1.a
+    high and M1.b apart, the lower one M1.b above the NMOS band. The buffers draw their contact
+    straps, their Metal2 and their input strip with it."""
+
+    def __init__(self, cell):
+        t, r = cell.t, cell.t.rules
+        n_high, p_low = t.nmos_band[1], t.pmos_band[0]
+        self.cell = cell
+        self.strap = r["Cnt.a"] / 2
+        self.lower = (n_high + r["M1.b"], n_high + r["M1.b"] + r["M1.a"])
+        self.channel = (self.lower[1] + r["M1.b"], self.lower[1] + r["M1.b"] + r["M1.a"])
+        self.upper = (self.channel[1] + r["M1.b"], self.channel[1] + r["M1.b"] + r["M1.a"])
+        if self.upper[1] + r["M1.b"] > p_low + 1e-9:
+            raise ValueError(f"{cell.name}: three Metal1 levels do not fit between the bands")
+        self.middle = (self.channel[0] + self.channel[1]) / 2
+        self.high_mid = (self.upper[0] + self.upper[1]) / 2
+
+    def col(self, origin, j):
+        """Centre of contact column j of a PCell whose Activ starts at origin."""
+        left, right = self.cell.column(origin, j)
+        return (left + right) / 2
+
+    # metal1 straps of a contact column
+    def to_rail(self, xc, band):
+        t, strap = self.cell.t, self.strap
+        if band == "top":
+            self.cell.box("Metal1", xc - strap, t.pmos_band[1], xc + strap, t.height)
+        else:
+            self.cell.box("Metal1", xc - strap, 0, xc + strap, t.nmos_band[0])
+
+    def full(self, xc):
+        t, strap = self.cell.t, self.strap
+        self.cell.box("Metal1", xc - strap, t.nmos_band[1], xc + strap, t.pmos_band[0])
+
+    def stub(self, xc, band):
+        t, strap = self.cell.t, self.strap
+        if band == "top":
+            self.cell.box("Metal1", xc - strap, self.upper[0], xc + strap, t.pmos_band[0])
+        else:
+            self.cell.box("Metal1", xc - strap, t.nmos_band[1], xc + strap, self.lower[1])
+
+    def label(self, name, xc, yc):
+        cell = self.cell
+        cell.top.shapes(cell.layers["Metal1.text"]).insert(cell.db.Text(name, cell.db.Trans(um(xc), um(yc))))
+
+    # metal2 and via1
+    def vertical(self, xc, y1, y2):
+        half = M2_WIDTH / 2
+        self.cell.box("Metal2", xc - half, min(y1, y2) - half, xc + half, max(y1, y2) + half)
+
+    def horizontal(self, x1, x2, yc):
+        half = M2_WIDTH / 2
+        self.cell.box("Metal2", min(x1, x2) - half, yc - half, max(x1, x2) + half, yc + half)
+
+    def column_via(self, xc, yc, lying=False):
+        r = self.cell.t.rules
+        self.cell.box("Metal1", xc - via_side_x(r), yc - via_end_x(r), xc + via_side_x(r), yc + via_end_x(r))
+        self.cell.via1(xc, yc, vertical=not lying)
+
+    def input_strip(self, x, fingers):
+        """The input strip on the Activ that starts at x: INV1 of one finger and INV2 of three fingers
+        or more, in columns D1 S D2 S D2 and so on, and the A pin. The caller places the devices.
+
+        INV2's gate bar runs on the channel level with its contact at column 3, and the first D2 column
+        is split into stubs under the lower and upper bars that join the D2 columns. The A landing
+        stands on the Metal1 track nearest the upper level, over INV1's gate contact. D1 is dropped
+        under it and rises onto the channel to INV2's gate contact. Returns the centres of the D2
+        columns.
+        """
+        cell = self.cell
+        t, r = cell.t, cell.t.rules
+        n_high, p_low = t.nmos_band[1], t.pmos_band[0]
+        strap = self.strap
+        land = r["Cnt.a"] / 2 + r["M1.c1"]
+        poly_half = r["Cnt.a"] / 2 + r["Cnt.d"]
+        lower, channel, upper, middle = self.lower, self.channel, self.upper, self.middle
+
+        # columns, gates and INV2's bar
+        d1 = self.col(x, 0)
+        d2 = [self.col(x, j) for j in range(2, fingers + 2, 2)]
+        for j in range(1, fingers + 2, 2):
+            self.to_rail(self.col(x, j), "top")
+            self.to_rail(self.col(x, j), "bottom")
+        for j in range(1 + fingers):
+            left, right = cell.gate(x, j)
+            cell.box("GatPoly", left, n_high, right, p_low)
+        first, last = cell.gate(x, 1), cell.gate(x, fingers)
+        n0_contact = self.col(x, 3)
+        cell.box("GatPoly", first[0], middle - poly_half, last[1], middle + poly_half)
+        cell.poly_contact(n0_contact, middle)
+        self.full(d1)
+        self.stub(d2[0], "top")
+        self.stub(d2[0], "bottom")
+        for xc in d2[1:]:
+            self.full(xc)
+        cell.box("Metal1", d2[0] - strap, lower[0], d2[-1] + strap, lower[1])
+        cell.box("Metal1", d2[0] - strap, upper[0], d2[-1] + strap, upper[1])
+
+        # input landing, INV1's drain dropped under it
+        across, _ = cell.via_landing()
+        track = min(t.m1_tracks(), key=lambda y: abs(y - self.high_mid))
+        a_low, a_high = track - across, track + across
+        if a_high + r["M1.b"] > p_low + 1e-9:
+            raise ValueError(f"{cell.name}: the input landing on the track at {track} um comes too near "
+                             "the PMOS band")
+        g_left, g_right = cell.gate(x, 0)
+        cell.poly_contact((g_left + g_right) / 2, track)
+        drop = (a_low - r["M1.b"] - r["M1.a"], a_low - r["M1.b"])
+        drop_end = d2[0] - strap - r["M1.b"]
+        rise_start = drop_end - r["M1.a"]
+        a = (d1 + strap + r["M1.b"], a_low, rise_start - r["M1.b"], a_high)
+        cell.box("Metal1", d1 - strap, drop[0], drop_end, drop[1])
+        cell.box("Metal1", rise_start, channel[0], n0_contact + land, channel[1])
+        cell.box("Metal1", *a)
+        cell.pin("A", *a)
+        return d2
 
 
 def main(build):
