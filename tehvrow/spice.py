@@ -1,6 +1,8 @@
 import os
+import queue
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -99,3 +101,37 @@ def run(deck, folder, env=None, measures_checked=False):
         first = errors[0] if errors else f"exit code {process.returncode}"
         raise SpiceError(f"ngspice failed on {folder / Path(deck).name}: {first}")
     return text, cpu
+
+
+def run_pool(items, workers, work, task, folders=None):
+    """task(item, folder, environment) of every item on a pool of workers, the results in item order; the first
+    failure in item order stops all. Each worker has its own run folder under work, or, given folders, each item
+    has its own, where its files stay for the caller to read."""
+    env = environment()
+    shared = queue.Queue()
+    if folders is None:
+        for index in range(workers):
+            shared.put(prepare(Path(work) / f"worker_{index}"))
+    else:
+        folders = [prepare(folder) for folder in folders]
+
+    def one(index):
+        if folders is not None:
+            return task(items[index], folders[index], env)
+        folder = shared.get()
+        try:
+            return task(items[index], folder, env)
+        finally:
+            shared.put(folder)
+
+    pool = ThreadPoolExecutor(max_workers=workers)
+    futures = [pool.submit(one, index) for index in range(len(items))]
+    results = []
+    try:
+        for future in futures:
+            results.append(future.result())
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+    return results

@@ -3,6 +3,7 @@ import dataclasses
 import math
 import re
 import shutil
+import time
 
 import pytest
 
@@ -558,6 +559,39 @@ def test_run_of_no_arc_refused(inverter, typical, tmp_path):
 def test_own_folders_one_for_each_job(tmp_path):
     with pytest.raises(CharacteriseError, match="1 folders for 2 jobs"):
         characterise.run_jobs(["first", "second"], 1, tmp_path, [tmp_path / "first"])
+
+
+# the pool that characterisation and the buffer sweep share
+
+def test_pool_results_in_item_order_on_worker_folders(tmp_path):
+    def task(item, folder, environment):
+        time.sleep(0.01 * (5 - item))
+        assert (folder / ".spiceinit").is_file()
+        return item * item, folder.name
+
+    results = spice.run_pool(list(range(6)), 3, tmp_path, task)
+    assert [square for square, _ in results] == [0, 1, 4, 9, 16, 25]
+    assert {name for _, name in results} <= {"worker_0", "worker_1", "worker_2"}
+
+
+def test_pool_own_folders(tmp_path):
+    folders = [tmp_path / "a", tmp_path / "b"]
+    results = spice.run_pool(["x", "y"], 2, tmp_path, lambda item, folder, environment: folder, folders)
+    assert results == folders
+
+
+@pytest.mark.parametrize("failing", [(1, 3), (3, 1)], ids=["earlier fails first", "earlier fails last"])
+def test_pool_reports_the_first_failure_in_item_order(tmp_path, failing):
+    first = min(failing)
+
+    def task(item, folder, environment):
+        if item in failing:
+            time.sleep(0.05 if item == failing[0] else 0.0)
+            raise CharacteriseError(f"item {item}")
+        return item
+
+    with pytest.raises(CharacteriseError, match=f"^item {first}$"):
+        spice.run_pool(list(range(5)), 2, tmp_path, task)
 
 
 # tie cells: no input, so only the leakage run, which holds Y at its rail

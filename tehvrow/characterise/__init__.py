@@ -1,8 +1,6 @@
 import json
 import os
-import queue
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -219,36 +217,9 @@ def execute(job, folder, env):
 def run_jobs(jobs, workers, work, folders=None):
     """Run every job in a pool of workers; the first failure in job order stops all. Each worker has its own
     folder, or, given folders, each job has its own, where its files stay for the caller to read."""
-    env = spice.environment()
     if folders is not None and len(folders) != len(jobs):
         raise CharacteriseError(f"{len(folders)} folders for {len(jobs)} jobs")
-    shared = queue.Queue()
-    if folders is None:
-        for index in range(workers):
-            shared.put(spice.prepare(Path(work) / f"worker_{index}"))
-    else:
-        folders = [spice.prepare(folder) for folder in folders]
-
-    def task(index):
-        if folders is not None:
-            return execute(jobs[index], folders[index], env)
-        folder = shared.get()
-        try:
-            return execute(jobs[index], folder, env)
-        finally:
-            shared.put(folder)
-
-    pool = ThreadPoolExecutor(max_workers=workers)
-    futures = [pool.submit(task, index) for index in range(len(jobs))]
-    results = []
-    try:
-        for future in futures:
-            results.append(future.result())
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
-    return results
+    return spice.run_pool(jobs, workers, work, execute, folders)
 
 
 def _table(rows, columns):

@@ -1,11 +1,9 @@
 """The paper bench of the buffers over output load and input edge at the typical corner."""
 import argparse
 import math
-import queue
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -104,15 +102,9 @@ def plan_jobs(cells, corner, work, extracted=EXTRACTED):
 
 def run_points(jobs, points, periods, work, workers):
     """Rows of the given points, each at the period of its load and edge; the first failure stops all."""
-    environment = spice.environment()
-    folders = queue.Queue()
-    for index in range(workers):
-        folders.put(spice.prepare(Path(work) / f"worker_{index}"))
-
-    def task(point):
+    def task(point, folder, environment):
         job = jobs[point.cell]
         stimulus = Stimulus(periods[point.key[1:]], point.edge, point.load)
-        folder = folders.get()
         try:
             cpu, wall = paper_bench.simulate(job, folder, environment, stimulus)
             wave = dead_time.read_table(folder / f"{job.name}_wave.txt")
@@ -126,20 +118,8 @@ def run_points(jobs, points, periods, work, workers):
             return row
         except (*ERRORS, BenchError) as error:
             raise SweepError(f"{point.words()}: {error}") from None
-        finally:
-            folders.put(folder)
 
-    pool = ThreadPoolExecutor(max_workers=workers)
-    futures = [pool.submit(task, point) for point in points]
-    rows = []
-    try:
-        for future in futures:
-            rows.append(future.result())
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
-    return rows
+    return spice.run_pool(points, workers, work, task)
 
 
 def unsettled(rows):
