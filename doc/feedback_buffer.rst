@@ -230,8 +230,10 @@ with both in, the schematic of ``tehvrow_buf_dp`` ran up to 230 ps slower than
 its extracted netlist.
 
 The points run on the deck of ``tehvrow/paper_bench.py`` (100 MHz, 0.5 ns input
-edges, 1 pF), shortened to one input period from the DC state. The initial and
-the best point also run the full deck of three periods, and the study stops
+edges, 1 pF), shortened to one input period from the DC state. The short deck
+runs on 2 ns past that period, to the start of the second rising edge, so that
+a falling output is sought over the same span as on the full deck. The initial
+and the best point also run the full deck of three periods, and the study stops
 unless the short deck comes within 1 ps of it on the dead times, 2 ps on the
 delays and 0.2 % on the power. The delays are allowed more because the stack
 nodes n4 and n5 start from their DC state in the short deck.

@@ -14,8 +14,9 @@ from tehvrow.template import ROOT
 THICK_OXIDE = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 PORT_NODES = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
 
-# one cycle of the run, in which every figure is taken
+# one cycle of the run, the third, in which every figure is taken
 CYCLE = (dead_time.CYCLE_START, dead_time.CYCLE_STOP)
+MEASURED = 3
 
 # the paper's stimulus, and the input's delay before its first edge
 PERIOD = 10e-9
@@ -88,16 +89,19 @@ def rewrite(text, cell, elements, nodes, extra):
 
 @dataclass(frozen=True)
 class Stimulus:
-    """Input period and edges and the output load of a paper bench, in s and F."""
+    """Input period and edges and the output load of a paper bench, in s and F, and the input cycle, counted from
+    1, in which every figure is taken."""
     period: float = PERIOD
     edge: float = EDGE
     load: float = LOAD
+    measured: int = MEASURED
 
     @property
     def cycle(self):
-        """The third input cycle, in which every figure is taken."""
+        """Start and end of the measured input cycle."""
         scale = self.period / PERIOD
-        return CYCLE[0] * scale, CYCLE[1] * scale
+        shift = (MEASURED - self.measured) * self.period
+        return CYCLE[0] * scale - shift, CYCLE[1] * scale - shift
 
     @property
     def rising(self):
@@ -124,6 +128,8 @@ class Stimulus:
                 raise BenchError(f"a {name} of {value:g}; it must be positive")
         if self.edge > self.period / 2:
             raise BenchError(f"edges of {self.edge * 1e9:g} ns don't fit in half of a {self.period * 1e9:g} ns period")
+        if not isinstance(self.measured, int) or self.measured < 1:
+            raise BenchError(f"input cycle {self.measured!r} to measure; cycles count from 1")
 
 
 PAPER = Stimulus()

@@ -222,18 +222,13 @@ def swing(table, stimulus=PAPER):
     return max(high), min(low)
 
 
-def measure(folder, prefix, vdd, bench, stimulus=PAPER, window=None):
-    """Every figure of one cell's run, in the units of its name, over the stimulus's cycle or, where a window is
-    given, over that input cycle."""
+def measure(folder, prefix, vdd, bench, stimulus=PAPER):
+    """Every figure of one cell's run over the stimulus's measured cycle, in the units of its name."""
     folder = Path(folder)
     vtn, vtp = dead_time.thresholds(dead_time.read_table(folder / f"{prefix}_thresholds.txt"), vdd)
     wave = dead_time.read_table(folder / f"{prefix}_wave.txt")
-    if window is None:
-        start, stop = stimulus.cycle
-        delay_rise, delay_fall = delays(wave, vdd, stimulus)
-    else:
-        start, stop = window
-        delay_rise, delay_fall = dead_time.delays(wave, vdd, start, stop, {"a": "v(a)", "y": "v(y)"})
+    start, stop = stimulus.cycle
+    delay_rise, delay_fall = delays(wave, vdd, stimulus)
     power = average_power(wave, vdd, start, stop)
     charge = overlap_charge(wave, vdd, vtn, vtp, start, stop, bench.gate_column("pmos"), bench.gate_column("nmos"))
     return {

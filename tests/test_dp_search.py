@@ -245,3 +245,16 @@ def test_drawn_sizes_are_the_committed_search_best(root):
     layout = (root / "cells" / "tehvrow_buf_dp" / "layout.py").read_text()
     drawn = {name: int(count) for name, count in re.findall(r"^(INV2|INV3|M3|M6|M4|M5) = (\d+)$", layout, re.M)}
     assert best == drawn
+
+
+def test_figure_lines_with_an_extra_column():
+    row = {"rise_ps": 20.04, "fall_ps": -1.26, "delay_rise_ps": 600.0, "delay_fall_ps": 700.0, "power_mw": 1.5,
+           "overlap_fc": 3.456}
+    plain = dp_search.figure_lines({"typ": row}, ["typ"])
+    wider = dp_search.figure_lines({"typ": row}, ["typ"], (("overlap", "fC", "overlap_fc", 2),))
+    assert [line.split() for line in plain] == [
+        ["corner", "rise", "fall", "delay", "rise", "delay", "fall", "power", "PDP"],
+        ["(ps)", "(ps)", "(ps)", "(ps)", "(mW)", "(pJ)"],
+        ["typ", "20.0", "-1.3", "600.0", "700.0", "1.5000", "0.975"]]
+    assert [line[len(plain[index]):] for index, line in enumerate(wider)] == ["  overlap", "     (fC)", "     3.46"]
+    assert dp_search.point_of("3-2-6-3-2-1") == Point(3, 2, 6, 3, 2, 1)

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from tehvrow import corners, dead_time, paper_bench, spice
+from tehvrow.command_bench import CYCLE, PAPER, BenchError, Stimulus
 from tehvrow.netlist import read_subckt
 
 VDD = 3.3
@@ -134,7 +135,7 @@ def test_missing_device_or_net_prints_nothing(tmp_path, cases, capsys, cell, kit
 
 
 def test_fresh_names_refuse_a_name_the_netlist_has(cases):
-    from tehvrow.command_bench import BenchError, fresh_names
+    from tehvrow.command_bench import fresh_names
     from tehvrow.netlist import read_subckt
     text = (cases / "paper_bench" / "stage.spice").read_text()
     cell = text.split(".subckt", 1)[1].split()[0]
@@ -176,6 +177,30 @@ def test_delays_sought_to_the_next_input_edge():
     wave = written_wave([(0, 0), (22.5, 0), (23.5, VDD), (32, VDD)])
     with pytest.raises(dead_time.MeasurementError, match="Y never falls through 1.65 V between 27 ns and 32 ns"):
         paper_bench.delays(wave, VDD)
+
+
+def test_delays_of_the_first_cycle():
+    # the same input shifted to the first period, in which the short deck of the feedback search measures
+    first = Stimulus(measured=1)
+    assert first.cycle == pytest.approx((0.0, 10 * NS)) and first.stop == pytest.approx(12 * NS)
+    wave = written_wave([(0, 0), (22.5, 0), (23.5, VDD), (30.5, VDD), (31.5, 0), (32, 0)])
+    shifted = {**wave, "time": [moment - 20 * NS for moment in wave["time"]]}
+    rise, fall = paper_bench.delays(shifted, VDD, first)
+    assert rise / NS == pytest.approx(0.75) and fall / NS == pytest.approx(3.75)
+
+    # the third cycle's stimulus does not find its cycle in a run of one period
+    with pytest.raises(dead_time.MeasurementError):
+        paper_bench.delays(shifted, VDD)
+
+
+def test_measured_cycle_of_a_stimulus():
+    assert PAPER.cycle == CYCLE
+    assert Stimulus(period=20 * NS).cycle == pytest.approx((40 * NS, 60 * NS))
+    assert Stimulus(period=20 * NS, measured=2).cycle == pytest.approx((20 * NS, 40 * NS))
+    Stimulus(measured=1).check()
+    for measured in (0, -1, 1.5):
+        with pytest.raises(BenchError, match="cycles count from 1"):
+            Stimulus(measured=measured).check()
 
 
 def test_swing_of_each_half_period():

@@ -500,23 +500,28 @@ def study(netlist, gds, config, seed, count, workers, work):
 
 # report
 
-def _point(label):
-    return Point(*(int(value) for value in label.split("-")))
+def point_of(label, kind=Point):
+    """The point of a report's label, sizes joined by dashes."""
+    return kind(*(int(value) for value in label.split("-")))
 
 
-def _figures(scores, corners):
-    lines = [f"  {'corner':<18}{'rise':>8}{'fall':>8}{'delay rise':>12}{'delay fall':>12}{'power':>9}{'PDP':>8}",
-             f"  {'':<18}{'(ps)':>8}{'(ps)':>8}{'(ps)':>12}{'(ps)':>12}{'(mW)':>9}{'(pJ)':>8}"]
+def figure_lines(scores, corners, extra=()):
+    """A corner's figures a line; extra columns are given as (heading, unit, key, decimals)."""
+    lines = [f"  {'corner':<18}{'rise':>8}{'fall':>8}{'delay rise':>12}{'delay fall':>12}{'power':>9}{'PDP':>8}"
+             + "".join(f"{heading:>9}" for heading, _, _, _ in extra),
+             f"  {'':<18}{'(ps)':>8}{'(ps)':>8}{'(ps)':>12}{'(ps)':>12}{'(mW)':>9}{'(pJ)':>8}"
+             + "".join(f"{f'({unit})':>9}" for _, unit, _, _ in extra)]
     for name in corners:
         row = scores[name]
         lines.append(f"  {name:<18}{row['rise_ps']:>8.1f}{row['fall_ps']:>8.1f}{row['delay_rise_ps']:>12.1f}"
-                     f"{row['delay_fall_ps']:>12.1f}{row['power_mw']:>9.4f}{pdp(row):>8.3f}")
+                     f"{row['delay_fall_ps']:>12.1f}{row['power_mw']:>9.4f}{pdp(row):>8.3f}"
+                     + "".join(f"{row[key]:>9.{decimals}f}" for _, _, key, decimals in extra))
     return lines
 
 
 def table(report, command):
     corners, typical = report["corners"], report["typical"]
-    scores = {_point(label): figures for label, figures in report["scores"].items()}
+    scores = {point_of(label): figures for label, figures in report["scores"].items()}
     drawn, best = Point(**report["drawn"]), Point(**report["best"])
     limit = max(report["limits_ps"].values())
     least = max(report["bounds_ps"].values())
@@ -557,19 +562,19 @@ def table(report, command):
     lines += [
         "",
         f"best feasible point: {best.describe()}",
-        *_figures(scores[best], corners),
+        *figure_lines(scores[best], corners),
         f"  on the full bench, with the supply current written, its dead times and delays lie within {best_apart:.2f} "
         f"ps of these",
         "",
-        f"drawn point: {drawn.describe()}, {'feasible' if drawn in map(_point, report['ranked']) else 'infeasible'}",
-        *_figures(scores[drawn], corners),
+        f"drawn point: {drawn.describe()}, {'feasible' if drawn in map(point_of, report['ranked']) else 'infeasible'}",
+        *figure_lines(scores[drawn], corners),
         "",
         f"the {min(LISTED, feasible_count)} best feasible points, by power-delay product at {typical}",
         f"  {'':<5}{'INV2':>5}{'INV3':>5}{'M3':>5}{'M6':>5}{'M4':>5}{'M5':>5}{'PDP (pJ)':>10}{'power (mW)':>12}"
         f"{'delay (ps)':>12}  least dead time (ps)",
     ]
     for place, label in enumerate(report["ranked"][:LISTED], 1):
-        point = _point(label)
+        point = point_of(label)
         row = scores[point][typical]
         value, name, edge = tightest(scores[point])
         sizes = "".join(f"{count:>5}" for count in point)

@@ -7,8 +7,9 @@ of one finger), at the mean that the extracted netlist of the dual-path buffer g
 is the paper's, run by the deck of tehvrow.paper_bench, and the dead times are those of tehvrow.dead_time on N2
 and N3.
 
-The search deck runs one input period from the DC state with the input low, which is the settled state ahead of
-every rising input edge, so its period stands for the bench's third. The initial and the best point run the full
+The search deck takes its figures from the first input period, run from the DC state with the input low, which is
+the settled state ahead of every rising input edge, so its first period stands for the bench's third. It runs on to
+the start of the second rising edge, as the full bench runs past its third period. The initial and the best point run the full
 bench as well, and the study stops unless the search deck matches it within DECK_TOLERANCE.
 """
 import argparse
@@ -85,9 +86,8 @@ FIGURES = (*TIMES, "power_mw")
 # than its extracted netlist.
 LAYOUT = " pre_layout=0"
 
-# one input period from the DC state; the input first rises at 2 ns
-SEARCH_STOP = 10e-9
-SEARCH_WINDOW = (0.0, SEARCH_STOP)
+# the first input period from the DC state; the run ends where the second rising edge starts
+SEARCH = command_bench.Stimulus(measured=1)
 POWER_TOLERANCE = 0.002
 
 # The stack nodes n4 and n5 start from their DC state in the search deck, which moved the rising delay of the
@@ -266,13 +266,13 @@ def search(evaluate, drawn, seed, count, least, corners):
 
 # runs
 
-def measure(folder, vdd, bench, window=command_bench.CYCLE):
+def measure(folder, vdd, bench, stimulus=command_bench.PAPER):
     """Dead times, delays, power and overlap charge of one run of the paper bench's deck."""
     folder = Path(folder)
-    found, (vtn, vtp) = paper_bench.measure(folder, "cell", vdd, bench, window=window)
+    found, (vtn, vtp) = paper_bench.measure(folder, "cell", vdd, bench, stimulus)
     wave = dead_time.read_table(folder / "cell_wave.txt")
     nets = {"a": "v(a)", "y": "v(y)", "n2": bench.gate_column("pmos"), "n3": bench.gate_column("nmos")}
-    rise, fall = dead_time.dead_times(wave, vdd, vtn, vtp, *window, nets)
+    rise, fall = dead_time.dead_times(wave, vdd, vtn, vtp, *stimulus.cycle, nets)
     if not found["power_mw"] > 0:
         raise MeasurementError(f"{folder}: the supply delivers {found['power_mw']:.4g} mW over the cycle")
     return {"rise_ps": rise * 1e12, "fall_ps": fall * 1e12, "delay_rise_ps": found["delay_rise_ns"] * 1e3,
@@ -300,12 +300,12 @@ def execute(run, per_terminal, environment):
         (folder / "cell_cells.spice").write_text(bench.text)
         circuit = command_bench.paper_circuit(cell, bench.ports)
         title = f"paper bench of {cell} at {corner.vdd:g} V, 100 MHz with 0.5 ns input edges into 1 pF"
-        short = run.kind == "search"
+        stimulus = SEARCH if run.kind == "search" else command_bench.PAPER
         path = folder / "cell.sp"
         path.write_text(paper_bench.deck(bench, title, header.name, "cell_cells.spice", circuit, "cell",
-                                         stop=f"{SEARCH_STOP * 1e9:g}n" if short else "32n"))
+                                         stop=f"{stimulus.stop * 1e9:.6g}n"))
         spice.run(path, folder, environment)
-        return measure(folder, corner.vdd, bench, SEARCH_WINDOW if short else command_bench.CYCLE)
+        return measure(folder, corner.vdd, bench, stimulus)
     except (SearchError, BenchError, MeasurementError, NetlistError, spice.SpiceError, OSError) as error:
         raise SearchError(f"{run.name}: {error}") from None
 
@@ -402,25 +402,14 @@ def study(extracted, schematic, config, seed, count, workers, work):
 
 # report
 
-def _point(label):
-    return Point(*(int(value) for value in label.split("-")))
-
-
-def _figures(scores, corners):
-    lines = [f"  {'corner':<18}{'rise':>8}{'fall':>8}{'delay rise':>12}{'delay fall':>12}{'power':>9}{'PDP':>8}"
-             f"{'overlap':>9}",
-             f"  {'':<18}{'(ps)':>8}{'(ps)':>8}{'(ps)':>12}{'(ps)':>12}{'(mW)':>9}{'(pJ)':>8}{'(fC)':>9}"]
-    for name in corners:
-        row = scores[name]
-        lines.append(f"  {name:<18}{row['rise_ps']:>8.1f}{row['fall_ps']:>8.1f}{row['delay_rise_ps']:>12.1f}"
-                     f"{row['delay_fall_ps']:>12.1f}{row['power_mw']:>9.4f}{pdp(row):>8.3f}{row['overlap_fc']:>9.2f}")
-    return lines
+# the report's column beyond those of the dual-path search
+OVERLAP = (("overlap", "fC", "overlap_fc", 2),)
 
 
 def table(report, command):
     corners, typical = report["corners"], report["typical"]
-    scores = {_point(label): figures for label, figures in report["scores"].items()}
-    ranked = [_point(label) for label in report["ranked"]]
+    scores = {dp_search.point_of(label, Point): figures for label, figures in report["scores"].items()}
+    ranked = [dp_search.point_of(label, Point) for label in report["ranked"]]
     initial, best = Point(**report["initial"]), Point(**report["best"])
     limit, least = max(report["limits_ps"].values()), max(report["bounds_ps"].values())
     apart = max(abs(row[f"{edge}_ps"]) for row in report["estimate_less_extracted"].values() for edge in EDGES)
@@ -462,12 +451,13 @@ def table(report, command):
         row = report["estimate_less_extracted"][name]
         lines.append(f"  {name:<18}{row['rise_ps']:>+8.2f}{row['fall_ps']:>+8.2f}{row['delay_rise_ps']:>+9.2f}"
                      f"{row['delay_fall_ps']:>+9.2f}")
-    lines += ["", f"best feasible point: {best.describe()}, on the full bench", *_figures(report["best_bench"], corners),
+    lines += ["", f"best feasible point: {best.describe()}, on the full bench",
+              *dp_search.figure_lines(report["best_bench"], corners, OVERLAP),
               "",
               f"initial point: {initial.describe()}, {'feasible' if initial in ranked else 'infeasible'}, on the search deck",
-              *_figures(scores[initial], corners)]
+              *dp_search.figure_lines(scores[initial], corners, OVERLAP)]
     for label, figures in report["references"].items():
-        lines += ["", f"{label} on the same deck", *_figures(figures, corners)]
+        lines += ["", f"{label} on the same deck", *dp_search.figure_lines(figures, corners, OVERLAP)]
     lines += [
         "",
         f"every point, by power-delay product at {typical}; * marks a feasible point",
