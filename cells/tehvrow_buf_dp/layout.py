@@ -132,7 +132,7 @@ def build(t):
     d2 = gap.input_strip(xa, INV2)
 
     # INV3, ending on the shared N4 column
-    inv3 = [gap.col(x3, j) for j in range(INV3 + 1)]
+    inv3 = [cell.column_centre(x3, j) for j in range(INV3 + 1)]
     inv3_sources = inv3[(INV3 + 1) % 2::2]
     inv3_drains = inv3[INV3 % 2::2]
     for xc in inv3_sources:
@@ -155,24 +155,24 @@ def build(t):
     cell.via1(*n1_via)
     n1_start = cell.poly_feed(n1_contact, middle, columns=2)
     cell.box("Metal1", d2[-1] - strap, channel[0], n1_start[2] + endcap, channel[1])
-    gap.label("N1", (d2[-1] + n1_start[0]) / 2, middle)
+    cell.label("N1", (d2[-1] + n1_start[0]) / 2, middle)
 
     # M5 over M4
-    top_n4 = [gap.col(xs, j) for j in range(0, M5 + 1, 2)]
-    bottom_n4 = [gap.col(xs, j) for j in range(0, M4 + 1, 2)]
-    n3_columns = [gap.col(xs, j) for j in range(1, M5 + 1, 2)]
-    n2_columns = [gap.col(xs, j) for j in range(1, M4 + 1, 2)]
+    top_n4 = [cell.column_centre(xs, j) for j in range(0, M5 + 1, 2)]
+    bottom_n4 = [cell.column_centre(xs, j) for j in range(0, M4 + 1, 2)]
+    n3_columns = [cell.column_centre(xs, j) for j in range(1, M5 + 1, 2)]
+    n2_columns = [cell.column_centre(xs, j) for j in range(1, M4 + 1, 2)]
     for xc in top_n4[1:]:
         gap.stub(xc, "top")
     for xc in bottom_n4[1:]:
         gap.stub(xc, "bottom")
     cell.box("Metal1", inv3_drains[0] - strap, upper[0], top_n4[-1] + strap, upper[1])
     cell.box("Metal1", inv3_drains[0] - strap, lower[0], bottom_n4[-1] + strap, lower[1])
-    gap.label("N4", top_n4[0], middle)
+    cell.label("N4", top_n4[0], middle)
 
     # M3 over M6
-    m3 = [gap.col(x["M3"], j) for j in range(M3 + 1)]
-    m6 = [gap.col(x["M6"], j) for j in range(M6 + 1)]
+    m3 = [cell.column_centre(x["M3"], j) for j in range(M3 + 1)]
+    m6 = [cell.column_centre(x["M6"], j) for j in range(M6 + 1)]
     for xc in m3[0::2]:
         gap.to_rail(xc, "top")
     for xc in m6[0::2]:
@@ -191,14 +191,14 @@ def build(t):
     n3_bar = (m6[1] - strap, lower[0], n3_tie[0], lower[1])
     cell.box("Metal1", *n2_bar)
     cell.box("Metal1", *n3_bar)
-    gap.label("N2", (n2_bar[0] + n2_bar[2]) / 2, (upper[0] + upper[1]) / 2)
-    gap.label("N3", (n3_bar[0] + n3_bar[2]) / 2, (lower[0] + lower[1]) / 2)
+    cell.label("N2", (n2_bar[0] + n2_bar[2]) / 2, (upper[0] + upper[1]) / 2)
+    cell.label("N3", (n3_bar[0] + n3_bar[2]) / 2, (lower[0] + lower[1]) / 2)
 
     # N1's second feed, just past M4's last column: two contacts in a column under a Via1 that
     # overlaps both, on Metal1 narrow enough to keep the least space to N2's bar above it
     n3_drop = (m6[1], lower[1] - via_height(r) / 2)
-    n1_feed = cell.poly_feed(gap.col(xs, M4) + strap + r["M1.b"] + endcap + half_cut, (lower[0] + channel[1]) / 2,
-                             columns=1, rows=2)
+    n1_x = cell.column_centre(xs, M4) + strap + r["M1.b"] + endcap + half_cut
+    n1_feed = cell.poly_feed(n1_x, (lower[0] + channel[1]) / 2, columns=1, rows=2)
     n1_gap = (n1_feed[0] - endcap, n1_feed[2] + endcap)
     if n1_gap[1] + r["M1.b"] > n3_drop[0] - via_end_x(r) + 1e-9:
         raise ValueError(f"{NAME}: N1's second feed comes too near the Via1 of N3 on M6's drains")
@@ -239,7 +239,7 @@ def build(t):
         cell.box("GatPoly", left, n_high, right, n3_poly[1])
 
     # output stage: sources to the rails, drains across the gap joined by the Y bar
-    out = [gap.col(xo, j) for j in range(M1 + 1)]
+    out = [cell.column_centre(xo, j) for j in range(M1 + 1)]
     for xc in out[0::2]:
         gap.to_rail(xc, "top")
         gap.to_rail(xc, "bottom")
@@ -273,21 +273,21 @@ def build(t):
         cell.box("Metal1", xc - via_end_x(r), yc - via_side_x(r), xc + via_end_x(r), yc + via_side_x(r))
         cell.via1(xc, yc)
 
-    gap.vertical(n1_via[0], n1_via[1], y_n1)
-    gap.horizontal(n1_via[0], n1_middle_via[0], y_n1)
-    gap.vertical(n1_middle_via[0], n1_middle_via[1], y_n1)
+    cell.metal2_vertical(n1_via[0], n1_via[1], y_n1)
+    cell.metal2_horizontal(n1_via[0], n1_middle_via[0], y_n1)
+    cell.metal2_vertical(n1_middle_via[0], n1_middle_via[1], y_n1)
 
     # N3 and N2 each in two pieces: from M5 or M4 onto the drains of M6 or M3, and from the tie
     # column's feed along the output stage
     for columns, join, yc, feeds in ((n3_columns, n3_drop, y_n3, n3_vias), (n2_columns, n2_rise, y_n2, n2_vias)):
         for xc in columns:
-            gap.column_via(xc, yc)
+            cell.column_via(xc, yc)
         landing_via(*join)
-        gap.horizontal(min(columns + [join[0]]), max(columns + [join[0]]), yc)
-        gap.vertical(join[0], join[1], yc)
-        gap.horizontal(feeds[0][0], max(v[0] for v in feeds), yc)
+        cell.metal2_horizontal(min(columns + [join[0]]), max(columns + [join[0]]), yc)
+        cell.metal2_vertical(join[0], join[1], yc)
+        cell.metal2_horizontal(feeds[0][0], max(v[0] for v in feeds), yc)
         for xc, yv in feeds:
-            gap.vertical(xc, yv, yc)
+            cell.metal2_vertical(xc, yv, yc)
     return cell
 
 

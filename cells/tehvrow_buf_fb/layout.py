@@ -75,7 +75,7 @@ def plan_band(cell, devices, origin, floors):
             left, right = cell.gate(start, j)
             fingers.append((left, right, gate))
         for j in range(count + 1):
-            columns[round(sum(cell.column(start, j)) / 2, 6)] = first if j % 2 == 0 else second
+            columns[round(cell.column_centre(start, j), 6)] = first if j % 2 == 0 else second
         last = first if count % 2 == 0 else second
         k += count
     return placed, fingers, sorted(columns.items()), x + cell.fingers_width(k)
@@ -87,7 +87,7 @@ def plan_core(cell, origin):
     under the NAND's NMOS can reach under that PMOS."""
     r = cell.t.rules
     gate_offset = cell.gate(0, 0)[0]
-    drain_offset = sum(cell.column(0, 1)) / 2
+    drain_offset = cell.column_centre(0, 1)
     floors = {}
     for _ in range(3):
         top = plan_band(cell, TOP, origin, floors)
@@ -285,9 +285,9 @@ def build(t):
             gap.stub(xc, "bottom")
     n3_bar = (min(n3_bottom) - strap, lower[0], max(n3_bottom) + strap, lower[1])
     cell.box("Metal1", *n3_bar)
-    gap.label("N3", (n3_bar[0] + n3_bar[2]) / 2, low_mid)
+    cell.label("N3", (n3_bar[0] + n3_bar[2]) / 2, low_mid)
     for xc in n3_top:
-        gap.column_via(xc, M2_N3)
+        cell.column_via(xc, M2_N3)
     for xc in n3_top:
         if xc not in crossing:
             raise ValueError(f"{NAME}: an N3 column of the NOR's PMOS has no NMOS column under it")
@@ -296,8 +296,8 @@ def build(t):
     for band, net, yc in (("top", "y", M2_Y), ("bottom", "x", M2_X)):
         found = columns(band, net)
         for xc in found:
-            gap.column_via(xc, yc, lying=band == "bottom")
-        gap.horizontal(min(found), max(found), yc)
+            cell.column_via(xc, yc, lying=band == "bottom")
+        cell.metal2_horizontal(min(found), max(found), yc)
 
     # N2: the top drains reach the upper bar, the bottom ones rise to it and drop to Metal2
     n2_top, n2_bottom = columns("top", "N2"), columns("bottom", "N2")
@@ -307,10 +307,10 @@ def build(t):
         gap.stub(xc, "top")
     for xc in n2_bottom:
         cell.box("Metal1", xc - strap, n_high, xc + strap, upper[1])
-        gap.column_via(xc, M2_N2, lying=True)
+        cell.column_via(xc, M2_N2, lying=True)
     n2_bar = (min(n2_top + n2_bottom) - strap, upper[0], max(n2_top + n2_bottom) + strap, upper[1])
     cell.box("Metal1", *n2_bar)
-    gap.label("N2", (n2_bar[0] + n2_bar[2]) / 2, gap.high_mid)
+    cell.label("N2", (n2_bar[0] + n2_bar[2]) / 2, gap.high_mid)
     if min(n2_bottom) - strap - r["M1.b"] < n3_bar[2] + 1e-9:
         raise ValueError(f"{NAME}: the NAND's NMOS drains come before the end of the N3 bar")
 
@@ -322,7 +322,7 @@ def build(t):
         raise ValueError(f"{NAME}: the F2 feed does not fit between the N3 columns")
     if not top_hulls["F2"][0] + poly_half <= f2_x <= top_hulls["F2"][1] - poly_half:
         raise ValueError(f"{NAME}: the F2 feed misses the F2 bar")
-    gap.label("F2", f2_feed[0] + land, (f2_feed[1] + f2_feed[3]) / 2)
+    cell.label("F2", f2_feed[0] + land, (f2_feed[1] + f2_feed[3]) / 2)
 
     # N1: two contacts at every other column over the joined bar, on a channel that drops at its
     # left end to a Via1 on the lower level, clear of the N3 bar
@@ -345,8 +345,8 @@ def build(t):
     cell.box("Metal1", min(ends + [n1_left]), channel[0], max(ends + [n1_left + 2 * via_end_x(r)]), channel[1])
     if min(ends) < crossing[-1] + strap + r["M1.b"] - 1e-9 or max(ends) > n1_right + 1e-9:
         raise ValueError(f"{NAME}: the N1 channel runs into the N3 or N2 columns")
-    gap.horizontal(n1_start[0], n1_via[0], low_via)
-    gap.label("N1", (ends[0] + ends[-1]) / 2, middle)
+    cell.metal2_horizontal(n1_start[0], n1_via[0], low_via)
+    cell.label("N1", (ends[0] + ends[-1]) / 2, middle)
 
     # F3 between the NAND's NMOS drains, on the lower half of its gates
     f3_room = (n2_bottom[0] + strap + r["M1.b"], n2_bottom[1] - strap - r["M1.b"])
@@ -356,7 +356,7 @@ def build(t):
         raise ValueError(f"{NAME}: the F3 feed does not fit between the NAND's NMOS drains")
     if not bottom_hulls["F3"][0] + poly_half <= f3_x <= bottom_hulls["F3"][1] - poly_half:
         raise ValueError(f"{NAME}: the F3 feed misses the F3 bar")
-    gap.label("F3", f3_feed[0] + land, (f3_feed[1] + f3_feed[3]) / 2)
+    cell.label("F3", f3_feed[0] + land, (f3_feed[1] + f3_feed[3]) / 2)
 
     # FB2 ends the core with F2 on its right, across the gap at the upper level, and takes N2 from
     # below on a contact left of it
@@ -384,7 +384,7 @@ def build(t):
     cell.box("GatPoly", fb3_gates[0][0], bar[0], fb3_gates[-1][1], bar[1])
     f3_columns = []
     for j in range(max(fb3.values()) + 1):
-        xc = gap.col(origin, j)
+        xc = cell.column_centre(origin, j)
         inside = [band for band, count in fb3.items() if j <= count]
         if j % 2:
             for band in inside:
@@ -405,12 +405,12 @@ def build(t):
     fb3_right = fb3_gates[-1][1]
 
     # F2 and F3 on Metal2
-    gap.column_via(drains["F2"], M2_F2)
-    gap.vertical(f2_via[0], f2_via[1], M2_F2)
-    gap.horizontal(f2_via[0], drains["F2"], M2_F2)
-    gap.column_via(drains["F3"], M2_F3, lying=True)
-    gap.vertical(f3_via[0], f3_via[1], M2_F3)
-    gap.horizontal(f3_via[0], drains["F3"], M2_F3)
+    cell.column_via(drains["F2"], M2_F2)
+    cell.metal2_vertical(f2_via[0], f2_via[1], M2_F2)
+    cell.metal2_horizontal(f2_via[0], drains["F2"], M2_F2)
+    cell.column_via(drains["F3"], M2_F3, lying=True)
+    cell.metal2_vertical(f3_via[0], f3_via[1], M2_F3)
+    cell.metal2_horizontal(f3_via[0], drains["F3"], M2_F3)
 
     # output stage
     xo = margin + x_output
@@ -431,7 +431,7 @@ def build(t):
         cell.box("GatPoly", left, n2_poly[0], right, p_low)
         cell.box("GatPoly", left, n_high, right, n3_poly[1])
 
-    out = [gap.col(xo, j) for j in range(FINGERS["M1"] + 1)]
+    out = [cell.column_centre(xo, j) for j in range(FINGERS["M1"] + 1)]
     for xc in out[0::2]:
         gap.to_rail(xc, "top")
         gap.to_rail(xc, "bottom")
@@ -457,13 +457,13 @@ def build(t):
     if M2_N3 - M2_Y < M2_WIDTH + M2_SPACE - 1e-9 or M2_Y - M2_F2 < M2_WIDTH + M2_SPACE - 1e-9:
         raise ValueError(f"{NAME}: the Metal2 tracks over the PMOS band come too close")
     n2_drops = [fb2_via, n2_tie_via, n2_end_via]
-    gap.horizontal(min(n2_bottom), max(v[0] for v in n2_drops), M2_N2)
+    cell.metal2_horizontal(min(n2_bottom), max(v[0] for v in n2_drops), M2_N2)
     for xc, yc in n2_drops:
-        gap.vertical(xc, yc, M2_N2)
+        cell.metal2_vertical(xc, yc, M2_N2)
     n3_drops = [fb3_via, n3_tie_via, n3_end_via]
-    gap.horizontal(min(n3_top), max(v[0] for v in n3_drops), M2_N3)
+    cell.metal2_horizontal(min(n3_top), max(v[0] for v in n3_drops), M2_N3)
     for xc, yc in n3_drops:
-        gap.vertical(xc, yc, M2_N3)
+        cell.metal2_vertical(xc, yc, M2_N3)
     return cell
 
 

@@ -41,19 +41,15 @@ def build(t):
         cell.nmos(x, t.wn, units)
         cell.pmos(x, t.wp, units)
 
-    def col(strip, j):
-        left, right = cell.column(strip, j)
-        return (left + right) / 2
-
     # columns of each strip: stage 1 is mirrored, its drain left and its source shared with stage 2
     #   strip A: D1 S D2 S D2        strip B: D3 S D3 ... D3 S D4 S ... D4
     drains = {
-        1: [col(xa, 0)],
-        2: [col(xa, 2), col(xa, 4)],
-        3: [col(xb, j) for j in range(0, 9, 2)],
-        4: [col(xb, j) for j in range(10, 37, 2)],
+        1: [cell.column_centre(xa, 0)],
+        2: [cell.column_centre(xa, 2), cell.column_centre(xa, 4)],
+        3: [cell.column_centre(xb, j) for j in range(0, 9, 2)],
+        4: [cell.column_centre(xb, j) for j in range(10, 37, 2)],
     }
-    sources = [col(xa, 1), col(xa, 3)] + [col(xb, j) for j in range(1, 37, 2)]
+    sources = [cell.column_centre(xa, j) for j in (1, 3)] + [cell.column_centre(xb, j) for j in range(1, 37, 2)]
     gates = {
         1: [cell.gate(xa, 0)],
         2: [cell.gate(xa, j) for j in range(1, 4)],
@@ -62,7 +58,7 @@ def build(t):
     }
     # stage 2 feeds its bar at the second source column; stage 3's drains are split, but the last,
     # so that stage 2's channel runs over stage 3's bar
-    contact_x = {2: col(xa, 3)}
+    contact_x = {2: cell.column_centre(xa, 3)}
     split = {2: drains[2][0]}
     split_columns = set(drains[3][:-1]) | set(split.values())
 
@@ -100,7 +96,7 @@ def build(t):
 
     # stage 3: two contacts at each source column under stage 2's channel
     land = half_cut + endcap
-    feeds3 = [col(xb, j) for j in range(1, 9, 2)]
+    feeds3 = [cell.column_centre(xb, j) for j in range(1, 9, 2)]
     reach = 0.0
     for x in feeds3:
         x1, _, x2, _ = cell.poly_feed(x, middle, columns=2)
@@ -125,8 +121,8 @@ def build(t):
 
     # the Y bar, cut at the second feed's source column and bridged over it in Metal2
     x4 = drains[4]
-    feed = col(xb, STAGE4_FEED)
-    left, right = col(xb, STAGE4_FEED - 1), col(xb, STAGE4_FEED + 1)
+    feed = cell.column_centre(xb, STAGE4_FEED)
+    left, right = cell.column_centre(xb, STAGE4_FEED - 1), cell.column_centre(xb, STAGE4_FEED + 1)
     if not {STAGE4_FEED - 1, STAGE4_FEED + 1} <= set(range(10, 37, 2)):
         raise ValueError(f"{cell.name}: column {STAGE4_FEED} of strip B does not stand between two drains of stage 4")
     y_bar = (n_high + r["M1.b"], p_low - r["M1.b"])

@@ -169,8 +169,10 @@ class Cell:
     def pin(self, name, x1, y1, x2, y2):
         self.ports.append(name)
         self.box("Metal1.pin", x1, y1, x2, y2)
-        text = self.db.Text(name, self.db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
-        self.top.shapes(self.layers["Metal1.text"]).insert(text)
+        self.label(name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def label(self, name, xc, yc):
+        self.top.shapes(self.layers["Metal1.text"]).insert(self.db.Text(name, self.db.Trans(um(xc), um(yc))))
 
     # devices
     def _device(self, kind, x, y, w, ng):
@@ -221,6 +223,10 @@ class Cell:
         """Left and right edge of contact column j of a PCell whose Activ starts at x."""
         left = x + self.t.rules["Cnt.c"] + j * self.finger_pitch()
         return left, left + self.t.rules["Cnt.a"]
+
+    def column_centre(self, x, j):
+        left, right = self.column(x, j)
+        return (left + right) / 2
 
     def gate(self, x, j):
         """Left and right edge of gate j (between columns j and j + 1) of a PCell whose Activ starts at x."""
@@ -342,7 +348,7 @@ class Cell:
                              f"{self.sites} sites beside their Activ")
         self.nmos(x, t.wn, fingers)
         self.pmos(x, t.wp, fingers)
-        centres = [sum(self.column(x, j)) / 2 for j in range(fingers + 1)]
+        centres = [self.column_centre(x, j) for j in range(fingers + 1)]
         middle = fingers // 2
         sources = [centre for j, centre in enumerate(centres) if (j - middle) % 2 == 0]
         drains = [centre for j, centre in enumerate(centres) if (j - middle) % 2 == 1]
@@ -413,6 +419,20 @@ class Cell:
         else:
             self.box("Metal2", xc - end, yc - side, xc + end, yc + side)
 
+    # metal2 wires and a Via1 on a contact column
+    def metal2_vertical(self, xc, y1, y2):
+        half = M2_WIDTH / 2
+        self.box("Metal2", xc - half, min(y1, y2) - half, xc + half, max(y1, y2) + half)
+
+    def metal2_horizontal(self, x1, x2, yc):
+        half = M2_WIDTH / 2
+        self.box("Metal2", min(x1, x2) - half, yc - half, max(x1, x2) + half, yc + half)
+
+    def column_via(self, xc, yc, lying=False):
+        r = self.t.rules
+        self.box("Metal1", xc - via_side_x(r), yc - via_end_x(r), xc + via_side_x(r), yc + via_end_x(r))
+        self.via1(xc, yc, vertical=not lying)
+
     def drop_stray_pins(self):
         """Remove pin-purpose shapes that carry no port label of the cell.
 
@@ -451,7 +471,7 @@ class Cell:
 class Gap:
     """Three Metal1 levels across the gap between a cell's bands, lower, channel and upper, each M1.a
     high and M1.b apart, the lower one M1.b above the NMOS band. The buffers draw their contact
-    straps, their Metal2 and their input strip with it."""
+    straps and their input strip with it."""
 
     def __init__(self, cell):
         t, r = cell.t, cell.t.rules
@@ -465,11 +485,6 @@ class Gap:
             raise ValueError(f"{cell.name}: three Metal1 levels do not fit between the bands")
         self.middle = (self.channel[0] + self.channel[1]) / 2
         self.high_mid = (self.upper[0] + self.upper[1]) / 2
-
-    def col(self, origin, j):
-        """Centre of contact column j of a PCell whose Activ starts at origin."""
-        left, right = self.cell.column(origin, j)
-        return (left + right) / 2
 
     # metal1 straps of a contact column
     def to_rail(self, xc, band):
@@ -490,24 +505,6 @@ class Gap:
         else:
             self.cell.box("Metal1", xc - strap, t.nmos_band[1], xc + strap, self.lower[1])
 
-    def label(self, name, xc, yc):
-        cell = self.cell
-        cell.top.shapes(cell.layers["Metal1.text"]).insert(cell.db.Text(name, cell.db.Trans(um(xc), um(yc))))
-
-    # metal2 and via1
-    def vertical(self, xc, y1, y2):
-        half = M2_WIDTH / 2
-        self.cell.box("Metal2", xc - half, min(y1, y2) - half, xc + half, max(y1, y2) + half)
-
-    def horizontal(self, x1, x2, yc):
-        half = M2_WIDTH / 2
-        self.cell.box("Metal2", min(x1, x2) - half, yc - half, max(x1, x2) + half, yc + half)
-
-    def column_via(self, xc, yc, lying=False):
-        r = self.cell.t.rules
-        self.cell.box("Metal1", xc - via_side_x(r), yc - via_end_x(r), xc + via_side_x(r), yc + via_end_x(r))
-        self.cell.via1(xc, yc, vertical=not lying)
-
     def input_strip(self, x, fingers):
         """The input strip on the Activ that starts at x: INV1 of one finger and INV2 of three fingers
         or more, in columns D1 S D2 S D2 and so on, and the A pin. The caller places the devices.
@@ -527,16 +524,16 @@ class Gap:
         lower, channel, upper, middle = self.lower, self.channel, self.upper, self.middle
 
         # columns, gates and INV2's bar
-        d1 = self.col(x, 0)
-        d2 = [self.col(x, j) for j in range(2, fingers + 2, 2)]
+        d1 = cell.column_centre(x, 0)
+        d2 = [cell.column_centre(x, j) for j in range(2, fingers + 2, 2)]
         for j in range(1, fingers + 2, 2):
-            self.to_rail(self.col(x, j), "top")
-            self.to_rail(self.col(x, j), "bottom")
+            self.to_rail(cell.column_centre(x, j), "top")
+            self.to_rail(cell.column_centre(x, j), "bottom")
         for j in range(1 + fingers):
             left, right = cell.gate(x, j)
             cell.box("GatPoly", left, n_high, right, p_low)
         first, last = cell.gate(x, 1), cell.gate(x, fingers)
-        n0_contact = self.col(x, 3)
+        n0_contact = cell.column_centre(x, 3)
         cell.box("GatPoly", first[0], middle - poly_half, last[1], middle + poly_half)
         cell.poly_contact(n0_contact, middle)
         self.full(d1)
