@@ -9,8 +9,8 @@ and N3.
 
 The search deck takes its figures from the first input period, run from the DC state with the input low, which is
 the settled state ahead of every rising input edge, so its first period stands for the bench's third. It runs on to
-the start of the second rising edge, as the full bench runs past its third period. The initial and the best point run the full
-bench as well, and the study stops unless the search deck matches it within DECK_TOLERANCE.
+the start of the second rising edge, as the full bench runs past its third period. The initial and the best point
+run the full bench as well, and the study stops unless the search deck matches it within DECK_TOLERANCE.
 """
 import argparse
 import json
@@ -18,7 +18,6 @@ import re
 import resource
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
@@ -296,16 +295,10 @@ def execute(run, per_terminal, environment):
         header = folder / "header.spice"
         header.write_text(f"* {corner.name}\n" + spice.header(corner.process, corner.vdd, corner.temperature))
         cell, text = netlist_text(run.point, per_terminal)
-        bench = paper_bench.plan(text, cell)
-        (folder / "cell_cells.spice").write_text(bench.text)
-        circuit = command_bench.paper_circuit(cell, bench.ports)
-        title = f"paper bench of {cell} at {corner.vdd:g} V, 100 MHz with 0.5 ns input edges into 1 pF"
+        job = paper_bench.Job("", paper_bench.plan(text, cell), header.name, corner.vdd)
         stimulus = SEARCH if run.kind == "search" else command_bench.PAPER
-        path = folder / "cell.sp"
-        path.write_text(paper_bench.deck(bench, title, header.name, "cell_cells.spice", circuit, "cell",
-                                         stop=f"{stimulus.stop * 1e9:.6g}n"))
-        spice.run(path, folder, environment)
-        return measure(folder, corner.vdd, bench, stimulus)
+        paper_bench.simulate(job, folder, environment, stimulus)
+        return measure(folder, corner.vdd, job.bench, stimulus)
     except (SearchError, BenchError, MeasurementError, NetlistError, spice.SpiceError, OSError) as error:
         raise SearchError(f"{run.name}: {error}") from None
 
@@ -454,7 +447,8 @@ def table(report, command):
     lines += ["", f"best feasible point: {best.describe()}, on the full bench",
               *dp_search.figure_lines(report["best_bench"], corners, OVERLAP),
               "",
-              f"initial point: {initial.describe()}, {'feasible' if initial in ranked else 'infeasible'}, on the search deck",
+              f"initial point: {initial.describe()}, {'feasible' if initial in ranked else 'infeasible'}, "
+              "on the search deck",
               *dp_search.figure_lines(scores[initial], corners, OVERLAP)]
     for label, figures in report["references"].items():
         lines += ["", f"{label} on the same deck", *dp_search.figure_lines(figures, corners, OVERLAP)]
